@@ -1,0 +1,231 @@
+=============
+Design review
+=============
+
+The block of vitos is ``oos_comparator``, the clocked discriminator of a
+binary pixel. An AC-coupled differential preamplifier stores its own output
+offset on the capacitor pair C1/C2, and a dynamic latch then decides the sign
+of the amplified difference at X and Y. Before any circuit was drawn, the plan
+for this offset-cancelled comparator went to three readers who had not
+written it. Each of them read it looking for one kind of failure:
+ordinary operation, limits and mode changes, and budgets. Where a finding
+quotes a resistance or a sigma from a probe, that figure comes from a
+schematic simulation made for the design review.
+
+We keep the fifteen findings (R1 to R15) in the table below, with the change
+each one caused and the test or run that is meant to catch it. So far only the
+skeleton of the primitive generators exists and nothing of the comparator has
+been built, so none of the tests or runs in the last column exists yet. Each
+entry names the part of the project that will bring it.
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - The first plan ran the NMOS switches at 0.75 to 0.8 V. There they sit
+       0.14 V under threshold at ss 85 C (about 0.35 MOhm, estimated) and
+       0.25 V under at ss -40 C (tens of MOhm). REF would take about 5 ns to
+       settle, with a twofold spread between samples, and at the ss -40 C
+       crossing the storage nodes would not settle at all. A probe of a
+       0.84/0.15 um switch at 0.75 V gave 56 kOhm at ss 85 C and 430 kOhm at
+       ss -40 C, while at 0.3 to 0.4 V it stayed between 1 and 5 kOhm at
+       every corner.
+     - serious
+     - Each node now sits near the rail that suits its switch. CN and REF are
+       held near 0.25 V with a PMOS input pair, so S0, S1 and S2 stay NMOS.
+       X and Y sit near VDD and are reset through PMOS switches S3 and S4,
+       and the latch has NMOS inputs. The ``switch_ron`` row is binding at
+       0.4 V.
+     - The ``switch_ron`` row comes with the switch cell and its bench in the
+       primitives' sign-off. A bench of the settling of every switched node
+       at ss 85 C, ss -40 C and 1.5 V, and the run at the crossings, come with
+       the comparator schematic and benches (issue: comparator schematic,
+       timing and design study).
+   * - R2
+     - Under the old definition (time to 90 % of the final output) the
+       decision was too slow at ss 85 C. With gm1 near 20 uS and CO of 15 to
+       26 fF, tau = G CO / gm1 is 7 to 10 ns and t90 is 16 to 22 ns, which is
+       over the 10 ns limit. Meeting it would have needed 39 to 55 uS and a
+       tail of 5 to 7 uA.
+     - serious
+     - Decision time is now the time for X - Y to grow to 8 mV from an input
+       1 mV past the trip point (the effective gain that the offset budget
+       needs), plus the delay from strobe to output. The preamplifier may
+       therefore integrate instead of settling. The tail's reference moved
+       out of the pixel into a shared column bias (as in AROM-1). The top
+       plates of C1 and C2 face X and Y under a metal5 lid, with no plane
+       under the bottom plates. The design study has to show the trade-off
+       in numbers before layout, and if no point meets both rows,
+       ``decision_time`` stays unmet with three recorded attempts.
+     - A decision bench on the schematic at ss 85 C with the modelled
+       parasitics, compared with 8 CO / (d gm1) from the operating point.
+       This comes with the comparator schematic and benches (issue:
+       comparator schematic, timing and design study).
+   * - R3
+     - The first budget left out the latch's input capacitance. While a
+       2 um2 input pair evaluates, CX is 8 to 16 fF, so the divider is 0.76
+       to 0.86 and not above 0.9 as assumed. The cross-coupled devices add
+       offset of their own (a minimum NMOS has 55 mV sigma). At the old sizes
+       the latch's share came to 0.7 to 0.94 mV and the total to 1.04 to
+       1.07 mV.
+     - serious
+     - The budget was redone with CX taken while the latch evaluates. The
+       latch input pair is 2 um2 or more, the cross-coupled devices are 1 um2
+       or more, the effective gain at the strobe is 8, and the S3/S4
+       injection is budgeted at 0.13 mV.
+     - A Monte Carlo run of the latch alone for its offset, a charge-step
+       measurement of CX, and the offset bench at ss with 40 samples. These
+       come with the comparator schematic and benches (issue: comparator
+       schematic, timing and design study).
+   * - R4
+     - The planted fault that opens the storage switch could not fail a
+       sigma row. Because X is never reset, either every sample returns the
+       same value at the edge of the search window (a sigma of 0, which
+       passes) or the measurement fails outright, and a crash does not count
+       as a catch.
+     - serious
+     - A new binding row, ``offset_every_sample``, requires every sample to
+       lie within 6 mV. The bisection prints the window edge when it finds no
+       trip point. The fault ties off the gate of S3 in both the schematic
+       and the layout.
+     - The ``[[fault]]`` entry must fail ``spec:offset_every_sample``, and a
+       unit test runs the bisection on a stuck output. The unit test comes
+       with the bisection code of the comparator benches (issue: comparator
+       schematic, timing and design study). The fault entry comes with the
+       comparator's layout, because it is planted in both views.
+   * - R5
+     - The ``.noise`` bench had no valid operating point in the comparison
+       phase. CN, X and Y float there, ngspice parks them near VSS, and the
+       off-state noise of S0 integrates to 0.30 mV below 10 Hz.
+     - serious
+     - ``.noise`` now runs on a bias-equivalent netlist in which CN, X and Y
+       are held at their transient values through noiseless resistors. It
+       integrates over a stated band and fails when those nodes differ from
+       the transient by more than 1 mV.
+     - The noise bench's own check, printed at each corner, and its
+       comparison with ``scurve_static``. This comes with the comparator
+       schematic and benches (issue: comparator schematic, timing and design
+       study).
+   * - R6
+     - A ``trnoise`` source does not repeat between signoff runs, so the
+       binding noise row and both noise goals would move from one run to the
+       next. Reaching 6 % with 800 cycles per S-curve would also cost 40
+       minutes of CPU time.
+     - serious
+     - The noise sources are seeded ``trrandom`` sources. The cycle count
+       follows from the Fisher information of the erf fit (400 in CI and 2000
+       in the long run), and the fit prints its standard error. The method
+       tolerances are 0.75 to 1.33, which still catch an error of a factor
+       of 2.
+     - ``scurve_static`` at tt, run five times each at 200, 400 and 800
+       cycles, and a check that one seed used twice gives the same figure.
+       These come with the comparator schematic and benches (issue:
+       comparator schematic, timing and design study).
+   * - R7
+     - As first written, ``offset_dc`` disagreed with bisection on a correct
+       design by a ratio near 1.28 even before the latch's dynamic part. It
+       took the divider from the wiring alone and used the DC gain in place
+       of the gain at the strobe, and it had no dynamic latch offset.
+     - serious
+     - ``offset_dc`` now uses the gain at ts and a divider built from device
+       and extracted capacitances. It states the latch's dynamic share,
+       measured once at nominal.
+     - A scatter of ``offset`` against ``offset_dc`` over the same 40 samples
+       at ss. This comes with the comparator schematic and benches (issue:
+       comparator schematic, timing and design study).
+   * - R8
+     - The old decision bench strobed at t90, while the real cycle strobes at
+       a fixed ts. The row could then pass while the clocked output came
+       later. The settled value also cannot be read from a run that strobes.
+     - serious
+     - The new definition reads X - Y from a run with LATCH held low, and
+       every bench uses the same ts.
+     - The decision bench prints ts, the time to reach 8 mV, the latch delay
+       and the crossing of the clocked OUT. This comes with the comparator
+       schematic and benches (issue: comparator schematic, timing and design
+       study).
+   * - R9
+     - Halving the tail moves the old decision time only by sqrt(2), because
+       the loads are in strong inversion. The fault run also probed inner
+       nets that a layout fault might leave without a label, so it could
+       crash.
+     - serious
+     - X, Y, CN, PO and NO are labelled on metal in the top cell, and the
+       fault removes half of the tail units in both views. If a later change
+       loses the catch margin, the fault stays as a listed miss and the
+       design is not slowed to win it back.
+     - The ``[[fault]]`` run at ss on the extracted netlist. This comes with
+       the comparator's layout and its planted faults.
+   * - R10
+     - A saturating input leaves a memory in the following cycle. At ff
+       -40 C with G of 15 to 20 the storage time constant is 28 to 38 ns, so
+       a 0.5 V output swing leaves 0.2 to 0.5 mV behind. The operating point
+       at t = 0 stores the first cycle perfectly, so a bench of one cycle
+       hides the effect.
+     - serious
+     - Every measuring bench runs a full cycle before the one it measures. A
+       binding ``recovery`` row allows at most 0.5 mV of shift after one idle
+       frame that follows a saturating cycle. Between its row cycles the
+       pixel idles in storage.
+     - The recovery bench at the three corners. This comes with the
+       comparator schematic and benches (issue: comparator schematic, timing
+       and design study).
+   * - R11
+     - With the old pin table, ``--ibias 1u`` gave either a 1 uA tail, which
+       misses decision time, or a 4 uA tail plus its reference, which misses
+       supply current.
+     - serious
+     - ``--ibias`` now sets the tail current, and the design study chooses
+       its value. The column reference is outside the block, and the
+       datasheet states which values were signed off.
+     - The supply and decision benches on blocks built at 1 uA and at the
+       signed-off value. These come with the comparator schematic and
+       benches (issue: comparator schematic, timing and design study).
+   * - R12
+     - A ``diffpair_sigma`` limit of 7.0 mV sat on the kit's own expected
+       value, so a pass with 40 fixed samples was down to chance. A probe
+       gave 6.5 mV over 100 samples with one instance per finger, and windows
+       of 40 samples ranged from 5.5 to 7.3 mV. A single nf = 2 instance gave
+       10.1 mV.
+     - serious
+     - The limit is 8.5 mV, taken from the model before anything was
+       measured, and the generator draws one device instance per finger.
+     - This is to be covered by the diffpair sigma bench (40 samples in
+       sign-off, and one 300-sample run at tt to be recorded in doc/) and by
+       a pytest hand calculation of the pair's sigma from the model's
+       mismatch parameters. Both are still open in signoff/pending.
+   * - R13
+     - A wildcard pending row (``NAME:*``) would hide a regression of a row
+       that already passes, because its verdict stays OPEN.
+     - serious
+     - Pending rows use exact keys from the first landing of a part, and the
+       lock's pending list is narrowed as parts land.
+     - signoff/pending holds exact keys only (``NAME:CHECK:ITEM``). A planted
+       fault that halves the dummy of the switch must fail
+       ``spec:switch_pedestal``. This fault is still open.
+   * - R14
+     - The figure names in the total-noise goal were not checked, and
+       validate accepts any name.
+     - serious
+     - Signoff now checks them. A goal names a row's figure as ``spec.ROW``
+       (``spec.ROW.schematic`` before layout), which holds the row's worst
+       corner, and a goal whose figure is missing fails.
+     - The first sign-off run with a layout prints the three goals. This
+       comes with the comparator's layout.
+   * - R15
+     - The pedestal of S0 had only 50 ns to be stored against a storage time
+       constant of 22 to 42 ns, so 11 to 30 % of it was left over.
+     - minor
+     - CLAMP now falls at 40 ns, which leaves 110 ns before AZ falls.
+     - The systematic offset from the offset bench at each corner. This
+       comes with the comparator schematic and benches (issue: comparator
+       schematic, timing and design study).

@@ -1,0 +1,78 @@
+"""Shared helpers for the cell generators."""
+
+import os
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+MIN_WIDTH = 0.42
+MIN_LENGTH = 0.15
+KIT = "sky130A"
+
+
+class CellError(Exception):
+    """A parameter that no layout can honour."""
+
+
+@dataclass
+class CellOutput:
+    name: str
+    tcl: str
+    spice: str
+
+
+def number(value: float) -> str:
+    """1.0 -> 1p00, as used in cell names."""
+    return f"{value:.2f}".replace(".", "p")
+
+
+def check_type(kind: str) -> str:
+    if kind not in ("n", "p"):
+        raise CellError(f"unknown device type '{kind}' (use n or p)")
+    return kind
+
+
+def check_size(w: float, l: float | None = None) -> None:
+    if w < MIN_WIDTH - 1e-9:
+        raise CellError(f"width {w} um is under the minimum {MIN_WIDTH} um")
+    if l is not None and l < MIN_LENGTH - 1e-9:
+        raise CellError(f"length {l} um is under the minimum {MIN_LENGTH} um")
+
+
+def device_model(kind: str) -> str:
+    return f"sky130_fd_pr__{kind}fet_01v8"
+
+
+def magicrc() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK", KIT)
+    path = Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not path.is_file():
+        raise CellError(f"no Magic set-up for kit {pdk} at {path}")
+    return path
+
+
+def write_cell(out: CellOutput, build: Path) -> Path:
+    """Run Magic in a scratch folder and move the results into place only when all exist."""
+    final = build / out.name
+    rc = magicrc()
+    with tempfile.TemporaryDirectory(prefix="vitos-") as scratch:
+        work = Path(scratch)
+        (work / f"{out.name}.tcl").write_text(out.tcl)
+        (work / f"{out.name}.spice").write_text(out.spice)
+        run = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), f"{out.name}.tcl"],
+            cwd=work, capture_output=True, text=True, timeout=600,
+            stdin=subprocess.DEVNULL,
+        )
+        (work / f"{out.name}.magic.txt").write_text(run.stdout + run.stderr)
+        for suffix in (".mag", ".gds"):
+            if not (work / f"{out.name}{suffix}").is_file():
+                raise CellError(f"Magic wrote no {suffix} for {out.name} (see its log)")
+        if final.exists():
+            shutil.rmtree(final)
+        final.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copytree(work, final)
+    return final

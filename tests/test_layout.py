@@ -1,0 +1,51 @@
+"""Geometry read back from the written GDS."""
+
+import klayout.db as db
+import pytest
+
+from vitos import cli
+from conftest import needs_magic
+
+PAIR = "diffpair_n_w1p00_l0p50_f4_abba_d1"
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    build = tmp_path_factory.mktemp("cells")
+    assert cli.main(["--build", str(build), "cell", "diffpair"]) == 0
+    assert cli.main(["--build", str(build), "cell", "guardring", "--around", PAIR, "--type", "p"]) == 0
+    return build
+
+
+def read(path, name):
+    layout = db.Layout()
+    layout.read(str(path / name / f"{name}.gds"))
+    return layout, layout.cell(name)
+
+
+def gates(layout, cell):
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(66, 20)))
+    diff = db.Region(cell.begin_shapes_rec(layout.layer(65, 20)))
+    return sorted((poly & diff).merged().each(), key=lambda box: box.bbox().left)
+
+
+@needs_magic
+def test_pair_has_six_separate_gates_in_a_row(cells):
+    layout, cell = read(cells, PAIR)
+    found = gates(layout, cell)
+    assert len(found) == 6
+    lefts = [gate.bbox().left for gate in found]
+    assert lefts == sorted(set(lefts))
+
+
+@needs_magic
+def test_ring_is_closed_around_the_pair(cells):
+    name = f"guardring_p_{PAIR}"
+    layout, cell = read(cells, name)
+    tap = db.Region(cell.begin_shapes_rec(layout.layer(65, 44))).merged()
+    assert tap.count() == 1
+    holes = tap.holes()
+    assert holes.count() == 1
+    inner = holes.bbox()
+    for gate in gates(layout, cell):
+        assert inner.contains(gate.bbox().p1) and inner.contains(gate.bbox().p2)
