@@ -45,5 +45,5 @@ def build(w: float = 1.0, l: float = 0.5, fingers: int = 4, pattern: str = "ABBA
     pitch = tcl.finger_pitch(l)
     for index, instance in enumerate(names):
         script.append(tcl.device(name, model, w, l, index * pitch))
-    script.append(tcl.FOOTER.format(top=name))
+    script.append(tcl.FOOTER.format(top=name, wiring=""))
     return CellOutput(name, "".join(script), "\n".join(lines))

@@ -67,7 +67,7 @@ def build(around: str, kind: str, cells: Path) -> CellOutput:
         li=LI_SURROUND, li_width=f"{CONTACT + 2 * LI_SURROUND:.3f}", rail=layers["rail"],
     )
     script = (f"path search [concat [path search] {child.parent.resolve()}]\n"
-              + tcl.HEADER + body + tcl.FOOTER.format(top=name))
+              + tcl.HEADER + body + tcl.SAVE.format(top=name, wiring=""))
 
     inner = (cells / around / f"{around}.spice")
     spice = inner.read_text() if inner.is_file() else ""

@@ -7,7 +7,7 @@ snap internal
 
 DEVICE = """\
 load {unit} -silent
-sky130::{model}_draw [dict merge [sky130::{model}_defaults] {{w {w} l {l} nf 1 guard 0}}]
+sky130::{model}_draw [dict merge [sky130::{model}_defaults] {{w {w} l {l} nf 1 guard 0 {extra}}}]
 save {unit}
 load {top}_tree -silent
 box values 0 0 0 0
@@ -15,23 +15,40 @@ box position {x}um {y}um
 getcell {unit}
 """
 
-FOOTER = """\
+FLATTEN = """\
 load {top}_tree -silent
 select top cell
 flatten {top}
 load {top} -silent
-select top cell
+"""
+
+SAVE = """\
+{wiring}select top cell
 save {top}
 gds write {top}.gds
 quit -noprompt
 """
 
 
-def device(top: str, model: str, w: float, l: float, x_um: float, y_um: float = 0.0) -> str:
+def device(top: str, model: str, w: float, l: float, x_um: float, y_um: float = 0.0,
+           extra: str = "") -> str:
     """One device placed in the tree cell; the footer flattens it into the top cell."""
     unit = f"{top}_unit_{round(x_um * 1000)}_{round(y_um * 1000)}"
     return DEVICE.format(top=top, unit=unit, model=model, w=f"{w:.3f}", l=f"{l:.3f}",
-                         x=f"{x_um:.3f}", y=f"{y_um:.3f}")
+                         x=f"{x_um:.3f}", y=f"{y_um:.3f}", extra=extra)
+
+
+def rect(layer: str, x1: float, y1: float, x2: float, y2: float) -> str:
+    return f"box {x1:.3f}um {y1:.3f}um {x2:.3f}um {y2:.3f}um\npaint {layer}\n"
+
+
+def label(name: str, layer: str, x: float, y: float) -> str:
+    return (f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um\n"
+            f"label {name} FreeSans 0.1um 0 0 0 c {layer}\n"
+            f"port make\n")
+
+
+FOOTER = FLATTEN + SAVE
 
 
 def finger_pitch(l: float) -> float:
