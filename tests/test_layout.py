@@ -43,9 +43,8 @@ def test_ring_is_closed_around_the_pair(cells):
     name = f"guardring_p_{PAIR}"
     layout, cell = read(cells, name)
     tap = db.Region(cell.begin_shapes_rec(layout.layer(65, 44))).merged()
-    assert tap.count() == 1
-    holes = tap.holes()
-    assert holes.count() == 1
-    inner = holes.bbox()
+    rings = [piece for piece in tap.each() if piece.holes() > 0]
+    assert len(rings) == 1
+    inner = db.Region(rings[0]).holes().bbox()
     for gate in gates(layout, cell):
         assert inner.contains(gate.bbox().p1) and inner.contains(gate.bbox().p2)

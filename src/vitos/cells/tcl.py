@@ -18,7 +18,7 @@ getcell {unit}
 FLATTEN = """\
 load {top}_tree -silent
 select top cell
-flatten {top}
+flatten -dotoplabels {top}
 load {top} -silent
 """
 

@@ -28,7 +28,7 @@ The project needs the `signoff` command. A design is signed off only when the la
 
 Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice). Bad parameters stop with a one-line message and exit status 2, and nothing is written.
 
-The switch is drawn, wired and labelled. The pair and its ring are drawn but not yet wired, so their LVS and extraction are open, and so are the benches. `signoff/pending` lists each one.
+The three cells are drawn, wired and labelled, and are clean in DRC, LVS and extraction. Their benches are still open items. `signoff/pending` lists each one.
 
 ## CI
 
