@@ -53,7 +53,7 @@ def wiring(w: float, pitch: float, half_dummy: bool) -> str:
     out = []
 
     # HOLD rail on metal1 above the devices
-    rail = pad_top + 0.3
+    rail = pad_top + 0.6
     for x1, x2 in hold_pads:
         out.append(tcl.rect("metal1", x1, pad_bottom, x2, rail + 0.26))
     out.append(tcl.rect("metal1", hold_pads[0][0], rail, hold_pads[-1][1], rail + 0.26))
@@ -67,7 +67,7 @@ def wiring(w: float, pitch: float, half_dummy: bool) -> str:
     out.append(tcl.label("IN", "metal2", in_pads[0][0] + 0.1, middle))
 
     # gate rails on metal1 below the devices
-    low = -0.35
+    low = -0.65
     for x in xs:
         g1, g2 = gate(x)
         out.append(tcl.rect("metal1", g1, low, g2, 0.28))

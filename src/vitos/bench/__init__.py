@@ -1,0 +1,1 @@
+"""ngspice benches, written as Jinja2 templates."""
