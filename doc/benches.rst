@@ -81,7 +81,10 @@ only 43 aF. Moving the HOLD rail and the gate rail further from the devices
 brought CLK to HOLD down to 78 aF and the worst pedestal to 1.14 mV. The
 remaining imbalance is still the largest part of the pedestal.
 
-The pair's sigma after extraction (8.28 mV) is well above the schematic
-figure (5.15 mV) and close to the limit. We have not found the cause yet, and
-the 300-sample run at tt that would tell sampling spread from a real shift has
-not been made.
+The pair's sigma after extraction (8.28 mV over 40 samples) is well above the
+schematic figure (5.15 mV) and close to the limit. A 300-sample run at tt on
+the extracted netlist (``signoff sim signoff/primitives.toml diffpair --corner
+tt --samples 300``) gave 7.39 mV, with offsets from -20.0 to 20.0 mV, so the
+40-sample figure is partly sampling spread. The 300-sample figure is still
+above the 6.5 mV that the design review's probe found for one instance per
+finger and above the 4.75 mV Pelgrom estimate, and we have not found why.

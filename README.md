@@ -28,8 +28,8 @@ The project needs the `signoff` command. A design is signed off only when the la
 
 Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice). Bad parameters stop with a one-line message and exit status 2, and nothing is written.
 
-The three cells are drawn, wired and labelled, and are clean in DRC, LVS and extraction. Their benches are still open items. `signoff/pending` lists each one.
+The three cells are drawn, wired and labelled, are clean in DRC, LVS and extraction, and meet their rows after extraction. The mirror and cappair cells are not built yet, so their rows are open items. `signoff/pending` lists each one.
 
 ## CI
 
-`.ci/run` installs the Python packages into a virtual environment, builds the cells, runs the tests, runs `signoff run signoff/primitives.toml` and prints the open items. Measured on an 8-core machine (run of `.ci/run` with an empty HOME): install 10 s, build 5 s, tests 2 s, primitives sign-off 12 s, 28 s in all.
+`.ci/run` installs the Python packages into a virtual environment, builds the cells, runs the tests, runs `signoff run signoff/primitives.toml` and prints the open items. Measured on an 8-core machine (a run of `.ci/run` on a clean clone with an empty HOME): install 16 s, build 2 s, tests 27 s, primitives sign-off with its two faults 14 s, 58 s in all.
