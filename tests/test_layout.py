@@ -48,3 +48,30 @@ def test_ring_is_closed_around_the_pair(cells):
     inner = db.Region(rings[0]).holes().bbox()
     for gate in gates(layout, cell):
         assert inner.contains(gate.bbox().p1) and inner.contains(gate.bbox().p2)
+
+
+def via_rows(layout, cell):
+    vias = db.Region(cell.begin_shapes_rec(layout.layer(68, 44)))
+    return [(box.center().x * 0.001, box.center().y * 0.001) for box in (v.bbox() for v in vias.each())]
+
+
+@needs_magic
+def test_pair_fingers_follow_the_pattern(cells):
+    layout, cell = read(cells, PAIR)
+    depths = {"A": -0.44, "B": -1.04, "D": -1.64}
+    vias = via_rows(layout, cell)
+    order = ""
+    for gate in gates(layout, cell):
+        centre = gate.bbox().center().x * 0.001
+        below = [y for x, y in vias if abs(x - centre) < 0.2 and y < 0]
+        assert len(below) == 1, f"gate at {centre} um has {len(below)} vias below it"
+        order += min(depths, key=lambda name: abs(depths[name] - below[0]))
+    assert order == "DABBAD"
+
+
+@needs_magic
+def test_switch_has_three_equal_gates_two_fingers_and_the_dummy(tmp_path):
+    assert cli.main(["--build", str(tmp_path), "cell", "switch", "--half-dummy"]) == 0
+    layout, cell = read(tmp_path, "switch_n_w0p42_hd")
+    areas = [gate.area() for gate in gates(layout, cell)]
+    assert len(areas) == 3 and len(set(areas)) == 1
