@@ -51,7 +51,7 @@ def build(w: float = 1.0, l: float = 0.5, fingers: int = 4, pattern: str = "ABBA
 
 def wiring(row: list[str], w: float, l: float, pitch: float, kind: str) -> str:
     """Sources and drains go up on metal1 to three metal2 rails, gates down to two more."""
-    width = l + 0.58
+    width = tcl.unit_width(l)
     pad_top = 0.44 + w
     half_gate = max(0.145, l / 2 - 0.02)
     xs = [index * pitch for index in range(len(row))]
@@ -71,8 +71,8 @@ def wiring(row: list[str], w: float, l: float, pitch: float, kind: str) -> str:
     for x, finger in zip(xs, row):
         if finger == "D":
             continue
-        taps["S"].append(x + 0.145)
-        taps[f"D{finger}"].append(x + width - 0.145)
+        taps["S"].append(sum(tcl.left_pad(x)) / 2)
+        taps[f"D{finger}"].append(sum(tcl.right_pad(x, l)) / 2)
     for net, centres in taps.items():
         for centre in centres:
             via_stack(centre, 0.44, heights[net])

@@ -27,7 +27,6 @@ select top cell
 set bounds [box values]
 set dx [expr {{([lindex $bounds 0] - [lindex $inner 0]) * 0.005}}]
 set dy [expr {{([lindex $bounds 1] - [lindex $inner 1]) * 0.005}}]
-set scale [expr {{1.0 / [cif scale out] / 1000.0}}]
 proc ring {{x1 y1 x2 y2 width layer}} {{
     foreach side [list \\
         [list $x1 $y1 $x2 [expr {{$y1 + $width}}]] \\
@@ -58,7 +57,7 @@ LABEL_LAYERS = {"via1": "metal2", "via2": "metal3", "mcon": "metal1", "licon": "
 
 
 def copy_labels(mag: Path) -> str:
-    """Port labels of the inner cell, repeated in the flat top cell, since flatten drops them."""
+    """Port labels of the inner cell, repeated in the flat top cell, since flatten -dotoplabels drops them."""
     out = []
     for line in mag.read_text().splitlines():
         fields = line.split()

@@ -34,15 +34,14 @@ def build(w: float = 0.42, half_dummy: bool = False, kind: str = "n") -> CellOut
 
 def wiring(w: float, pitch: float, half_dummy: bool) -> str:
     """Straps for S1 (IN to HOLD), S2 (HOLD to IN) and the dummy (HOLD on both sides)."""
-    width = LENGTH + 0.58
+    width = tcl.unit_width(LENGTH)
     pad_bottom, pad_top = 0.44, 0.44 + w
     middle = (pad_bottom + pad_top) / 2
 
-    def left(x):
-        return x + 0.03, x + 0.26
+    left = tcl.left_pad
 
     def right(x):
-        return x + width - 0.26, x + width - 0.03
+        return tcl.right_pad(x, LENGTH)
 
     def gate(x):
         return x + width / 2 - 0.145, x + width / 2 + 0.145

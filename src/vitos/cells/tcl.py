@@ -51,6 +51,20 @@ def label(name: str, layer: str, x: float, y: float) -> str:
 FOOTER = FLATTEN + SAVE
 
 
+def unit_width(l: float) -> float:
+    """Width of one finger as the kit generator draws it (nf 1, guard 0)."""
+    return l + 0.58
+
+
+def left_pad(x: float) -> tuple[float, float]:
+    """Metal1 contact pad on the left diffusion of a finger placed at x."""
+    return x + 0.03, x + 0.26
+
+
+def right_pad(x: float, l: float) -> tuple[float, float]:
+    return x + unit_width(l) - 0.26, x + unit_width(l) - 0.03
+
+
 def finger_pitch(l: float) -> float:
     """Centre-to-centre spacing of one-finger devices drawn side by side."""
     return round(l + 1.5, 3)
