@@ -4,13 +4,12 @@ import klayout.db as db
 import pytest
 
 from vitos import cli
-from conftest import needs_magic
 
 PAIR = "diffpair_n_w1p00_l0p50_f4_abba_d1"
 
 
 @pytest.fixture(scope="module")
-def cells(tmp_path_factory):
+def cells(tmp_path_factory, magic):
     build = tmp_path_factory.mktemp("cells")
     assert cli.main(["--build", str(build), "cell", "diffpair"]) == 0
     assert cli.main(["--build", str(build), "cell", "guardring", "--around", PAIR, "--type", "p"]) == 0
@@ -29,7 +28,6 @@ def gates(layout, cell):
     return sorted((poly & diff).merged().each(), key=lambda box: box.bbox().left)
 
 
-@needs_magic
 def test_pair_has_six_separate_gates_in_a_row(cells):
     layout, cell = read(cells, PAIR)
     found = gates(layout, cell)
@@ -38,7 +36,6 @@ def test_pair_has_six_separate_gates_in_a_row(cells):
     assert lefts == sorted(set(lefts))
 
 
-@needs_magic
 def test_ring_is_closed_around_the_pair(cells):
     name = f"guardring_p_{PAIR}"
     layout, cell = read(cells, name)
@@ -55,7 +52,6 @@ def via_rows(layout, cell):
     return [(box.center().x * 0.001, box.center().y * 0.001) for box in (v.bbox() for v in vias.each())]
 
 
-@needs_magic
 def test_pair_fingers_follow_the_pattern(cells):
     layout, cell = read(cells, PAIR)
     depths = {"A": -0.44, "B": -1.04, "D": -1.64}
@@ -69,8 +65,7 @@ def test_pair_fingers_follow_the_pattern(cells):
     assert order == "DABBAD"
 
 
-@needs_magic
-def test_switch_has_three_equal_gates_two_fingers_and_the_dummy(tmp_path):
+def test_switch_has_three_equal_gates_two_fingers_and_the_dummy(tmp_path, magic):
     assert cli.main(["--build", str(tmp_path), "cell", "switch", "--half-dummy"]) == 0
     layout, cell = read(tmp_path, "switch_n_w0p42_hd")
     areas = [gate.area() for gate in gates(layout, cell)]

@@ -1,8 +1,15 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from vitos import cli
 from vitos.cells import diffpair, switch
-from vitos.cells.common import CellError
+from vitos.cells.common import CellError, CellOutput, write_cell
+
+SOURCE = Path(__file__).resolve().parents[1] / "src"
 
 
 @pytest.mark.parametrize("argv", [
@@ -41,3 +48,27 @@ def test_finger_order_follows_pattern():
     assert diffpair.finger_order("ABBA", 8) == "ABBAABBA"
     with pytest.raises(CellError):
         diffpair.finger_order("ABBA", 6)
+
+
+def test_missing_magic_exits_2(tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    run = subprocess.run(
+        [sys.executable, "-m", "vitos.cli", "--build", str(tmp_path / "cells"), "cell", "switch"],
+        capture_output=True, text=True, cwd=tmp_path,
+        env=os.environ | {"PATH": str(empty), "PYTHONPATH": str(SOURCE)},
+    )
+    assert run.returncode == 2
+    message = run.stderr.strip()
+    assert "Magic" in message and "\n" not in message
+    assert not (tmp_path / "cells").exists()
+
+
+def test_failing_magic_run_keeps_its_log(tmp_path, magic):
+    broken = CellOutput("broken", "tech unlock *\nno_such_magic_command\nquit -noprompt\n", "")
+    with pytest.raises(CellError) as error:
+        write_cell(broken, tmp_path)
+    log = tmp_path / "broken.magic.log"
+    assert str(log) in str(error.value)
+    assert "no_such_magic_command" in log.read_text()
+    assert not (tmp_path / "broken").exists()

@@ -57,20 +57,37 @@ def magicrc() -> Path:
 def write_cell(out: CellOutput, build: Path) -> Path:
     """Run Magic in a scratch folder and move the results into place only when all exist."""
     final = build / out.name
+    log = build / f"{out.name}.magic.log"
     rc = magicrc()
+    if shutil.which("magic") is None:
+        raise CellError("Magic is not on PATH, and every cell is drawn by it")
     with tempfile.TemporaryDirectory(prefix="vitos-") as scratch:
         work = Path(scratch)
         (work / f"{out.name}.tcl").write_text(out.tcl)
         (work / f"{out.name}.spice").write_text(out.spice)
-        run = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), f"{out.name}.tcl"],
-            cwd=work, capture_output=True, text=True, timeout=600,
-            stdin=subprocess.DEVNULL,
-        )
-        (work / f"{out.name}.magic.txt").write_text(run.stdout + run.stderr)
-        for suffix in (".mag", ".gds"):
-            if not (work / f"{out.name}{suffix}").is_file():
-                raise CellError(f"Magic wrote no {suffix} for {out.name} (see its log)")
+        try:
+            run = subprocess.run(
+                ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), f"{out.name}.tcl"],
+                cwd=work, capture_output=True, text=True, timeout=600,
+                stdin=subprocess.DEVNULL,
+            )
+            output, problem = run.stdout + run.stderr, None
+        except subprocess.TimeoutExpired as expired:
+            output = "".join(part.decode() if isinstance(part, bytes) else part or ""
+                             for part in (expired.stdout, expired.stderr))
+            problem = "Magic did not finish in 600 s"
+        (work / f"{out.name}.magic.txt").write_text(output)
+        missing = [suffix for suffix in (".mag", ".gds") if not (work / f"{out.name}{suffix}").is_file()]
+        if problem is None and missing:
+            problem = f"Magic wrote no {' or '.join(missing)} for {out.name}"
+
+        # The scratch folder goes with the error, so the log is kept beside the cells.
+        if problem:
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_text(output)
+            raise CellError(f"{problem}; its log is {log}")
+
+        log.unlink(missing_ok=True)
         if final.exists():
             shutil.rmtree(final)
         final.parent.mkdir(parents=True, exist_ok=True)

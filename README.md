@@ -14,6 +14,8 @@ Run the tests:
 
     make test
 
+The tests need Magic, ngspice and the sky130A models, and a test fails with the missing tool's name when one of them is absent.
+
 ## Sign-off
 
 The project needs the `signoff` command. A design is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason. The limits in `signoff/*.limits.toml` are the specification's and are copied unchanged.
@@ -26,7 +28,7 @@ The project needs the `signoff` command. A design is signed off only when the la
 | `vitos cell diffpair --w 1.0 --l 0.5 --fingers 4 --pattern ABBA --dummies 1 [--type n\|p]` | pair with one device instance per finger, dummies at both ends |
 | `vitos cell guardring --around CELL --type p\|n` | closed tap ring around a cell that was already generated |
 
-Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice). Bad parameters stop with a one-line message and exit status 2, and nothing is written.
+Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice). Bad parameters stop with a one-line message and exit status 2, and nothing is written. When Magic is missing or fails, the command also stops with exit status 2, and a failed run leaves Magic's log at `build/cells/NAME.magic.log`, which the message names.
 
 The three cells are drawn, wired and labelled, are clean in DRC, LVS and extraction, and meet their rows after extraction. The mirror and cappair cells are not built yet, so their rows are open items. `signoff/pending` lists each one.
 
