@@ -1,43 +1,66 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from conftest import LIBRARY
 from vitos.bench import render
 from vitos.bench.figures import FigureError, parse
 from vitos.cells import diffpair, switch
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-LIBRARY = PDK / "sky130.lib.spice"
 VDD = 1.8
 EPSILON_OX = 3.9 * 8.854e-12
 
-needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not LIBRARY.is_file(),
-                               reason="ngspice or the sky130A models are missing")
+# As signoff sets ngspice up for sky130, so that a seed draws the same mismatch here as there
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
 
 
-def simulate(folder: Path, name: str, body: str, section: str = "tt") -> str:
+def models(section: str) -> str:
+    """One section of the kit's library as plain cards; ngspice reads these far faster than .lib."""
+    text = LIBRARY.read_text()
+    body = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl", text, re.S | re.M)
+    assert body, f"no section {section} in {LIBRARY}"
+    cards = []
+    for line in body.group(1).splitlines():
+        if line.startswith(".include "):
+            cards.append(f".include {LIBRARY.parent / line.split()[1]}")
+        elif line.startswith(".param "):
+            cards.append(line)
+    return "\n".join(cards)
+
+
+def simulate(folder: Path, name: str, body: str, section: str = "tt", seed: int = 1) -> str:
     """Run one deck in its own folder, on one thread, and return its output."""
     folder = folder / name
     folder.mkdir()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "run.sp"
     title, rest = body.split("\n", 1)
-    deck.write_text(f"{title}\n.lib {LIBRARY} {section}\n.option seed=1\n.param vdd={VDD}\n{rest}")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    deck.write_text(f"{title}\n{models(section)}\n.option seed={seed}\n.param vdd={VDD}\n{rest}")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                         timeout=120, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     assert run.returncode == 0, run.stdout + run.stderr
     return run.stdout
 
 
-def switch_deck(half_dummy: bool) -> str:
-    cell = switch.build(0.42, half_dummy)
-    deck = render.render("switch", cell=cell.name)
+def with_cell(bench: str, cell) -> str:
+    """The rendered deck with the cell's subcircuit in it, as signoff would add it."""
+    deck = render.render(bench, cell=cell.name)
     return deck.replace("\n.control", f"\n{cell.spice}\n.control", 1)
+
+
+def switch_deck(half_dummy: bool) -> str:
+    return with_cell("switch", switch.build(0.42, half_dummy))
 
 
 # rendering
@@ -67,7 +90,7 @@ def test_parser_rejects_garbled_and_missing_figures():
 # device parameters from the kit
 
 @pytest.fixture(scope="module")
-def device(tmp_path_factory):
+def device(tmp_path_factory, kit):
     """Threshold at each source level, oxide, overlap and mobility of one switch finger."""
     body = "\n".join([
         "switch finger",
@@ -97,7 +120,6 @@ def device(tmp_path_factory):
 
 # pedestal
 
-@needs_kit
 def test_pedestal_against_channel_charge(tmp_path, device):
     """Hold step from channel charge and overlap, for the bare switch and with its dummy.
 
@@ -130,7 +152,6 @@ def test_pedestal_against_channel_charge(tmp_path, device):
 
 # on-resistance
 
-@needs_kit
 def test_on_resistance_against_square_law(tmp_path, device):
     """Square law in the linear region, R = 1 / (mu Cox W/L (VGS - VT)), two fingers in parallel.
 
@@ -151,38 +172,58 @@ def test_on_resistance_against_square_law(tmp_path, device):
     assert 0.6 < simulated / hand_kohm < 1.6
 
 
+
 # pair offset
 
-def matching_constant() -> float:
-    text = (PDK / "continuous" / "models_global.spice").read_text()
-    return float(re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*(\S+)", text).group(1))
+PAIR_SAMPLES = 200
+FINGER_SAMPLES = 400
 
 
-@needs_kit
-def test_pair_sigma_against_pelgrom(tmp_path):
-    """Forty copies of the bench in one deck, each with its own mismatch draw.
+def test_pair_sigma_against_single_fingers(tmp_path, kit):
+    """The pair's offset sigma against the whole mismatch of one finger at the bench's bias.
 
-    The kit gives each device a threshold sigma of A / sqrt(W L), in um. Two fingers of W L per side
-    make sigma(GA - GB) = sqrt(2) A / sqrt(2 W L). Oxide mismatch, left out here, adds to it.
+    The pair runs once a seed (1 to 200), as signoff draws its samples. Each finger of the second
+    method is driven to the pair's own source and drain voltages and servoed to a quarter of the
+    tail, so the spread of its VGS holds every mismatch term that the kit applies there, not the
+    threshold alone. A side of two fingers in parallel averages them, so
+
+        sigma(GA - GB) = sqrt(2 sigma_f^2 / 2) = sigma_f
     """
-    samples, w, l = 40, 1.0, 0.5
-    cell = diffpair.build(w, l, 4, "ABBA", 1)
-    deck = render.render("diffpair", cell=cell.name)
-    circuit = deck[deck.index("* equal loads"):deck.index(".control")]
-    copies = []
-    for index in range(samples):
-        copy = circuit
-        for node in ("vdd", "da", "db", "ga", "gb", "s", "cm"):
-            copy = re.sub(rf"(?<=\s){node}(?=\s)", f"{node}_{index}", copy)
-        copy = re.sub(r"^([A-Za-z]\w*)", rf"\g<1>_{index}", copy, flags=re.M)
-        copies.append(copy)
-    prints = "\n".join(f"print v(ga_{i}) - v(gb_{i})" for i in range(samples))
-    body = f"pair offsets\n{cell.spice}\n" + "\n".join(copies) + f"\n.control\nop\n{prints}\n.endc\n.end\n"
+    cell = diffpair.build(1.0, 0.5, 4, "ABBA", 1)
+    deck = with_cell("diffpair", cell).replace(
+        "print offset_mv", "let source = v(s)\nlet drain = v(da)\nprint offset_mv source drain")
 
-    text = simulate(tmp_path, "pair", body, section="tt_mm")
-    offsets = [float(value) * 1000 for value in re.findall(r"^v\(ga_\d+\) - v\(gb_\d+\) = (\S+)", text, re.M)]
-    assert len(offsets) == samples
-    mean = sum(offsets) / samples
-    sigma = math.sqrt(sum((x - mean) ** 2 for x in offsets) / (samples - 1))
-    pelgrom = math.sqrt(2) * matching_constant() / math.sqrt(2 * w * l) * 1000
-    assert 0.7 < sigma / pelgrom < 1.8
+    def pair(seed):
+        text = simulate(tmp_path, f"pair_{seed}", deck, "tt_mm", seed)
+        return parse(text, ["offset_mv", "source", "drain"])
+
+    with ThreadPoolExecutor(os.cpu_count()) as pool:
+        runs = list(pool.map(pair, range(1, PAIR_SAMPLES + 1)))
+    offsets = [run["offset_mv"] for run in runs]
+    source = sum(run["source"] for run in runs) / PAIR_SAMPLES
+    drain = sum(run["drain"] for run in runs) / PAIR_SAMPLES
+
+    # one deck, one draw for each finger
+    tail = render.BENCHES["diffpair"]["tail"]
+    lines = ["single fingers", f"Vs s 0 {source}", f"Vd dref 0 {drain}"]
+    for index in range(FINGER_SAMPLES):
+        lines += [f"I{index} 0 d{index} {{{tail}/4}}",
+                  f"X{index} d{index} g{index} s 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.5",
+                  f"E{index} g{index} 0 d{index} dref 1e4"]
+    lines += [".control", "op"]
+    lines += [f"let vgs{index} = v(g{index}) - v(s)\nprint vgs{index}" for index in range(FINGER_SAMPLES)]
+    lines += [".endc", ".end"]
+    names = [f"vgs{index}" for index in range(FINGER_SAMPLES)]
+    values = parse(simulate(tmp_path, "fingers", "\n".join(lines), "tt_mm"), names)
+    gate_sources = [values[name] * 1000 for name in names]
+
+    sigma_pair = sigma(offsets)
+    sigma_finger = sigma(gate_sources)
+    print(f"pair {sigma_pair:.2f} mV over {PAIR_SAMPLES} seeds, "
+          f"finger {sigma_finger:.2f} mV over {FINGER_SAMPLES} draws at VS {source:.4f} V, VD {drain:.4f} V")
+    assert 0.75 < sigma_pair / sigma_finger < 1.33
+
+
+def sigma(values: list[float]) -> float:
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((x - mean) ** 2 for x in values) / (len(values) - 1))
