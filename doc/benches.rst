@@ -36,6 +36,14 @@ Schematic figures at tt
      - 5.15 mV over 40 samples (-8.1 to 11.6 mV)
      - at most 8.5 mV
      - ``signoff sim signoff/primitives.toml diffpair --schematic --corner tt --samples 40``
+   * - diffpair.offset_mv, sigma
+     - 7.00 mV over 240 samples (-19.0 to 18.8 mV)
+     - at most 8.5 mV
+     - ``signoff sim signoff/primitives.toml diffpair --schematic --corner tt --samples 240``
+
+Sample N is the mismatch that seed N draws, so the 240-sample run holds the
+40 samples of the first one. Those 40 happen to be a low draw. The schematic's
+sigma is near 7.0 mV, and 5.15 mV is not a property of the pair.
 
 Second methods
 ==============
@@ -48,10 +56,24 @@ it. The on-resistance must lie within 0.6 to 1.6 times the square law, once
 the BSIM4 mobility degradation and contact resistance are included; the
 kit's u0 alone gives about a quarter of the simulated value.
 
-The Pelgrom estimate from ``sw_mm_vth0_sky130_fd_pr__nfet_01v8`` is 4.75 mV
-for the pair. The signoff run gives 5.15 mV, but forty copies of the bench in
-one deck with seed 1 give 7.35 mV. That difference has not been explained
-yet, so the test accepts up to 1.8 times the estimate.
+The pair's second method is a single finger. ``test_pair_sigma_against_single_fingers``
+runs the pair bench once for each seed from 1 to 200, as signoff draws its
+samples, and then places 400 single fingers in one deck, each with a draw of
+its own. Every finger is held at the pair's mean source and drain voltages
+and servoed to a quarter of the tail current, so the spread of its VGS holds
+every mismatch term that the kit applies at that bias. A side averages its
+two fingers, so the pair's sigma should equal one finger's. The last run of
+the test (``pytest -s tests/test_benches.py -k pair``) printed 7.08 mV for
+the pair over 200 seeds and 7.59 mV for a finger over 400 draws, a ratio of
+0.93, and the test accepts 0.75 to 1.33.
+
+An earlier form of this test took only the threshold term of the kit,
+``sw_mm_vth0_sky130_fd_pr__nfet_01v8``, which gives 4.75 mV for the pair and
+leaves out about half of the variance. It is gone.
+
+The tests' decks start ngspice as signoff does, with ``set ngbehavior=hsa``,
+so a seed draws the same mismatch in a test as in signoff. Without it the same
+seed draws other values.
 
 Sign-off figures after extraction
 =================================
@@ -81,10 +103,35 @@ only 43 aF. Moving the HOLD rail and the gate rail further from the devices
 brought CLK to HOLD down to 78 aF and the worst pedestal to 1.14 mV. The
 remaining imbalance is still the largest part of the pedestal.
 
-The pair's sigma after extraction (8.28 mV over 40 samples) is well above the
-schematic figure (5.15 mV) and close to the limit. A 300-sample run at tt on
-the extracted netlist (``signoff sim signoff/primitives.toml diffpair --corner
-tt --samples 300``) gave 7.39 mV, with offsets from -20.0 to 20.0 mV, so the
-40-sample figure is partly sampling spread. The 300-sample figure is still
-above the 6.5 mV that the design review's probe found for one instance per
-finger and above the 4.75 mV Pelgrom estimate, and we have not found why.
+The pair's sigma after extraction is 8.28 mV over the 40 fixed samples of
+``signoff run signoff/primitives.toml``, which leaves only 3 % of margin
+against the 8.5 mV limit. A 300-sample run on the extracted netlist
+(``signoff sim signoff/primitives.toml diffpair --corner tt --samples 300``)
+gave 7.39 mV, with offsets from -20.0 to 20.0 mV, which is 13 % under the
+limit. The 40-sample figure is therefore mostly sampling spread, and the
+design margin is the 13 %. The 300-sample figure lies 6 % above the
+schematic's 7.00 mV over 240 samples. Signoff renumbers the devices of an
+extracted netlist, so a seed need not give a finger the same draw there as
+on the schematic, and a sigma over 300 samples carries about 4 % of
+standard error. We have not looked for an extraction effect beyond that.
+
+Rules for the comparator's benches
+==================================
+
+The comparator's benches are not built yet. Two rules from the design review
+(R16 and R17 in doc/design_review.rst) bind them from the start, and each
+has a pending row until its test exists.
+
+Every clocked bench strobes at the design's one strobe delay ts, and the
+decision bench reports the later of two times after the comparison edge.
+The first is X - Y reaching 8 mV for an input 1 mV past the trip point,
+read from a run with LATCH held low, plus the strobe-to-output delay there.
+The second is ts plus the strobe-to-output delay at ts. A bench with ts set
+past the 8 mV crossing must then report a tdec_ns that follows ts.
+
+Every clocked bench starts with X and Y about 200 mV apart and away from
+VCML, set by initial conditions that are released before the first full
+cycle. The operating point at t = 0 would otherwise charge C1 and C2 with
+exactly the preamplifier's offset, and a block whose S3 and S4 never
+conduct would still pass. A bench with S3 and S4 held open must fail the
+offset row.

@@ -12,11 +12,13 @@ ordinary operation, limits and mode changes, and budgets. Where a finding
 quotes a resistance or a sigma from a probe, that figure comes from a
 schematic simulation made for the design review.
 
-We keep the fifteen findings (R1 to R15) in the table below, with the change
-each one caused and the test or run that is meant to catch it. So far only the
-skeleton of the primitive generators exists and nothing of the comparator has
-been built, so none of the tests or runs in the last column exists yet. Each
-entry names the part of the project that will bring it.
+We keep the findings in the table below, with the change each one caused
+and the test or run that is meant to catch it. R1 to R15 come from the three
+readers. R16 and R17 were found later, in a second reading of the plan and
+the specification, with nothing simulated. So far only the switch, pair and
+guard ring cells exist and nothing of the comparator has been built, so most
+tests and runs in the last column do not exist yet. Each such entry names
+the part of the project that will bring it, and signoff/pending lists it.
 
 Findings
 ========
@@ -201,9 +203,9 @@ Findings
        measured, and the generator draws one device instance per finger.
      - The diffpair bench in sign-off (40 samples per corner, extracted,
        8.28 mV at tt) and one 300-sample run at tt on the extracted netlist
-       (7.39 mV), both recorded in doc/benches.rst. The Pelgrom estimate
-       in tests/test_benches.py gives 4.75 mV and accepts up to 1.8 times
-       it, because the gap to the simulated figures is not explained yet.
+       (7.39 mV), both recorded in doc/benches.rst. The second method in
+       tests/test_benches.py compares the pair over 200 seeds with the whole
+       mismatch of a single finger at the bench's bias, within 0.75 to 1.33.
    * - R13
      - A wildcard pending row (``NAME:*``) would hide a regression of a row
        that already passes, because its verdict stays OPEN.
@@ -231,3 +233,43 @@ Findings
      - The systematic offset from the offset bench at each corner. This
        comes with the comparator schematic and benches (issue: comparator
        schematic, timing and design study).
+   * - R16
+     - Nothing bounds the strobe delay ts from above in the decision bench.
+       Take G = 15, d = 0.85, CO = 15 fF and gm1 = 25 uS, so that tau is
+       9 ns, with a latch offset of 9 mV sigma. With ts = 35 ns the gain at
+       the strobe is 15 x 0.85 x (1 - exp(-35/9)) = 12.5, FPN is 0.72 mV
+       and the total with 0.45 mV of TN is 0.85 mV, which passes. The bench
+       still reports the 8 mV crossing at about 8.9 ns, under the limit,
+       while the block decides after 35 ns. Strobed at 8.9 ns the gain is 8
+       and FPN alone is 1.13 mV. Every row passes, and no single strobe
+       time meets them all.
+     - serious
+     - The decision bench reports the larger of the 8 mV crossing plus the
+       strobe-to-output delay there, and ts plus the strobe-to-output delay
+       at ts. Every bench strobes at the same ts.
+     - The decision bench at the three corners, and a bench test with ts set
+       past the 8 mV crossing, in which tdec_ns must follow ts. Both come
+       with the comparator schematic and benches (issue: comparator
+       schematic, timing and design study). Until then
+       ``oos_comparator:spec:decision_time`` and
+       ``oos_comparator:tests:decision_follows_late_strobe`` are pending.
+   * - R17
+     - The operating point at t = 0 charges C1 and C2 with exactly the
+       preamplifier's offset. If S3 and S4 never conduct (VCML = VDD), X and
+       Y start near VDD through leakage and gmin and keep that charge, even
+       through a preceding cycle of the opposite decision, because they
+       float. The measured cycle is then still cancelled apart from S0's
+       pedestal (1.5 mV or less), so offset, function and decision can all
+       pass. The planted fault with S3 open is masked the same way, apart
+       from its unbalanced dummy injection.
+     - serious
+     - Every clocked bench starts from initial conditions that put X and Y
+       about 200 mV apart and away from VCML, and releases them before the
+       first full cycle, so that storage has to remove the error.
+     - The opened storage switch fault must fail
+       ``spec:offset_every_sample``, and a bench test with S3 and S4 held
+       open must fail the offset row. Both come with the comparator
+       (issue: comparator schematic, timing and design study, and the
+       layout issue for the fault). Until then
+       ``oos_comparator:faults:opened_storage_switch`` and
+       ``oos_comparator:tests:offset_fails_with_storage_open`` are pending.
