@@ -172,7 +172,6 @@ def test_on_resistance_against_square_law(tmp_path, device):
     assert 0.6 < simulated / hand_kohm < 1.6
 
 
-
 # pair offset
 
 PAIR_SAMPLES = 200
