@@ -1,27 +1,45 @@
 PYTHON ?= python3
 VITOS ?= PYTHONPATH=src $(PYTHON) -m vitos.cli
 CELLS := build/cells
-
-SWITCH := switch_n_w0p42_hd
-PAIR := diffpair_n_w1p00_l0p50_f4_abba_d1
-RING := guardring_p_$(PAIR)
+GENERATORS := $(wildcard src/vitos/cells/*.py)
 
 .PHONY: all cells test signoff clean
 
 all: cells
 
-cells: $(CELLS)/$(SWITCH)/$(SWITCH).gds $(CELLS)/$(PAIR)/$(PAIR).gds $(CELLS)/$(RING)/$(RING).gds
+# cell NAME, ARGUMENTS: one primitive drawn by vitos
+define cell
+CELL_LIST += $(CELLS)/$(1)/$(1).gds
+$(CELLS)/$(1)/$(1).gds: $(GENERATORS)
+	$(VITOS) cell $(2)
+endef
 
-GENERATORS := $(wildcard src/vitos/cells/*.py)
+# ring TYPE, INNER: a guard ring around a cell listed above
+define ring
+CELL_LIST += $(CELLS)/guardring_$(1)_$(2)/guardring_$(1)_$(2).gds
+$(CELLS)/guardring_$(1)_$(2)/guardring_$(1)_$(2).gds: $(CELLS)/$(2)/$(2).gds
+	$(VITOS) cell guardring --around $(2) --type $(1)
+endef
 
-$(CELLS)/$(SWITCH)/$(SWITCH).gds: $(GENERATORS)
-	$(VITOS) cell switch --w 0.42 --half-dummy
+# the cells in signoff/primitives.toml
+$(foreach type,n p,\
+  $(eval $(call cell,diffpair_$(type)_w0p42_l0p15_f2_abab_d0,diffpair --w 0.42 --l 0.15 --fingers 2 --pattern ABAB --dummies 0 --type $(type)))\
+  $(eval $(call cell,diffpair_$(type)_w0p42_l0p15_f2_abab_d1,diffpair --w 0.42 --l 0.15 --fingers 2 --pattern ABAB --dummies 1 --type $(type)))\
+  $(eval $(call cell,diffpair_$(type)_w1p00_l0p50_f4_abba_d1,diffpair --w 1.0 --l 0.5 --fingers 4 --pattern ABBA --dummies 1 --type $(type)))\
+  $(eval $(call cell,diffpair_$(type)_w2p00_l1p00_f8_abba_d2,diffpair --w 2.0 --l 1.0 --fingers 8 --pattern ABBA --dummies 2 --type $(type)))\
+  $(eval $(call cell,diffpair_$(type)_w10p00_l4p00_f16_abba_d2,diffpair --w 10.0 --l 4.0 --fingers 16 --pattern ABBA --dummies 2 --type $(type)))\
+  $(eval $(call cell,switch_$(type)_w0p42,switch --w 0.42 --type $(type)))\
+  $(eval $(call cell,switch_$(type)_w0p42_hd,switch --w 0.42 --half-dummy --type $(type)))\
+  $(eval $(call cell,switch_$(type)_w1p00,switch --w 1.0 --type $(type)))\
+  $(eval $(call cell,switch_$(type)_w1p00_hd,switch --w 1.0 --half-dummy --type $(type)))\
+  $(eval $(call cell,switch_$(type)_w10p00,switch --w 10.0 --type $(type)))\
+  $(eval $(call cell,switch_$(type)_w10p00_hd,switch --w 10.0 --half-dummy --type $(type))))
 
-$(CELLS)/$(PAIR)/$(PAIR).gds: $(GENERATORS)
-	$(VITOS) cell diffpair --w 1.0 --l 0.5 --fingers 4 --pattern ABBA --dummies 1
+$(foreach type,n p,\
+  $(foreach inner,diffpair_n_w1p00_l0p50_f4_abba_d1 diffpair_p_w1p00_l0p50_f4_abba_d1 switch_n_w0p42_hd switch_p_w0p42_hd,\
+    $(eval $(call ring,$(type),$(inner)))))
 
-$(CELLS)/$(RING)/$(RING).gds: $(CELLS)/$(PAIR)/$(PAIR).gds
-	$(VITOS) cell guardring --around $(PAIR) --type p
+cells: $(CELL_LIST)
 
 test:
 	$(PYTHON) -m pytest -q tests

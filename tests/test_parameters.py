@@ -6,23 +6,33 @@ from pathlib import Path
 import pytest
 
 from vitos import cli
-from vitos.cells import diffpair, switch
-from vitos.cells.common import CellError, CellOutput, write_cell
+from vitos.cells import diffpair, guardring, rules, switch, tcl
+from vitos.cells.common import STEP, WIDTH, CellError, CellOutput, write_cell
 
 SOURCE = Path(__file__).resolve().parents[1] / "src"
 
 
 @pytest.mark.parametrize("argv", [
     ["cell", "switch", "--w", "0.41"],
+    ["cell", "switch", "--w", "10.01"],
+    ["cell", "switch", "--w", "0.425"],
     ["cell", "switch", "--type", "x"],
     ["cell", "diffpair", "--w", "0.41"],
+    ["cell", "diffpair", "--w", "10.01"],
     ["cell", "diffpair", "--l", "0.14"],
+    ["cell", "diffpair", "--l", "4.01"],
+    ["cell", "diffpair", "--l", "0.155"],
     ["cell", "diffpair", "--fingers", "3"],
     ["cell", "diffpair", "--fingers", "2"],
+    ["cell", "diffpair", "--fingers", "1", "--pattern", "ABAB"],
+    ["cell", "diffpair", "--fingers", "18", "--pattern", "ABAB"],
     ["cell", "diffpair", "--pattern", "AABB"],
     ["cell", "diffpair", "--dummies", "-1"],
+    ["cell", "diffpair", "--dummies", "3"],
+    ["cell", "diffpair", "--type", "x"],
     ["cell", "guardring", "--around", "no_such_cell"],
     ["cell", "guardring", "--around", "no_such_cell", "--type", "x"],
+    ["cell", "guardring", "--around", "guardring_p_diffpair_n_w1p00_l0p50_f4_abba_d1"],
 ])
 def test_bad_parameters_exit_2_and_write_nothing(tmp_path, capsys, argv):
     build = tmp_path / "cells"
@@ -34,7 +44,21 @@ def test_bad_parameters_exit_2_and_write_nothing(tmp_path, capsys, argv):
 
 def test_sizes_at_the_limits_are_accepted():
     assert switch.build(0.42, True).name == "switch_n_w0p42_hd"
-    assert diffpair.build(0.42, 0.15, 4, "ABBA", 1).name == "diffpair_n_w0p42_l0p15_f4_abba_d1"
+    assert switch.build(10.0, False, "p").name == "switch_p_w10p00"
+    assert diffpair.build(0.42, 0.15, 2, "ABAB", 0).name == "diffpair_n_w0p42_l0p15_f2_abab_d0"
+    assert diffpair.build(10.0, 4.0, 16, "ABBA", 2, "p").name == "diffpair_p_w10p00_l4p00_f16_abba_d2"
+
+
+def test_widest_row_is_within_tap_distance_of_its_strip():
+    """The tap strip runs under the whole row, so the reach is the diffusion's top above it."""
+    for strip in (diffpair.STRIP_TOP, switch.STRIP_TOP):
+        reach = tcl.ROW_BOTTOM + WIDTH[1] - strip
+        assert reach < rules.TAP_DISTANCE
+
+
+def test_switch_without_dummy_has_no_clk_b_port():
+    assert ".subckt switch_n_w0p42 IN HOLD CLK B\n" in switch.build(0.42, False).spice
+    assert ".subckt switch_n_w0p42_hd IN HOLD CLK CLK_B B\n" in switch.build(0.42, True).spice
 
 
 def test_wrong_kit_stops(tmp_path, monkeypatch, capsys):
@@ -46,6 +70,7 @@ def test_wrong_kit_stops(tmp_path, monkeypatch, capsys):
 
 def test_finger_order_follows_pattern():
     assert diffpair.finger_order("ABBA", 8) == "ABBAABBA"
+    assert diffpair.finger_order("ABAB", 2) == "AB"
     with pytest.raises(CellError):
         diffpair.finger_order("ABBA", 6)
 
@@ -72,3 +97,28 @@ def test_failing_magic_run_keeps_its_log(tmp_path, magic):
     assert str(log) in str(error.value)
     assert "no_such_magic_command" in log.read_text()
     assert not (tmp_path / "broken").exists()
+
+
+@pytest.mark.parametrize("cell, ranges", [
+    ("switch", ["0.42 to 10"]),
+    ("diffpair", ["0.42 to 10", "0.15 to 4", "2 to 16", "0 to 2"]),
+])
+def test_help_states_the_ranges(capsys, cell, ranges):
+    with pytest.raises(SystemExit):
+        cli.main(["cell", cell, "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    for accepted in ranges:
+        assert accepted in text
+
+
+def test_drawing_choices_keep_the_rules():
+    """Gaps and widths that the generators choose, against the rules that they must keep."""
+    assert tcl.ROW_GAP >= rules.DIFF_SPACING
+    assert tcl.GATE_PAD_GAP >= rules.MET1_SPACING
+    assert diffpair.RAIL_PITCH - rules.VIA1_LONG_SIDE >= rules.MET2_SPACING
+    assert switch.CLOCK_RAIL - rules.VIA1_LONG_SIDE - switch.CLOCK_B_PAD >= rules.MET2_SPACING
+    assert rules.LI_PAD_LONG >= rules.LI_WIDTH and rules.VIA1_SIDE >= rules.MET1_WIDTH
+    assert guardring.SPACING >= rules.PTAP_TO_NWELL
+    well = max(rules.NWELL_OVER_NTAP, (rules.NWELL_WIDTH - rules.TAP_WIDTH) / 2)
+    assert guardring.SPACING - well >= rules.NDIFF_TO_NWELL
+    assert abs(STEP / 2 / rules.GRID - round(STEP / 2 / rules.GRID)) < 1e-9

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .cells import diffpair, guardring, switch
-from .cells.common import CellError, write_cell
+from .cells.common import LENGTH, WIDTH, CellError, write_cell
 
 
 def parser() -> argparse.ArgumentParser:
@@ -14,23 +14,28 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", required=True)
     cell = commands.add_parser("cell", help="generate a primitive cell")
     kinds = cell.add_subparsers(dest="cell", required=True)
+    width = f"device width in um, {WIDTH[0]:g} to {WIDTH[1]:g} in steps of 0.01"
+    length = f"device length in um, {LENGTH[0]:g} to {LENGTH[1]:g} in steps of 0.01"
 
-    sw = kinds.add_parser("switch")
-    sw.add_argument("--w", type=float, default=0.42)
-    sw.add_argument("--half-dummy", action="store_true")
-    sw.add_argument("--type", dest="kind", default="n")
+    sw = kinds.add_parser("switch", help="two switch fingers and an optional half dummy on HOLD")
+    sw.add_argument("--w", type=float, default=0.42, help=width)
+    sw.add_argument("--half-dummy", action="store_true", help="add the dummy, gate CLK_B")
+    sw.add_argument("--type", dest="kind", default="n", help="n or p")
 
-    dp = kinds.add_parser("diffpair")
-    dp.add_argument("--w", type=float, default=1.0)
-    dp.add_argument("--l", type=float, default=0.5)
-    dp.add_argument("--fingers", type=int, default=4)
-    dp.add_argument("--pattern", default="ABBA")
-    dp.add_argument("--dummies", type=int, default=1)
-    dp.add_argument("--type", dest="kind", default="n")
+    dp = kinds.add_parser("diffpair", help="pair with one device instance per finger")
+    dp.add_argument("--w", type=float, default=1.0, help=width)
+    dp.add_argument("--l", type=float, default=0.5, help=length)
+    dp.add_argument("--fingers", type=int, default=4,
+                    help=f"{diffpair.FINGERS[0]} to {diffpair.FINGERS[1]}, a multiple of the pattern's length")
+    dp.add_argument("--pattern", default="ABBA", help=" or ".join(diffpair.PATTERNS))
+    dp.add_argument("--dummies", type=int, default=1,
+                    help=f"dummies at each end, {diffpair.DUMMIES[0]} to {diffpair.DUMMIES[1]}")
+    dp.add_argument("--type", dest="kind", default="n", help="n or p")
 
-    gr = kinds.add_parser("guardring")
-    gr.add_argument("--around", required=True)
-    gr.add_argument("--type", dest="kind", default="p")
+    gr = kinds.add_parser("guardring", help="closed tap ring around a generated switch or pair")
+    gr.add_argument("--around", required=True, help="name of a cell under the build folder")
+    gr.add_argument("--type", dest="kind", default="p",
+                    help="p (p+ taps) or n (n+ taps in n-well)")
     return top
 
 

@@ -7,9 +7,12 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-MIN_WIDTH = 0.42
-MIN_LENGTH = 0.15
 KIT = "sky130A"
+
+# accepted device sizes, in um, on a 0.01 um step so that names stay unique
+WIDTH = (0.42, 10.0)
+LENGTH = (0.15, 4.0)
+STEP = 0.01
 
 
 class CellError(Exception):
@@ -34,15 +37,18 @@ def check_type(kind: str) -> str:
     return kind
 
 
+def check_range(what: str, value: float, limits: tuple[float, float], unit: str = "") -> None:
+    low, high = limits
+    if not low - 1e-9 <= value <= high + 1e-9:
+        raise CellError(f"{what} {value:g}{unit} is outside {low:g} to {high:g}{unit}")
+
+
 def check_size(w: float, l: float | None = None) -> None:
-    if w < MIN_WIDTH - 1e-9:
-        raise CellError(f"width {w} um is under the minimum {MIN_WIDTH} um")
-    if l is not None and l < MIN_LENGTH - 1e-9:
-        raise CellError(f"length {l} um is under the minimum {MIN_LENGTH} um")
-
-
-def device_model(kind: str) -> str:
-    return f"sky130_fd_pr__{kind}fet_01v8"
+    sizes = [("width", w, WIDTH)] + ([("length", l, LENGTH)] if l is not None else [])
+    for what, value, limits in sizes:
+        check_range(what, value, limits, " um")
+        if abs(value / STEP - round(value / STEP)) > 1e-6:
+            raise CellError(f"{what} {value:g} um is not a multiple of {STEP:g} um")
 
 
 def magicrc() -> Path:

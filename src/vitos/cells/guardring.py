@@ -3,13 +3,9 @@
 from pathlib import Path
 
 from .common import CellError, CellOutput
-from . import tcl
+from . import rules, tcl
 
 SPACING = 0.6
-CONTACT = 0.17
-DIFF_SURROUND = 0.12
-LI_SURROUND = 0.08
-NWELL_SURROUND = 0.18
 LAYERS = {
     "p": {"diff": "psd", "contact": "psc", "rail": "VSS"},
     "n": {"diff": "nsd", "contact": "nsc", "rail": "VDD"},
@@ -45,11 +41,26 @@ set urx [expr {{$urx * 0.005 + {spacing} + {width}}}]
 set ury [expr {{$ury * 0.005 + {spacing} + {width}}}]
 {well}ring $llx $lly $urx $ury {width} {diff}
 ring [expr {{$llx + {surround}}}] [expr {{$lly + {surround}}}] [expr {{$urx - {surround}}}] [expr {{$ury - {surround}}}] {contact} {contact_layer}
-ring [expr {{$llx + {surround} - {li}}}] [expr {{$lly + {surround} - {li}}}] [expr {{$urx - {surround} + {li}}}] [expr {{$ury - {surround} + {li}}}] {li_width} li
-set mark [expr {{$llx + {surround} + {contact} / 2.0}}]
-box ${{mark}}um [expr {{($lly + $ury) / 2.0}}]um ${{mark}}um [expr {{($lly + $ury) / 2.0}}]um
-label {rail} FreeSans 0.1um 0 0 0 c li
+ring [expr {{$llx + {li_inset}}}] [expr {{$lly + {li_inset}}}] [expr {{$urx - {li_inset}}}] [expr {{$ury - {li_inset}}}] {li_width} li
+set x [expr {{$llx + {width} / 2.0}}]
+set y [expr {{($lly + $ury) / 2.0}}]
+box [expr {{$x - {cut}}}]um [expr {{$y - {cut}}}]um [expr {{$x + {cut}}}]um [expr {{$y + {cut}}}]um
+paint mcon
+box [expr {{$x - {pad}}}]um [expr {{$y - {pad}}}]um [expr {{$x + {pad}}}]um [expr {{$y + {pad}}}]um
+paint metal1
+box ${{x}}um ${{y}}um ${{x}}um ${{y}}um
+label {rail} FreeSans 0.1um 0 0 0 c metal1
 port make
+"""
+
+# An n ring around p devices shares their well, so the well is filled across it.
+FILLED_WELL = """\
+box [expr {{$llx - {margin}}}]um [expr {{$lly - {margin}}}]um [expr {{$urx + {margin}}}]um [expr {{$ury + {margin}}}]um
+paint nwell
+"""
+
+WELL_RING = """\
+ring [expr {{$llx - {margin}}}] [expr {{$lly - {margin}}}] [expr {{$urx + {margin}}}] [expr {{$ury + {margin}}}] {width} nwell
 """
 
 
@@ -74,35 +85,44 @@ def copy_labels(mag: Path) -> str:
 def build(around: str, kind: str, cells: Path) -> CellOutput:
     if kind not in LAYERS:
         raise CellError(f"unknown ring type '{kind}' (use p or n)")
+    if around.startswith("guardring_"):
+        raise CellError(f"'{around}' already has a ring (put the ring around the cell inside it)")
     child = cells / around / f"{around}.mag"
-    if not child.is_file():
-        raise CellError(f"no generated cell '{around}' under {cells} to put a ring around")
-    layers = LAYERS[kind]
     inner = cells / around / f"{around}.spice"
-    spice = inner.read_text() if inner.is_file() else ""
+    if not child.is_file() or not inner.is_file():
+        raise CellError(f"no generated cell '{around}' under {cells} to put a ring around")
+    spice = inner.read_text()
     ports = ""
     for line in spice.splitlines():
         if line.lower().startswith(".subckt"):
             ports = " ".join(line.split()[2:])
+    found = {device for device in ("n", "p") if f"{device}fet" in spice}
+    if len(found) != 1 or "B" not in ports.split():
+        raise CellError(f"'{around}' is not a one-type primitive with a bulk port B")
 
-    # A p ring around NMOS devices sits on their own bulk, the substrate.
-    rail = layers["rail"]
-    if kind == "p" and "nfet" in spice and ports.split()[-1:] == ["B"]:
-        rail = "B"
-    width = CONTACT + 2 * DIFF_SURROUND
-    name = f"guardring_{kind}_{around}"
+    # A ring of the bulk's own type sits on that bulk (substrate or well) and
+    # takes the cell's port B; otherwise it is a rail of its own.
+    layers = LAYERS[kind]
+    on_bulk = found != {kind}
+    rail = "B" if on_bulk else layers["rail"]
+    width = rules.TAP_WIDTH
     well = ""
-    if kind == "n":
-        well = (f"ring [expr {{$llx - {NWELL_SURROUND}}}] [expr {{$lly - {NWELL_SURROUND}}}] "
-                f"[expr {{$urx + {NWELL_SURROUND}}}] [expr {{$ury + {NWELL_SURROUND}}}] "
-                f"{width + 2 * NWELL_SURROUND:.3f} nwell\n")
+    if kind == "n" and on_bulk:
+        well = FILLED_WELL.format(margin=rules.NWELL_OVER_NTAP)
+    elif kind == "n":
+        margin = max(rules.NWELL_OVER_NTAP, (rules.NWELL_WIDTH - width) / 2)
+        well = WELL_RING.format(margin=f"{margin:.3f}", width=f"{width + 2 * margin:.3f}")
+    name = f"guardring_{kind}_{around}"
     body = RING.format(
-        top=name, child=around, spacing=SPACING, width=f"{width:.3f}", diff=layers["diff"],
-        well=well, surround=DIFF_SURROUND, contact=CONTACT, contact_layer=layers["contact"],
-        li=LI_SURROUND, li_width=f"{CONTACT + 2 * LI_SURROUND:.3f}", rail=rail,
+        top=name, child=around, spacing=SPACING, width=f"{width:.3f}", well=well,
+        diff=layers["diff"], surround=rules.TAP_ENCLOSURE, contact=rules.LICON,
+        contact_layer=layers["contact"], li_inset=rules.TAP_ENCLOSURE - rules.LI_END_ENCLOSURE,
+        li_width=f"{rules.LI_PAD_LONG:.3f}", cut=rules.MCON / 2, pad=rules.MCON_PAD_LONG / 2,
+        rail=rail,
     )
     script = (f"path search [concat [path search] {child.parent.resolve()}]\n"
-              + tcl.HEADER + body + tcl.FOOTER.format(top=name, wiring=copy_labels(child)))
+              + tcl.HEADER + body + tcl.FLATTEN.format(top=name) + copy_labels(child)
+              + tcl.SAVE.format(top=name))
 
     netlist = "\n".join([
         spice.rstrip(),

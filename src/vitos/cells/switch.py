@@ -1,21 +1,28 @@
 """Sampling switch with a half-size dummy on the held node."""
 
-from .common import CellError, CellOutput, check_size, check_type, device_model, number
-from . import tcl
+from .common import CellOutput, check_size, check_type, number
+from . import rules, tcl
 
 LENGTH = 0.15
-PORTS = "IN HOLD CLK CLK_B B"
+PORTS = "IN HOLD CLK B"
+PORTS_WITH_DUMMY = "IN HOLD CLK CLK_B B"
+
+# metal2 rails below the row, as their bottom edges
+CLOCK_RAIL = -0.6
+CLOCK_B_PAD = CLOCK_RAIL - rules.VIA1_LONG_SIDE - 2 * rules.MET2_SPACING
+STRIP_TOP = CLOCK_B_PAD - 0.3
+HOLD_RAIL_GAP = 0.35
 
 
 def build(w: float = 0.42, half_dummy: bool = False, kind: str = "n") -> CellOutput:
     check_type(kind)
-    check_size(w, LENGTH)
+    check_size(w)
     name = f"switch_{kind}_w{number(w)}" + ("_hd" if half_dummy else "")
-    model = device_model(kind)
+    model = tcl.model(kind)
 
     lines = [
         f"* {name}: written by vitos.cells.switch",
-        f".subckt {name} {PORTS}",
+        f".subckt {name} {PORTS_WITH_DUMMY if half_dummy else PORTS}",
         f"XS1 IN CLK HOLD B {model} w={w} l={LENGTH}",
         f"XS2 IN CLK HOLD B {model} w={w} l={LENGTH}",
     ]
@@ -23,62 +30,60 @@ def build(w: float = 0.42, half_dummy: bool = False, kind: str = "n") -> CellOut
         lines.append(f"XD1 HOLD CLK_B HOLD B {model} w={w} l={LENGTH}")
     lines += [".ends", ""]
 
-    script = [tcl.HEADER]
+    # The dummy sits between the two switch fingers, so the cell is mirror
+    # symmetric and CLK and CLK_B see the same wiring around HOLD.
     pitch = tcl.finger_pitch(LENGTH)
-    fingers = ["S1", "S2"] + (["D1"] if half_dummy else [])
-    for index, finger in enumerate(fingers):
-        script.append(tcl.device(name, model, w, LENGTH, index * pitch, extra="topc 0"))
-    script.append(tcl.FOOTER.format(top=name, wiring=wiring(w, pitch, half_dummy)))
-    return CellOutput(name, "".join(script), "\n".join(lines))
+    xs = [index * pitch for index in range(3 if half_dummy else 2)]
+    script = tcl.HEADER + tcl.devices(name, kind, w, LENGTH, xs)
+    script += tcl.footer(name, wiring(xs, w, half_dummy, kind), kind)
+    return CellOutput(name, script, "\n".join(lines))
 
 
-def wiring(w: float, pitch: float, half_dummy: bool) -> str:
-    """Straps for S1 (IN to HOLD), S2 (HOLD to IN) and the dummy (HOLD on both sides)."""
+def wiring(xs: list[float], w: float, half_dummy: bool, kind: str) -> str:
+    """HOLD on metal1 above the row, IN on metal2 across it, the clocks on metal2 below."""
     width = tcl.unit_width(LENGTH)
-    pad_bottom, pad_top = 0.44, 0.44 + w
-    middle = (pad_bottom + pad_top) / 2
-
-    left = tcl.left_pad
-
-    def right(x):
-        return tcl.right_pad(x, LENGTH)
-
-    def gate(x):
-        return x + width / 2 - 0.145, x + width / 2 + 0.145
-
-    xs = [0.0, pitch] + ([2 * pitch] if half_dummy else [])
-    hold_pads = [right(xs[0]), left(xs[1])] + ([left(xs[2]), right(xs[2])] if half_dummy else [])
-    in_pads = [left(xs[0]), right(xs[1])]
+    top = tcl.ROW_BOTTOM + w
+    middle = tcl.ROW_BOTTOM + w / 2
+    half = rules.VIA1_SIDE / 2
+    first, last = xs[0], xs[-1]
     out = []
 
-    # HOLD rail on metal1 above the devices
-    rail = pad_top + 0.6
-    for x1, x2 in hold_pads:
-        out.append(tcl.rect("metal1", x1, pad_bottom, x2, rail + 0.26))
-    out.append(tcl.rect("metal1", hold_pads[0][0], rail, hold_pads[-1][1], rail + 0.26))
-    out.append(tcl.label("HOLD", "metal1", hold_pads[0][0] + 0.1, rail + 0.13))
+    def centre(pad):
+        return (pad[0] + pad[1]) / 2
 
-    # IN on metal2 across the row
-    for x1, x2 in in_pads:
-        centre = (x1 + x2) / 2
-        out.append(tcl.rect("via1", centre - 0.13, middle - 0.16, centre + 0.13, middle + 0.16))
-    out.append(tcl.rect("metal2", in_pads[0][0] - 0.015, middle - 0.16, in_pads[1][1] + 0.015, middle + 0.16))
-    out.append(tcl.label("IN", "metal2", in_pads[0][0] + 0.1, middle))
-
-    # gate rails on metal1 below the devices
-    low = -0.65
-    for x in xs:
-        g1, g2 = gate(x)
-        out.append(tcl.rect("metal1", g1, low, g2, 0.28))
-    out.append(tcl.rect("metal1", gate(xs[0])[0], low, gate(xs[1])[1], low + 0.26))
-    out.append(tcl.label("CLK", "metal1", gate(xs[0])[0] + 0.1, low + 0.13))
+    # HOLD: the inner diffusions, up to one metal1 rail
+    hold = [tcl.right_pad(first, LENGTH), tcl.left_pad(last)]
     if half_dummy:
-        out.append(tcl.label("CLK_B", "metal1", sum(gate(xs[2])) / 2, low + 0.13))
+        hold[1:1] = [tcl.left_pad(xs[1]), tcl.right_pad(xs[1], LENGTH)]
+    rail = top + HOLD_RAIL_GAP
+    for x1, x2 in hold:
+        out.append(tcl.rect("metal1", x1, tcl.ROW_BOTTOM, x2, rail + rules.VIA1_SIDE))
+    out.append(tcl.rect("metal1", hold[0][0], rail, hold[-1][1], rail + rules.VIA1_SIDE))
+    out.append(tcl.label("HOLD", "metal1", centre(hold[0]), rail + rules.VIA1_SIDE / 2))
 
-    # substrate tap beside the row
-    tap = xs[-1] + width + 0.4
-    out.append(tcl.rect("psd", tap, pad_bottom, tap + 0.41, pad_top))
-    out.append(tcl.rect("psc", tap + 0.12, middle - 0.085, tap + 0.29, middle + 0.085))
-    out.append(tcl.rect("li", tap + 0.12, middle - 0.165, tap + 0.29, middle + 0.165))
-    out.append(tcl.label("B", "li", tap + 0.205, middle))
+    # IN: the outer diffusions, joined on metal2 across the row
+    inputs = [centre(tcl.left_pad(first)), centre(tcl.right_pad(last, LENGTH))]
+    low = middle - rules.VIA1_LONG_SIDE / 2
+    for x in inputs:
+        out.append(tcl.via1(x, low))
+    out.append(tcl.rect("metal2", inputs[0] - half, low, inputs[1] + half, low + rules.VIA1_LONG_SIDE))
+    out.append(tcl.label("IN", "metal2", inputs[0], middle))
+
+    # CLK on the outer gates, CLK_B on the dummy's between them
+    clocks = [first + width / 2, last + width / 2]
+    for x in clocks:
+        out.append(tcl.rect("metal1", x - half, CLOCK_RAIL, x + half, tcl.gate_top()))
+        out.append(tcl.via1(x, CLOCK_RAIL))
+    out.append(tcl.rail("CLK", "metal2", clocks[0], clocks[1], CLOCK_RAIL))
+    if half_dummy:
+        x = xs[1] + width / 2
+        out.append(tcl.rect("metal1", x - half, CLOCK_B_PAD, x + half, tcl.gate_top()))
+        out.append(tcl.via1(x, CLOCK_B_PAD))
+        out.append(tcl.rail("CLK_B", "metal2", x, x, CLOCK_B_PAD))
+
+    # tap strip under the row, tied out at its left end
+    out.append(tcl.tap_strip(kind, first, last + width, STRIP_TOP))
+    strip = STRIP_TOP - rules.TAP_WIDTH / 2
+    out.append(tcl.mcon_pad(clocks[0], strip))
+    out.append(tcl.label("B", "metal1", clocks[0], strip))
     return "".join(out)
