@@ -88,7 +88,7 @@ netlists, worst of the three corners.
      - Figure
      - Limit
    * - switch_pedestal
-     - 1.14 mV at ss_1v62_85C (0.48 to 1.14 mV over the corners)
+     - 0.93 mV at ff_1v98_m40C
      - at most 1.5 mV
    * - switch_ron
      - 3.62 kOhm at ss_1v62_85C
@@ -97,11 +97,43 @@ netlists, worst of the three corners.
      - 8.28 mV at tt, 40 samples
      - at most 8.5 mV
 
-The pedestal rose from 0.13 mV on the schematic to 1.6 mV in the first
-layout, because the wiring coupled CLK to HOLD about 95 aF and CLK_B to HOLD
-only 43 aF. Moving the HOLD rail and the gate rail further from the devices
-brought CLK to HOLD down to 78 aF and the worst pedestal to 1.14 mV. The
-remaining imbalance is still the largest part of the pedestal.
+The pedestal at each corner, from ``signoff sim signoff/primitives.toml
+switch --corner C`` on the extracted netlist and with ``--schematic`` on the
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted
+     - Schematic
+   * - tt
+     - 0.20 mV
+     - 0.13 mV
+   * - ss_1v62_85C
+     - 0.07 mV
+     - 0.00 mV
+   * - ff_1v98_m40C
+     - 0.93 mV
+     - 0.89 mV
+
+The first layout of the switch left 1.6 mV, because its wiring coupled CLK
+to HOLD about 95 aF and CLK_B to HOLD only 43 aF. The dummy now sits between
+the two switch fingers, so the cell is mirror symmetric about the dummy's
+gate. Each clock sees two diffusions on HOLD beside its gates, both clocks
+reach their metal2 rails the same way, and the HOLD rail above the row
+crosses no gate. Magic's extraction now gives 40.5 aF from CLK and 43.1 aF
+from CLK_B at w 0.42 um (NMOS), and ``tests/test_extracted.py`` holds the two
+within 20 % of each other for both types at w 0.42 and 1.0 um. The wiring
+adds 0.03 to 0.07 mV to the schematic's pedestal, and the ff figure is
+the devices' own charge split at -40 C.
+
+The coupling that the test reads from the extracted netlist is checked
+against a second simulation. With both clocks low, a 1 V AC source on one
+clock drives a current into HOLD, which a source holds at 0.75 V. The
+current of the extracted netlist minus that of the schematic is the wiring
+alone, and it matched the netlist's capacitors to 0.1 % on the last run
+(40.52 and 43.06 aF).
 
 The pair's sigma after extraction is 8.28 mV over the 40 fixed samples of
 ``signoff run signoff/primitives.toml``, which leaves only 3 % of margin

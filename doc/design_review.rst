@@ -214,8 +214,9 @@ Findings
        lock's pending list is narrowed as parts land.
      - signoff/pending holds exact keys only (``NAME:CHECK:ITEM``), and the
        fault ``halved_switch_dummy`` in signoff/primitives.toml must fail
-       ``spec:switch_pedestal`` (8.3 mV planted, against a 1.14 mV worst
-       figure on the design).
+       ``spec:switch_pedestal`` (6.8 mV planted, against a 0.93 mV worst
+       figure on the design, in the last ``signoff run
+       signoff/primitives.toml``).
    * - R14
      - The figure names in the total-noise goal were not checked, and
        validate accepts any name.
