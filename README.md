@@ -47,4 +47,4 @@ Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is wr
 
 ## CI
 
-`.ci/run` installs the Python packages into a virtual environment, builds the cells, runs the tests, runs `signoff run signoff/primitives.toml` and prints the open items. Measured with `.ci/run` on a clean clone, with an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine): install 8 s, build 2 s, tests 22 s, primitives sign-off with its two faults 14 s, 46 s in all.
+`.ci/run` installs the Python packages into a virtual environment, builds the cells, runs the tests, runs `signoff run signoff/primitives.toml` and prints the open items. Measured with `.ci/run` on a clean clone, with an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine): install 8 s, build 5 s, tests 27 s, primitives sign-off with its two faults 35 s, 75 s in all.
