@@ -73,8 +73,7 @@ def wiring(row: list[str], xs: list[float], w: float, l: float, kind: str) -> st
     for net, centres in columns.items():
         y = heights[net]
         for centre in centres:
-            out.append(tcl.rect("metal1", centre - half, tcl.ROW_BOTTOM, centre + half, y + rules.VIA1_LONG_SIDE))
-            out.append(tcl.via1(centre, y))
+            out.append(tcl.column(centre, tcl.ROW_BOTTOM, y + rules.VIA1_LONG_SIDE, y))
         out.append(tcl.rail(net, "metal2", min(centres), max(centres), y))
 
     # gates below the row
@@ -85,8 +84,7 @@ def wiring(row: list[str], xs: list[float], w: float, l: float, kind: str) -> st
     for net, centres in gates.items():
         y = GATE_RAILS[net]
         for centre in centres:
-            out.append(tcl.rect("metal1", centre - half, y, centre + half, tcl.gate_top()))
-            out.append(tcl.via1(centre, y))
+            out.append(tcl.column(centre, y, tcl.gate_top(), y))
         out.append(tcl.rail(net, "metal2", min(centres), max(centres), y))
 
     # tap strip under the whole row, so that every diffusion is near a tap

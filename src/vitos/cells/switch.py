@@ -72,13 +72,11 @@ def wiring(xs: list[float], w: float, half_dummy: bool, kind: str) -> str:
     # CLK on the outer gates, CLK_B on the dummy's between them
     clocks = [first + width / 2, last + width / 2]
     for x in clocks:
-        out.append(tcl.rect("metal1", x - half, CLOCK_RAIL, x + half, tcl.gate_top()))
-        out.append(tcl.via1(x, CLOCK_RAIL))
+        out.append(tcl.column(x, CLOCK_RAIL, tcl.gate_top(), CLOCK_RAIL))
     out.append(tcl.rail("CLK", "metal2", clocks[0], clocks[1], CLOCK_RAIL))
     if half_dummy:
         x = xs[1] + width / 2
-        out.append(tcl.rect("metal1", x - half, CLOCK_B_PAD, x + half, tcl.gate_top()))
-        out.append(tcl.via1(x, CLOCK_B_PAD))
+        out.append(tcl.column(x, CLOCK_B_PAD, tcl.gate_top(), CLOCK_B_PAD))
         out.append(tcl.rail("CLK_B", "metal2", x, x, CLOCK_B_PAD))
 
     # tap strip under the row, tied out at its left end

@@ -113,6 +113,12 @@ def via1(centre: float, y: float) -> str:
     return rect("via1", centre - half, y, centre + half, y + rules.VIA1_LONG_SIDE)
 
 
+def column(centre: float, low: float, high: float, via: float) -> str:
+    """Metal1 column from low to high with an upright via1 to metal2 starting at via."""
+    half = rules.VIA1_SIDE / 2
+    return rect("metal1", centre - half, low, centre + half, high) + via1(centre, via)
+
+
 def rail(net: str, layer: str, x1: float, x2: float, y: float) -> str:
     """Horizontal rail as tall as an upright via1, labelled at its left end."""
     half = rules.VIA1_SIDE / 2
