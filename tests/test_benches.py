@@ -8,7 +8,7 @@ import pytest
 
 from vitos.bench import render
 from vitos.bench.figures import FigureError, parse
-from vitos.cells import diffpair, switch
+from vitos.cells import diffpair, mirror, switch
 
 from spice import VDD, simulate
 
@@ -183,6 +183,32 @@ def test_pair_sigma_against_single_fingers(tmp_path, kit):
     print(f"pair {sigma_pair:.2f} mV over {PAIR_SAMPLES} seeds, "
           f"finger {sigma_finger:.2f} mV over {FINGER_SAMPLES} draws at VS {source:.4f} V, VD {drain:.4f} V")
     assert 0.75 < sigma_pair / sigma_finger < 1.33
+
+
+# mirror ratio
+
+def test_mirror_ratio_against_widths_and_output_conductance(tmp_path, kit):
+    """The output sits below the diode's VGS, so each output unit carries less than the reference.
+
+    ratio = (W_out / W_ref) * (1 - g_ds * (VGS - V_OUT) / I_D), with g_ds the mean of the
+    reference's and an output unit's, since it rises as VDS falls.
+    """
+    cell = mirror.build("1:4", 1.0, 1.0, True)
+    device = "sky130_fd_pr__nfet_01v8"
+    deck = with_cell("mirror", cell).replace("print ratio", "\n".join([
+        f"let gds_out = @m.xdut.xo1.m{device}[gds]",
+        f"let gds_ref = @m.xdut.xr1.m{device}[gds]",
+        f"let id_ref = @m.xdut.xr1.m{device}[id]",
+        "let vgs = v(ref)",
+        "print ratio gds_out gds_ref id_ref vgs",
+    ]))
+    values = parse(simulate(tmp_path, "mirror", deck), ["ratio", "gds_out", "gds_ref", "id_ref", "vgs"])
+    level = render.BENCHES["mirror"]["output_level"]
+    conductance = (values["gds_out"] + values["gds_ref"]) / 2
+    expected = 4 * (1 - conductance * (values["vgs"] - level) / values["id_ref"])
+    print(f"mirror ratio {values['ratio']:.4f}, expected {expected:.4f} at VGS {values['vgs']:.3f} V")
+    assert values["ratio"] == pytest.approx(expected, rel=0.02)
+    assert values["ratio"] < 4
 
 
 def sigma(values: list[float]) -> float:

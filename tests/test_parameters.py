@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from vitos import cli
-from vitos.cells import diffpair, guardring, rules, switch, tcl
+from vitos.cells import diffpair, guardring, mirror, row, rules, switch, tcl
 from vitos.cells.common import STEP, WIDTH, CellError, CellOutput, write_cell
 
 SOURCE = Path(__file__).resolve().parents[1] / "src"
@@ -30,6 +30,22 @@ SOURCE = Path(__file__).resolve().parents[1] / "src"
     ["cell", "diffpair", "--dummies", "-1"],
     ["cell", "diffpair", "--dummies", "3"],
     ["cell", "diffpair", "--type", "x"],
+    ["cell", "mirror", "--w", "0.41"],
+    ["cell", "mirror", "--l", "4.01"],
+    ["cell", "mirror", "--type", "x"],
+    ["cell", "mirror", "--ratio", "1:0"],
+    ["cell", "mirror", "--ratio", "0:4"],
+    ["cell", "mirror", "--ratio", "1.5:2"],
+    ["cell", "mirror", "--ratio", "1:4:2"],
+    ["cell", "mirror", "--ratio", "a:b"],
+    ["cell", "mirror", "--ratio", "1:16"],
+    ["cell", "mirror", "--ratio", "2:15", "--centroid"],
+    ["cell", "mirror", "--ratio", "1:9", "--centroid"],
+    ["cell", "cappair", "--c", "19f"],
+    ["cell", "cappair", "--c", "401f"],
+    ["cell", "cappair", "--c", "50.5f"],
+    ["cell", "cappair", "--c", "50p"],
+    ["cell", "cappair", "--c", "fifty"],
     ["cell", "guardring", "--around", "no_such_cell"],
     ["cell", "guardring", "--around", "no_such_cell", "--type", "x"],
     ["cell", "guardring", "--around", "guardring_p_diffpair_n_w1p00_l0p50_f4_abba_d1"],
@@ -51,14 +67,19 @@ def test_sizes_at_the_limits_are_accepted():
 
 def test_widest_row_is_within_tap_distance_of_its_strip():
     """The tap strip runs under the whole row, so the reach is the diffusion's top above it."""
-    for strip in (diffpair.STRIP_TOP, switch.STRIP_TOP):
+    for strip in (row.strip_top(diffpair.BELOW), switch.STRIP_TOP):
         reach = tcl.ROW_BOTTOM + WIDTH[1] - strip
         assert reach < rules.TAP_DISTANCE
 
 
 def test_switch_without_dummy_has_no_clk_b_port():
+    assert mirror.build("1:15", 10.0, 4.0, False, "p").name == "mirror_p_r1to15_w10p00_l4p00"
+    assert mirror.build("1:7", 0.42, 0.15, True).name == "mirror_n_r1to7_w0p42_l0p15_cc"
+
     assert ".subckt switch_n_w0p42 IN HOLD CLK B\n" in switch.build(0.42, False).spice
     assert ".subckt switch_n_w0p42_hd IN HOLD CLK CLK_B B\n" in switch.build(0.42, True).spice
+    assert ".subckt mirror_n_r1to4_w1p00_l1p00_cc REF OUT S B\n" in mirror.build().spice
+    assert ".subckt mirror_p_r1to4_w1p00_l1p00_cc REF OUT S B VSS\n" in mirror.build(kind="p").spice
 
 
 def test_wrong_kit_stops(tmp_path, monkeypatch, capsys):
@@ -73,6 +94,20 @@ def test_finger_order_follows_pattern():
     assert diffpair.finger_order("ABAB", 2) == "AB"
     with pytest.raises(CellError):
         diffpair.finger_order("ABBA", 6)
+
+
+def test_mirror_rows_share_one_centroid():
+    assert mirror.unit_order(1, 4, True) == "OOROO"
+    assert mirror.unit_order(2, 3, True) == "ORORO"
+    assert mirror.unit_order(1, 1, True) == "ORRO"
+    assert mirror.unit_order(1, 4, False) == "ROOOO"
+    for references in range(1, 9):
+        for outputs in range(1, 16 - references):
+            order = mirror.unit_order(references, outputs, True)
+            where = {unit: [i for i, u in enumerate(order) if u == unit] for unit in "RO"}
+            assert len(where["R"]) * outputs == len(where["O"]) * references
+            centres = [sum(spots) / len(spots) for spots in where.values()]
+            assert centres[0] == centres[1] == (len(order) - 1) / 2, order
 
 
 def test_missing_magic_exits_2(tmp_path):
@@ -102,6 +137,8 @@ def test_failing_magic_run_keeps_its_log(tmp_path, magic):
 @pytest.mark.parametrize("cell, ranges", [
     ("switch", ["0.42 to 10"]),
     ("diffpair", ["0.42 to 10", "0.15 to 4", "2 to 16", "0 to 2"]),
+    ("mirror", ["0.42 to 10", "0.15 to 4", "at most 16 units"]),
+    ("cappair", ["20f to 400f"]),
 ])
 def test_help_states_the_ranges(capsys, cell, ranges):
     with pytest.raises(SystemExit):
@@ -115,7 +152,7 @@ def test_drawing_choices_keep_the_rules():
     """Gaps and widths that the generators choose, against the rules that they must keep."""
     assert tcl.ROW_GAP >= rules.DIFF_SPACING
     assert tcl.GATE_PAD_GAP >= rules.MET1_SPACING
-    assert diffpair.RAIL_PITCH - rules.VIA1_LONG_SIDE >= rules.MET2_SPACING
+    assert row.RAIL_PITCH - rules.VIA1_LONG_SIDE >= rules.MET2_SPACING
     assert switch.CLOCK_RAIL - rules.VIA1_LONG_SIDE - switch.CLOCK_B_PAD >= rules.MET2_SPACING
     assert rules.LI_PAD_LONG >= rules.LI_WIDTH and rules.VIA1_SIDE >= rules.MET1_WIDTH
     assert guardring.SPACING >= rules.PTAP_TO_NWELL

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import diffpair, guardring, switch
+from .cells import cappair, diffpair, guardring, mirror, switch
 from .cells.common import LENGTH, WIDTH, CellError, write_cell
 
 
@@ -32,6 +32,22 @@ def parser() -> argparse.ArgumentParser:
                     help=f"dummies at each end, {diffpair.DUMMIES[0]} to {diffpair.DUMMIES[1]}")
     dp.add_argument("--type", dest="kind", default="n", help="n or p")
 
+    mr = kinds.add_parser("mirror", help="mirror of whole units in one row, dummies and a p guard ring")
+    mr.add_argument("--ratio", default="1:4",
+                    help=f"reference to output units, such as 1:4; at most {mirror.UNITS} units in all, "
+                         "both counts doubled in a centroid row when both are odd")
+    mr.add_argument("--w", type=float, default=1.0, help=f"unit {width}")
+    mr.add_argument("--l", type=float, default=1.0, help=f"unit {length}")
+    mr.add_argument("--centroid", action="store_true",
+                    help="common-centroid row (the reference units spread about the middle)")
+    mr.add_argument("--type", dest="kind", default="n", help="n or p")
+
+    cp = kinds.add_parser("cappair", help="two MIM capacitors in units, optionally shielded on metal5")
+    cp.add_argument("--c", default="50f",
+                    help=f"capacitance of each side in whole fF, {cappair.VALUE[0]}f to {cappair.VALUE[1]}f")
+    cp.add_argument("--centroid", action="store_true", help="columns ABBA instead of AABB")
+    cp.add_argument("--shield", action="store_true", help="metal5 plane over both, port VSS")
+
     gr = kinds.add_parser("guardring", help="closed tap ring around a generated switch or pair")
     gr.add_argument("--around", required=True, help="name of a cell under the build folder")
     gr.add_argument("--type", dest="kind", default="p",
@@ -47,6 +63,10 @@ def main(argv: list[str] | None = None) -> int:
             out = switch.build(args.w, args.half_dummy, args.kind)
         elif args.cell == "diffpair":
             out = diffpair.build(args.w, args.l, args.fingers, args.pattern, args.dummies, args.kind)
+        elif args.cell == "cappair":
+            out = cappair.build(args.c, args.centroid, args.shield)
+        elif args.cell == "mirror":
+            out = mirror.build(args.ratio, args.w, args.l, args.centroid, args.kind)
         else:
             out = guardring.build(args.around, args.kind, build)
         folder = write_cell(out, build)

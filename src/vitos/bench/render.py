@@ -30,6 +30,15 @@ BENCHES = {
         "common_mode": 0.9,
         "loop_gain": 1e4,
     },
+    "mirror": {
+        "cell": "mirror_n_r1to4_w1p00_l1p00_cc",
+        "reference": "0.25u",
+        "output_level": 0.3,
+    },
+    "cappair": {
+        "cell": "cappair_c50f_cc_sh",
+        "frequency": "1e6",
+    },
 }
 
 

@@ -11,7 +11,7 @@ LAYERS = {
     "n": {"diff": "nsd", "contact": "nsc", "rail": "VDD"},
 }
 
-RING = """\
+CHILD = """\
 load {child} -silent
 select top cell
 set inner [box values]
@@ -23,6 +23,10 @@ select top cell
 set bounds [box values]
 set dx [expr {{([lindex $bounds 0] - [lindex $inner 0]) * 0.005}}]
 set dy [expr {{([lindex $bounds 1] - [lindex $inner 1]) * 0.005}}]
+"""
+
+# a ring around $bounds, the box in internal units of what it guards
+RING = """\
 proc ring {{x1 y1 x2 y2 width layer}} {{
     foreach side [list \\
         [list $x1 $y1 $x2 [expr {{$y1 + $width}}]] \\
@@ -102,27 +106,12 @@ def build(around: str, kind: str, cells: Path) -> CellOutput:
 
     # A ring of the bulk's own type sits on that bulk (substrate or well) and
     # takes the cell's port B; otherwise it is a rail of its own.
-    layers = LAYERS[kind]
     on_bulk = found != {kind}
-    rail = "B" if on_bulk else layers["rail"]
-    width = rules.TAP_WIDTH
-    well = ""
-    if kind == "n" and on_bulk:
-        well = FILLED_WELL.format(margin=rules.NWELL_OVER_NTAP)
-    elif kind == "n":
-        margin = max(rules.NWELL_OVER_NTAP, (rules.NWELL_WIDTH - width) / 2)
-        well = WELL_RING.format(margin=f"{margin:.3f}", width=f"{width + 2 * margin:.3f}")
+    rail = "B" if on_bulk else LAYERS[kind]["rail"]
     name = f"guardring_{kind}_{around}"
-    body = RING.format(
-        top=name, child=around, spacing=SPACING, width=f"{width:.3f}", well=well,
-        diff=layers["diff"], surround=rules.TAP_ENCLOSURE, contact=rules.LICON,
-        contact_layer=layers["contact"], li_inset=rules.TAP_ENCLOSURE - rules.LI_END_ENCLOSURE,
-        li_width=f"{rules.LI_PAD_LONG:.3f}", cut=rules.MCON / 2, pad=rules.MCON_PAD_LONG / 2,
-        rail=rail,
-    )
     script = (f"path search [concat [path search] {child.parent.resolve()}]\n"
-              + tcl.HEADER + body + tcl.FLATTEN.format(top=name) + copy_labels(child)
-              + tcl.SAVE.format(top=name))
+              + tcl.HEADER + CHILD.format(top=name, child=around) + ring(kind, on_bulk)
+              + tcl.FLATTEN.format(top=name) + copy_labels(child) + tcl.SAVE.format(top=name))
 
     netlist = "\n".join([
         spice.rstrip(),
@@ -133,3 +122,22 @@ def build(around: str, kind: str, cells: Path) -> CellOutput:
         "",
     ])
     return CellOutput(name, script, netlist)
+
+
+def ring(kind: str, on_bulk: bool) -> str:
+    """Tcl for a closed ring around $bounds, labelled B when it sits on the guarded devices' bulk."""
+    layers = LAYERS[kind]
+    width = rules.TAP_WIDTH
+    well = ""
+    if kind == "n" and on_bulk:
+        well = FILLED_WELL.format(margin=rules.NWELL_OVER_NTAP)
+    elif kind == "n":
+        margin = max(rules.NWELL_OVER_NTAP, (rules.NWELL_WIDTH - width) / 2)
+        well = WELL_RING.format(margin=f"{margin:.3f}", width=f"{width + 2 * margin:.3f}")
+    return RING.format(
+        spacing=SPACING, width=f"{width:.3f}", well=well,
+        diff=layers["diff"], surround=rules.TAP_ENCLOSURE, contact=rules.LICON,
+        contact_layer=layers["contact"], li_inset=rules.TAP_ENCLOSURE - rules.LI_END_ENCLOSURE,
+        li_width=f"{rules.LI_PAD_LONG:.3f}", cut=rules.MCON / 2, pad=rules.MCON_PAD_LONG / 2,
+        rail="B" if on_bulk else layers["rail"],
+    )

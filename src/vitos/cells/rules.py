@@ -37,3 +37,6 @@ MCON_PAD_LONG = MCON + 2 * MCON_END_ENCLOSURE              # 0.29
 TAP_WIDTH = LICON + 2 * TAP_ENCLOSURE                      # 0.41
 LI_PAD_LONG = LICON + 2 * LI_END_ENCLOSURE                 # 0.33
 NWELL_MARGIN = max(NWELL_OVER_PDIFF, NWELL_OVER_NTAP)
+
+# the project's own rules
+SHIELD_MARGIN = 1.0           # metal5 shield beyond every capm edge of a shielded capacitor pair
