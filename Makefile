@@ -3,7 +3,7 @@ VITOS ?= PYTHONPATH=src $(PYTHON) -m vitos.cli
 CELLS := build/cells
 GENERATORS := $(wildcard src/vitos/cells/*.py)
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells check-layout test signoff clean
 
 all: cells
 
@@ -33,13 +33,26 @@ $(foreach type,n p,\
   $(eval $(call cell,switch_$(type)_w1p00,switch --w 1.0 --type $(type)))\
   $(eval $(call cell,switch_$(type)_w1p00_hd,switch --w 1.0 --half-dummy --type $(type)))\
   $(eval $(call cell,switch_$(type)_w10p00,switch --w 10.0 --type $(type)))\
-  $(eval $(call cell,switch_$(type)_w10p00_hd,switch --w 10.0 --half-dummy --type $(type))))
+  $(eval $(call cell,switch_$(type)_w10p00_hd,switch --w 10.0 --half-dummy --type $(type)))\
+  $(eval $(call cell,mirror_$(type)_r1to4_w1p00_l1p00_cc,mirror --ratio 1:4 --w 1.0 --l 1.0 --centroid --type $(type)))\
+  $(eval $(call cell,mirror_$(type)_r1to1_w0p42_l0p15_cc,mirror --ratio 1:1 --w 0.42 --l 0.15 --centroid --type $(type)))\
+  $(eval $(call cell,mirror_$(type)_r2to3_w2p00_l0p50_cc,mirror --ratio 2:3 --w 2.0 --l 0.5 --centroid --type $(type)))\
+  $(eval $(call cell,mirror_$(type)_r1to15_w10p00_l4p00,mirror --ratio 1:15 --w 10.0 --l 4.0 --type $(type))))
+
+$(foreach value,20 50 400,\
+  $(eval $(call cell,cappair_c$(value)f_cc_sh,cappair --c $(value)f --centroid --shield)))
+$(eval $(call cell,cappair_c50f,cappair --c 50f))
+$(eval $(call cell,cappair_c50f_cc,cappair --c 50f --centroid))
+$(eval $(call cell,cappair_c50f_sh,cappair --c 50f --shield))
 
 $(foreach type,n p,\
   $(foreach inner,diffpair_n_w1p00_l0p50_f4_abba_d1 diffpair_p_w1p00_l0p50_f4_abba_d1 switch_n_w0p42_hd switch_p_w0p42_hd,\
     $(eval $(call ring,$(type),$(inner)))))
 
 cells: $(CELL_LIST)
+
+check-layout: cells
+	PYTHONPATH=src $(PYTHON) -m vitos.layoutcheck $(CELL_LIST)
 
 test:
 	$(PYTHON) -m pytest -q tests

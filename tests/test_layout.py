@@ -3,24 +3,13 @@
 import klayout.db as db
 import pytest
 
+from conftest import PAIR_N, PAIR_P
 from vitos import cli
 
-PAIR_N = "diffpair_n_w1p00_l0p50_f4_abba_d1"
-PAIR_P = "diffpair_p_w1p00_l0p50_f4_abba_d1"
 NWELL, DIFF, TAP, POLY, VIA1 = (64, 20), (65, 20), (65, 44), (66, 20), (68, 44)
 
 # centre of the via1 under each gate, from the gate's lower edge, by the rail that it reaches
 GATE_VIAS = {"A": -0.88, "B": -1.48}
-
-
-@pytest.fixture(scope="module")
-def cells(tmp_path_factory, magic):
-    build = tmp_path_factory.mktemp("cells")
-    for argv in (["diffpair"], ["diffpair", "--type", "p"],
-                 ["guardring", "--around", PAIR_N, "--type", "p"],
-                 ["guardring", "--around", PAIR_P, "--type", "n"]):
-        assert cli.main(["--build", str(build), "cell", *argv]) == 0
-    return build
 
 
 def read(path, name):

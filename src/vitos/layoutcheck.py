@@ -1,0 +1,219 @@
+"""Layout rules read back from written GDS: closed guard rings, end dummies and the metal5 shield."""
+
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .cells.rules import GRID, SHIELD_MARGIN
+
+DIFF, TAP, POLY, CAPM, MET5 = (65, 20), (65, 44), (66, 20), (89, 44), (72, 20)
+
+# licon up to metal5, each cut between the conductors either side of it
+STACK = [(66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
+         (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)]
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def region(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def gates(layout, cell):
+    return (region(layout, cell, POLY) & region(layout, cell, DIFF)).merged()
+
+
+def inside(polygon):
+    """A point inside the polygon: the middle of its largest convex piece."""
+    pieces = polygon.decompose_convex()
+    return max(pieces, key=lambda piece: piece.area()).bbox().center()
+
+
+def at(layout, point):
+    return f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) um"
+
+
+def check_ring(layout, cell):
+    found = gates(layout, cell)
+    taps = region(layout, cell, TAP)
+    if found.is_empty():
+        return [f"no device gates to check a guard ring around at {at(layout, cell.bbox().center())}"]
+    if taps.is_empty():
+        return [f"no tap shapes for a guard ring at {at(layout, found.bbox().center())}"]
+
+    holes = db.Region()
+    for ring in taps.each():
+        for index in range(ring.holes()):
+            hole = db.Region(db.Polygon(list(ring.each_point_hole(index))))
+            if (found - hole).is_empty():
+                return []
+            holes += hole
+
+    # An open ring leaves bare spots in a one-grid frame just inside the outline of all taps.
+    # This takes the ring to be the outermost tap and rectangular, as the generators draw it.
+    grid = round(GRID / layout.dbu)
+    outline = taps.bbox()
+    frame = db.Region(outline) - db.Region(outline.enlarged(-grid, -grid))
+    gaps = frame - taps
+    if not gaps.is_empty():
+        return [f"guard ring open at {at(layout, inside(gap))}" for gap in gaps.each()]
+
+    outside = found - holes
+    if outside.is_empty():
+        return [f"gates split between guard rings, none holds them all, at {at(layout, found.bbox().center())}"]
+    return [f"gate outside any closed guard ring at {at(layout, inside(gate))}" for gate in outside.each()]
+
+
+def rows(found):
+    """Gates grouped by overlapping y ranges, each row sorted by x."""
+    grouped = []
+    for gate in sorted(found.each(), key=lambda polygon: polygon.bbox().bottom):
+        box = gate.bbox()
+        if grouped and box.bottom < grouped[-1][0]:
+            grouped[-1][0] = max(grouped[-1][0], box.top)
+            grouped[-1][1].append(gate)
+        else:
+            grouped.append([box.top, [gate]])
+    return [sorted(members, key=lambda polygon: polygon.bbox().left) for _, members in grouped]
+
+
+def nets(layout, cell):
+    """Flat connectivity over the sky130 stack, with source and drain as diffusion minus poly."""
+    l2n = db.LayoutToNetlist(cell.name, layout.dbu)
+    poly = region(layout, cell, POLY)
+    layers = {"sd": region(layout, cell, DIFF) - poly, "tap": region(layout, cell, TAP), "poly": poly}
+    for layer in STACK:
+        layers[f"{layer[0]}/{layer[1]}"] = region(layout, cell, layer)
+    for name, shapes in layers.items():
+        l2n.register(shapes, name)
+        l2n.connect(shapes)
+
+    stack = [layers[f"{layer[0]}/{layer[1]}"] for layer in STACK]
+    for lower in (layers["sd"], layers["tap"], poly):
+        l2n.connect(lower, stack[0])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+
+    tied = set()
+    for circuit in l2n.netlist().each_circuit():
+        for net in circuit.each_net():
+            if not l2n.shapes_of_net(net, layers["tap"], True).is_empty():
+                tied.add(net.cluster_id)
+    return l2n, layers, tied
+
+
+def is_dummy(l2n, layers, tied, gate):
+    """Poly and both diffusions beside the gate on one net that holds a tap."""
+    box = gate.bbox()
+    middle = box.center()
+    probes = [(layers["poly"], middle),
+              (layers["sd"], db.Point(box.left - 1, middle.y)),
+              (layers["sd"], db.Point(box.right + 1, middle.y))]
+    found = set()
+    for shapes, point in probes:
+        net = l2n.probe_net(shapes, point)
+        found.add(net.cluster_id if net is not None else None)
+    return len(found) == 1 and found <= tied
+
+
+def check_dummies(layout, cell, count):
+    grouped = rows(gates(layout, cell))
+    if not grouped:
+        return [f"no row of gates to check for dummies at {at(layout, cell.bbox().center())}"]
+
+    l2n, layers, tied = nets(layout, cell)
+    findings = []
+    for row in grouped:
+        if len(row) <= 2 * count:
+            centre = row[len(row) // 2].bbox().center()
+            findings.append(f"row of only {len(row)} gates, too few for dummies at both ends "
+                            f"at {at(layout, centre)}")
+            continue
+        for side, ends in (("left", row[:count]), ("right", row[::-1][:count])):
+            for place, gate in enumerate(ends, 1):
+                if not is_dummy(l2n, layers, tied, gate):
+                    findings.append(f"gate {place} from the {side} end is not a dummy tied to a tap "
+                                    f"at {at(layout, gate.bbox().center())}")
+    return findings
+
+
+def check_shield(layout, cell):
+    capm = region(layout, cell, CAPM)
+    if capm.is_empty():
+        return [f"no capm to shield at {at(layout, cell.bbox().center())}"]
+
+    # Manhattan sizing keeps square corners, so the margin holds on every side.
+    margin = round(SHIELD_MARGIN / layout.dbu)
+    short = capm.sized(margin) - region(layout, cell, MET5)
+    return [f"metal5 short of the {SHIELD_MARGIN:g} um shield margin at {at(layout, inside(piece))}"
+            for piece in short.each()]
+
+
+def selected(name):
+    """The rules that a cell's name asks for, by label."""
+    chosen = {}
+    if name.startswith(("guardring_", "mirror_")):
+        chosen["ring"] = check_ring
+
+    core = re.sub(r"^guardring_[np]_", "", name)
+    dummies = re.search(r"_d(\d+)$", core)
+    if core.startswith("mirror_"):
+        chosen["dummies"] = lambda layout, cell: check_dummies(layout, cell, 1)
+    elif core.startswith("diffpair_") and dummies and int(dummies.group(1)) >= 1:
+        count = int(dummies.group(1))
+        chosen["dummies"] = lambda layout, cell: check_dummies(layout, cell, count)
+
+    if name.startswith("cappair_") and "sh" in name.split("_")[1:]:
+        chosen["shield"] = check_shield
+    return chosen
+
+
+def read(path):
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise ValueError("not a GDS file")
+    layout = db.Layout()
+    layout.read(str(path))
+    if layout.cells() == 0:
+        raise ValueError("no cells in it")
+    return layout
+
+
+def main(argv=None):
+    paths = sys.argv[1:] if argv is None else argv
+    if not paths:
+        print("usage: python -m vitos.layoutcheck GDS [GDS ...]", file=sys.stderr)
+        return 2
+
+    unread = total = 0
+    for path in paths:
+        try:
+            layout = read(Path(path))
+        except (OSError, RuntimeError, ValueError) as error:
+            reason = getattr(error, "strerror", None) or (str(error).splitlines() or ["unreadable"])[0]
+            print(f"layoutcheck: {path}: {reason}", file=sys.stderr)
+            unread += 1
+            continue
+
+        for cell in layout.each_cell():
+            chosen = selected(cell.name)
+            if not chosen:
+                print(f"{cell.name}: no layout rule applies")
+                continue
+            findings = [line for check in chosen.values() for line in check(layout, cell)]
+            for line in findings:
+                print(f"{cell.name}: {line}")
+            if not findings:
+                print(f"{cell.name}: ok ({', '.join(chosen)})")
+            total += len(findings)
+
+    if unread:
+        return 2
+    return 1 if total else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
