@@ -14,6 +14,16 @@ edge minus its value just before. A second copy of the cell, closed, carries
 with 200 kOhm at a 1 uA tail and moves GA through a high-gain loop until the
 drains match; the offset is GA minus GB.
 
+The mirror bench forces 0.25 uA into REF and holds OUT at 0.3 V, and the
+ratio is the current into OUT over the reference. The capacitor pair bench
+runs one AC point at 1 MHz on two copies of the cell. Each copy drives one
+top plate with 1 V while a source of its own holds every other plate, so the
+current into a held plate gives the coupling between those two plates alone,
+whatever either has to ground or to the shield. It prints ``c_ff`` for each
+side (TA to BA, then TB to BB), so the row judges both, and the difference
+over the mean as ``mismatch_pct``. The cross terms (TA to BB, TB to BA and
+the two tops) are printed under names that no row reads.
+
 Schematic figures at tt
 =======================
 
@@ -67,6 +77,24 @@ the test (``pytest -s tests/test_benches.py -k pair``) printed 7.08 mV for
 the pair over 200 seeds and 7.59 mV for a finger over 400 draws, a ratio of
 0.93, and the test accepts 0.75 to 1.33.
 
+``test_mirror_ratio_against_widths_and_output_conductance`` reads the
+reference's and an output unit's g_ds and I_D from the schematic bench at tt.
+The output sits below the diode's VGS, so each output unit carries less than
+the reference, and the expected ratio is 4 (1 - g_ds (VGS - 0.3 V) / I_D),
+with g_ds the mean of the two units' values, since it rises as VDS falls.
+The last run gave 3.7592 simulated against 3.7498 expected at VGS 0.587 V,
+and the test accepts 2 %.
+
+``test_bench_against_unit_count_times_unit_value`` in tests/test_cappair.py
+runs the capacitor bench on the schematic and on the netlist that ``signoff
+extract`` writes. The schematic must give the unit count times the kit
+model's unit value, 2.0 fF/um2 times the side grown by 0.15 um, squared,
+within 0.5 %. The extracted netlist adds the top straps' metal4 over the
+bottom plates' metal3, which Magic counts as coupling even where the capm
+lies between them. The test adds that from the overlap and side-overlap
+coefficients in the kit's Magic tech file, 1.86 fF at 50 fF, and accepts
+3 %. The last run gave 51.84 and 51.89 fF against 51.86 fF by hand.
+
 An earlier form of this test took only the threshold term of the kit,
 ``sw_mm_vth0_sky130_fd_pr__nfet_01v8``, which gives 4.75 mV for the pair and
 leaves out about half of the variance. It is gone.
@@ -79,7 +107,8 @@ Sign-off figures after extraction
 =================================
 
 These come from ``signoff run signoff/primitives.toml`` on the extracted
-netlists, worst of the three corners.
+netlists, worst of the three corners, on the run that signed the primitives
+off (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -96,6 +125,41 @@ netlists, worst of the three corners.
    * - diffpair_sigma
      - 8.28 mV at tt, 40 samples
      - at most 8.5 mV
+   * - mirror_ratio
+     - 3.699 at ff_1v98_m40C
+     - 3.6 to 4.4
+   * - cappair_value
+     - 51.89 fF (side B), 51.84 fF (side A)
+     - 47.5 to 52.5 fF
+   * - cappair_match
+     - 0.078 %
+     - at most 0.5 %
+
+The mirror's ratio is 3.759 at tt, 3.791 at ss_1v62_85C and 3.699 at
+ff_1v98_m40C, the same on the schematic, since the bench is a DC operating
+point. The shortfall below 4 is the output's lower VDS. A wider unit sits
+deeper in weak inversion with a lower VGS, and a probe of the schematic at
+ff_1v98_m40C gave 3.747 at w 2 um and 3.755 at w 4 um. We kept w 1 um, with
+2.7 % of margin at the worst corner, because the figure has no mismatch
+sample in it and the gain from width is small.
+
+The capacitor pair gives the same figures at all three corners, because
+signoff's corners set no cap corner and every process section of the kit
+reads the nominal MIM parameters. The kit's high capacitor corner raises the area
+coefficient by 11.5 % and grows each side by 0.245 um instead of 0.15 um,
+about 20 % more on this unit, which no layout can hold within the row. The
+row is written for the typical capacitors. The extracted value is 3.7 % above the
+model, and 1.86 fF of that is the strap coupling named above. The unit
+is drawn with the generator's narrowest top contact (``ccov 0``), because
+with a contact over the whole capm the same coupling was 3.2 fF and the
+value was 53.5 fF, over the row. The right half of the columns is mirrored,
+so both sides have the same neighbours across every gap, and the near bars
+sit 2.4 um from the array. At 1.2 um the two sides differed by 0.08 fF,
+against 0.04 fF now. The cross terms are not equal, 0.36 fF from TB to BA
+against 0.04 fF from TA to BB, because B's metal4 top bar faces A's metal3
+bottom bar along the whole array and the other pair of bars faces over
+about 2 um. No row judges them, and the comparator's layout should look at
+them again.
 
 The pedestal at each corner, from ``signoff sim signoff/primitives.toml
 switch --corner C`` on the extracted netlist and with ``--schematic`` on the

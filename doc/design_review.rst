@@ -15,10 +15,10 @@ schematic simulation made for the design review.
 We keep the findings in the table below, with the change each one caused
 and the test or run that is meant to catch it. R1 to R15 come from the three
 readers. R16 and R17 were found later, in a second reading of the plan and
-the specification, with nothing simulated. So far only the switch, pair and
-guard ring cells exist and nothing of the comparator has been built, so most
-tests and runs in the last column do not exist yet. Each such entry names
-the part of the project that will bring it, and signoff/pending lists it.
+the specification, with nothing simulated. So far the five primitives and
+the layout check exist, and nothing of the comparator has been built, so most
+tests and runs in the last column do not exist yet. Each such entry names the
+part of the project that will bring it, and signoff/pending lists it.
 
 Findings
 ========

@@ -26,6 +26,8 @@ The project needs the `signoff` command. A design is signed off only when the la
 |---|---|
 | `vitos cell switch --w 0.42 --half-dummy [--type n\|p]` | switch of two fingers, with a one-finger dummy on the held node between them |
 | `vitos cell diffpair --w 1.0 --l 0.5 --fingers 4 --pattern ABBA --dummies 1 [--type n\|p]` | pair with one device instance per finger, dummies at both ends |
+| `vitos cell mirror --ratio 1:4 --l 1.0 --centroid [--type n\|p]` | mirror of whole units in one row, a dummy at each end, inside a p guard ring |
+| `vitos cell cappair --c 50f --centroid --shield` | two cap_mim_m3_1 capacitors in square units, optionally under a VSS metal5 shield |
 | `vitos cell guardring --around CELL --type p\|n` | closed tap ring around a switch or pair that was already generated |
 
 Each command accepts these values and refuses any other with a one-line message and exit status 2:
@@ -36,14 +38,30 @@ Each command accepts these values and refuses any other with a one-line message 
 | `--l` (diffpair) | 0.15 to 4 um, in steps of 0.01 um; the switch's length is 0.15 um |
 | `--fingers` | 2 to 16, a multiple of 4 for ABBA and of 2 for ABAB |
 | `--dummies` | 0 to 2 at each end |
+| `--ratio` (mirror) | reference to output units such as 1:4 or 2:3, at most 16 units in the row |
+| `--c` (cappair) | 20f to 400f on each side, in whole fF |
 | `--type` | n or p; a p cell sits in one n-well of its own, tied to B |
 | `--around` | a switch or pair under the build folder, not a cell that already has a ring |
+
+A centroid mirror spreads its reference units evenly about the middle of the row (1:4 is drawn OOROO), and when both counts are odd it doubles them, so 1:1 is drawn ORRO. Each reference unit joins its drain to its own gate contact. The p ring around a PMOS mirror sits on the substrate and adds port VSS. The capacitor pair's unit is square and sized from the kit's capacitance model, 2.0 fF/um2 on the drawn side grown by 0.15 um. Each side is split into 2 to 8 units in columns (ABBA with `--centroid`, AABB without), and the top plate comes first in the netlist. `--shield` covers the capacitors with a metal5 plane at least 1 um past every capm edge.
 
 A p ring around NMOS devices and an n ring around PMOS devices sit on the cell's own bulk and join port B. The other two pairings add a port, VSS for a p ring and VDD for an n ring. Every pair and switch has a tap strip under its whole row, so no diffusion is farther from a tap than LU.2 allows. The kit rules that the generators draw to are named once, in `src/vitos/cells/rules.py`.
 
 Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is written when a command stops. When Magic is missing or fails, the command also stops with exit status 2, and a failed run leaves Magic's log at `build/cells/NAME.magic.log`, which the message names.
 
-`signoff/primitives.toml` lists 30 cells: both types of pair at the smallest and largest accepted sizes and at three sizes between, both types of switch at w 0.42, 1.0 and 10 um with and without the dummy, and the four pairings of ring type and device type around a pair and a switch. `make cells` builds them, and all 30 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy and the NMOS pair at w 1.0, l 0.5 um. The mirror and cappair cells are not built yet, so their rows are open items. `signoff/pending` lists each one.
+`signoff/primitives.toml` lists 44 cells. These are both types of pair at the smallest and largest accepted sizes and at three sizes between, and both types of switch at w 0.42, 1.0 and 10 um with and without the dummy. It also lists both types of mirror at 1:4 (w 1.0, l 1.0), 1:1 (w 0.42, l 0.15), 2:3 and 1:15 (w 10, l 4, not centroid), and capacitor pairs of 20, 50 and 400 fF as well as 50 fF without the centroid or the shield. The last eight are the four pairings of ring type and device type around a pair and a switch. `make cells` builds them, and all 44 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy, the NMOS pair at w 1.0, l 0.5 um, the NMOS 1:4 mirror and the shielded 50 fF pair.
+
+## Layout check
+
+`make check-layout` reads every built GDS with KLayout (`python -m vitos.layoutcheck GDS...`) and applies the rules that a cell's name selects:
+
+| cells | rule |
+|---|---|
+| `guardring_*`, `mirror_*` | one closed tap ring with every gate of the cell inside it |
+| `diffpair_*_dN` with N of 1 or more, `mirror_*` | every row of gates has N dummies (one for a mirror) at each end, each with its gate and both diffusions on a net that reaches a tap |
+| `cappair_*_sh` | metal5 covers every capm grown by 1 um on each side |
+
+It prints one line for each finding with its place in the cell's own um, and exits 1 when there is any. A missing, unreadable or garbled GDS exits 2. The fault `removed_guard_ring` in `signoff/primitives.toml` leaves the ring out of every mirror, and this check must report it.
 
 ## CI
 
