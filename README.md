@@ -65,4 +65,4 @@ It prints one line for each finding with its place in the cell's own um, and exi
 
 ## CI
 
-`.ci/run` installs the Python packages into a virtual environment, builds the cells, runs the tests, runs `signoff run signoff/primitives.toml` and prints the open items. Measured with `.ci/run` on a clean clone, with an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine): install 8 s, build 5 s, tests 27 s, primitives sign-off with its two faults 35 s, 75 s in all.
+`.ci/run` installs the Python packages into a virtual environment, builds the cells, runs the layout check and the tests, runs `signoff run signoff/primitives.toml` and prints the open items. Measured with `.ci/run` on a clean clone, with an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine): install 8 s, build 10 s, layout check under 1 s, tests 33 s, primitives sign-off with its three faults 59 s, 111 s in all.
