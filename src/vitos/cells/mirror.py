@@ -64,10 +64,8 @@ def build(ratio: str = "1:4", w: float = 1.0, l: float = 1.0, centroid: bool = T
 
     xs = row.positions(len(units), l)
     wiring = row.wiring(units, NETS, ABOVE, BELOW, xs, w, l, kind) + diodes(units, xs, l)
-    well = tcl.WELL.format(margin=f"{rules.NWELL_MARGIN:.3f}") if kind == "p" else ""
-    script = (tcl.HEADER + tcl.devices(name, kind, w, l, xs) + tcl.FLATTEN.format(top=name)
-              + wiring + well + "select top cell\nset bounds [box values]\n"
-              + guardring.ring("p", on_bulk) + tcl.SAVE.format(top=name))
+    ring = "select top cell\nset bounds [box values]\n" + guardring.ring("p", on_bulk)
+    script = tcl.HEADER + tcl.devices(name, kind, w, l, xs) + tcl.footer(name, wiring, kind, ring)
     return CellOutput(name, script, "\n".join(lines))
 
 

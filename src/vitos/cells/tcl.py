@@ -69,9 +69,10 @@ def devices(top: str, kind: str, w: float, l: float, xs: list[float]) -> str:
     return script
 
 
-def footer(top: str, wiring: str, kind: str) -> str:
+def footer(top: str, wiring: str, kind: str, outside: str = "") -> str:
+    """Flatten, wire, paint a p cell's well, then draw what goes outside the well, and save."""
     well = WELL.format(margin=f"{rules.NWELL_MARGIN:.3f}") if kind == "p" else ""
-    return FLATTEN.format(top=top) + wiring + well + SAVE.format(top=top)
+    return FLATTEN.format(top=top) + wiring + well + outside + SAVE.format(top=top)
 
 
 def rect(layer: str, x1: float, y1: float, x2: float, y2: float) -> str:
