@@ -2,10 +2,13 @@ PYTHON ?= python3
 VITOS ?= PYTHONPATH=src $(PYTHON) -m vitos.cli
 CELLS := build/cells
 GENERATORS := $(wildcard src/vitos/cells/*.py)
+BLOCKS := build/blocks
+COMPARATOR := $(BLOCKS)/oos_comparator/oos_comparator.spice
+BENCH_SOURCES := $(wildcard src/vitos/bench/*.py src/vitos/bench/*.toml src/vitos/bench/templates/*.j2)
 
-.PHONY: all cells check-layout test signoff clean
+.PHONY: all cells block benches check-layout test signoff signoff-comparator clean
 
-all: cells
+all: cells block
 
 # cell NAME, ARGUMENTS: one primitive drawn by vitos
 define cell
@@ -51,14 +54,28 @@ $(foreach type,n p,\
 
 cells: $(CELL_LIST)
 
+# the comparator's schematic, at its signed-off tail current and storage capacitance
+block: $(COMPARATOR)
+
+$(COMPARATOR): $(GENERATORS) $(wildcard src/vitos/blocks/*.py)
+	$(VITOS) block oos_comparator
+
+# the decks under benches/ are generated and committed; this renders them again
+benches: $(BENCH_SOURCES)
+	PYTHONPATH=src $(PYTHON) -m vitos.bench.render
+
 check-layout: cells
 	PYTHONPATH=src $(PYTHON) -m vitos.layoutcheck $(CELL_LIST)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells block
 	signoff run signoff/primitives.toml
+	signoff run signoff/oos_comparator.toml
+
+signoff-comparator: cells block
+	signoff run signoff/oos_comparator.toml
 
 clean:
 	rm -rf build

@@ -4,14 +4,26 @@ import argparse
 import sys
 from pathlib import Path
 
+from .blocks import oos_comparator
 from .cells import cappair, diffpair, guardring, mirror, switch
 from .cells.common import LENGTH, WIDTH, CellError, write_cell
 
 
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="vitos")
-    top.add_argument("--build", default="build/cells", help="output folder for cells")
+    top.add_argument("--build", default=None,
+                     help="output folder (default build/cells for cells, build/blocks for blocks)")
     commands = top.add_subparsers(dest="command", required=True)
+    block = commands.add_parser("block", help="write a block's schematic from the primitives")
+    blocks = block.add_subparsers(dest="block", required=True)
+    comparator = blocks.add_parser(oos_comparator.NAME, help="the offset-cancelled pixel comparator")
+    comparator.add_argument("--ibias", default=f"{oos_comparator.DEFAULT['ibias']:g}u",
+                            help=f"tail current, {oos_comparator.IBIAS[0]:g}u to {oos_comparator.IBIAS[1]:g}u "
+                                 f"in steps of {oos_comparator.UNIT_CURRENT:g}u")
+    comparator.add_argument("--cos", default=f"{oos_comparator.DEFAULT['cos']}f",
+                            help=f"each storage capacitor, {oos_comparator.COS[0]}f to {oos_comparator.COS[1]}f "
+                                 "in whole fF")
+
     cell = commands.add_parser("cell", help="generate a primitive cell")
     kinds = cell.add_subparsers(dest="cell", required=True)
     width = f"device width in um, {WIDTH[0]:g} to {WIDTH[1]:g} in steps of 0.01"
@@ -57,7 +69,9 @@ def parser() -> argparse.ArgumentParser:
 
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
-    build = Path(args.build)
+    if args.command == "block":
+        return write_block(args)
+    build = Path(args.build or "build/cells")
     try:
         if args.cell == "switch":
             out = switch.build(args.w, args.half_dummy, args.kind)
@@ -73,6 +87,22 @@ def main(argv: list[str] | None = None) -> int:
     except CellError as error:
         print(f"vitos: {error}", file=sys.stderr)
         return 2
+    print(folder)
+    return 0
+
+
+def write_block(args) -> int:
+    """The block's netlist, written whole or not at all."""
+    try:
+        out = oos_comparator.build(args.ibias, args.cos)
+    except CellError as error:
+        print(f"vitos: {error}", file=sys.stderr)
+        return 2
+    folder = Path(args.build or "build/blocks") / out.name
+    folder.mkdir(parents=True, exist_ok=True)
+    scratch = folder / f".{out.name}.spice"
+    scratch.write_text(out.spice)
+    scratch.replace(folder / f"{out.name}.spice")
     print(folder)
     return 0
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import jinja2
 
+from . import cycle
+
 TEMPLATES = Path(__file__).parent / "templates"
 COMMAND = "python3 -m vitos.bench.render"
 
@@ -42,6 +44,84 @@ BENCHES = {
 }
 
 
+# the comparator's benches, each drawn from comparator.toml
+COMPARATOR = {
+    "offset": {"cycles": ["row", "row"]},
+    "decision": {"cycles": ["row", "row"], "copy_mv": 1, "latch_input_mv": 8, "never": 1000},
+    "supply": {"cycles": ["row", "row"], "margin_mv": 20},
+    "function": {"cycles": ["row"] * 11, "amplitude_mv": 5, "pattern": "+--+++-+--"},
+    "recovery": {"cycles": ["row", "idle", "row"], "saturation_mv": 200, "shift_window_mv": 1, "shift_steps": 6},
+}
+BLOCK = "oos_comparator"
+MIRROR = "mirror_p_r1to4_w1p00_l1p00_cc"
+STEP = "0.2n"
+
+
+def comparator(name: str, cell: str = BLOCK, **changes) -> dict:
+    """The context of one comparator bench: levels, timing, and the PWL points of every source."""
+    table = cycle.table()
+    for section, values in changes.items():
+        table[section] = table[section] | values
+    timing, search = table["cycle"], table["search"]
+    bench = COMPARATOR[name]
+    kinds = bench["cycles"]
+    starts = cycle.starts(kinds, timing)
+    rows = [start for start, kind in zip(starts, kinds) if kind == "row"]
+    measured = rows[1]
+    prior_mv = search["prior_mv"] / 1000
+
+    # every row cycle after the first sits at thr; the first adds the prior's shift
+    thresholds = ["{vref1 + thr + prior}"] + ["{vref1 + thr}"] * (len(rows) - 1)
+    steps = ["{%s + prior_in}" % table["levels"]["in_level"]] + [None] * (len(rows) - 1)
+    context = {
+        "cell": cell,
+        "levels": table["levels"],
+        "cycle": timing,
+        "search": search,
+        "initial": table["initial"],
+        "mirror": MIRROR,
+        "mirror_netlist": f"build/cells/{MIRROR}/{MIRROR}.spice",
+        "clocks": cycle.clocks(kinds, timing, "tstrobe", "{vdd * latch_on}"),
+        "step": STEP,
+        "measured": measured,
+        "compare": measured + timing["compare"],
+        "decided": measured + timing["compare"] + timing["strobe_delay"] + 6,
+        "prior": {"name": "prior", "one": -prior_mv, "zero": prior_mv},
+        "copy": None,
+    }
+    if name == "function":
+        pattern = bench["pattern"]
+        thresholds = ["{vref1 + thr + prior}"] + [
+            "{vref1 + thr %s amplitude}" % ("-" if sign == "+" else "+") for sign in pattern]
+        context |= {
+            "pattern": pattern,
+            "amplitude_mv": bench["amplitude_mv"],
+            "reads": [(start + timing["compare"] + timing["strobe_delay"] + 6, sign)
+                      for start, sign in zip(rows[1:], pattern)],
+            "stop": rows[-1] + timing["compare"] + timing["strobe_delay"] + 7,
+        }
+    if name == "decision":
+        context["copy"] = {"mv": bench["copy_mv"], "vref2": cycle.per_cycle(
+            "{vref1}", [value.replace("thr", f"thr - {bench['copy_mv'] / 1000}") for value in thresholds],
+            kinds, timing, str(timing["threshold_move"]))}
+        context |= {"latch_input": bench["latch_input_mv"], "never": bench["never"]}
+    if name == "supply":
+        context["margin_mv"] = bench["margin_mv"]
+    if name == "recovery":
+        saturation = bench["saturation_mv"] / 1000
+        context |= {
+            "saturation_mv": bench["saturation_mv"],
+            "shift_window_mv": bench["shift_window_mv"],
+            "shift_steps": bench["shift_steps"],
+            "reference": context["prior"],
+            "saturating": {"name": "prior_in", "one": saturation, "zero": -saturation},
+        }
+    context["vref2"] = cycle.per_cycle("{vref1}", thresholds, kinds, timing, str(timing["threshold_move"]))
+    context["signal"] = cycle.per_cycle(str(table["levels"]["in_level"]), steps, kinds, timing,
+                                        str(timing["compare"]), str(timing["period"]))
+    return context
+
+
 def environment() -> jinja2.Environment:
     return jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -54,13 +134,15 @@ def environment() -> jinja2.Environment:
 
 def render(name: str, **overrides) -> str:
     template = environment().get_template(f"{name}.sp.j2")
+    if name in COMPARATOR:
+        return template.render(bench=name, command=COMMAND, **(comparator(name) | overrides))
     return template.render(bench=name, command=COMMAND, **(BENCHES[name] | overrides))
 
 
 def write(out: Path, names: list[str] | None = None) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in names or list(BENCHES):
+    for name in names or [*BENCHES, *COMPARATOR]:
         path = out / f"{name}.sp"
         path.write_text(render(name))
         written.append(path)
@@ -69,10 +151,10 @@ def write(out: Path, names: list[str] | None = None) -> list[Path]:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description="render the bench decks")
-    parser.add_argument("names", nargs="*", help=f"benches to render: {', '.join(BENCHES)} (default: all)")
+    parser.add_argument("names", nargs="*", help=f"benches to render: {', '.join([*BENCHES, *COMPARATOR])} (default: all)")
     parser.add_argument("--out", type=Path, default=Path("benches"))
     args = parser.parse_args(argv)
-    unknown = [name for name in args.names if name not in BENCHES]
+    unknown = [name for name in args.names if name not in BENCHES and name not in COMPARATOR]
     if unknown:
         parser.error(f"unknown bench {', '.join(unknown)}")
     for path in write(args.out, args.names or None):

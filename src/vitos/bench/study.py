@@ -1,0 +1,268 @@
+"""Design study of the comparator: operating points, gain and switches at the corners and crossings."""
+
+import argparse
+import math
+import os
+import re
+import statistics
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..blocks import oos_comparator
+from ..cells import mirror, switch
+from . import cycle
+from .figures import parse
+
+COMMAND = "python3 -m vitos.bench.study"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# name, process, vdd, temperature: the three corners, then the crossings
+CONDITIONS = [
+    ("tt", "tt", 1.8, 27),
+    ("ss_1v62_85C", "ss", 1.62, 85),
+    ("ff_1v98_m40C", "ff", 1.98, -40),
+    ("ss_1v62_m40C", "ss", 1.62, -40),
+    ("ff_1v62_85C", "ff", 1.62, 85),
+    ("tt_1v5", "tt", 1.5, 27),
+]
+SAMPLES = 40
+
+# ngspice as signoff starts it for sky130
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+# the comparison phase: S0, S3 and S4 open, S2 closed, LATCH low; CN, X and Y are held at
+# their stored levels through resistors whose corner lies far below the band
+COMPARISON = """\
+comparison operating point
+Vdd vdd 0 {{vdd}}
+Vcml vcml 0 {{{vcml}}}
+Vref1 vref1 0 {vref1}
+Vref2 vref2 0 {vref1} ac 1
+Vin in 0 {in_level}
+Vcol col 0 {{vdd}}
+Iref vbp 0 {unit_current}
+Xbias vbp 0 col col 0 {mirror}
+Vclamp clamp 0 0
+Vclamp_b clamp_b 0 {{vdd}}
+Vaz az 0 0
+Vaz_b az_b 0 {{vdd}}
+Vsel selref 0 {{vdd}}
+Vsel_b selref_b 0 0
+Vlatch latch 0 0
+Xdut vdd 0 in vref1 vref2 vcml vbp clamp clamp_b az az_b selref selref_b latch out out_b oos_comparator
+Rcn xdut.cn vref1 1g
+Rx xdut.x vcml 1g
+Ry xdut.y vcml 1g
+.control
+op
+let cn = v(xdut.cn)
+let ref = v(xdut.ref)
+let tail = v(xdut.tail)
+let po = v(xdut.po)
+let no = v(xdut.no)
+let x = v(xdut.x)
+let tail_ua = -i(vdd) * 1e6
+let gm1_us = ({gm}) * 1e6
+let id1_ua = ({id}) * 1e6
+print cn
+print ref
+print tail
+print po
+print no
+print x
+print tail_ua
+print gm1_us
+print id1_ua
+ac dec 40 100k 10g
+let xy = mag(v(xdut.x) - v(xdut.y))
+let pn = mag(v(xdut.po) - v(xdut.no))
+let h0 = xy[0]
+let g0 = pn[0]
+meas ac corner when xy={{h0 / sqrt(2)}} fall=1
+let tau_ns = 1e9 / (2 * pi * corner)
+print h0
+print g0
+print tau_ns
+.endc
+.end
+"""
+
+# storage: S0, S1, S3 and S4 closed; PO - NO holds G times the input offset
+STORAGE = """\
+storage operating point
+Vdd vdd 0 {{vdd}}
+Vcml vcml 0 {{{vcml}}}
+Vref1 vref1 0 {vref1}
+Vref2 vref2 0 {vref1}
+Vin in 0 {in_level}
+Vcol col 0 {{vdd}}
+Iref vbp 0 {unit_current}
+Xbias vbp 0 col col 0 {mirror}
+Vclamp clamp 0 {{vdd}}
+Vclamp_b clamp_b 0 0
+Vaz az 0 {{vdd}}
+Vaz_b az_b 0 0
+Vsel selref 0 0
+Vsel_b selref_b 0 {{vdd}}
+Vlatch latch 0 0
+Xdut vdd 0 in vref1 vref2 vcml vbp clamp clamp_b az az_b selref selref_b latch out out_b oos_comparator
+.control
+op
+let stored_mv = (v(xdut.po) - v(xdut.no)) * 1000
+print stored_mv
+.endc
+.end
+"""
+
+# each switch closed across a 10 mV split about the level where the comparator uses it
+SWITCHES = """\
+switch on-resistance
+Vhigh high 0 {{vdd}}
+Vlow low 0 0
+Vn_in n_in 0 {{{vref1} + 0.005}}
+Vn_hold n_hold 0 {{{vref1} - 0.005}}
+Xclamp n_in n_hold high low 0 {clamp}
+Vs_in s_in 0 {{{vref1} + 0.005}}
+Vs_hold s_hold 0 {{{vref1} - 0.005}}
+Xselect s_in s_hold high 0 {select}
+Vp_in p_in 0 {{{vcml} + 0.005}}
+Vp_hold p_hold 0 {{{vcml} - 0.005}}
+Xreset p_in p_hold low high vdd {reset}
+Vdd vdd 0 {{vdd}}
+.control
+op
+let s0_kohm = 0.01 / abs(i(vn_hold)) / 1000
+let s1_kohm = 0.01 / abs(i(vs_hold)) / 1000
+let s3_kohm = 0.01 / abs(i(vp_hold)) / 1000
+print s0_kohm
+print s1_kohm
+print s3_kohm
+.endc
+.end
+"""
+
+
+def models(process: str, mismatch: bool) -> str:
+    """One section of the kit's library written out as plain cards, which ngspice reads far faster than .lib."""
+    text = LIBRARY.read_text()
+    body = re.search(rf"^\.lib {process}{'_mm' if mismatch else ''}\s*$(.*?)^\.endl", text, re.S | re.M)
+    if not body:
+        raise SystemExit(f"no section {process} in {LIBRARY}")
+    cards = []
+    for line in body.group(1).splitlines():
+        if line.startswith(".include "):
+            cards.append(f".include {LIBRARY.parent / line.split()[1]}")
+        elif line.startswith(".param "):
+            cards.append(line)
+    return "\n".join(cards)
+
+
+def run(deck: str, condition: tuple, names: list[str], seed: int | None = None) -> dict[str, float]:
+    _, process, vdd, temp = condition
+    title, body = deck.split("\n", 1)
+    text = "\n".join([title, models(process, seed is not None), f".option seed={seed or 1}",
+                      f".temp {temp}", f".param vdd={vdd}", body])
+    with tempfile.TemporaryDirectory(prefix="vitos-study-") as folder:
+        Path(folder, ".spiceinit").write_text(SPICEINIT)
+        Path(folder, "run.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": folder})
+    if done.returncode:
+        raise SystemExit(f"ngspice failed at {condition[0]}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return parse(done.stdout, names)
+
+
+def decks() -> dict[str, str]:
+    table = cycle.table()["levels"]
+    block = oos_comparator.build()
+    bias = mirror.build("1:4", 1.0, 1.0, True, "p")
+    fingers = [f"@m.xdut.xpair.xb{index}.msky130_fd_pr__pfet_01v8" for index in (1, 2)]
+    levels = {"vcml": table["vcml"], "vref1": table["vref1"], "in_level": table["in_level"],
+              "unit_current": table["unit_current"], "mirror": bias.name}
+    cells = f"{bias.spice}\n{block.spice}\n"
+    sizes = oos_comparator.Sizes()
+    parts = {"clamp": switch.build(sizes.switch_n, True, "n"), "select": switch.build(sizes.switch_n, False, "n"),
+             "reset": switch.build(sizes.switch_p, True, "p")}
+
+    def with_cells(text: str, spice: str) -> str:
+        return text.replace("\n.control", f"\n{spice}\n.control", 1)
+
+    return {
+        "comparison": with_cells(COMPARISON.format(**levels, gm=" + ".join(f"{f}[gm]" for f in fingers),
+                                                   id=" + ".join(f"abs({f}[id])" for f in fingers)), cells),
+        "storage": with_cells(STORAGE.format(**levels), cells),
+        "switches": with_cells(SWITCHES.format(**{key: part.name for key, part in parts.items()},
+                                               vref1=table["vref1"], vcml=table["vcml"]),
+                               "\n".join(part.spice for part in parts.values())),
+    }
+
+
+def study(workers: int) -> str:
+    texts = decks()
+    capacitance = {"S0": 50 + 5, "S3": oos_comparator.DEFAULT["cos"] + 5}
+    point = ["cn", "ref", "tail", "po", "no", "x", "tail_ua", "gm1_us", "id1_ua", "h0", "g0", "tau_ns"]
+
+    def one(condition):
+        values = run(texts["comparison"], condition, point) | run(texts["switches"], condition,
+                                                                  ["s0_kohm", "s1_kohm", "s3_kohm"])
+        return condition[0], values
+
+    with ThreadPoolExecutor(workers) as pool:
+        found = dict(pool.map(one, CONDITIONS))
+        stored = list(pool.map(lambda seed: run(texts["storage"], CONDITIONS[0], ["stored_mv"], seed)["stored_mv"],
+                               range(1, SAMPLES + 1)))
+
+    lines = [f"Made by ``{COMMAND}``.", "", "Levels in the comparison phase (V) and the tail current (uA):", ""]
+    lines += table_rst(["condition", "CN", "REF", "TAIL", "PO", "NO", "X", "VDD current"],
+                       [[name, *(f"{values[key]:.3f}" for key in ("cn", "ref", "tail", "po", "no", "x")),
+                         f"{values['tail_ua']:.2f}"] for name, values in found.items()])
+    lines += ["", "Small signal from REF (H0 = d G at X - Y, G at PO - NO, tau of the X - Y pole), the input "
+              "pair's gm1 and gm/Id a side, and t8 = -tau ln(1 - 8 / H0) for a 1 mV step:", ""]
+    rows = []
+    for name, values in found.items():
+        h0, tau = values["h0"], values["tau_ns"]
+        t8 = -tau * math.log(1 - 8 / h0) if h0 > 8 else math.inf
+        rows.append([name, f"{values['g0']:.1f}", f"{h0:.1f}", f"{h0 / values['g0']:.2f}", f"{tau:.2f}",
+                     f"{values['gm1_us']:.1f}", f"{values['gm1_us'] / values['id1_ua']:.1f}",
+                     f"{values['gm1_us'] * tau / values['g0'] * 1e-3 * 1e3:.1f}", f"{t8:.2f}",
+                     f"{8 * tau / h0:.2f}"])
+    lines += table_rst(["condition", "G", "d G", "d", "tau (ns)", "gm1 (uS)", "gm/Id (1/V)", "CO (fF)",
+                        "t8 (ns)", "8 CO / (d gm1) (ns)"], rows)
+    lines += ["", "Switch on-resistance at its level (kOhm) and time constant with the capacitance it "
+              f"charges (S0: {capacitance['S0']} fF, S3 and S4: {capacitance['S3']} fF):", ""]
+    lines += table_rst(["condition", "S0 at VREF1", "S1, S2 at VREF1", "S3, S4 at VCML", "S0 tau (ns)",
+                        "S3 tau (ns)"],
+                       [[name, f"{values['s0_kohm']:.2f}", f"{values['s1_kohm']:.2f}", f"{values['s3_kohm']:.2f}",
+                         f"{values['s0_kohm'] * capacitance['S0'] * 1e-3:.2f}",
+                         f"{values['s3_kohm'] * capacitance['S3'] * 1e-3:.2f}"] for name, values in found.items()])
+    sigma = statistics.stdev(stored)
+    lines += ["", f"Stored output offset PO - NO at tt over {SAMPLES} samples: sigma {sigma:.1f} mV, "
+              f"largest {max(map(abs, stored)):.1f} mV, 3 sigma {3 * sigma:.1f} mV."]
+    return "\n".join(lines) + "\n"
+
+
+def table_rst(header: list[str], rows: list[list[str]]) -> list[str]:
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        out.append(f"   * - {row[0]}")
+        out += [f"     - {cell}" for cell in row[1:]]
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog=COMMAND, description="the comparator's design study tables")
+    parser.add_argument("--out", type=Path, help="write the tables here (default: print them)")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+    text = study(args.workers)
+    if args.out:
+        args.out.write_text(text)
+    else:
+        print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
