@@ -18,15 +18,15 @@ STEP_MV = 2 * WINDOW_MV / 2 ** 9
 PORTS = oos_comparator.PORTS
 
 
-def deck(bench: str, block: str, **changes) -> str:
+def deck(bench: str, block: str, cell: str = oos_comparator.NAME, **changes) -> str:
     """A rendered comparator deck with the block and the bias mirror written in, as signoff adds them."""
-    text = render.render(bench, **(render.comparator(bench, **changes) if changes else {}))
+    text = render.render(bench, **(render.comparator(bench, cell, **changes)))
     text = re.sub(r"(?m)^\.include build/cells/.*$", lambda _: MIRROR, text)
     return text.replace("\n.control", f"\n{block}\n.control", 1)
 
 
-def block(*replacements: tuple[str, str]) -> str:
-    text = oos_comparator.build().spice
+def block(*replacements: tuple[str, str], ibias: float = oos_comparator.DEFAULT["ibias"]) -> str:
+    text = oos_comparator.build(ibias).spice
     for old, new in replacements:
         assert old in text
         text = text.replace(old, new)
@@ -100,6 +100,19 @@ def test_decision_follows_late_strobe(late_strobe):
     assert late_strobe["ts_ns"] == 30
     assert late_strobe["t8_ns"] < 20
     assert 30 < late_strobe["tdec_ns"] < 33
+
+
+def test_one_microamp_tail_misses_decision_time(tmp_path, kit):
+    """A block built at 1 uA draws less than half the current and is far too slow."""
+    variant = oos_comparator.build(1.0)
+    with ThreadPoolExecutor(2) as pool:
+        supply, decision = pool.map(lambda bench: simulate(tmp_path, bench, deck(bench, variant.spice, variant.name)),
+                                    ["supply", "decision"])
+    current = parse(supply, ["iavg_ua"])["iavg_ua"]
+    values = parse(decision, ["t8_ns", "tdec_ns"])
+    print(f"{variant.name}: {current:.2f} uA, t8 {values['t8_ns']:.1f} ns, tdec {values['tdec_ns']:.1f} ns")
+    assert current < 1.6
+    assert values["tdec_ns"] > 10
 
 
 SMALL_SIGNAL = """\
