@@ -211,23 +211,53 @@ extracted netlist, so a seed need not give a finger the same draw there as
 on the schematic, and a sigma over 300 samples carries about 4 % of
 standard error. We have not looked for an extraction effect beyond that.
 
-Rules for the comparator's benches
-==================================
+The comparator's benches
+========================
 
-The comparator's benches are not built yet. Two rules from the design review
-(R16 and R17 in doc/design_review.rst) bind them from the start, and each
-has a pending row until its test exists.
+The comparator's decks come from the same renderer, from one table of levels
+and timing, ``src/vitos/bench/comparator.toml``, so every bench has the same
+cycle and the same strobe delay ts. The row clocks, VREF2 and IN are written
+as PWL sources from that table by ``src/vitos/bench/cycle.py``. The column
+bias is the reference unit of ``mirror_p_r1to4_w1p00_l1p00_cc``, included from
+``build/cells``, fed with 0.5 uA. Each deck holds X and Y 200 mV apart and
+away from VCML with ``.ic``, which ngspice releases at t = 0, so that storage
+must bring them back (design review R17).
 
-Every clocked bench strobes at the design's one strobe delay ts, and the
-decision bench reports the later of two times after the comparison edge.
-The first is X - Y reaching 8 mV for an input 1 mV past the trip point,
-read from a run with LATCH held low, plus the strobe-to-output delay there.
-The second is ts plus the strobe-to-output delay at ts. A bench with ts set
-past the 8 mV crossing must then report a tdec_ns that follows ts.
+A threshold is applied by VREF2, which takes each cycle's value at 100 ns
+while S2 is off. The first cycle of a deck is the prior cycle. Its threshold
+is shifted by 5 mV against the tested one, so that it decides the other way.
 
-Every clocked bench starts with X and Y about 200 mV apart and away from
-VCML, set by initial conditions that are released before the first full
-cycle. The operating point at t = 0 would otherwise charge C1 and C2 with
-exactly the preamplifier's offset, and a block whose S3 and S4 never
-conduct would still pass. A bench with S3 and S4 held open must fail the
-offset row.
+``offset`` finds the trip point by bisection of the threshold within
++/- 20 mV, in 9 steps of two cycles each. A step is run with a prior cycle
+that decides 1; when the measured cycle also decides 1, the step is run again
+with a prior that decides 0, and that result stands. Every result therefore
+follows an opposite decision. When every step gives the same decision, the
+deck prints the window edge, so a stuck output gives 20 mV and never
+nothing. It prints ``offset_mv`` and ``offset_abs_mv``.
+
+``decision`` finds the trip point the same way, then runs with LATCH held low
+two copies of the comparator, one at the trip point and one 1 mV past it. t8
+is where their difference of X - Y reaches 8 mV after the comparison edge, so
+the drift of X - Y and the latch's own balance point, which the two share,
+drop out. It then strobes at t8 and at ts with the input 1 mV past the trip
+point, and ``tdec_ns`` is the later of the two OUT crossings of VDD/2 after
+the comparison edge. A t8 that is never reached, or an OUT that never rises,
+counts as 1000 ns.
+
+``supply`` runs a prior cycle that decides 0 and a measured cycle that decides
+1, 20 mV from VREF1 each, and averages the current of VDD and VCML over the
+measured cycle as ``iavg_ua``. VCML sits 0.4 V below VDD and would be a supply
+line in a pixel, so its current (3 nA) is counted.
+
+``function`` finds the trip point and runs ten cycles of +/- 5 mV about it in
+the pattern + - - + + + - + - -, after a prior cycle that decides against
+the first, and counts wrong decisions as ``errors``.
+
+``recovery`` finds the trip point one idle frame (3.2 us of storage) after an
+ordinary prior cycle, and again after a prior cycle whose IN stepped by
+200 mV in the direction opposite to the measured decision. The second search
+lies within 1 mV of the first, in 6 steps. ``shift_mv`` is the difference.
+
+The bisection, the late strobe, the open storage switches and the second
+methods are tested in ``tests/test_comparator_benches.py``, and the study
+that chose the sizes is doc/comparator_study.rst.

@@ -15,10 +15,11 @@ schematic simulation made for the design review.
 We keep the findings in the table below, with the change each one caused
 and the test or run that is meant to catch it. R1 to R15 come from the three
 readers. R16 and R17 were found later, in a second reading of the plan and
-the specification, with nothing simulated. So far the five primitives and
-the layout check exist, and nothing of the comparator has been built, so most
-tests and runs in the last column do not exist yet. Each such entry names the
-part of the project that will bring it, and signoff/pending lists it.
+the specification, with nothing simulated. R18 and R19 came out of the design
+study on the schematic (doc/comparator_study.rst). The comparator now has a
+schematic and five benches but no layout, so the tests and runs that need a
+layout, an S-curve or the DC offset bench do not exist yet. Each such entry
+names the part of the project that will bring it.
 
 Findings
 ========
@@ -47,11 +48,11 @@ Findings
        X and Y sit near VDD and are reset through PMOS switches S3 and S4,
        and the latch has NMOS inputs. The ``switch_ron`` row is binding at
        0.4 V.
-     - The ``switch_ron`` row comes with the switch cell and its bench in the
-       primitives' sign-off. A bench of the settling of every switched node
-       at ss 85 C, ss -40 C and 1.5 V, and the run at the crossings, come with
-       the comparator schematic and benches (issue: comparator schematic,
-       timing and design study).
+     - The ``switch_ron`` row in the primitives' sign-off. ``python3 -m
+       vitos.bench.study`` gives each switch's on-resistance at its level and
+       its time constant at the three corners and at ss -40 C, ff 85 C at
+       1.62 V and 1.5 V: at most 2.6 kOhm for S0 to S2 and 15.6 kOhm for S3
+       and S4, all under 0.5 ns (doc/comparator_study.rst).
    * - R2
      - Under the old definition (time to 90 % of the final output) the
        decision was too slow at ss 85 C. With gm1 near 20 uS and CO of 15 to
@@ -68,10 +69,11 @@ Findings
        under the bottom plates. The design study has to show the trade-off
        in numbers before layout, and if no point meets both rows,
        ``decision_time`` stays unmet with three recorded attempts.
-     - A decision bench on the schematic at ss 85 C with the modelled
-       parasitics, compared with 8 CO / (d gm1) from the operating point.
-       This comes with the comparator schematic and benches (issue:
-       comparator schematic, timing and design study).
+     - The decision bench on the schematic at three corners (9.59 ns at
+       ss 85 C), ``test_t8_against_a_single_pole`` against -tau ln(1 - 8 / H0)
+       and 8 CO / (d gm1) from an AC run, and the trade-off against the tail
+       current from ``python3 -m vitos.bench.study --tradeoff``. The schematic
+       carries device capacitances only; wiring comes with the layout.
    * - R3
      - The first budget left out the latch's input capacitance. While a
        2 um2 input pair evaluates, CX is 8 to 16 fF, so the divider is 0.76
@@ -84,10 +86,12 @@ Findings
        latch input pair is 2 um2 or more, the cross-coupled devices are 1 um2
        or more, the effective gain at the strobe is 8, and the S3/S4
        injection is budgeted at 0.13 mV.
-     - A Monte Carlo run of the latch alone for its offset, a charge-step
-       measurement of CX, and the offset bench at ss with 40 samples. These
-       come with the comparator schematic and benches (issue: comparator
-       schematic, timing and design study).
+     - The latch alone over 40 samples (7.7 mV at tt) in
+       ``test_offset_sigma_against_latch_offset_over_effective_gain``, and the
+       offset bench with 40 samples at three corners in sign-off. The divider
+       is read from the AC run (0.84 to 0.86), not from a charge step. The
+       offset rows are missed for another reason (R19), so that test is a
+       listed miss.
    * - R4
      - The planted fault that opens the storage switch could not fail a
        sigma row. Because X is never reset, either every sample returns the
@@ -99,11 +103,11 @@ Findings
        lie within 6 mV. The bisection prints the window edge when it finds no
        trip point. The fault ties off the gate of S3 in both the schematic
        and the layout.
-     - The ``[[fault]]`` entry must fail ``spec:offset_every_sample``, and a
-       unit test runs the bisection on a stuck output. The unit test comes
-       with the bisection code of the comparator benches (issue: comparator
-       schematic, timing and design study). The fault entry comes with the
-       comparator's layout, because it is planted in both views.
+     - ``test_bisection_on_a_stuck_output_prints_the_window_edge`` and the
+       other bisection tests on stand-in circuits. The ``opened_storage_switch``
+       fault in signoff/oos_comparator.toml is planted in the schematic; it
+       catches nothing while offset_every_sample fails without it (R19), so it
+       is pending. Its layout half comes with the layout.
    * - R5
      - The ``.noise`` bench had no valid operating point in the comparison
        phase. CN, X and Y float there, ngspice parks them near VSS, and the
@@ -151,10 +155,8 @@ Findings
      - serious
      - The new definition reads X - Y from a run with LATCH held low, and
        every bench uses the same ts.
-     - The decision bench prints ts, the time to reach 8 mV, the latch delay
-       and the crossing of the clocked OUT. This comes with the comparator
-       schematic and benches (issue: comparator schematic, timing and design
-       study).
+     - The decision bench prints t8_ns, ts_ns, the strobe-to-output delays
+       and tdec_ns, and reads X - Y from a run with LATCH held low.
    * - R9
      - Halving the tail moves the old decision time only by sqrt(2), because
        the loads are in strong inversion. The fault run also probed inner
@@ -178,9 +180,8 @@ Findings
        binding ``recovery`` row allows at most 0.5 mV of shift after one idle
        frame that follows a saturating cycle. Between its row cycles the
        pixel idles in storage.
-     - The recovery bench at the three corners. This comes with the
-       comparator schematic and benches (issue: comparator schematic, timing
-       and design study).
+     - The recovery bench at the three corners, 0.016 to 0.047 mV on the
+       schematic.
    * - R11
      - With the old pin table, ``--ibias 1u`` gave either a 1 uA tail, which
        misses decision time, or a 4 uA tail plus its reference, which misses
@@ -189,9 +190,9 @@ Findings
      - ``--ibias`` now sets the tail current, and the design study chooses
        its value. The column reference is outside the block, and the
        datasheet states which values were signed off.
-     - The supply and decision benches on blocks built at 1 uA and at the
-       signed-off value. These come with the comparator schematic and
-       benches (issue: comparator schematic, timing and design study).
+     - ``test_one_microamp_tail_misses_decision_time`` (1.33 uA and 19.9 ns
+       at tt), and the sign-off run at 3.0 uA (3.34 uA and 9.59 ns at the
+       worst corners).
    * - R12
      - A ``diffpair_sigma`` limit of 7.0 mV sat on the kit's own expected
        value, so a pass with 40 fixed samples was down to chance. A probe
@@ -231,9 +232,8 @@ Findings
        constant of 22 to 42 ns, so 11 to 30 % of it was left over.
      - minor
      - CLAMP now falls at 40 ns, which leaves 110 ns before AZ falls.
-     - The systematic offset from the offset bench at each corner. This
-       comes with the comparator schematic and benches (issue: comparator
-       schematic, timing and design study).
+     - The mean offset over 40 samples at each corner, 0.09 to 0.54 mV, in
+       doc/comparator_study.rst.
    * - R16
      - Nothing bounds the strobe delay ts from above in the decision bench.
        Take G = 15, d = 0.85, CO = 15 fF and gm1 = 25 uS, so that tau is
@@ -248,12 +248,9 @@ Findings
      - The decision bench reports the larger of the 8 mV crossing plus the
        strobe-to-output delay there, and ts plus the strobe-to-output delay
        at ts. Every bench strobes at the same ts.
-     - The decision bench at the three corners, and a bench test with ts set
-       past the 8 mV crossing, in which tdec_ns must follow ts. Both come
-       with the comparator schematic and benches (issue: comparator
-       schematic, timing and design study). Until then
-       ``oos_comparator:spec:decision_time`` and
-       ``oos_comparator:tests:decision_follows_late_strobe`` are pending.
+     - The decision bench at the three corners, and
+       ``test_decision_follows_late_strobe``, where ts is 30 ns and tdec_ns
+       must lie between 30 and 33 ns.
    * - R17
      - The operating point at t = 0 charges C1 and C2 with exactly the
        preamplifier's offset. If S3 and S4 never conduct (VCML = VDD), X and
@@ -267,10 +264,31 @@ Findings
      - Every clocked bench starts from initial conditions that put X and Y
        about 200 mV apart and away from VCML, and releases them before the
        first full cycle, so that storage has to remove the error.
-     - The opened storage switch fault must fail
-       ``spec:offset_every_sample``, and a bench test with S3 and S4 held
-       open must fail the offset row. Both come with the comparator
-       (issue: comparator schematic, timing and design study, and the
-       layout issue for the fault). Until then
-       ``oos_comparator:faults:opened_storage_switch`` and
-       ``oos_comparator:tests:offset_fails_with_storage_open`` are pending.
+     - ``test_offset_fails_with_storage_open``: with S3 and S4 held open the
+       offset bench prints the window edge, 20 mV. The opened storage switch
+       fault is pending (R4).
+   * - R18
+     - With VCML = VDD the latch pair forms its channels at the strobe with
+       about 1.3 V of gate drive and pulls X and Y down by 0.8 V. C1 and C2
+       carry that onto PO and NO (PO from 0.74 to 0.15 V, NO to -68 mV), and
+       storage then removed only about half of an input offset applied at
+       REF.
+     - serious
+     - VCML is VDD - 0.4 V. An NMOS on X and Y that gives the charge back
+       was tried and dropped, because with a lower VCML it made the decision
+       slower than 12 ns at ss.
+     - The probes in doc/comparator_study.rst, run during the study with
+       decks not kept.
+   * - R19
+     - The preamplifier's stored output offset has a sigma of about 300 mV at
+       tt, above its output range, and the residual offset grows with it: the
+       offset rows are missed at every corner (2.68 to 4.21 mV of sigma,
+       13.2 mV in the worst sample).
+     - serious
+     - None yet. Larger loads cut the stored offset but also the gain that
+       decision time needs, and longer storage and a smaller latch pair
+       change nothing. The next attempt must store a smaller output offset
+       without adding capacitance at PO and NO.
+     - ``signoff run signoff/oos_comparator.toml`` (offset rows pending),
+       ``python3 -m vitos.bench.study`` for the stored offset, and the
+       attempts in doc/comparator_study.rst.

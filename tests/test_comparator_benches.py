@@ -269,8 +269,8 @@ def latch_subcircuit() -> str:
     return parts + "\n.subckt latch VDD VSS X Y LATCH OUT OUT_B\n" + "\n".join(lines) + "\n.ends\n"
 
 
-@pytest.mark.xfail(strict=True, reason="the residual offset is not the budget's latch term: the strobe's "
-                   "common-mode kick reaches PO and NO through C1 and C2 (doc/comparator_study.rst)")
+@pytest.mark.xfail(strict=True, reason="the residual offset grows with the stored output offset, which "
+                   "the budget's latch term leaves out (design review R19)")
 def test_offset_sigma_against_latch_offset_over_effective_gain(tmp_path, kit):
     """Budget: sigma of the latch alone over 40 samples, over the effective gain at ts from the AC run."""
     latch_deck = LATCH_ONLY.replace("\n.control", f"\n{latch_subcircuit()}\n.control", 1)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ..blocks import oos_comparator
 from ..cells import mirror, switch
-from . import cycle
+from . import cycle, render
 from .figures import parse
 
 COMMAND = "python3 -m vitos.bench.study"
@@ -243,6 +243,55 @@ def study(workers: int) -> str:
     return "\n".join(lines) + "\n"
 
 
+def bench_deck(name: str, block, step: str | None = None) -> str:
+    """A rendered comparator deck with the block and the bias mirror written in, as signoff adds them."""
+    text = render.render(name, cell=block.name)
+    bias = mirror.build("1:4", 1.0, 1.0, True, "p").spice
+    text = re.sub(r"(?m)^\.include build/cells/.*$", lambda _: bias, text)
+    if step:
+        text = text.replace(f"tran {render.STEP} ", f"tran {step} ")
+    return text.replace("\n.control", f"\n{block.spice}\n.control", 1)
+
+
+def tradeoff(workers: int) -> str:
+    """Decision time at ss_1v62_85C and supply current at ff_1v98_m40C against the tail current."""
+    currents = [2.0, 2.5, 3.0, 3.5, 4.0]
+    slow, fast = CONDITIONS[1], CONDITIONS[2]
+
+    def one(current):
+        block = oos_comparator.build(current)
+        decision = run(bench_deck("decision", block), slow, ["t8_ns", "tdec_ns"])
+        supply = run(bench_deck("supply", block), fast, ["iavg_ua"])
+        return current, decision | supply
+
+    with ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(one, currents))
+    lines = [f"Made by ``{COMMAND} --tradeoff``.", ""]
+    lines += table_rst(["tail (uA)", "t8 at ss_1v62_85C (ns)", "tdec_ns at ss_1v62_85C", "iavg_ua at ff_1v98_m40C"],
+                       [[f"{current:g}", f"{values['t8_ns']:.2f}", f"{values['tdec_ns']:.2f}",
+                         f"{values['iavg_ua']:.2f}"] for current, values in found])
+    return "\n".join(lines) + "\n"
+
+
+def step_check(workers: int) -> str:
+    """The offset deck at its own time step and at a quarter of it, nominal and two samples a corner."""
+    block = oos_comparator.build()
+    points = [(condition, seed) for condition in CONDITIONS[:3] for seed in (None, 3, 7)]
+
+    def one(point):
+        condition, seed = point
+        return [run(bench_deck("offset", block, step), condition, ["offset_mv"], seed)["offset_mv"]
+                for step in (render.STEP, "0.05n")]
+
+    with ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(one, points))
+    lines = [f"Made by ``{COMMAND} --step-check``.", ""]
+    lines += table_rst(["corner", "sample", f"offset_mv at {render.STEP}", "offset_mv at 0.05n", "difference"],
+                       [[condition[0], str(seed or "nominal"), f"{coarse:.3f}", f"{fine:.3f}",
+                         f"{coarse - fine:.3f}"] for (condition, seed), (coarse, fine) in zip(points, found)])
+    return "\n".join(lines) + "\n"
+
+
 def table_rst(header: list[str], rows: list[list[str]]) -> list[str]:
     out = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
@@ -255,8 +304,15 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description="the comparator's design study tables")
     parser.add_argument("--out", type=Path, help="write the tables here (default: print them)")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--tradeoff", action="store_true", help="decision time and supply against the tail current")
+    parser.add_argument("--step-check", action="store_true", help="the offset deck at a quarter of its time step")
     args = parser.parse_args(argv)
-    text = study(args.workers)
+    if args.tradeoff:
+        text = tradeoff(args.workers)
+    elif args.step_check:
+        text = step_check(args.workers)
+    else:
+        text = study(args.workers)
     if args.out:
         args.out.write_text(text)
     else:

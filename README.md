@@ -2,13 +2,17 @@
 
 vitos is a Python 3.11 library of SKY130 layout primitives (diffpair, mirror, cappair, switch, guardring) and the block built from them, `oos_comparator`, the clocked offset-cancelled discriminator of a binary pixel. Every cell is Python that writes Magic Tcl calling the PDK's own device generators, and the same Python writes the cell's SPICE netlist apart from the layout code. Benches are Jinja2 templates that render plain ngspice decks.
 
+The comparator exists as a schematic built from the primitives' subcircuits, with its benches on the schematic. Its layout comes next. The design study, with the figures of every bench at three corners and the two offset rows that the schematic still misses, is in `doc/comparator_study.rst`.
+
 ## Set-up
 
 The project runs on a machine with Magic 8.3, ngspice, KLayout, netgen and the sky130A PDK under `$PDK_ROOT`.
 
-Build the cells and sign them off:
+Build the cells and the comparator's schematic, and sign both off:
 
     pip install -e ".[test]" && make signoff
+
+`make signoff-comparator` runs the comparator's sign-off alone. It takes about 4.5 minutes on 8 cores, most of it in the 40 offset samples at each corner.
 
 Run the tests:
 
@@ -49,7 +53,26 @@ A p ring around NMOS devices and an n ring around PMOS devices sit on the cell's
 
 Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is written when a command stops. When Magic is missing or fails, the command also stops with exit status 2, and a failed run leaves Magic's log at `build/cells/NAME.magic.log`, which the message names.
 
-`signoff/primitives.toml` lists 44 cells. These are both types of pair at the smallest and largest accepted sizes and at three sizes between, and both types of switch at w 0.42, 1.0 and 10 um with and without the dummy. It also lists both types of mirror at 1:4 (w 1.0, l 1.0), 1:1 (w 0.42, l 0.15), 2:3 and 1:15 (w 10, l 4, not centroid), and capacitor pairs of 20, 50 and 400 fF as well as 50 fF without the centroid or the shield. The last eight are the four pairings of ring type and device type around a pair and a switch. `make cells` builds them, and all 44 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy, the NMOS pair at w 1.0, l 0.5 um, the NMOS 1:4 mirror and the shielded 50 fF pair.
+`signoff/primitives.toml` lists 51 cells. These are both types of pair at the smallest and largest accepted sizes and at three sizes between, and both types of switch at w 0.42, 1.0 and 10 um with and without the dummy. It also lists both types of mirror at 1:4 (w 1.0, l 1.0), 1:1 (w 0.42, l 0.15), 2:3 and 1:15 (w 10, l 4, not centroid), and capacitor pairs of 20, 50 and 400 fF as well as 50 fF without the centroid or the shield. Eight more are the four pairings of ring type and device type around a pair and a switch, and the last seven are the comparator's own sizes that the others leave out (its input pair, loads, latch pair and PMOS cross-coupled pair, the 25 fF storage pair and the latch's tail switch). `make cells` builds them, and all 51 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy, the NMOS pair at w 1.0, l 0.5 um, the NMOS 1:4 mirror and the shielded 50 fF pair.
+
+## Comparator
+
+    vitos block oos_comparator [--ibias 3u] [--cos 25f]
+
+writes `build/blocks/oos_comparator/oos_comparator.spice`: the primitives' subcircuits and the comparator's own, with pins VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH OUT OUT_B. `--ibias` is the tail current, 1u to 4u in steps of 0.5u, one tail unit for each 0.5 uA that the column feeds into its own reference unit. `--cos` is each storage capacitor, 20f to 400f in whole fF. The defaults, 3.0 uA and 25 fF, are the values the design study chose. Other values write a variant such as `oos_comparator_i1p0u_c25f`. A refused value stops with a one-line message and exit status 2 and writes nothing.
+
+The benches (offset, supply, decision, function, recovery) are rendered into `benches/` by `make benches` from `src/vitos/bench/templates` and the cycle table `src/vitos/bench/comparator.toml`. `doc/benches.rst` describes them. `python3 -m vitos.bench.study` prints the study's tables of operating points, gain and switches at the corners and crossings; `--tradeoff` and `--step-check` print the other two tables in `doc/`.
+
+| row | on the schematic, worst corner | limit |
+|---|---|---|
+| offset_sigma | 4.21 mV (ff_1v98_m40C, 40 samples) | 2 mV, missed |
+| offset_every_sample | 13.2 mV (ff_1v98_m40C) | 6 mV, missed |
+| supply_current | 3.34 uA (ff_1v98_m40C) | 4 uA |
+| decision_time | 9.59 ns (ss_1v62_85C) | 10 ns |
+| function | 0 errors | 0 |
+| recovery | 0.047 mV (ss_1v62_85C) | 0.5 mV |
+
+These come from `signoff run signoff/oos_comparator.toml` on the schematic. The temporal noise row has no bench yet, and the area row needs the layout. Every open item is in `signoff/pending`.
 
 ## Layout check
 
