@@ -1,36 +1,12 @@
 """ngspice runs for the tests, set up as signoff sets them up."""
 
 import os
-import re
 import subprocess
 from pathlib import Path
 
-from conftest import LIBRARY
+from vitos.bench.study import SPICEINIT, models
 
 VDD = 1.8
-
-# As signoff sets ngspice up for sky130, so that a seed draws the same mismatch here as there
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
-def models(section: str) -> str:
-    """One section of the kit's library as plain cards; ngspice reads these far faster than .lib."""
-    text = LIBRARY.read_text()
-    body = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl", text, re.S | re.M)
-    assert body, f"no section {section} in {LIBRARY}"
-    cards = []
-    for line in body.group(1).splitlines():
-        if line.startswith(".include "):
-            cards.append(f".include {LIBRARY.parent / line.split()[1]}")
-        elif line.startswith(".param "):
-            cards.append(line)
-    return "\n".join(cards)
 
 
 def simulate(folder: Path, name: str, body: str, section: str = "tt", seed: int = 1) -> str:

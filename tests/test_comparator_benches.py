@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from vitos.bench import render
+from vitos.bench import render, study
 from vitos.bench.figures import parse
 from vitos.blocks import oos_comparator
 from vitos.cells import mirror
@@ -115,39 +115,6 @@ def test_one_microamp_tail_misses_decision_time(tmp_path, kit):
     assert values["tdec_ns"] > 10
 
 
-SMALL_SIGNAL = """\
-small-signal transfer from REF to X - Y at the comparison operating point
-Vdd vdd 0 {vdd}
-Vcml vcml 0 {vdd - 0.4}
-Vref1 vref1 0 0.25
-Vref2 vref2 0 0.25 ac 1
-Vin in 0 0.5
-Vcol col 0 {vdd}
-Iref vbp 0 0.5u
-Xbias vbp 0 col col 0 mirror_p_r1to4_w1p00_l1p00_cc
-Vclamp clamp 0 0
-Vclamp_b clamp_b 0 {vdd}
-Vaz az 0 0
-Vaz_b az_b 0 {vdd}
-Vsel selref 0 {vdd}
-Vsel_b selref_b 0 0
-Vlatch latch 0 0
-Xdut vdd 0 in vref1 vref2 vcml vbp clamp clamp_b az az_b selref selref_b latch out out_b oos_comparator
-* floating nodes held at their stored levels through resistors far slower than the band
-Rcn xdut.cn vref1 1g
-Rx xdut.x vcml 1g
-Ry xdut.y vcml 1g
-.control
-ac dec 20 100k 10g
-let h = -(v(xdut.x) - v(xdut.y))
-let magnitude = mag(h)
-let gain = magnitude[0]
-meas ac corner when magnitude={gain / sqrt(2)} fall=1
-let tau_ns = 1e9 / (2 * pi * corner)
-print gain tau_ns
-.endc
-.end
-"""
 
 
 def test_t8_against_a_single_pole(tmp_path, late_strobe):
@@ -156,9 +123,8 @@ def test_t8_against_a_single_pole(tmp_path, late_strobe):
     H0 is d G and tau is G CO / gm1, so the crossing of 8 mV is t8 = -tau ln(1 - 8 / H0), and its
     limit for a large G is 8 CO / (d gm1) = 8 tau / H0, which the transient can't beat.
     """
-    text = SMALL_SIGNAL.replace("\n.control", f"\n{MIRROR}\n{block()}\n.control", 1)
-    values = parse(simulate(tmp_path, "ac", text), ["gain", "tau_ns"])
-    gain, tau = values["gain"], values["tau_ns"]
+    values = parse(simulate(tmp_path, "ac", study.decks()["comparison"]), ["h0", "tau_ns"])
+    gain, tau = values["h0"], values["tau_ns"]
     single_pole = -tau * math.log(1 - 8 / gain)
     limit = 8 * tau / gain
     print(f"H0 {gain:.2f}, tau {tau:.2f} ns, t8 {late_strobe['t8_ns']:.2f} ns against {single_pole:.2f} ns "
@@ -280,10 +246,9 @@ def test_offset_sigma_against_latch_offset_over_effective_gain(tmp_path, kit):
         offsets = list(pool.map(lambda seed: parse(simulate(tmp_path, f"offset{seed}", deck("offset", block()),
                                                             "tt_mm", seed), ["offset_mv"])["offset_mv"],
                                 range(1, OFFSET_SAMPLES + 1)))
-    text = SMALL_SIGNAL.replace("\n.control", f"\n{MIRROR}\n{block()}\n.control", 1)
-    values = parse(simulate(tmp_path, "ac", text), ["gain", "tau_ns"])
+    values = parse(simulate(tmp_path, "ac", study.decks()["comparison"]), ["h0", "tau_ns"])
     strobe = render.comparator("offset")["cycle"]["strobe_delay"]
-    effective = values["gain"] * (1 - math.exp(-strobe / values["tau_ns"]))
+    effective = values["h0"] * (1 - math.exp(-strobe / values["tau_ns"]))
     budget = statistics.stdev(latch) / effective
     measured = statistics.stdev(offsets)
     print(f"latch {statistics.stdev(latch):.2f} mV over gain {effective:.2f}: {budget:.2f} mV; "

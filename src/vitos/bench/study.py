@@ -144,12 +144,12 @@ print s3_kohm
 """
 
 
-def models(process: str, mismatch: bool) -> str:
+def models(section: str) -> str:
     """One section of the kit's library written out as plain cards, which ngspice reads far faster than .lib."""
     text = LIBRARY.read_text()
-    body = re.search(rf"^\.lib {process}{'_mm' if mismatch else ''}\s*$(.*?)^\.endl", text, re.S | re.M)
+    body = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl", text, re.S | re.M)
     if not body:
-        raise SystemExit(f"no section {process} in {LIBRARY}")
+        raise SystemExit(f"no section {section} in {LIBRARY}")
     cards = []
     for line in body.group(1).splitlines():
         if line.startswith(".include "):
@@ -162,7 +162,7 @@ def models(process: str, mismatch: bool) -> str:
 def run(deck: str, condition: tuple, names: list[str], seed: int | None = None) -> dict[str, float]:
     _, process, vdd, temp = condition
     title, body = deck.split("\n", 1)
-    text = "\n".join([title, models(process, seed is not None), f".option seed={seed or 1}",
+    text = "\n".join([title, models(process + ("_mm" if seed is not None else "")), f".option seed={seed or 1}",
                       f".temp {temp}", f".param vdd={vdd}", body])
     with tempfile.TemporaryDirectory(prefix="vitos-study-") as folder:
         Path(folder, ".spiceinit").write_text(SPICEINIT)
