@@ -28,7 +28,6 @@ class Sizes:
     input_pair: tuple = (2.0, 0.4, 4)       # w, l, fingers, PMOS
     diode_load: tuple = (0.48, 1.0, 2)      # NMOS
     cross_load: tuple = (0.42, 1.0, 2)      # NMOS, ratio 0.875 to the diode
-    coupling_units: int = 2                 # C0 in units of the storage pair's unit
     switch_n: float = 0.42                  # S0, S1, S2
     switch_p: float = 0.42                  # S3, S4
     latch_pair: tuple = (1.0, 1.0, 4)       # NMOS input pair, 2 um2 a side
