@@ -55,6 +55,7 @@ COMPARATOR = {
 BLOCK = "oos_comparator"
 MIRROR = "mirror_p_r1to4_w1p00_l1p00_cc"
 STEP = "0.2n"
+READ = 6                      # ns after the strobe; OUT settles within 1.6 ns at every corner
 
 
 def comparator(name: str, cell: str = BLOCK, **changes) -> dict:
@@ -85,7 +86,7 @@ def comparator(name: str, cell: str = BLOCK, **changes) -> dict:
         "step": STEP,
         "measured": measured,
         "compare": measured + timing["compare"],
-        "decided": measured + timing["compare"] + timing["strobe_delay"] + 6,
+        "decided": measured + timing["compare"] + timing["strobe_delay"] + READ,
         "prior": {"name": "prior", "one": -prior_mv, "zero": prior_mv},
         "copy": None,
     }
@@ -96,9 +97,9 @@ def comparator(name: str, cell: str = BLOCK, **changes) -> dict:
         context |= {
             "pattern": pattern,
             "amplitude_mv": bench["amplitude_mv"],
-            "reads": [(start + timing["compare"] + timing["strobe_delay"] + 6, sign)
+            "reads": [(start + timing["compare"] + timing["strobe_delay"] + READ, sign)
                       for start, sign in zip(rows[1:], pattern)],
-            "stop": rows[-1] + timing["compare"] + timing["strobe_delay"] + 7,
+            "stop": rows[-1] + timing["compare"] + timing["strobe_delay"] + READ + 1,
         }
     if name == "decision":
         context["copy"] = {"mv": bench["copy_mv"], "vref2": cycle.per_cycle(
