@@ -146,10 +146,12 @@ the loads sit in moderate inversion. The divider d = C1 / (C1 + CX) is 0.84 to
 0.86, and the comparison node CO is about 11 fF.
 
 The stored output offset is the weak point. Over 40 samples at tt, PO - NO in
-storage has a sigma of about 300 mV, which is G times an input-referred
-offset of about 15 mV from the pair and the small loads together. At 3 sigma
-the stored offset is larger than the preamplifier's output range, so many
-samples store from a saturated or strongly compressed operating point.
+storage has a sigma of 305 mV, which is G times an input-referred offset of
+about 15 mV from the pair and the small loads together. PO - NO can't leave
++/- 750 mV at tt, where one side of the pair carries the whole tail. The
+stored offset takes 40 % of that range at one sigma and lies beyond it at
+3 sigma (914 mV), so many samples store from a compressed or saturated
+operating point.
 
 Decision time against supply current
 ====================================

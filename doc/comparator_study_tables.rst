@@ -186,4 +186,31 @@ Switch on-resistance at its level (kOhm) and time constant with the capacitance 
      - 0.11
      - 0.38
 
+Range of PO - NO (mV) with REF swept 100 mV either side of VREF1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - least
+     - greatest
+   * - tt
+     - -759
+     - 757
+   * - ss_1v62_85C
+     - -750
+     - 748
+   * - ff_1v98_m40C
+     - -773
+     - 772
+   * - ss_1v62_m40C
+     - -828
+     - 827
+   * - ff_1v62_85C
+     - -695
+     - 693
+   * - tt_1v5
+     - -757
+     - 756
+
 Stored output offset PO - NO at tt over 40 samples: sigma 304.7 mV, largest 613.7 mV, 3 sigma 914.0 mV.

@@ -280,8 +280,8 @@ Findings
      - The probes in doc/comparator_study.rst, run during the study with
        decks not kept.
    * - R19
-     - The preamplifier's stored output offset has a sigma of about 300 mV at
-       tt, above its output range, and the residual offset grows with it: the
+     - The preamplifier's stored output offset has a sigma of 305 mV at tt
+       against a range of +/- 750 mV, and the residual offset grows with it: the
        offset rows are missed at every corner (2.68 to 4.21 mV of sigma,
        13.2 mV in the worst sample).
      - serious

@@ -85,6 +85,12 @@ let tau_ns = 1e9 / (2 * pi * corner)
 print h0
 print g0
 print tau_ns
+dc vref2 {low} {high} 1m
+let swing = v(xdut.po) - v(xdut.no)
+let most_mv = vecmax(swing) * 1000
+let least_mv = vecmin(swing) * 1000
+print most_mv
+print least_mv
 .endc
 .end
 """
@@ -190,7 +196,7 @@ def decks() -> dict[str, str]:
         return text.replace("\n.control", f"\n{spice}\n.control", 1)
 
     return {
-        "comparison": with_cells(COMPARISON.format(**levels, gm=" + ".join(f"{f}[gm]" for f in fingers),
+        "comparison": with_cells(COMPARISON.format(**levels, low=table["vref1"] - 0.1, high=table["vref1"] + 0.1, gm=" + ".join(f"{f}[gm]" for f in fingers),
                                                    id=" + ".join(f"abs({f}[id])" for f in fingers)), cells),
         "storage": with_cells(STORAGE.format(**levels), cells),
         "switches": with_cells(SWITCHES.format(**{key: part.name for key, part in parts.items()},
@@ -202,7 +208,8 @@ def decks() -> dict[str, str]:
 def study(workers: int) -> str:
     texts = decks()
     capacitance = {"S0": 50 + 5, "S3": oos_comparator.DEFAULT["cos"] + 5}
-    point = ["cn", "ref", "tail", "po", "no", "x", "tail_ua", "gm1_us", "id1_ua", "h0", "g0", "tau_ns"]
+    point = ["cn", "ref", "tail", "po", "no", "x", "tail_ua", "gm1_us", "id1_ua", "h0", "g0", "tau_ns",
+             "most_mv", "least_mv"]
 
     def one(condition):
         values = run(texts["comparison"], condition, point) | run(texts["switches"], condition,
@@ -237,6 +244,9 @@ def study(workers: int) -> str:
                        [[name, f"{values['s0_kohm']:.2f}", f"{values['s1_kohm']:.2f}", f"{values['s3_kohm']:.2f}",
                          f"{values['s0_kohm'] * capacitance['S0'] * 1e-3:.2f}",
                          f"{values['s3_kohm'] * capacitance['S3'] * 1e-3:.2f}"] for name, values in found.items()])
+    lines += ["", "Range of PO - NO (mV) with REF swept 100 mV either side of VREF1:", ""]
+    lines += table_rst(["condition", "least", "greatest"],
+                       [[name, f"{values['least_mv']:.0f}", f"{values['most_mv']:.0f}"] for name, values in found.items()])
     sigma = statistics.stdev(stored)
     lines += ["", f"Stored output offset PO - NO at tt over {SAMPLES} samples: sigma {sigma:.1f} mV, "
               f"largest {max(map(abs, stored)):.1f} mV, 3 sigma {3 * sigma:.1f} mV."]
