@@ -269,20 +269,28 @@ repository. Each was run on the design as it stood then.
      - sigma 2.2 and 2.1 mV at tt over 12 samples
      - 9.6 and 9.2 ns
    * - 1.1 us of storage in place of 110 ns
-     - sigma 2.16 mV against 2.16 mV at tt, 12 samples
+     - sigma 2.16 mV against 2.16 mV at tt over 12 samples
      - not run
 
 Longer storage changes nothing, so the residual is not storage that has not
-settled. A smaller latch pair changes nothing either, so it is not the latch's
-random offset. What is established is that the residual follows the stored
-output offset, and that cutting the stored offset by larger loads also cuts
-the gain that decision time needs. Our reading is that the preamplifier's
-small-signal gain at its stored operating point falls as the stored offset
-grows, so the latch's balance point at X - Y, which the strobe sets, is
-divided by a smaller gain in those samples. We have not shown this directly.
-The next attempt must store a smaller output offset without adding
-capacitance at PO and NO, for instance with a lower gain per stage in two
-stages, or with loads that stay linear over a swing of 3 sigma.
+settled, and a smaller latch pair changes nothing either. The decision bench
+also prints each sample's trip point and the effective gain at ts that a 1 mV
+step sees at the sample's own stored operating point:
+
+.. include:: comparator_local_gain.rst
+
+Two effects show. In 4 of the 20 samples the gain at ts is under 4, and in
+three of them it is negative, so the preamplifier doesn't amplify at the
+point where it stored its offset; those samples have the largest stored
+offsets. Where the gain is 15 to 21, the trip point times the gain, which is
+the latch's balance point at X - Y in place, spreads from -55 to +72 mV. The
+latch alone, driven from sources, has 7.7 mV of sigma. In place, X and Y float
+on C1 and C2 when the strobe comes, and the pair's charge at the strobe is
+the likely cause of that spread, though we have not shown it directly. The
+next attempt must both store a smaller output offset, without adding
+capacitance at PO and NO, and keep the latch's charge at the strobe off X and
+Y (a buffer or a pre-amplifying stage in front of the latch), or make X and Y
+stiff enough at the strobe that it doesn't matter.
 
 The design review asked for the offset budget of the plan to be checked
 against a latch-only Monte Carlo. The latch alone has a sigma of 7.7 mV over

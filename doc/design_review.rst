@@ -280,15 +280,18 @@ Findings
      - The probes in doc/comparator_study.rst, run during the study with
        decks not kept.
    * - R19
-     - The preamplifier's stored output offset has a sigma of 305 mV at tt
-       against a range of +/- 750 mV, and the residual offset grows with it: the
-       offset rows are missed at every corner (2.68 to 4.21 mV of sigma,
-       13.2 mV in the worst sample).
+     - The offset rows are missed at every corner (2.68 to 4.21 mV of sigma,
+       13.2 mV in the worst sample). The stored output offset has a sigma of
+       305 mV at tt against a range of +/- 750 mV, and in 4 of 20 samples the
+       gain at ts at the stored point is under 4. Where the gain is healthy,
+       the latch's balance point at X - Y in place spreads over +/- 70 mV,
+       against 7.7 mV of sigma for the latch alone.
      - serious
      - None yet. Larger loads cut the stored offset but also the gain that
        decision time needs, and longer storage and a smaller latch pair
-       change nothing. The next attempt must store a smaller output offset
-       without adding capacitance at PO and NO.
+       change nothing. The next attempt needs a smaller stored offset without
+       more capacitance at PO and NO, and the latch's charge at the strobe
+       kept off X and Y.
      - ``signoff run signoff/oos_comparator.toml`` (offset rows pending),
-       ``python3 -m vitos.bench.study`` for the stored offset, and the
+       ``python3 -m vitos.bench.study`` and ``--local-gain``, and the
        attempts in doc/comparator_study.rst.

@@ -302,6 +302,22 @@ def step_check(workers: int) -> str:
     return "\n".join(lines) + "\n"
 
 
+def local_gain(workers: int, samples: int = 20) -> str:
+    """Trip point and effective gain at ts of each mismatch sample at tt, from the decision bench."""
+    block = oos_comparator.build()
+
+    def one(seed):
+        return seed, run(bench_deck("decision", block), CONDITIONS[0], ["trip_mv", "gain_ts"], seed)
+
+    with ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(one, range(1, samples + 1)))
+    lines = [f"Made by ``{COMMAND} --local-gain``.", ""]
+    lines += table_rst(["sample", "trip point (mV)", "gain at ts", "trip point times gain (mV)"],
+                       [[str(seed), f"{values['trip_mv']:.2f}", f"{values['gain_ts']:.2f}",
+                         f"{values['trip_mv'] * values['gain_ts']:.1f}"] for seed, values in found])
+    return "\n".join(lines) + "\n"
+
+
 def table_rst(header: list[str], rows: list[list[str]]) -> list[str]:
     out = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
@@ -316,11 +332,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--tradeoff", action="store_true", help="decision time and supply against the tail current")
     parser.add_argument("--step-check", action="store_true", help="the offset deck at a quarter of its time step")
+    parser.add_argument("--local-gain", action="store_true", help="each sample's effective gain at ts, at tt")
     args = parser.parse_args(argv)
     if args.tradeoff:
         text = tradeoff(args.workers)
     elif args.step_check:
         text = step_check(args.workers)
+    elif args.local_gain:
+        text = local_gain(args.workers)
     else:
         text = study(args.workers)
     if args.out:
