@@ -284,13 +284,16 @@ three of them it is negative, so the preamplifier doesn't amplify at the
 point where it stored its offset; those samples have the largest stored
 offsets. Where the gain is 15 to 21, the trip point times the gain, which is
 the latch's balance point at X - Y in place, spreads from -55 to +72 mV. The
-latch alone, driven from sources, has 7.7 mV of sigma. In place, X and Y float
-on C1 and C2 when the strobe comes, and the pair's charge at the strobe is
-the likely cause of that spread, though we have not shown it directly. The
-next attempt must both store a smaller output offset, without adding
-capacitance at PO and NO, and keep the latch's charge at the strobe off X and
-Y (a buffer or a pre-amplifying stage in front of the latch), or make X and Y
-stiff enough at the strobe that it doesn't matter.
+latch alone, driven from sources, has 7.7 mV of sigma. A probe of the latch
+alone with X and Y floating on 25 fF from ideal PO and NO gave 6.8 mV over 16
+samples, against 7.2 mV from sources in the same probe, so the floating
+inputs alone don't make the spread. What remains is the preamplifier's side:
+PO and NO are high-impedance nodes, and the latch's charge at the strobe
+reaches them through C1 and C2 while they sit at mismatched, partly
+saturated operating points. We have not shown this directly. The next attempt
+must store a smaller output offset without adding capacitance at PO and NO,
+and must keep the strobe's charge from moving PO and NO, for instance with a
+buffer or a second, low-gain stage between the storage pair and the latch.
 
 The design review asked for the offset budget of the plan to be checked
 against a latch-only Monte Carlo. The latch alone has a sigma of 7.7 mV over

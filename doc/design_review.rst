@@ -290,8 +290,8 @@ Findings
      - None yet. Larger loads cut the stored offset but also the gain that
        decision time needs, and longer storage and a smaller latch pair
        change nothing. The next attempt needs a smaller stored offset without
-       more capacitance at PO and NO, and the latch's charge at the strobe
-       kept off X and Y.
+       more capacitance at PO and NO, and the strobe's charge kept from
+       moving PO and NO.
      - ``signoff run signoff/oos_comparator.toml`` (offset rows pending),
        ``python3 -m vitos.bench.study`` and ``--local-gain``, and the
        attempts in doc/comparator_study.rst.
