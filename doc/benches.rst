@@ -242,7 +242,8 @@ the drift of X - Y and the latch's own balance point, which the two share,
 drop out. It then strobes at t8 and at ts with the input 1 mV past the trip
 point, and ``tdec_ns`` is the later of the two OUT crossings of VDD/2 after
 the comparison edge. A t8 that is never reached, or an OUT that never rises,
-counts as 1000 ns.
+counts as 1000 ns. It also prints ``gain_ts``, the difference of X - Y at ts per mV of
+input, and ``trip_mv``, which no row reads.
 
 ``supply`` runs a prior cycle that decides 0 and a measured cycle that decides
 1, 20 mV from VREF1 each, and averages the current of VDD and VCML over the
