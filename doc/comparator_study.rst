@@ -290,10 +290,14 @@ samples, against 7.2 mV from sources in the same probe, so the floating
 inputs alone don't make the spread. What remains is the preamplifier's side:
 PO and NO are high-impedance nodes, and the latch's charge at the strobe
 reaches them through C1 and C2 while they sit at mismatched, partly
-saturated operating points. We have not shown this directly. The next attempt
-must store a smaller output offset without adding capacitance at PO and NO,
-and must keep the strobe's charge from moving PO and NO, for instance with a
-buffer or a second, low-gain stage between the storage pair and the latch.
+saturated operating points. A probe with 40 fF of ideal capacitance added on
+PO and on NO, which holds them still at the strobe, cut the sigma of the
+balance point over 12 samples at tt from 25 mV to 9.0 mV, close to the latch
+alone. It also cut the gain at ts to 7 or less, so the trip point's sigma did
+not improve (2.39 against 2.16 mV). The next attempt must store a smaller
+output offset without adding capacitance at PO and NO, and must keep the
+strobe's charge from moving PO and NO, for instance with a buffer or a
+second, low-gain stage between the storage pair and the latch.
 
 The design review asked for the offset budget of the plan to be checked
 against a latch-only Monte Carlo. The latch alone has a sigma of 7.7 mV over

@@ -88,17 +88,17 @@ It prints one line for each finding with its place in the cell's own um, and exi
 
 ## CI
 
-`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at 9b18d39, with an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine):
+`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at 2d2140c, with `shared/` beside it, an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine):
 
 | step | time |
 |---|---|
-| install | 9 s |
-| build | 11 s |
+| install | 13 s |
+| build | 15 s |
 | layout check | under 1 s |
-| tests (201 passed, 2 listed misses) | 3 min 5 s |
-| primitives sign-off with its three faults | 1 min |
-| comparator sign-off: spec | 12.5 min |
-| comparator sign-off: its two faults | 23 min |
-| all | 39 min 54 s |
+| tests (201 passed, 2 listed misses) | 4 min 22 s |
+| primitives sign-off with its three faults | 1 min 28 s |
+| comparator sign-off: spec | 13 min |
+| comparator sign-off: its two faults | 21.4 min |
+| all | 40 min 41 s |
 
 The opened-storage fault repeats the 120 offset samples, which is most of the faults' time.
