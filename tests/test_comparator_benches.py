@@ -1,5 +1,4 @@
 import math
-import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
 
@@ -8,21 +7,16 @@ import pytest
 from vitos.bench import render, study
 from vitos.bench.figures import parse
 from vitos.blocks import oos_comparator
-from vitos.cells import mirror
 
 from spice import VDD, simulate
 
-MIRROR = mirror.build("1:4", 1.0, 1.0, True, "p").spice
 WINDOW_MV = 20.0
 STEP_MV = 2 * WINDOW_MV / 2 ** 9
 PORTS = oos_comparator.PORTS
 
 
 def deck(bench: str, block: str, cell: str = oos_comparator.NAME, **changes) -> str:
-    """A rendered comparator deck with the block and the bias mirror written in, as signoff adds them."""
-    text = render.render(bench, **(render.comparator(bench, cell, **changes)))
-    text = re.sub(r"(?m)^\.include build/cells/.*$", lambda _: MIRROR, text)
-    return text.replace("\n.control", f"\n{block}\n.control", 1)
+    return study.bench_deck(bench, block, cell, **changes)
 
 
 def block(*replacements: tuple[str, str], ibias: float = oos_comparator.DEFAULT["ibias"]) -> str:

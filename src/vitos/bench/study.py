@@ -253,14 +253,18 @@ def study(workers: int) -> str:
     return "\n".join(lines) + "\n"
 
 
-def bench_deck(name: str, block, step: str | None = None) -> str:
-    """A rendered comparator deck with the block and the bias mirror written in, as signoff adds them."""
-    text = render.render(name, cell=block.name)
+def bench_deck(name: str, spice: str, cell: str = oos_comparator.NAME, step: str | None = None,
+               **changes) -> str:
+    """A rendered comparator deck with the block and the bias mirror written in, as signoff adds them.
+
+    changes replace entries of comparator.toml's sections, such as cycle={"strobe_delay": 30}.
+    """
+    text = render.render(name, **render.comparator(name, cell, **changes))
     bias = mirror.build("1:4", 1.0, 1.0, True, "p").spice
     text = re.sub(r"(?m)^\.include build/cells/.*$", lambda _: bias, text)
     if step:
         text = text.replace(f"tran {render.STEP} ", f"tran {step} ")
-    return text.replace("\n.control", f"\n{block.spice}\n.control", 1)
+    return text.replace("\n.control", f"\n{spice}\n.control", 1)
 
 
 def tradeoff(workers: int) -> str:
@@ -270,8 +274,8 @@ def tradeoff(workers: int) -> str:
 
     def one(current):
         block = oos_comparator.build(current)
-        decision = run(bench_deck("decision", block), slow, ["t8_ns", "tdec_ns"])
-        supply = run(bench_deck("supply", block), fast, ["iavg_ua"])
+        decision = run(bench_deck("decision", block.spice, block.name), slow, ["t8_ns", "tdec_ns"])
+        supply = run(bench_deck("supply", block.spice, block.name), fast, ["iavg_ua"])
         return current, decision | supply
 
     with ThreadPoolExecutor(workers) as pool:
@@ -290,7 +294,7 @@ def step_check(workers: int) -> str:
 
     def one(point):
         condition, seed = point
-        return [run(bench_deck("offset", block, step), condition, ["offset_mv"], seed)["offset_mv"]
+        return [run(bench_deck("offset", block.spice, block.name, step), condition, ["offset_mv"], seed)["offset_mv"]
                 for step in (render.STEP, "0.05n")]
 
     with ThreadPoolExecutor(workers) as pool:
@@ -307,7 +311,7 @@ def local_gain(workers: int, samples: int = 20) -> str:
     block = oos_comparator.build()
 
     def one(seed):
-        return seed, run(bench_deck("decision", block), CONDITIONS[0], ["trip_mv", "gain_ts"], seed)
+        return seed, run(bench_deck("decision", block.spice, block.name), CONDITIONS[0], ["trip_mv", "gain_ts"], seed)
 
     with ThreadPoolExecutor(workers) as pool:
         found = list(pool.map(one, range(1, samples + 1)))
