@@ -14,7 +14,7 @@ def parser() -> argparse.ArgumentParser:
     top.add_argument("--build", default=None,
                      help="output folder (default build/cells for cells, build/blocks for blocks)")
     commands = top.add_subparsers(dest="command", required=True)
-    block = commands.add_parser("block", help="write a block's schematic from the primitives")
+    block = commands.add_parser("block", help="write a block's schematic and layout")
     blocks = block.add_subparsers(dest="block", required=True)
     comparator = blocks.add_parser(oos_comparator.NAME, help="the offset-cancelled pixel comparator")
     comparator.add_argument("--ibias", default=f"{oos_comparator.DEFAULT['ibias']:g}u",
@@ -92,17 +92,13 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def write_block(args) -> int:
-    """The block's netlist, written whole or not at all."""
+    """The block's schematic and layout, written whole or not at all."""
     try:
         out = oos_comparator.build(args.ibias, args.cos)
+        folder = write_cell(out, Path(args.build or "build/blocks"))
     except CellError as error:
         print(f"vitos: {error}", file=sys.stderr)
         return 2
-    folder = Path(args.build or "build/blocks") / out.name
-    folder.mkdir(parents=True, exist_ok=True)
-    scratch = folder / f".{out.name}.spice"
-    scratch.write_text(out.spice)
-    scratch.replace(folder / f"{out.name}.spice")
     print(folder)
     return 0
 

@@ -5,6 +5,7 @@ import re
 
 from ..cells import cappair, diffpair, switch
 from ..cells.common import CellError, CellOutput, check_range
+from . import oos_layout
 
 NAME = "oos_comparator"
 PORTS = ("VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B "
@@ -81,7 +82,6 @@ def build(ibias: str | float = DEFAULT["ibias"], cos: str | int = DEFAULT["cos"]
         "pair": pair(sizes.input_pair, "p"),
         "diode": pair(sizes.diode_load, "n"),
         "cross": pair(sizes.cross_load, "n"),
-        "store": cappair.build(c_ff, True, True),
         "clamp": switch.build(sizes.switch_n, True, "n"),
         "select": switch.build(sizes.switch_n, False, "n"),
         "reset": switch.build(sizes.switch_p, True, "p"),
@@ -91,7 +91,8 @@ def build(ibias: str | float = DEFAULT["ibias"], cos: str | int = DEFAULT["cos"]
         "precharge": switch.build(sizes.latch_reset, False, "p"),
     }
     cell = {key: part.name for key, part in parts.items()}
-    side = round((COUPLING / cappair.AREA_CAP) ** 0.5 - cappair.GROWTH, 2)
+    side = oos_layout.cap_side(COUPLING)
+    storage = oos_layout.cap_side(c_ff)
     n_w, p_w = sizes.inverter
 
     lines = [f"* {top}: written by vitos.blocks.oos_comparator (tail {current:g} uA, storage {c_ff} fF)"]
@@ -106,7 +107,8 @@ def build(ibias: str | float = DEFAULT["ibias"], cos: str | int = DEFAULT["cos"]
         "",
         "* coupling, storage and their switches",
         f"XC0 CN IN {cappair.MODEL} w={side:.2f} l={side:.2f}",
-        f"Xstore X PO Y NO VSS {cell['store']}",
+        f"XC1 X PO {cappair.MODEL} w={storage:.2f} l={storage:.2f}",
+        f"XC2 Y NO {cappair.MODEL} w={storage:.2f} l={storage:.2f}",
         f"XS0 VREF1 CN CLAMP CLAMP_B VSS {cell['clamp']}",
         f"XS1 VREF1 REF SELREF_B VSS {cell['select']}",
         f"XS2 VREF2 REF SELREF VSS {cell['select']}",
@@ -134,4 +136,4 @@ def build(ibias: str | float = DEFAULT["ibias"], cos: str | int = DEFAULT["cos"]
         ".ends",
         "",
     ]
-    return CellOutput(top, "", "\n".join(lines))
+    return CellOutput(top, oos_layout.layout(units, c_ff, COUPLING).tcl(top), "\n".join(lines))

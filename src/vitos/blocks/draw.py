@@ -1,0 +1,358 @@
+"""Hand-placed block layout: shapes with their nets, written out as Magic Tcl."""
+
+from dataclasses import dataclass, field
+
+# sky130 rules that the block draws to, in um
+LICON = 0.17
+CONTACT_INSET = 0.09          # licon from the diffusion's ends, so that li can pass it by 0.08 (li.5)
+STRAP_GAP = 0.08 + 0.17       # from a contact's end to the li strap beyond it
+END_COLUMN = 0.29             # outer source or drain, one contact wide
+SHORT_COLUMN = 0.39           # inner column beside gates under 0.33 um, so their pads keep 0.21 um
+GATE_PAD = 0.33               # poly around a gate contact, in x
+PAD_GAP = 0.24                # gate contact from the diffusion (licon.9 with psdm.5a for PMOS)
+ENDCAP = 0.13                 # poly past the diffusion
+STUB = 0.32                   # metal1 upright: via1 0.15 with 0.085 on both sides
+TRACK = 0.26                  # metal2 track: via1 0.15 with 0.055 above and below
+TRACK_PITCH = 0.46
+CHANNEL_EDGE = 0.2            # from a channel's edge to its first track
+VIA1 = 0.26                   # Magic's via1 area, the cut with 0.055 all round
+VIA2 = (0.37, 0.28)           # Magic's via2 area, long side along the track
+MET3 = 0.33
+TAP = 0.41                    # tap diffusion with one licon row
+TIE = (0.19, 0.36)            # li from an island's strap to its tap, beyond the island's end
+NWELL_OVER_PDIFF = 0.18
+NDIFF_TO_NWELL = 0.34
+
+SHIELD_MARGIN = 1.0
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: tuple
+    net: str | None = None
+
+
+@dataclass
+class Drawing:
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def rect(self, layer, x1, y1, x2, y2, net=None):
+        self.shapes.append(Shape(layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)), net))
+
+    def label(self, net, layer, x, y, port=True):
+        self.labels.append((net, layer, x, y, port))
+
+    def bbox(self):
+        boxes = [shape.box for shape in self.shapes]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def tcl(self, name):
+        out = ["tech unlock *", "snap internal", f"load {name} -silent", "box values 0 0 0 0"]
+        for shape in self.shapes:
+            x1, y1, x2, y2 = shape.box
+            out.append(f"box {x1:.3f}um {y1:.3f}um {x2:.3f}um {y2:.3f}um\npaint {shape.layer}")
+        for net, layer, x, y, port in self.labels:
+            out.append(f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um\n"
+                       f"label {net} FreeSans 0.1um 0 0 0 c {layer}")
+            if port:
+                out.append("port make")
+        out += ["select top cell", f"save {name}", f"gds write {name}.gds", "quit -noprompt", ""]
+        return "\n".join(out)
+
+    # wiring
+
+    def stub(self, x, y1, y2, net):
+        """Metal1 upright centred on x."""
+        self.rect("metal1", x - STUB / 2, y1, x + STUB / 2, y2, net)
+
+    def track(self, net, x1, x2, y):
+        """Metal2 track with its lower edge at y, running past x1 and x2 far enough to hold a via."""
+        self.rect("metal2", x1 - STUB / 2, y, x2 + STUB / 2, y + TRACK, net)
+
+    def via1(self, x, y, net):
+        """Via1 on a track whose lower edge is at y."""
+        self.rect("via1", x - VIA1 / 2, y, x + VIA1 / 2, y + VIA1, net)
+
+    def drop(self, x, y_from, track_y, net):
+        """Metal1 from y_from to a track and the via1 onto it."""
+        if track_y > y_from:
+            self.stub(x, y_from, track_y + TRACK, net)
+        else:
+            self.stub(x, track_y, y_from, net)
+        self.via1(x, track_y, net)
+
+    def via2(self, x, y, net):
+        """Via2 with metal3 around it on a track whose lower edge is at y."""
+        long, short = VIA2
+        middle = y + TRACK / 2
+        self.rect("metal2", x - long / 2, middle - short / 2, x + long / 2, middle + short / 2, net)
+        self.rect("via2", x - short / 2, middle - short / 2, x + short / 2, middle + short / 2, net)
+        self.rect("metal3", x - MET3 / 2, middle - 0.4, x + MET3 / 2, middle + 0.4, net)
+
+    def riser(self, x, y1, y2, net):
+        """Metal3 upright between two via2 centres."""
+        self.rect("metal3", x - MET3 / 2, y1, x + MET3 / 2, y2, net)
+
+
+@dataclass
+class Island:
+    """One diffusion with its gates in a row: diffs has one net more than gates."""
+    kind: str
+    w: float
+    l: float
+    diffs: list
+    gates: list
+    strap: str | None = None      # net joined on li beyond the sources and drains
+    up: bool = False              # gate contacts above the diffusion
+    tied: tuple = ()              # gate nets taken to a tap on li, with no metal1
+
+    @property
+    def column(self):
+        return SHORT_COLUMN if self.l < GATE_PAD else END_COLUMN
+
+    @property
+    def width(self):
+        inner = len(self.diffs) - 2
+        return 2 * END_COLUMN + inner * self.column + len(self.gates) * self.l
+
+
+@dataclass
+class Placed:
+    island: Island
+    x: float
+    y: float
+    diff_x: list                  # centre of each source and drain column
+    gate_x: list                  # centre of each gate
+
+    @property
+    def right(self):
+        return self.x + self.island.width
+
+    @property
+    def top(self):
+        return self.y + self.island.w
+
+    @property
+    def sd_edge(self):
+        """Where source and drain metal1 leaves the row."""
+        return self.y + (CONTACT_INSET / 2 if self.island.up else self.island.w - CONTACT_INSET / 2)
+
+    @property
+    def gate_edge(self):
+        """Where gate metal1 leaves its contact, away from the diffusion."""
+        return self.y - PAD_GAP - LICON - 0.03 if not self.island.up else self.top + PAD_GAP + LICON + 0.03
+
+    def extent(self):
+        """Box of every shape the island draws, poly pads and strap included."""
+        below = PAD_GAP + LICON + 0.08
+        above = STRAP_GAP + LICON - CONTACT_INSET
+        if self.island.up:
+            below, above = above, below
+        return (self.x, self.y - below, self.right, self.top + above)
+
+    def sd(self, net):
+        return [x for x, name in zip(self.diff_x, self.island.diffs) if name == net]
+
+    def gate(self, net):
+        return [x for x, name in zip(self.gate_x, self.island.gates) if name == net]
+
+
+def columns(island: Island, x: float) -> tuple[list, list]:
+    """Centres of the source and drain columns and of the gates, for an island starting at x."""
+    diff_x, gate_x = [], []
+    left = x
+    for index, net in enumerate(island.diffs):
+        width = END_COLUMN if index in (0, len(island.diffs) - 1) else island.column
+        diff_x.append(left + width / 2)
+        left += width
+        if index < len(island.gates):
+            gate_x.append(left + island.l / 2)
+            left += island.l
+    return diff_x, gate_x
+
+
+def place(d: Drawing, island: Island, x: float, y: float) -> Placed:
+    """Draw an island with its diffusion's lower-left at (x, y)."""
+    kind, w, l = island.kind, island.w, island.l
+    diff, contact = (f"{kind}diff", f"{kind}diffc")
+    d.rect(diff, x, y, x + island.width, y + w)
+
+    diff_x, gate_x = columns(island, x)
+    placed = Placed(island, x, y, diff_x, gate_x)
+
+    # sources and drains: licon and li down the column, metal1 over it unless the strap takes it
+    low, high = y + CONTACT_INSET, y + w - CONTACT_INSET
+    strap = None
+    if island.strap:
+        strap = ((high + STRAP_GAP, high + STRAP_GAP + LICON) if not island.up
+                 else (low - STRAP_GAP - LICON, low - STRAP_GAP))
+    for centre, net in zip(diff_x, island.diffs):
+        d.rect(contact, centre - LICON / 2, low, centre + LICON / 2, high, net)
+        d.rect("locali", centre - LICON / 2, low - 0.08, centre + LICON / 2, high + 0.08, net)
+        if net == island.strap:
+            top = max(high, strap[1])
+            bottom = min(low, strap[0])
+            d.rect("locali", centre - LICON / 2, bottom, centre + LICON / 2, top, net)
+        else:
+            d.rect("viali", centre - LICON / 2, low, centre + LICON / 2, high, net)
+            d.rect("metal1", centre - STUB / 2, y + CONTACT_INSET / 2, centre + STUB / 2,
+                   y + w - CONTACT_INSET / 2, net)
+    if strap:
+        ends = placed.sd(island.strap)
+        d.rect("locali", ends[0] - LICON / 2, strap[0], ends[-1] + LICON / 2, strap[1], island.strap)
+
+    # gates, with one contact each beyond the diffusion
+    for centre, net in zip(gate_x, island.gates):
+        half = max(l, GATE_PAD) / 2
+        if not island.up:
+            c1, c2 = y - PAD_GAP - LICON, y - PAD_GAP
+            d.rect("poly", centre - l / 2, c1 - 0.05, centre + l / 2, y + w + ENDCAP, net)
+            d.rect("poly", centre - half, c1 - 0.05, centre + half, c2 + 0.05, net)
+            d.rect("locali", centre - LICON / 2, c1 - 0.08, centre + LICON / 2, c2 + 0.08, net)
+        else:
+            c1, c2 = y + w + PAD_GAP, y + w + PAD_GAP + LICON
+            d.rect("poly", centre - l / 2, y - ENDCAP, centre + l / 2, c2 + 0.05, net)
+            d.rect("poly", centre - half, c1 - 0.05, centre + half, c2 + 0.05, net)
+            d.rect("locali", centre - LICON / 2, c1 - 0.08, centre + LICON / 2, c2 + 0.08, net)
+        d.rect("polycont", centre - LICON / 2, c1, centre + LICON / 2, c2, net)
+        if net in island.tied:
+            continue
+        d.rect("viali", centre - LICON / 2, c1, centre + LICON / 2, c2, net)
+        edge = c1 - 0.06 if island.up else c2 + 0.06
+        d.rect("metal1", centre - STUB / 2, min(edge, placed.gate_edge), centre + STUB / 2,
+               max(edge, placed.gate_edge), net)
+    return placed
+
+
+def ring(d: Drawing, kind: str, box: tuple, net: str, gap: float = 0.3):
+    """Closed tap ring at gap outside box, with licon all round and li over it; returns its outer box."""
+    x1, y1, x2, y2 = box[0] - gap - TAP, box[1] - gap - TAP, box[2] + gap + TAP, box[3] + gap + TAP
+    tap, cut = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
+    inset = (TAP - LICON) / 2
+    for a, b, c, e in ((x1, y1, x2, y1 + TAP), (x1, y2 - TAP, x2, y2),
+                       (x1, y1, x1 + TAP, y2), (x2 - TAP, y1, x2, y2)):
+        d.rect(tap, a, b, c, e, net)
+    for grow, layer in ((0, cut), (0.08, "locali")):
+        a1, b1, a2, b2 = x1 + inset - grow, y1 + inset - grow, x2 - inset + grow, y2 - inset + grow
+        width = LICON + 2 * grow
+        for a, b, c, e in ((a1, b1, a2, b1 + width), (a1, b2 - width, a2, b2),
+                           (a1, b1, a1 + width, b2), (a2 - width, b1, a2, b2)):
+            d.rect(layer, a, b, c, e, net)
+    return (x1, y1, x2, y2)
+
+
+def strip(d: Drawing, kind: str, x1: float, x2: float, y: float, net: str):
+    """Straight tap strip with its lower edge at y."""
+    tap, cut = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
+    inset = (TAP - LICON) / 2
+    d.rect(tap, x1, y, x2, y + TAP, net)
+    d.rect(cut, x1 + inset, y + inset, x2 - inset, y + inset + LICON, net)
+    d.rect("locali", x1 - 0.05, y + inset, x2 + 0.05, y + inset + LICON, net)
+
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    y: float                      # where its metal1 starts
+    below: bool                   # comes up from below the channel
+
+
+class ChannelError(Exception):
+    pass
+
+
+def plan(pins: list, ends: dict | None = None) -> dict:
+    """Track of each net in a channel, counted from its bottom.
+
+    A pin from below must reach its track without crossing the metal1 of a pin from above at the
+    same x, so its track goes lower (the vertical constraint of a channel router). ends stretches a
+    net's track to further x, for a via2 there.
+    """
+    spans = spans_of(pins, ends)
+    reach = STUB + 0.14
+    under = {net: set() for net in spans}
+    for a in pins:
+        for b in pins:
+            if a.net == b.net or abs(a.x - b.x) >= reach:
+                continue
+            if a.below == b.below:
+                raise ChannelError(f"pins {a.net} and {b.net} at x {a.x:.3f} and {b.x:.3f} overlap")
+            if a.below and not b.below:
+                under[b.net].add(a.net)
+
+    tracks = {}
+    level = 0
+    while len(tracks) < len(spans):
+        right = None
+        placed = []
+        for net in sorted(spans, key=lambda name: spans[name][0]):
+            if net in tracks or not under[net] <= set(tracks):
+                continue
+            if right is not None and spans[net][0] - STUB - 0.2 < right:
+                continue
+            placed.append(net)
+            right = spans[net][1]
+        if not placed:
+            raise ChannelError(f"no track order for {sorted(set(spans) - set(tracks))}")
+        for net in placed:
+            tracks[net] = level
+        level += 1
+    return tracks
+
+
+def spans_of(pins, ends):
+    spans = {}
+    for pin in pins:
+        low, high = spans.get(pin.net, (pin.x, pin.x))
+        spans[pin.net] = (min(low, pin.x), max(high, pin.x))
+    for net, xs in (ends or {}).items():
+        low, high = spans.get(net, (xs[0], xs[0]))
+        spans[net] = (min([low] + list(xs)), max([high] + list(xs)))
+    return spans
+
+
+def height(tracks: dict) -> float:
+    levels = max(tracks.values()) + 1 if tracks else 0
+    return CHANNEL_EDGE + levels * TRACK_PITCH - (TRACK_PITCH - TRACK) + CHANNEL_EDGE
+
+
+def wire(d: Drawing, pins: list, tracks: dict, bottom: float, ends: dict | None = None) -> dict:
+    """Tracks, metal1 stubs and via1s of a planned channel; returns each track's lower edge."""
+    spans = spans_of(pins, ends)
+    track_y = {net: bottom + CHANNEL_EDGE + index * TRACK_PITCH for net, index in tracks.items()}
+    for net, (x1, x2) in spans.items():
+        d.track(net, x1, x2, track_y[net])
+    for pin in pins:
+        d.drop(pin.x, pin.y, track_y[pin.net], pin.net)
+    return track_y
+
+
+def tie(d: Drawing, placed: Placed, net: str, to_y: float, right: bool = True):
+    """li from an island's strap down (or up) to a tap edge at to_y, just past the island's end."""
+    island = placed.island
+    x = placed.right + TIE[0] if right else placed.x - TIE[1]
+    if island.up:
+        strap = placed.y + CONTACT_INSET - STRAP_GAP - LICON
+    else:
+        strap = placed.top - CONTACT_INSET + STRAP_GAP
+    # the strap runs on to the tie
+    if right:
+        d.rect("locali", placed.sd(net)[-1], strap, x + LICON, strap + LICON, net)
+    else:
+        d.rect("locali", x, strap, placed.sd(net)[0], strap + LICON, net)
+    d.rect("locali", x, min(to_y, strap), x + LICON, max(to_y, strap + LICON), net)
+
+
+def tie_gates(d: Drawing, placed: Placed, net: str, to_y: float):
+    """li from each gate contact of net straight to a tap edge at to_y."""
+    island = placed.island
+    for centre in placed.gate(net):
+        if island.up:
+            pad = placed.top + PAD_GAP - 0.08
+        else:
+            pad = placed.y - PAD_GAP + 0.08
+        d.rect("locali", centre - LICON / 2, min(pad, to_y), centre + LICON / 2, max(pad, to_y), net)
