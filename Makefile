@@ -3,10 +3,10 @@ VITOS ?= PYTHONPATH=src $(PYTHON) -m vitos.cli
 CELLS := build/cells
 GENERATORS := $(wildcard src/vitos/cells/*.py)
 BLOCKS := build/blocks
-COMPARATOR := $(BLOCKS)/oos_comparator/oos_comparator.spice
+COMPARATOR := $(BLOCKS)/oos_comparator/oos_comparator.gds
 BENCH_SOURCES := $(wildcard src/vitos/bench/*.py src/vitos/bench/*.toml src/vitos/bench/templates/*.j2)
 
-.PHONY: all cells block benches check-layout test signoff signoff-comparator clean
+.PHONY: all cells block benches check-layout check-layout-block test signoff signoff-comparator clean
 
 all: cells block
 
@@ -63,8 +63,18 @@ $(foreach type,n p,\
 
 cells: $(CELL_LIST)
 
-# the comparator's schematic, at its signed-off tail current and storage capacitance
-block: $(COMPARATOR)
+# the comparator's schematic and layout, at its signed-off tail current and storage capacitance
+# variant NAME, ARGUMENTS: the comparator at other options, drawn and checked like the signed-off one
+define variant
+VARIANTS += $(BLOCKS)/oos_comparator_$(1)/oos_comparator_$(1).gds
+$(BLOCKS)/oos_comparator_$(1)/oos_comparator_$(1).gds: $(GENERATORS) $(wildcard src/vitos/blocks/*.py)
+	$(VITOS) block oos_comparator $(2)
+endef
+
+$(foreach ibias,1 4,$(foreach cos,20 30,\
+  $(eval $(call variant,i$(ibias)p0u_c$(cos)f,--ibias $(ibias)u --cos $(cos)f))))
+
+block: $(COMPARATOR) $(VARIANTS)
 
 $(COMPARATOR): $(GENERATORS) $(wildcard src/vitos/blocks/*.py)
 	$(VITOS) block oos_comparator
@@ -73,8 +83,11 @@ $(COMPARATOR): $(GENERATORS) $(wildcard src/vitos/blocks/*.py)
 benches: $(BENCH_SOURCES)
 	PYTHONPATH=src $(PYTHON) -m vitos.bench.render
 
-check-layout: cells
-	PYTHONPATH=src $(PYTHON) -m vitos.layoutcheck $(CELL_LIST)
+check-layout: cells block
+	PYTHONPATH=src $(PYTHON) -m vitos.layoutcheck $(CELL_LIST) $(COMPARATOR) $(VARIANTS)
+
+check-layout-block: block
+	PYTHONPATH=src $(PYTHON) -m vitos.layoutcheck $(COMPARATOR)
 
 test:
 	$(PYTHON) -m pytest -q tests

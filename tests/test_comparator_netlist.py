@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from vitos.bench import cycle, render
-from vitos.blocks import oos_comparator
+from vitos.blocks import oos_comparator, oos_layout
 from vitos.cells import cappair
 from vitos.cells.common import CellError
 
@@ -87,7 +87,7 @@ def test_tail_units_take_text_and_numbers():
     (0.5, 25),
     ("abc", 25),
     ("3u", "19f"),
-    ("3u", "401f"),
+    ("3u", "31f"),
     ("3u", "25.5f"),
     ("3u", "fifty"),
 ])
@@ -100,7 +100,7 @@ def test_defaults_keep_the_plain_name(default):
     assert oos_comparator.name(**oos_comparator.DEFAULT) == "oos_comparator"
     assert default.name == oos_comparator.build("3u", "25f").name == "oos_comparator"
 
-    variants = [oos_comparator.build(ibias, cos) for ibias, cos in [("3.5u", 25), ("3u", 30), (2, 50)]]
+    variants = [oos_comparator.build(ibias, cos) for ibias, cos in [("3.5u", 25), ("3u", 30), (2, 20)]]
     assert len({variant.name for variant in variants}) == 3
     for variant in variants:
         assert variant.name.startswith("oos_comparator_")
@@ -168,16 +168,14 @@ def test_reset_switches_are_pmos_half_dummies(netlist, switch, hold):
     assert_half_dummy_switch(netlist, cell, PFET)
 
 
-def test_storage_is_a_shielded_centroid_pair(netlist):
-    cell, nodes = instance(netlist, "oos_comparator", "Xstore")
-    assert cell == cappair.build(oos_comparator.DEFAULT["cos"], centroid=True, shield=True).name
-    assert nodes == {"TA": "X", "BA": "PO", "TB": "Y", "BB": "NO", "VSS": "VSS"}
-
-    # units listed column by column, so a common centroid puts both sides' mean index together
-    units = [words[1][1] for words in netlist[cell][1]]
-    where = {side: [i for i, unit in enumerate(units) if unit == side] for side in "AB"}
-    assert len(where["A"]) == len(where["B"])
-    assert sum(where["A"]) == sum(where["B"])
+def test_storage_is_one_mim_unit_a_side_with_tops_on_the_latch(netlist):
+    """The model's value of each unit is the storage capacitance asked for, to 1%."""
+    side = oos_layout.cap_side(oos_comparator.DEFAULT["cos"])
+    for name, top, bottom in (("XC1", "X", "PO"), ("XC2", "Y", "NO")):
+        words = next(words for words in netlist["oos_comparator"][1] if words[0] == name)
+        assert words[1:4] == [top, bottom, cappair.MODEL]
+        assert words[4:] == [f"w={side:.2f}", f"l={side:.2f}"]
+    assert cappair.unit_capacitance(side) == pytest.approx(oos_comparator.DEFAULT["cos"], rel=0.01)
 
 
 # command line
@@ -190,12 +188,13 @@ def vitos(build: Path, *argv: str) -> subprocess.CompletedProcess:
     )
 
 
-def test_command_line_writes_the_schematic(tmp_path):
+def test_command_line_writes_schematic_and_layout(tmp_path):
     run = vitos(tmp_path / "blocks", "--ibias", "3u", "--cos", "25f")
     assert run.returncode == 0, run.stderr
     written = tmp_path / "blocks" / "oos_comparator" / "oos_comparator.spice"
     assert written.read_text() == oos_comparator.build("3u", "25f").spice
-    assert [path.name for path in written.parent.iterdir()] == ["oos_comparator.spice"]
+    names = sorted(path.name for path in written.parent.iterdir())
+    assert names == [f"oos_comparator.{suffix}" for suffix in ("gds", "mag", "magic.txt", "spice", "tcl")]
 
 
 @pytest.mark.parametrize("argv", [

@@ -8,7 +8,15 @@ import klayout.db as db
 
 from .cells.rules import GRID, SHIELD_MARGIN
 
-DIFF, TAP, POLY, CAPM, MET5 = (65, 20), (65, 44), (66, 20), (89, 44), (72, 20)
+DIFF, TAP, POLY, CAPM, MET5, NWELL = (65, 20), (65, 44), (66, 20), (89, 44), (72, 20), (64, 20)
+
+# the comparator's devices by type, width and length in um: those that a ring must guard, and
+# the matched rows that must end in dummies
+GUARDED = {("p", 2.0, 0.4): "input pair", ("n", 0.48, 1.0): "diode load",
+           ("n", 0.42, 1.0): "cross-coupled load", ("p", 1.0, 1.0): "tail"}
+MATCHED = {("p", 2.0, 0.4): "input pair", ("n", 0.48, 1.0): "diode load",
+           ("n", 0.42, 1.0): "cross-coupled load", ("n", 1.0, 1.0): "latch pair",
+           ("p", 2.0, 0.5): "latch PMOS pair"}
 
 # licon up to metal5, each cut between the conductors either side of it
 STACK = [(66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
@@ -152,9 +160,80 @@ def check_shield(layout, cell):
             for piece in short.each()]
 
 
+def kinds(layout, cell):
+    """Each gate with its (type, w, l); poly runs upright in every generator here."""
+    well = region(layout, cell, NWELL)
+    out = []
+    for gate in gates(layout, cell).each():
+        box = gate.bbox()
+        kind = "p" if (db.Region(gate) - well).is_empty() else "n"
+        key = (kind, round(box.height() * layout.dbu, 2), round(box.width() * layout.dbu, 2))
+        out.append((key, gate))
+    return out
+
+
+def guarded(layout, cell):
+    """Every gate of a guarded device inside a closed tap ring."""
+    holes = db.Region()
+    for ring in region(layout, cell, TAP).each():
+        for index in range(ring.holes()):
+            holes += db.Region(db.Polygon(list(ring.each_point_hole(index))))
+    findings = []
+    found = set()
+    for key, gate in kinds(layout, cell):
+        if key not in GUARDED:
+            continue
+        found.add(key)
+        if not (db.Region(gate) - holes).is_empty():
+            findings.append(f"{GUARDED[key]} gate outside any closed guard ring at {at(layout, inside(gate))}")
+    for key in set(GUARDED) - found:
+        findings.append(f"no {GUARDED[key]} gates ({key[0]}, w {key[1]:g}, l {key[2]:g}) at all")
+    return findings
+
+
+def matched_dummies(layout, cell):
+    """Both ends of every matched row are dummies tied to a tap."""
+    groups = {}
+    for key, gate in kinds(layout, cell):
+        if key in MATCHED:
+            groups.setdefault(key, db.Region()).insert(gate)
+    findings = [f"no {name} gates at all" for key, name in MATCHED.items() if key not in groups]
+    l2n, layers, tied = nets(layout, cell)
+    for key, found in groups.items():
+        for row in rows(found):
+            if len(row) < 3:
+                findings.append(f"{MATCHED[key]} row of only {len(row)} gates at {at(layout, row[0].bbox().center())}")
+                continue
+            for side, gate in (("left", row[0]), ("right", row[-1])):
+                if not is_dummy(l2n, layers, tied, gate):
+                    findings.append(f"{MATCHED[key]} row has no dummy at its {side} end, "
+                                    f"at {at(layout, gate.bbox().center())}")
+    return findings
+
+
+def shielded_pair(layout, cell):
+    """Two equal capacitors under metal5 with the full margin, and no metal5 over the others."""
+    shield = region(layout, cell, MET5)
+    capms = list(region(layout, cell, CAPM).each())
+    under = [capm for capm in capms if not (db.Region(capm) & shield).is_empty()]
+    findings = []
+    if len(under) != 2:
+        findings.append(f"{len(under)} capacitors under metal5, where the storage pair is two")
+    elif under[0].bbox().width() != under[1].bbox().width() or under[0].bbox().height() != under[1].bbox().height():
+        findings.append(f"the shielded capacitors differ in size at {at(layout, under[0].bbox().center())}")
+    margin = round(SHIELD_MARGIN / layout.dbu)
+    for capm in under:
+        short = db.Region(capm).sized(margin) - shield
+        findings += [f"metal5 short of the {SHIELD_MARGIN:g} um shield margin at {at(layout, inside(piece))}"
+                     for piece in short.each()]
+    return findings
+
+
 def selected(name):
     """The rules that a cell's name asks for, by label."""
     chosen = {}
+    if name == "oos_comparator" or name.startswith("oos_comparator_"):
+        return {"rings": guarded, "dummies": matched_dummies, "shield": shielded_pair}
     if name.startswith(("guardring_", "mirror_")):
         chosen["ring"] = check_ring
 

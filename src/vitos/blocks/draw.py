@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+from ..cells.common import CellError
+
 # sky130 rules that the block draws to, in um
 LICON = 0.17
 CONTACT_INSET = 0.09          # licon from the diffusion's ends, so that li can pass it by 0.08 (li.5)
@@ -261,8 +263,8 @@ class Pin:
     below: bool                   # comes up from below the channel
 
 
-class ChannelError(Exception):
-    pass
+class ChannelError(CellError):
+    """A floorplan whose wiring does not fit."""
 
 
 def plan(pins: list, ends: dict | None = None) -> dict:
@@ -326,8 +328,20 @@ def wire(d: Drawing, pins: list, tracks: dict, bottom: float, ends: dict | None 
     track_y = {net: bottom + CHANNEL_EDGE + index * TRACK_PITCH for net, index in tracks.items()}
     for net, (x1, x2) in spans.items():
         d.track(net, x1, x2, track_y[net])
-    for pin in pins:
-        d.drop(pin.x, pin.y, track_y[pin.net], pin.net)
+    # Two pins of one net closer than a via pitch share the first one's via1, joined on metal1.
+    last = {}
+    for pin in sorted(pins, key=lambda pin: pin.x):
+        y = track_y[pin.net]
+        near = last.get(pin.net)
+        if near is not None and pin.x - near < STUB + 0.14:
+            if y > pin.y:
+                d.stub(pin.x, pin.y, y + TRACK, pin.net)
+            else:
+                d.stub(pin.x, y, pin.y, pin.net)
+            d.rect("metal1", near, y, pin.x, y + TRACK, pin.net)
+            continue
+        d.drop(pin.x, pin.y, y, pin.net)
+        last[pin.net] = pin.x
     return track_y
 
 

@@ -19,7 +19,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 TAIL_UNIT = (1.0, 1.0)        # w, l in um, as in mirror_p_r1to4_w1p00_l1p00_cc
 UNIT_CURRENT = 0.5            # uA
 IBIAS = (1.0, 4.0)            # uA, in steps of UNIT_CURRENT
-COS = cappair.VALUE           # fF, each storage capacitor
+COS = (20, 30)                # fF, each storage capacitor; larger ones reach the channel over the latch
 COUPLING = 50                 # fF, C0
 DEFAULT = {"ibias": 3.0, "cos": 25}
 
@@ -76,6 +76,7 @@ def build(ibias: str | float = DEFAULT["ibias"], cos: str | int = DEFAULT["cos"]
     units = tail_units(ibias)
     current = units * UNIT_CURRENT
     c_ff = cappair.value(cos)
+    check_range("storage capacitance", c_ff, COS, " fF")
     top = name(current, c_ff)
 
     parts = {

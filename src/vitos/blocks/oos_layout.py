@@ -1,6 +1,8 @@
 """Floorplan of the comparator: four device rows with metal2 channels between them and the capacitors over them."""
 
+import dataclasses
 import math
+from dataclasses import dataclass
 
 from . import draw
 from .draw import Island, Pin
@@ -16,6 +18,8 @@ CAPM_TO_METAL3 = 1.34                                # capm.11, to metal3 of ano
 MIMCC = 0.32                                         # Magic's via3 area on a capm
 VIA3 = 0.32
 RISER_PITCH = draw.MET3 + 0.3
+PAD = 0.38                                           # metal3 under a via3
+PAD_PITCH = 0.45 + 0.3                               # between two pads' metal4 columns (met4.2)
 AREA_CAP, GROWTH = 2.0, 0.15
 
 
@@ -40,11 +44,12 @@ def islands(units: int) -> dict:
         "tail": [Island(kind=p, w=1.0, l=1.0, strap="VDD",
                         diffs=["VDD" if index % 2 == 0 else "TAIL" for index in range(units + 1)],
                         gates=["VBP"] * units)],
+        # diodes outside and cross-coupled devices inside, PO on the left half and NO on the right
         "loads": [
             Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "PO"], gates=["VSS", "PO"]),
+            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["PO", "VSS", "VSS"], gates=["NO", "VSS"]),
+            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "NO"], gates=["VSS", "PO"]),
             Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["NO", "VSS"]),
-            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "PO"], gates=["VSS", "NO"]),
-            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["PO", "VSS"]),
         ],
         "inputs": [Island(kind=n, w=0.42, **short,
                           diffs=["VREF1", "CN", "CN", "VREF1", "REF", "VREF2", "REF", "VREF1"],
@@ -83,41 +88,8 @@ def span(items: list, x: float) -> list:
     return out
 
 
-def row_pins(placed: list, below: bool, skip=()) -> list:
-    """Pins of a placed row: sources and drains (below=True, leaving upwards) or gates (leaving downwards)."""
-    pins = []
-    for item in placed:
-        island = item.island
-        if below:
-            for x, net in zip(item.diff_x, island.diffs):
-                if net != island.strap and net not in skip:
-                    pins.append(Pin(net, x, item.sd_edge, True))
-        else:
-            for x, net in zip(item.gate_x, island.gates):
-                if net not in island.tied and net not in skip:
-                    pins.append(Pin(net, x, item.gate_edge, False))
-    return pins
-
-
-def draw_row(d, items, x, y):
-    return [draw.place(d, island, left, y) for (island, _), left in zip(items, span(items, x))]
-
-
-def ghost(items, x, y=0.0):
-    """The row as it will be placed, with nothing drawn, for its pins."""
-    out = []
-    for (island, _), start in zip(items, span(items, x)):
-        diff_x, gate_x = draw.columns(island, start)
-        out.append(draw.Placed(island, start, y, diff_x, gate_x))
-    return out
-
-
 def row_width(items):
     return sum(island.width + gap for island, gap in items) - items[-1][1]
-
-
-def top_of(placed):
-    return max(item.extent()[3] for item in placed)
 
 
 def extent(placed):
@@ -125,257 +97,393 @@ def extent(placed):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
-def ties(d, placed, to_y, first_left=False):
-    """Straps and tied gates of a row down to the tap edge at to_y."""
-    for index, item in enumerate(placed):
+def pins_of(placed: list, gates: bool, below: bool) -> list:
+    """Gate pins, or source and drain pins, of placed islands, for the channel they enter."""
+    pins = []
+    for item in placed:
         island = item.island
-        if island.strap:
-            draw.tie(d, item, island.strap, to_y, right=not (first_left and index == 0))
-        for net in island.tied:
-            draw.tie_gates(d, item, net, to_y)
+        if gates:
+            pins += [Pin(net, x, item.gate_edge, below) for x, net in zip(item.gate_x, island.gates)
+                     if net not in island.tied]
+        else:
+            pins += [Pin(net, x, item.sd_edge, below) for x, net in zip(item.diff_x, island.diffs)
+                     if net != island.strap]
+    return pins
+
+
+@dataclass
+class Group:
+    """Islands side by side in a row, guarded by a closed ring or served by a tap strip on their gate side."""
+    items: list                   # (island, gap after it)
+    x: float
+    tap: tuple                    # (p or n, net)
+    ring: bool = False
+    well: bool = False
+    rail: bool = False            # the tap reaches the supply rail at its side of the cell
+    pin: str | None = None        # a net taken from the ring on its source and drain side
+
+    @property
+    def width(self):
+        return row_width(self.items)
+
+    def right(self):
+        return self.x + self.width + (RING_GAP + draw.TAP if self.ring else 0)
+
+
+@dataclass
+class Row:
+    groups: list
+    up: bool = False              # gate contacts above the diffusions
 
 
 PINS = ("VREF1", "VREF2", "VCML", "VBP", "CLAMP", "CLAMP_B", "AZ", "AZ_B", "SELREF", "SELREF_B",
         "LATCH", "OUT", "OUT_B")
 PROBES = ("X", "Y", "CN", "PO", "NO")
+LIFT = PAD_ROW + RING_GAP + draw.TAP            # from a ring's outer edge to its diffusions' gate side
+STRAP_SIDE = draw.STRAP_GAP + draw.LICON - draw.CONTACT_INSET   # li strap past the diffusion
+TAP_INNER = draw.TAP - (draw.TAP - draw.LICON) / 2 - 0.05       # tap li, from the tap's outer edge
+MIN_CHANNEL = 0.5                               # between a well and the other type's taps
 
 
-class Floorplan:
-    """Rows at fixed x, channels between them, and metal3 risers for nets that span channels."""
+def floorplan(units: int) -> list:
+    g = islands(units)
+    ring_pad = RING_GAP + draw.TAP
+    x0 = 1.2
 
-    def __init__(self, units: int):
-        g = islands(units)
-        self.ring_pad = RING_GAP + draw.TAP
-        self.lift = PAD_ROW + self.ring_pad
-        x0 = 1.2
-        self.x0 = x0
-        ring_pad = self.ring_pad
+    def after(items, gap):
+        return [(island, gap) for island in items]
 
-        r1 = ([(g["latch_pair"][0], TIE_GAP), (g["latch_pair"][1], GAP), (g["latch_pair"][2], TIE_GAP)]
-              + [(island, GAP) for island in g["latch_cross_n"]]
-              + [(g["latch_tail"][0], TIE_GAP), (g["inverter_n"][0], TIE_GAP)])
-        r2 = [(island, TIE_GAP) for island in g["loads"]]
-        r2_side = [(g["inputs"][0], 0)]
-        r3 = [(g["tail"][0], TIE_GAP)]
-        r3_side = [(g["reset"][0], GAP), (g["inverter_p"][0], TIE_GAP)]
-        r4 = [(island, TIE_GAP) for island in g["pair"]]
-        r4_side = [(island, TIE_GAP) for island in g["latch_cross_p"]] + [(g["precharge"][0], TIE_GAP)]
+    tail = Group(after(g["tail"], TIE_GAP), x0 + ring_pad, ("n", "VDD"), ring=True, well=True, rail=True)
+    pair = Group(after(g["pair"], TIE_GAP), tail.right() + 0.18 + WELL_SPACING + 0.18 + ring_pad,
+                 ("n", "TAIL"), ring=True, well=True, pin="TAIL")
+    loads = Group(after(g["loads"], TIE_GAP), x0 + ring_pad, ("p", "VSS"), ring=True)
+    inputs = Group([(g["inputs"][0], 0)], loads.right() + 0.6, ("p", "VSS"), rail=True)
+    latch = Group([(g["latch_pair"][0], TIE_GAP), (g["latch_pair"][1], GAP), (g["latch_pair"][2], TIE_GAP)]
+                  + after(g["latch_cross_n"], GAP) + [(g["latch_tail"][0], TIE_GAP), (g["inverter_n"][0], TIE_GAP)],
+                  x0 + 0.6, ("p", "VSS"), rail=True)
+    upper = Group([(g["reset"][0], GAP)] + after(g["latch_cross_p"], TIE_GAP)
+                  + [(g["precharge"][0], TIE_GAP), (g["inverter_p"][0], TIE_GAP)],
+                  x0 + 0.6, ("n", "VDD"), well=True, rail=True)
+    return [Row([pair, tail]), Row([loads, inputs], up=True), Row([latch]), Row([upper], up=True)]
 
-        x2 = x0 + ring_pad
-        x3 = x0 + ring_pad
-        x4 = x0 + ring_pad
-        self.rows = [
-            [(r1, x0 + 0.6)],
-            [(r2, x2), (r2_side, x2 + row_width(r2) + ring_pad + 0.5)],
-            [(r3, x3), (r3_side, x3 + row_width(r3) + ring_pad + 0.5)],
-            [(r4, x4), (r4_side, x4 + row_width(r4) + ring_pad + 0.18 + WELL_SPACING + 0.78)],
-        ]
-        self.tail_pin = x4 - ring_pad + draw.TAP / 2
 
-        # pins of each channel, by x only
-        ghosts = [sum((ghost(items, x) for items, x in row), []) for row in self.rows]
-        self.pins = []
-        for index in range(5):
-            pins = []
-            if index > 0:
-                pins += row_pins(ghosts[index - 1], below=True)
-            if index < 4:
-                pins += row_pins(ghosts[index], below=False)
-            if index == 3:
-                pins.append(Pin("TAIL", self.tail_pin, 0.0, False))
-            self.pins.append(pins)
-        self.right = max(item.right for row in ghosts for item in row) + 0.6
+def oriented(island, up):
+    return dataclasses.replace(island, up=up)
 
-    def channels_of(self, net):
-        return [index for index, pins in enumerate(self.pins) if any(pin.net == net for pin in pins)]
 
-    def risers(self, keep_out: list) -> dict:
-        """x of a metal3 riser for every net with tracks in more than one channel."""
-        nets = sorted({pin.net for pins in self.pins for pin in pins})
-        spanning = {net: self.channels_of(net) for net in nets if len(self.channels_of(net)) > 1}
-        taken = []                       # (x, first channel, last channel)
-        out = {}
-        for net in sorted(spanning, key=lambda name: -len(spanning[name])):
-            first, last = spanning[net][0], spanning[net][-1]
-            if net in PROBES:
-                first, last = 0, 4          # a capacitor's strap may land anywhere along it
-            xs = sorted(pin.x for index in spanning[net] for pin in self.pins[index] if pin.net == net)
-            centre = xs[len(xs) // 2]
-            candidates = sorted((self.x0 + 0.3 + step * 0.1 for step in range(int((self.right - self.x0) / 0.1))),
-                                key=lambda x: abs(x - centre))
-            for x in candidates:
-                if any(abs(x - other) < RISER_PITCH and not (last < a or first > b) for other, a, b in taken):
-                    continue
-                if any(k[0] - 0.5 < x < k[1] + 0.5 for k in keep_out):
-                    continue
-                taken.append((x, first, last))
-                out[net] = (x, spanning[net])
-                break
+def placed_row(row: Row, d, y: float, ghost: bool = False) -> tuple[list, float, float]:
+    """Place a row whose bottom edge is y; returns each group's islands and the row's top."""
+    groups = []
+    if not row.up:
+        y0 = y + LIFT
+        for group in row.groups:
+            items = [(oriented(island, False), gap) for island, gap in group.items]
+            groups.append(place_group(d, items, group.x, lambda island: y0, ghost))
+    else:
+        need = max(max(island.w for island, _ in group.items) + STRAP_SIDE + (RING_GAP + draw.TAP if group.ring else 0)
+                   for group in row.groups)
+        top = y + need
+        for group in row.groups:
+            items = [(oriented(island, True), gap) for island, gap in group.items]
+            groups.append(place_group(d, items, group.x, lambda island: top - island.w, ghost))
+    return groups
+
+
+def place_group(d, items, x, y_of, ghost):
+    out = []
+    for (island, _), left in zip(items, span(items, x)):
+        if ghost:
+            diff_x, gate_x = draw.columns(island, left)
+            out.append(draw.Placed(island, left, y_of(island), diff_x, gate_x))
+        else:
+            out.append(draw.place(d, island, left, y_of(island)))
+    return out
+
+
+def row_edges(row: Row, groups: list, y: float) -> tuple[float, float, list]:
+    """Bottom and top of a placed row, and each group's tap box (ring outline or strip)."""
+    taps = []
+    tops = []
+    for group, placed in zip(row.groups, groups):
+        box = extent(placed)
+        if group.ring:
+            outer = (box[0] - RING_GAP - draw.TAP, box[1] - RING_GAP - draw.TAP,
+                     box[2] + RING_GAP + draw.TAP, box[3] + RING_GAP + draw.TAP)
+            taps.append(outer)
+            tops.append(outer[3])
+        else:
+            if not row.up:
+                strip = (box[0] - 0.6, y, box[2] + 0.6, y + draw.TAP)
+                tops.append(box[3])
             else:
-                raise draw.ChannelError(f"no room for a riser of {net}")
-        return out
+                top = max(item.top for item in placed) + LIFT
+                strip = (box[0] - 0.6, top - draw.TAP, box[2] + 0.6, top)
+                tops.append(top)
+            taps.append(strip)
+    return y, max(tops), taps
+
+
+def channel_pins(rows, groups_of, index):
+    """Pins of channel index, which lies under row index and over row index - 1."""
+    pins = []
+    if index > 0:
+        row, groups = rows[index - 1], groups_of[index - 1]
+        pins += pins_of(sum(groups, []), gates=row.up, below=True)
+    if index < len(rows):
+        row, groups = rows[index], groups_of[index]
+        pins += pins_of(sum(groups, []), gates=not row.up, below=False)
+    return pins
 
 
 def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     d = draw.Drawing()
-    plan = Floorplan(units)
-    ring_pad, lift = plan.ring_pad, plan.lift
-    tap_inner = draw.TAP - (draw.TAP - draw.LICON) / 2 - 0.05   # li of a tap, from its outer edge
+    rows = floorplan(units)
+    count = len(rows)
+    x0 = 1.2
 
+    # Each row moves right by up to a micron where that lets its channel below take fewest tracks,
+    # since pins of the two rows that line up in x tie the track order down.
+    for index in range(1, count):
+        best = None
+        for step in range(21):
+            shift = step * 0.05
+            trial = [dataclasses.replace(group, x=group.x + shift) for group in rows[index].groups]
+            moved = rows[:index] + [Row(trial, rows[index].up)] + rows[index + 1:]
+            ghosts = [placed_row(row, None, 0.0, ghost=True) for row in moved]
+            try:
+                levels = max(draw.plan(channel_pins(moved, ghosts, index)).values(), default=-1) + 1
+            except draw.ChannelError:
+                continue
+            if best is None or levels < best[0]:
+                best = (levels, moved)
+        if best is None:
+            raise draw.ChannelError(f"no shift of row {index} gives its channel a track order")
+        rows = best[1]
+
+    # pins by x, from every row placed nowhere
+    ghosts = [placed_row(row, None, 0.0, ghost=True) for row in rows]
+    pins = [channel_pins(rows, ghosts, index) for index in range(count + 1)]
+    ring_pins = []
+    for index, row in enumerate(rows):
+        for group in row.groups:
+            if group.pin:
+                x = group.x - RING_GAP - draw.TAP / 2
+                channel = index + 1 if not row.up else index
+                ring_pins.append((index, group, channel, x))
+                pins[channel].append(Pin(group.pin, x, 0.0, channel == index + 1))
+    right = max(group.right() for row in rows for group in row.groups) + 0.6
+
+    # the storage pair over the latch pair, the two top pads between them on X and Y in channels 2 and 3,
+    # and C0 over the tail with its pad on CN in channel 1
     c12, c0 = cap_side(c12_ff), cap_side(c0_ff)
-    cap_right = plan.right - 0.3
-    cap_left = cap_right - max(c12, c0) - 2 * CAP_MARGIN
-    risers = plan.risers(keep_out=[(cap_left - CAPM_TO_METAL3, cap_right + CAPM_TO_METAL3)])
-    ends = [{} for _ in range(5)]
+    pad = PAD / 2
+    first = x0 + 1.0
+    pads = first + c12 + CAPM_TO_METAL3 + pad
+    other = pads + PAD_PITCH
+    second = other + pad + CAPM_TO_METAL3
+    caps = [dict(x=first, side=c12, top="X", bottom="PO", over=2, pads={2: pads, 3: pads}),
+            dict(x=second, side=c12, top="Y", bottom="NO", over=2, pads={2: other, 3: other})]
+    c0_x = x0 + 0.6 + CAP_MARGIN
+    caps.append(dict(x=c0_x, side=c0, top="CN", bottom=None, over=0, pads={1: c0_x + c0 + CAPM_TO_METAL3 + pad}))
+    ends = [{} for _ in range(count + 1)]
+    for cap in caps:
+        for channel, x in cap["pads"].items():
+            ends[channel].setdefault(cap["top"], []).append(x)
+        if cap["bottom"]:
+            ends[cap["over"]].setdefault(cap["bottom"], []).append(cap["x"] + cap["side"] / 2)
+    keep_out = []
+    for cap in caps:
+        reach = CAPM_TO_METAL3 + 0.2
+        keep_out += [(cap["x"] - reach, cap["x"] + cap["side"] + reach, channel)
+                     for channel in (cap["over"], cap["over"] + 1)]
+    through_caps = {"X", "Y"}
+
+    # risers for nets with tracks in more than one channel
+    risers = place_risers(pins, keep_out, x0, right, skip=through_caps)
     for net, (x, channels) in risers.items():
         for index in channels:
-            ends[index][net] = (x,)
-    plans = [draw.plan(pins, ends[index]) for index, pins in enumerate(plan.pins)]
+            ends[index].setdefault(net, []).append(x)
+    plans = [draw.plan(channel, ends[index]) for index, channel in enumerate(pins)]
+
+    # rows and channels from the bottom up
+    y = 0.0
     track_y = []
+    placed = []
+    edges = []
+    for index, row in enumerate(rows):
+        below = y
+        height = max(draw.height(plans[index]), MIN_CHANNEL)
+        y = below + height
+        groups = placed_row(row, d, y)
+        bottom, top, taps = row_edges(row, groups, y)
+        placed.append(groups)
+        edges.append((bottom, top, taps))
+        track_y.append(draw.wire(d, pins_now(rows, placed, index, ring_pins, edges),
+                                 plans[index], below, ends[index]))
+        y = top
+    track_y.append(draw.wire(d, pins_now(rows, placed, count, ring_pins, edges), plans[count], y, ends[count]))
+    top_edge = y + draw.height(plans[count])
 
-    def wire(index, pins, bottom):
-        track_y.append(draw.wire(d, pins, plans[index], bottom, ends[index]))
+    # taps, ties and wells
+    for row, groups, (bottom, top, taps) in zip(rows, placed, edges):
+        for group, items, box in zip(row.groups, groups, taps):
+            kind, net = group.tap
+            if group.ring:
+                draw.ring(d, kind, extent(items), net, RING_GAP)
+                to_y = box[1] + TAP_INNER if not row.up else box[3] - TAP_INNER
+            else:
+                draw.strip(d, kind, box[0], box[2], box[1], net)
+                to_y = box[1] + TAP_INNER if not row.up else box[3] - TAP_INNER
+            for item in items:
+                island = item.island
+                if island.strap:
+                    draw.tie(d, item, island.strap, to_y, right=True)
+                for tied in island.tied:
+                    draw.tie_gates(d, item, tied, to_y)
+            if group.well:
+                d.rect("nwell", box[0] - 0.18, box[1] - 0.18, box[2] + 0.18, box[3] + 0.18)
+                if not group.ring:
+                    area = extent(items)
+                    d.rect("nwell", box[0] - 0.18, min(box[1], area[1]) - 0.18, box[2] + 0.18,
+                           max(box[3], area[3]) + 0.18)
 
-    (r1, x1), = plan.rows[0]
-    (r2, x2), (r2_side, x2s) = plan.rows[1]
-    (r3, x3), (r3_side, x3s) = plan.rows[2]
-    (r4, x4), (r4_side, x4s) = plan.rows[3]
+    # ring pins: a contact on the ring's side that faces their channel
+    for index, group, channel, x in ring_pins:
+        box = edges[index][2][rows[index].groups.index(group)]
+        middle = box[3] - draw.TAP / 2 if channel == index + 1 else box[1] + draw.TAP / 2
+        d.rect("viali", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085, group.pin)
 
-    # row 1, latch and inverters, over a p tap strip
-    strip1 = draw.height(plans[0])
-    y1 = strip1 + draw.TAP + 0.17 + PAD_ROW
-    row1 = draw_row(d, r1, x1, y1)
-    wire(0, row_pins(row1, below=False), 0.0)
-    draw.strip(d, "p", plan.x0, row1[-1].right + 0.6, strip1, "VSS")
-    ties(d, row1, strip1 + tap_inner, first_left=True)
-    rails = [("VSS", strip1 + draw.TAP / 2)]
+    # risers
+    for net, (x, channels) in risers.items():
+        ys = [track_y[index][net] for index in channels]
+        for y_track in ys:
+            d.via2(x, y_track, net)
+        d.riser(x, min(ys) + draw.TRACK / 2, max(ys) + draw.TRACK / 2, net)
 
-    # row 2, loads in their ring and the input switches
-    bottom1 = top_of(row1)
-    ring2 = bottom1 + draw.height(plans[1])
-    y2 = ring2 + lift
-    row2 = draw_row(d, r2, x2, y2)
-    row2_side = draw_row(d, r2_side, x2s, y2)
-    wire(1, row_pins(row1, below=True) + row_pins(row2 + row2_side, below=False), bottom1)
-    box2 = draw.ring(d, "p", extent(row2), "VSS", RING_GAP)
-    ties(d, row2, ring2 + tap_inner)
-    rails.append(("VSS", ring2 + draw.TAP / 2))
-
-    # row 3, tail in its ring, reset switches and the p inverters, in one well
-    bottom2 = box2[3]
-    ring3 = bottom2 + max(draw.height(plans[2]), 0.18 + 0.13 + 0.1)
-    y3 = ring3 + lift
-    row3 = draw_row(d, r3, x3, y3)
-    row3_side = draw_row(d, r3_side, x3s, y3)
-    wire(2, row_pins(row2 + row2_side, below=True) + row_pins(row3 + row3_side, below=False), bottom2)
-    box3 = draw.ring(d, "n", extent(row3), "VDD", RING_GAP)
-    draw.strip(d, "n", box3[2], plan.right, ring3, "VDD")
-    ties(d, row3, ring3 + tap_inner)
-    ties(d, row3_side, ring3 + tap_inner)
-    top3 = max(box3[3], top_of(row3_side))
-    d.rect("nwell", box3[0] - 0.18, box3[1] - 0.18, plan.right + 0.18, top3 + 0.18)
-    rails.append(("VDD", ring3 + draw.TAP / 2))
-
-    # row 4, the input pair in a well of its own, the latch's p devices in the supply's
-    bottom3 = top3
-    ring4 = bottom3 + max(draw.height(plans[3]), 0.36 + WELL_SPACING)
-    y4 = ring4 + lift
-    row4 = draw_row(d, r4, x4, y4)
-    row4_side = draw_row(d, r4_side, x4s, y4)
-    tail_tap = ring4 + draw.TAP / 2
-    pin = plan.tail_pin
-    d.rect("viali", pin - 0.085, tail_tap - 0.085, pin + 0.085, tail_tap + 0.085, "TAIL")
-    wire(3, row_pins(row3 + row3_side, below=True) + row_pins(row4 + row4_side, below=False)
-         + [Pin("TAIL", pin, tail_tap + 0.145, False)], bottom3)
-    box4 = draw.ring(d, "n", extent(row4), "TAIL", RING_GAP)
-    draw.strip(d, "n", x4s - 0.6, plan.right, ring4, "VDD")
-    ties(d, row4, ring4 + tap_inner)
-    ties(d, row4_side, ring4 + tap_inner)
-    d.rect("nwell", box4[0] - 0.18, box4[1] - 0.18, box4[2] + 0.18, box4[3] + 0.18)
-    top4 = max(box4[3], top_of(row4_side))
-    d.rect("nwell", x4s - 0.78, ring4 - 0.18, plan.right + 0.18, top_of(row4_side) + 0.18)
-    rails.append(("VDD", ring4 + draw.TAP / 2))
-
-    # channel 4, over row 4
-    wire(4, row_pins(row4 + row4_side, below=True), top4)
-    top = top4 + draw.height(plans[4])
-
-    # storage capacitors low in the cap column under the shield, C0 above them
-    tab = 0.9
-    straps = {}
-    y = 1.0 + tab
+    # capacitors
     stored = []
-    for upper, lower in (("Y", "NO"), ("X", "PO")):
-        stored.append(capacitor(d, cap_right - CAP_MARGIN - c12, y, c12, upper, lower, risers, straps))
-        y += c12 + CAPM_TO_METAL3 + CAP_MARGIN + tab
-    box0 = capacitor(d, cap_right - CAP_MARGIN - c0, y + 1.0, c0, "CN", "IN", risers, straps)
-    d.label("IN", "metal3", box0[0] + 0.5, box0[1] + 0.5)
+    for cap in caps:
+        box = capacitor(d, cap, track_y, edges[cap["over"]][0])
+        if cap["bottom"]:
+            stored.append(box)
+        else:
+            d.label("IN", "metal3", box[0] + 0.5, box[1] + 0.5)
     shield = (min(b[0] for b in stored) - SHIELD_MARGIN, min(b[1] for b in stored) - SHIELD_MARGIN,
               max(b[2] for b in stored) + SHIELD_MARGIN, max(b[3] for b in stored) + SHIELD_MARGIN)
     d.rect("metal5", *shield, "VSS")
 
-    # risers between the channels' tracks
-    for net, (x, channels) in risers.items():
-        ys = [track_y[index][net] for index in channels]
-        for y in ys:
-            d.via2(x, y, net)
-        ys += [y - draw.TRACK / 2 for y in straps.get(net, [])]
-        d.riser(x, min(ys) + draw.TRACK / 2, max(ys) + draw.TRACK / 2, net)
-
-    # supply rails on metal1 at both sides, each tap joined to its own on li
-    left, right = plan.x0 - 1.0, plan.right + 0.5
-    d.rect("metal1", left, 0.0, left + 0.5, top, "VSS")
-    d.rect("metal1", right, 0.0, right + 0.5, top, "VDD")
-    for net, y in rails:
-        if net == "VSS":
-            x, edge = left + 0.25, plan.x0 + 0.05
-        else:
-            x, edge = right + 0.25, plan.right - 0.05
-        d.rect("locali", min(x, edge) - 0.085, y - 0.085, max(x, edge) + 0.085, y + 0.085, net)
-        d.rect("viali", x - 0.085, y - 0.085, x + 0.085, y + 0.085, net)
-    d.label("VSS", "metal1", left + 0.25, top / 2)
+    # supply rails on metal1 over the ends of the rings and strips, VDD on the left beside the tail
+    # and VSS on the right, each tap of its own net joined to it through an mcon
+    islands_right = max(group.x + group.width for row in rows for group in row.groups)
+    rail_x = {"VDD": x0 + 0.1, "VSS": max(islands_right + 0.45, right - 0.6 + 0.1)}
+    for net, x in rail_x.items():
+        d.rect("metal1", x - 0.25, 0.0, x + 0.25, top_edge, net)
+        d.label(net, "metal1", x, top_edge / 2)
+    for row, (bottom, top, taps) in zip(rows, edges):
+        for group, box in zip(row.groups, taps):
+            if not group.rail:
+                continue
+            kind, net = group.tap
+            y_tap = box[1] + draw.TAP / 2 if not row.up else box[3] - draw.TAP / 2
+            x = rail_x[net]
+            edge = box[0] + 0.05 if net == "VDD" else box[2] - 0.05
+            d.rect("locali", min(x, edge) - 0.085, y_tap - 0.085, max(x, edge) + 0.085, y_tap + 0.085, net)
+            d.rect("viali", x - 0.085, y_tap - 0.085, x + 0.085, y_tap + 0.085, net)
 
     # the shield reaches the VSS rail on metal5 and steps down to it
     middle = (shield[1] + shield[3]) / 2
-    d.rect("metal5", left - 0.55, middle - 0.8, shield[0] + 0.1, middle + 0.8, "VSS")
-    stack(d, left + 0.25, middle, "VSS")
-    d.label("VDD", "metal1", right + 0.25, top / 2)
+    d.rect("metal5", shield[2] - 0.1, middle - 0.8, rail_x["VSS"] + 0.8, middle + 0.8, "VSS")
+    stack(d, rail_x["VSS"], middle, "VSS")
 
     # pins and probes on their tracks
     for net in PINS + PROBES:
         for index, tracks in enumerate(track_y):
             if net in tracks:
-                xs = [pin.x for pin in plan.pins[index] if pin.net == net]
+                xs = [pin.x for pin in pins[index] if pin.net == net] or list(ends[index][net])
                 d.label(net, "metal2", xs[0], tracks[net] + draw.TRACK / 2, port=net in PINS)
                 break
     return d
 
 
+def pins_now(rows, placed, index, ring_pins, edges):
+    """Pins of channel index with the y of the rows already placed on both sides."""
+    out = []
+    if index > 0:
+        out += pins_of(sum(placed[index - 1], []), gates=rows[index - 1].up, below=True)
+    if index < len(placed):
+        out += pins_of(sum(placed[index], []), gates=not rows[index].up, below=False)
+    for row_index, group, channel, x in ring_pins:
+        if channel != index or row_index >= len(edges):
+            continue
+        box = edges[row_index][2][rows[row_index].groups.index(group)]
+        if channel == row_index + 1:
+            out.append(Pin(group.pin, x, box[3] - draw.TAP / 2 - 0.145, True))
+        else:
+            out.append(Pin(group.pin, x, box[1] + draw.TAP / 2 + 0.145, False))
+    return out
+
+
+def place_risers(pins, keep_out, x0, right, skip=()):
+    """x of a metal3 riser for every net with tracks in more than one channel, clear of the capacitors."""
+    channels_of = {}
+    for index, channel in enumerate(pins):
+        for pin in channel:
+            channels_of.setdefault(pin.net, set()).add(index)
+    spanning = {net: sorted(found) for net, found in channels_of.items() if len(found) > 1 and net not in skip}
+    taken, out = [], {}
+    for net in sorted(spanning, key=lambda name: (-len(spanning[name]), name)):
+        first, last = spanning[net][0], spanning[net][-1]
+        xs = sorted(pin.x for index in spanning[net] for pin in pins[index] if pin.net == net)
+        centre = xs[len(xs) // 2]
+        candidates = sorted((x0 + 0.3 + step * 0.1 for step in range(int((right - x0) / 0.1))),
+                            key=lambda x: (abs(x - centre), x))
+        for x in candidates:
+            if any(abs(x - other) < RISER_PITCH and not (last < a or first > b) for other, a, b in taken):
+                continue
+            if any(k0 < x < k1 and first <= channel <= last for k0, k1, channel in keep_out):
+                continue
+            taken.append((x, first, last))
+            out[net] = (x, spanning[net])
+            break
+        else:
+            raise draw.ChannelError(f"no room for a riser of {net}")
+    return out
+
+
 SHIELD_MARGIN = 1.0
 
 
-def capacitor(d, x, y, side, top, bottom, risers, straps):
-    """A capm of side at (x, y) with its bottom plate's tab below it; both plates reach their risers on metal4."""
-    d.rect("metal3", x - CAP_MARGIN, y - CAP_MARGIN - 0.9, x + side + CAP_MARGIN, y + side + CAP_MARGIN, bottom)
+def capacitor(d, cap, track_y, row_bottom):
+    """A capm over the row that starts at row_bottom; its bottom plate reaches down to its track in the
+    channel under that row, and its top plate runs on metal4 to a pad on each of its tracks."""
+    x, side, top, bottom = cap["x"], cap["side"], cap["top"], cap["bottom"]
+    y = row_bottom + 0.5
+    if bottom:
+        track = track_y[cap["over"]][bottom]
+        d.rect("metal3", x - CAP_MARGIN, min(track - 0.1, y - CAP_MARGIN), x + side + CAP_MARGIN,
+               y + side + CAP_MARGIN, bottom)
+        d.via2(x + side / 2, track, bottom)
+    else:
+        d.rect("metal3", x - CAP_MARGIN, y - CAP_MARGIN, x + side + CAP_MARGIN, y + side + CAP_MARGIN, "IN")
     d.rect("mimcap", x, y, x + side, y + side, top)
     middle = y + side / 2
     d.rect("mimcc", x + side / 2 - 0.5, middle - 0.5, x + side / 2 + 0.5, middle + 0.5, top)
     d.rect("metal4", x + side / 2 - 0.56, middle - 0.56, x + side / 2 + 0.56, middle + 0.56, top)
-    via_y = y - CAP_MARGIN - 0.45
-    for net, strap_y, start in ((top, middle, x + side / 2), (bottom, via_y, x + side / 2)):
-        if net not in risers:
-            continue
-        if net == bottom:
-            via3(d, start, via_y, bottom)
-        target = risers[net][0]
-        straps.setdefault(net, []).append(strap_y)
-        d.rect("metal4", target - 0.225, strap_y - 0.225, start, strap_y + 0.225, net)
-        via3(d, target, strap_y, net)
+
+    # top plate: metal4 across to the pads' column, then along it to each pad
+    pad_ys = {channel: track_y[channel][top] + draw.TRACK / 2 for channel in cap["pads"]}
+    for channel, pad_x in cap["pads"].items():
+        pad_y = pad_ys[channel]
+        d.rect("metal4", min(pad_x, x + side / 2) - 0.225, middle - 0.225, max(pad_x, x + side / 2) + 0.225,
+               middle + 0.225, top)
+        d.rect("metal4", pad_x - 0.225, min(pad_y, middle) - 0.225, pad_x + 0.225, max(pad_y, middle) + 0.225, top)
+        via3(d, pad_x, pad_y, top)
+        d.via2(pad_x, track_y[channel][top], top)
     return (x, y, x + side, y + side)
 
 
 def via3(d, x, y, net):
-    d.rect("metal3", x - 0.19, y - 0.19, x + 0.19, y + 0.19, net)
+    d.rect("metal3", x - PAD / 2, y - 0.35, x + PAD / 2, y + 0.35, net)
     d.rect("via3", x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2, net)
     d.rect("metal4", x - 0.225, y - 0.225, x + 0.225, y + 0.225, net)
 
