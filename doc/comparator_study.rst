@@ -44,8 +44,9 @@ the input lies above the threshold.
      - one cap_mim_m3_1, top plate on CN
      - 4.85 x 4.85 (50 fF)
    * - C1, C2
-     - ``cappair_c25f_cc_sh``, top plates on X and Y
-     - 25 fF each
+     - one cap_mim_m3_1 each, top plates on X and Y (the study ran with
+       ``cappair_c25f_cc_sh``, four 2.35 um units of the same 25 fF)
+     - 3.39 x 3.39 (25 fF each)
    * - S0
      - ``switch_n_w0p42_hd``
      - w 0.42
@@ -367,13 +368,14 @@ samples.
 Area
 ====
 
-The area row needs the layout. Drawn alone, the primitives at the
+Drawn alone, the primitives at the
 comparator's sizes take 73.7 um2 (input pair), 45.0 and 44.5 um2 (loads),
 76.6 um2 (latch pair), 51.3 um2 (latch PMOS pair), 13.4 um2 (latch tail) and
 360.2 um2 (storage pair), by the area figures of ``signoff run
 signoff/primitives.toml``, before the switches, C0 and the wiring. That is
 more than twice the 300 um2 limit, so, as the plan expects, the layout must
 share wells and tap strips and place the capacitors over the devices.
+doc/comparator_layout.rst describes the layout that does so, at 517.5 um2.
 
 Cost
 ====

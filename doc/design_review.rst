@@ -16,10 +16,11 @@ We keep the findings in the table below, with the change each one caused
 and the test or run that is meant to catch it. R1 to R15 come from the three
 readers. R16 and R17 were found later, in a second reading of the plan and
 the specification, with nothing simulated. R18 and R19 came out of the design
-study on the schematic (doc/comparator_study.rst). The comparator now has a
-schematic and five benches but no layout, so the tests and runs that need a
-layout, an S-curve or the DC offset bench do not exist yet. Each such entry
-names the part of the project that will bring it.
+study on the schematic (doc/comparator_study.rst), and R20 from the first
+layout (doc/comparator_layout.rst). The comparator now has a schematic, a
+layout and five benches that run on its extracted netlist. The tests and
+runs that need an S-curve or the DC offset bench do not exist yet, and each
+such entry names the part of the project that will bring it.
 
 Findings
 ========
@@ -105,9 +106,9 @@ Findings
        and the layout.
      - ``test_bisection_on_a_stuck_output_prints_the_window_edge`` and the
        other bisection tests on stand-in circuits. The ``opened_storage_switch``
-       fault in signoff/oos_comparator.toml is planted in the schematic; it
-       catches nothing while offset_every_sample fails without it (R19), so it
-       is pending. Its layout half comes with the layout.
+       fault in signoff/oos_comparator.toml ties S3's gates to VDD in the
+       schematic and the layout alike; it catches nothing while
+       offset_every_sample fails without it (R19, R20), so it is pending.
    * - R5
      - The ``.noise`` bench had no valid operating point in the comparison
        phase. CN, X and Y float there, ngspice parks them near VSS, and the
@@ -167,8 +168,12 @@ Findings
        fault removes half of the tail units in both views. If a later change
        loses the catch margin, the fault stays as a listed miss and the
        design is not slowed to win it back.
-     - The ``[[fault]]`` run at ss on the extracted netlist. This comes with
-       the comparator's layout and its planted faults.
+     - The ``halved_tail`` fault in signoff/oos_comparator.toml halves the
+       tail in the schematic and the layout, and its decision bench probes
+       X and Y on the extracted netlist at the three corners, ss among them.
+       The run completes (LVS matches the halved views), but decision_time
+       already fails without the fault (R20), so the fault is a listed miss
+       with no margin in signoff/pending.
    * - R10
      - A saturating input leaves a memory in the following cycle. At ff
        -40 C with G of 15 to 20 the storage time constant is 28 to 38 ns, so
@@ -225,8 +230,10 @@ Findings
      - Signoff now checks them. A goal names a row's figure as ``spec.ROW``
        (``spec.ROW.schematic`` before layout), which holds the row's worst
        corner, and a goal whose figure is missing fails.
-     - The first sign-off run with a layout prints the three goals. This
-       comes with the comparator's layout.
+     - The first sign-off run with a layout prints the three goals, each as
+       an error that names the figure it lacks (spec.temporal_noise,
+       spec.offset_dc_sigma and spec.static_noise), since their benches come
+       with the noise and offset issues. No goal has a value yet.
    * - R15
      - The pedestal of S0 had only 50 ns to be stored against a storage time
        constant of 22 to 42 ns, so 11 to 30 % of it was left over.
@@ -295,3 +302,20 @@ Findings
      - ``signoff run signoff/oos_comparator.toml`` (offset rows pending),
        ``python3 -m vitos.bench.study`` and ``--local-gain``, and the
        attempts in doc/comparator_study.rst.
+   * - R20
+     - The first layout's wiring more than doubles the comparison node: CO
+       goes from about 11 fF to 23 fF and the divider d at X from 0.85 to
+       0.67, so X - Y takes 35 ns at ss to reach 8 mV and decision_time is
+       never met. Its routing is not mirror symmetric either, so X and Y,
+       and PO and NO, see different couplings (X to PO 1.4 fF against Y to
+       NO 0.2 fF), and the extracted comparator has a mean offset of 9 to
+       11 mV at the three corners.
+     - serious
+     - None yet. The next floorplan must keep PO, NO, X and Y short and
+       mirror symmetric about the pair's axis. The decision time had only
+       4 % of margin on the schematic, so even a small addition to CO needs
+       more gm1 or a smaller load, which the supply current limit bounds.
+     - ``signoff run signoff/oos_comparator.toml`` on the extracted netlist
+       (decision_time and the offset rows pending), and the parasitics table
+       in doc/comparator_layout.rst from ``python3 -m
+       vitos.bench.parasitics``.

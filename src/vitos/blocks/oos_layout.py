@@ -44,11 +44,11 @@ def islands(units: int) -> dict:
         "tail": [Island(kind=p, w=1.0, l=1.0, strap="VDD",
                         diffs=["VDD" if index % 2 == 0 else "TAIL" for index in range(units + 1)],
                         gates=["VBP"] * units)],
-        # diodes outside and cross-coupled devices inside, PO on the left half and NO on the right
+        # each pair's dummies at the row's ends, PO on its left half and NO on its right
         "loads": [
             Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "PO"], gates=["VSS", "PO"]),
-            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["PO", "VSS", "VSS"], gates=["NO", "VSS"]),
-            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "NO"], gates=["VSS", "PO"]),
+            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "PO"], gates=["VSS", "NO"]),
+            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["PO", "VSS"]),
             Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["NO", "VSS"]),
         ],
         "inputs": [Island(kind=n, w=0.42, **short,

@@ -8,7 +8,7 @@ The comparator exists as a schematic built from the primitives' subcircuits, wit
 
 The project runs on a machine with Magic 8.3, ngspice, KLayout, netgen and the sky130A PDK under `$PDK_ROOT`.
 
-Build the cells and the comparator's schematic, and sign both off:
+Build the cells and the comparator's schematic and layout, and sign both off:
 
     pip install -e ".[test]" && make signoff
 
@@ -53,26 +53,27 @@ A p ring around NMOS devices and an n ring around PMOS devices sit on the cell's
 
 Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is written when a command stops. When Magic is missing or fails, the command also stops with exit status 2, and a failed run leaves Magic's log at `build/cells/NAME.magic.log`, which the message names.
 
-`signoff/primitives.toml` lists 51 cells. These are both types of pair at the smallest and largest accepted sizes and at three sizes between, and both types of switch at w 0.42, 1.0 and 10 um with and without the dummy. It also lists both types of mirror at 1:4 (w 1.0, l 1.0), 1:1 (w 0.42, l 0.15), 2:3 and 1:15 (w 10, l 4, not centroid), and capacitor pairs of 20, 50 and 400 fF as well as 50 fF without the centroid or the shield. Eight more are the four pairings of ring type and device type around a pair and a switch, and the last seven are the comparator's own sizes that the others leave out (its input pair, loads, latch pair and PMOS cross-coupled pair, the 25 fF storage pair and the latch's tail switch). `make cells` builds them, and all 51 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy, the NMOS pair at w 1.0, l 0.5 um, the NMOS 1:4 mirror and the shielded 50 fF pair.
+`signoff/primitives.toml` lists 51 cells. These are both types of pair at the smallest and largest accepted sizes and at three sizes between, and both types of switch at w 0.42, 1.0 and 10 um with and without the dummy. It also lists both types of mirror at 1:4 (w 1.0, l 1.0), 1:1 (w 0.42, l 0.15), 2:3 and 1:15 (w 10, l 4, not centroid), and capacitor pairs of 20, 50 and 400 fF as well as 50 fF without the centroid or the shield. Eight more are the four pairings of ring type and device type around a pair and a switch, and the last seven are the comparator's own sizes that the others leave out (its input pair, loads, latch pair and PMOS cross-coupled pair and the latch's tail switch, which its schematic uses, and the 25 fF shielded pair that the design study used for storage). `make cells` builds them, and all 51 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy, the NMOS pair at w 1.0, l 0.5 um, the NMOS 1:4 mirror and the shielded 50 fF pair.
 
 ## Comparator
 
     vitos block oos_comparator [--ibias 3u] [--cos 25f]
 
-writes `build/blocks/oos_comparator/oos_comparator.spice`: the primitives' subcircuits and the comparator's own, with pins VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH OUT OUT_B. `--ibias` is the tail current, 1u to 4u in steps of 0.5u, one tail unit for each 0.5 uA that the column feeds into its own reference unit. `--cos` is each storage capacitor, 20f to 400f in whole fF. The defaults, 3.0 uA and 25 fF, are the values the design study chose. Other values write a variant such as `oos_comparator_i1p0u_c25f`. A refused value stops with a one-line message and exit status 2 and writes nothing.
+writes `build/blocks/oos_comparator/` with the schematic (`oos_comparator.spice`, the primitives' subcircuits and the comparator's own) and the layout (`.tcl`, `.mag` and `.gds`), with pins VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH OUT OUT_B. `--ibias` is the tail current, 1u to 4u in steps of 0.5u, one tail unit for each 0.5 uA that the column feeds into its own reference unit. `--cos` is each storage capacitor, 20f to 30f in whole fF. The defaults, 3.0 uA and 25 fF, are the values the design study chose. Other values write a variant such as `oos_comparator_i1p0u_c25f`. A refused value stops with a one-line message and exit status 2 and writes nothing. `make block` builds the signed-off block and the four variants at 1 uA and 4 uA with 20 fF and 30 fF, which the sign-off checks for DRC, LVS and extraction. `doc/comparator_layout.rst` describes the floorplan and its parasitics.
 
 The benches (offset, supply, decision, function, recovery) are rendered into `benches/` by `make benches` from `src/vitos/bench/templates` and the cycle table `src/vitos/bench/comparator.toml`. `doc/benches.rst` describes them. `python3 -m vitos.bench.study` prints the study's tables of operating points, gain and switches at the corners and crossings; `--tradeoff` and `--step-check` print the other two tables in `doc/`.
 
-| row | on the schematic, worst corner | limit |
+| row | extracted, worst corner | limit |
 |---|---|---|
-| offset_sigma | 4.21 mV (ff_1v98_m40C, 40 samples) | 2 mV, missed |
-| offset_every_sample | 13.2 mV (ff_1v98_m40C) | 6 mV, missed |
-| supply_current | 3.34 uA (ff_1v98_m40C) | 4 uA |
-| decision_time | 9.59 ns (ss_1v62_85C) | 10 ns |
+| offset_sigma | 3.31 mV (ff_1v98_m40C, 40 samples) | 2 mV, missed |
+| offset_every_sample | 19.0 mV (tt) | 6 mV, missed |
+| supply_current | 3.62 uA (ff_1v98_m40C) | 4 uA |
+| decision_time | never reached (1000 ns) | 10 ns, missed |
 | function | 0 errors | 0 |
-| recovery | 0.047 mV (ss_1v62_85C) | 0.5 mV |
+| recovery | 0.016 mV | 0.5 mV |
+| area | 517.5 um2 | 300 um2, missed |
 
-These come from `signoff run signoff/oos_comparator.toml` on the schematic. The temporal noise row has no bench yet, and the area row needs the layout. Every open item is in `signoff/pending`.
+These come from `signoff run signoff/oos_comparator.toml`, which runs every bench on the extracted netlist. The temporal noise row has no bench yet. Every open item is in `signoff/pending`.
 
 ## Layout check
 
@@ -83,12 +84,13 @@ These come from `signoff run signoff/oos_comparator.toml` on the schematic. The 
 | `guardring_*`, `mirror_*` | one closed tap ring with every gate of the cell inside it |
 | `diffpair_*_dN` with N of 1 or more, `mirror_*` | every row of gates has N dummies (one for a mirror) at each end, each with its gate and both diffusions on a net that reaches a tap |
 | `cappair_*_sh` | metal5 covers every capm grown by 1 um on each side |
+| `oos_comparator*` | every gate of the input pair, the loads and the tail inside a closed tap ring; both ends of the input pair, both loads, the latch pair and the latch's PMOS pair are dummies tied to a tap; exactly two equal capacitors under metal5, each with the 1 um margin |
 
-It prints one line for each finding with its place in the cell's own um, and exits 1 when there is any. A missing, unreadable or garbled GDS exits 2. The fault `removed_guard_ring` in `signoff/primitives.toml` leaves the ring out of every mirror, and this check must report it.
+It prints one line for each finding with its place in the cell's own um, and exits 1 when there is any. A missing, unreadable or garbled GDS exits 2. The fault `removed_guard_ring` in `signoff/primitives.toml` leaves the ring out of every mirror, and the one in `signoff/oos_comparator.toml` leaves the input pair's ring out of the comparator (`make check-layout-block`); this check must report both.
 
 ## CI
 
-`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at 2d2140c, with `shared/` beside it, an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine):
+`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic and layout, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at 2d2140c, with `shared/` beside it, an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine):
 
 | step | time |
 |---|---|
