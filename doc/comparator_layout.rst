@@ -104,8 +104,8 @@ PO and to CX.
 
 CO more than doubles, and the divider at X falls from 0.85 to 0.67. The
 tracks of PO and NO run the length of the loads row in two channels, and
-the couplings around X and Y are not mirror symmetric (X to PO 1.4 fF,
-Y to NO 0.2 fF; X to VCML 1.0 fF, Y to VCML 0.75 fF).
+the couplings around X and Y are not mirror symmetric (X to PO 1.43 fF,
+Y to NO 0.79 fF; X to VCML 1.03 fF, Y to VCML 0.75 fF).
 
 After extraction
 ================

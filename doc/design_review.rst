@@ -304,12 +304,12 @@ Findings
        attempts in doc/comparator_study.rst.
    * - R20
      - The first layout's wiring more than doubles the comparison node: CO
-       goes from about 11 fF to 23 fF and the divider d at X from 0.85 to
-       0.67, so X - Y takes 35 ns at ss to reach 8 mV and decision_time is
+       goes from about 11 fF to 24 fF and the divider d at X from 0.85 to
+       0.67, so X - Y takes 33 ns at ss to reach 8 mV and decision_time is
        never met. Its routing is not mirror symmetric either, so X and Y,
-       and PO and NO, see different couplings (X to PO 1.4 fF against Y to
-       NO 0.2 fF), and the extracted comparator has a mean offset of 9 to
-       11 mV at the three corners.
+       and PO and NO, see different couplings (X to PO 1.43 fF against Y to
+       NO 0.79 fF), and the extracted comparator has a mean offset of 8.7 to
+       11.0 mV at the three corners.
      - serious
      - None yet. The next floorplan must keep PO, NO, X and Y short and
        mirror symmetric about the pair's axis. The decision time had only
