@@ -267,12 +267,24 @@ class ChannelError(CellError):
     """A floorplan whose wiring does not fit."""
 
 
-def plan(pins: list, ends: dict | None = None) -> dict:
+# nets that must not take neighbouring tracks where their spans overlap, since the coupling
+# between them goes into the latch's decision unequally on its two sides
+APART = [({"LATCH", "AZ", "AZ_B", "CLAMP", "CLAMP_B", "SELREF", "SELREF_B"},
+          {"A", "B", "P", "Q", "X", "Y", "PO", "NO", "OUT", "OUT_B"}),
+         ({"A", "B", "P", "Q", "OUT", "OUT_B", "LT"}, {"X", "Y", "PO", "NO"})]
+
+
+def apart(a: str, b: str) -> bool:
+    return any((a in one and b in other) or (b in one and a in other) for one, other in APART)
+
+
+def plan(pins: list, ends: dict | None = None, fixed: dict | None = None) -> dict:
     """Track of each net in a channel, counted from its bottom.
 
     A pin from below must reach its track without crossing the metal1 of a pin from above at the
     same x, so its track goes lower (the vertical constraint of a channel router). ends stretches a
-    net's track to further x, for a via2 there.
+    net's track to further x, for a via2 there. fixed holds tracks already given, which the other
+    nets are placed around.
     """
     spans = spans_of(pins, ends)
     reach = STUB + 0.14
@@ -285,25 +297,83 @@ def plan(pins: list, ends: dict | None = None) -> dict:
                 raise ChannelError(f"pins {a.net} and {b.net} at x {a.x:.3f} and {b.x:.3f} overlap")
             if a.below and not b.below:
                 under[b.net].add(a.net)
+    over = {net: {other for other in spans if net in under[other]} for net in spans}
 
-    tracks = {}
+    tracks = dict(fixed or {})
+    gap = STUB + 0.2
+
+    def clear(net, level):
+        low, high = spans[net]
+        for other, at in tracks.items():
+            apart_x = spans[other][1] + gap <= low or high + gap <= spans[other][0]
+            if at == level and not apart_x:
+                return False
+            if abs(at - level) == 1 and not apart_x and apart(net, other):
+                return False
+        return True
+
     level = 0
     while len(tracks) < len(spans):
-        right = None
-        placed = []
-        for net in sorted(spans, key=lambda name: spans[name][0]):
-            if net in tracks or not under[net] <= set(tracks):
-                continue
-            if right is not None and spans[net][0] - STUB - 0.2 < right:
-                continue
-            placed.append(net)
-            right = spans[net][1]
-        if not placed:
+        if level > 4 * len(spans) + max(tracks.values(), default=0):
             raise ChannelError(f"no track order for {sorted(set(spans) - set(tracks))}")
-        for net in placed:
-            tracks[net] = level
+        for net in sorted(spans, key=lambda name: spans[name][0]):
+            if net in tracks:
+                continue
+            below_done = all(other in tracks and tracks[other] < level for other in under[net])
+            above_ok = all(tracks[other] > level for other in over[net] if other in tracks)
+            if below_done and above_ok and clear(net, level):
+                tracks[net] = level
         level += 1
+    for net in spans:
+        if any(tracks[other] >= tracks[net] for other in under[net]):
+            raise ChannelError(f"no track order for {net} over {sorted(under[net])}")
     return tracks
+
+
+def plan_mirrored(pins: list, ends: dict, axis: float, swap: dict, extra: list = (),
+                  all_ends: dict | None = None) -> dict:
+    """Tracks that are mirror images about x = axis, a net on one side taking the same track as its
+    partner (swap) on the other; nets that are their own partner run across the axis. Pins in
+    extra, outside the mirrored part, are placed around them afterwards."""
+    partner = lambda net: swap.get(net, net)
+    for pin in pins:
+        mirror = 2 * axis - pin.x
+        if not any(abs(other.x - mirror) < 1e-6 and other.net == partner(pin.net) and other.below == pin.below
+                   for other in pins):
+            raise ChannelError(f"pin {pin.net} at x {pin.x:.3f} has no mirror image {partner(pin.net)}")
+        if partner(pin.net) != pin.net and abs(pin.x - axis) < (STUB + 0.2) / 2:
+            raise ChannelError(f"pin {pin.net} at x {pin.x:.3f} sits on the axis")
+    left = [pin for pin in pins if pin.x <= axis + 1e-6]
+    half_ends = {}
+    for net, xs in (ends or {}).items():
+        kept = [x for x in xs if x <= axis + 1e-6]
+        if kept:
+            half_ends[net] = kept
+    for pin in left:
+        if partner(pin.net) == pin.net:
+            half_ends.setdefault(pin.net, []).append(axis)
+    for net, (low, high) in spans_of(pins, ends).items():
+        if partner(net) != net and low < axis < high:
+            raise ChannelError(f"the track of {net} crosses the axis, so it has no mirror image")
+    tracks = plan(left, half_ends)
+    for net, (low, high) in spans_of(left, half_ends).items():
+        if partner(net) != net and axis - high < (STUB + 0.2) / 2:
+            raise ChannelError(f"the track of {net} reaches too near the axis to mirror")
+    mirrored = dict(tracks)
+    for net, level in tracks.items():
+        mirrored[partner(net)] = level
+    if not extra:
+        return mirrored
+
+    # The extra nets take tracks of their own under the mirrored ones, with one left empty between,
+    # since an extra net that runs across the axis would otherwise sit beside only one of a pair.
+    everything = all_ends if all_ends is not None else ends
+    names = {pin.net for pin in extra}
+    below = plan(list(extra), {net: xs for net, xs in everything.items() if net in names})
+    shift = max(below.values()) + 2
+    combined = {net: level + shift for net, level in mirrored.items()}
+    combined.update(below)
+    return plan(list(pins) + list(extra), everything, fixed=combined)
 
 
 def spans_of(pins, ends):

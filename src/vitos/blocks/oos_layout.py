@@ -19,7 +19,8 @@ MIMCC = 0.32                                         # Magic's via3 area on a ca
 VIA3 = 0.32
 RISER_PITCH = draw.MET3 + 0.3
 PAD = 0.38                                           # metal3 under a via3
-PAD_PITCH = 0.45 + 0.3                               # between two pads' metal4 columns (met4.2)
+TAB = 0.5                                            # a storage capacitor's bottom plate down to its track
+PAD_PITCH = 2 * (PAD / 2 + 0.3) + draw.MET3               # X and Y pads with the LATCH riser between them
 AREA_CAP, GROWTH = 2.0, 0.15
 
 
@@ -44,12 +45,13 @@ def islands(units: int) -> dict:
         "tail": [Island(kind=p, w=1.0, l=1.0, strap="VDD",
                         diffs=["VDD" if index % 2 == 0 else "TAIL" for index in range(units + 1)],
                         gates=["VBP"] * units)],
-        # each pair's dummies at the row's ends, PO on its left half and NO on its right
+        # each pair's dummies at the row's ends, the cross-coupled pair outside the diodes,
+        # PO on the left half and NO on the right
         "loads": [
-            Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "PO"], gates=["VSS", "PO"]),
             Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "PO"], gates=["VSS", "NO"]),
-            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["PO", "VSS"]),
+            Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "PO"], gates=["VSS", "PO"]),
             Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["NO", "VSS"]),
+            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["PO", "VSS"]),
         ],
         "inputs": [Island(kind=n, w=0.42, **short,
                           diffs=["VREF1", "CN", "CN", "VREF1", "REF", "VREF2", "REF", "VREF1"],
@@ -72,6 +74,27 @@ def islands(units: int) -> dict:
         "latch_cross_p": [
             Island(**cross, diffs=["VDD", "VDD", "A"], gates=["VDD", "B"]),
             Island(**cross, diffs=["B", "VDD", "VDD"], gates=["A", "VDD"]),
+        ],
+        # the latch in mirror image about the tail switch and S3/S4: the A side on the left, the B side on the right
+        "latch_row": [
+            (Island(kind=n, w=0.42, **short, strap="VSS", diffs=["OUT", "VSS"], gates=["A"]), TIE_GAP),
+            (Island(kind=n, w=2.0, l=0.5, diffs=["A", "P"], gates=["B"]), GAP),
+            (Island(**latch, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS"], gates=["VSS"]), TIE_GAP),
+            (Island(**latch, diffs=["LT", "P", "LT"], gates=["X", "X"]), TIE_GAP),
+            (Island(kind=n, w=2.0, **short, strap="VSS", diffs=["VSS", "LT", "VSS"], gates=["LATCH", "LATCH"]), TIE_GAP),
+            (Island(**latch, diffs=["LT", "Q", "LT"], gates=["Y", "Y"]), TIE_GAP),
+            (Island(**latch, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS"], gates=["VSS"]), GAP),
+            (Island(kind=n, w=2.0, l=0.5, diffs=["Q", "B"], gates=["A"]), TIE_GAP),
+            (Island(kind=n, w=0.42, **short, strap="VSS", diffs=["VSS", "OUT_B"], gates=["B"]), TIE_GAP),
+        ],
+        "upper_row": [
+            (Island(kind=p, w=0.84, **short, strap="VDD", diffs=["OUT", "VDD"], gates=["A"]), TIE_GAP),
+            (Island(kind=p, w=0.42, **short, strap="VDD", diffs=["VDD", "P", "VDD", "A", "VDD"], gates=["LATCH"] * 4), TIE_GAP),
+            (Island(**cross, diffs=["VDD", "VDD", "A"], gates=["VDD", "B"]), TIE_GAP),
+            (None, TIE_GAP),
+            (Island(**cross, diffs=["B", "VDD", "VDD"], gates=["A", "VDD"]), TIE_GAP),
+            (Island(kind=p, w=0.42, **short, strap="VDD", diffs=["VDD", "B", "VDD", "Q", "VDD"], gates=["LATCH"] * 4), TIE_GAP),
+            (Island(kind=p, w=0.84, **short, strap="VDD", diffs=["VDD", "OUT_B"], gates=["B"]), TIE_GAP),
         ],
         "precharge": [Island(kind=p, w=0.42, **short, strap="VDD",
                              diffs=["VDD", "A", "VDD", "B", "VDD", "P", "VDD", "Q", "VDD"],
@@ -134,6 +157,7 @@ class Group:
 class Row:
     groups: list
     up: bool = False              # gate contacts above the diffusions
+    fixed: bool = False           # kept on the axis that it shares with the storage pair
 
 
 PINS = ("VREF1", "VREF2", "VCML", "VBP", "CLAMP", "CLAMP_B", "AZ", "AZ_B", "SELREF", "SELREF_B",
@@ -156,15 +180,25 @@ def floorplan(units: int) -> list:
     tail = Group(after(g["tail"], TIE_GAP), x0 + ring_pad, ("n", "VDD"), ring=True, well=True, rail=True)
     pair = Group(after(g["pair"], TIE_GAP), tail.right() + 0.18 + WELL_SPACING + 0.18 + ring_pad,
                  ("n", "TAIL"), ring=True, well=True, pin="TAIL")
-    loads = Group(after(g["loads"], TIE_GAP), x0 + ring_pad, ("p", "VSS"), ring=True)
+    reset = g["reset"][0]
+    upper_items = [(reset if island is None else island, gap) for island, gap in g["upper_row"]]
+
+    # both latch rows and the storage pair share one axis: the tail switch's centre and S3/S4's
+    def to_centre(items, index):
+        starts = span(items, 0.0)
+        return starts[index] + items[index][0].width / 2
+
+    lower_items = g["latch_row"]
+    axis = x0 + 0.6 + max(to_centre(lower_items, 4), to_centre(upper_items, 3))
+    loads_items = [(g["loads"][0], TIE_GAP), (g["loads"][1], 2 * TIE_GAP - GAP + draw.TIE[1]),
+                   (g["loads"][2], TIE_GAP), (g["loads"][3], TIE_GAP)]
+    axis = max(axis, x0 + ring_pad + row_width(loads_items) / 2)
+    loads = Group(loads_items, axis - row_width(loads_items) / 2, ("p", "VSS"), ring=True)
     inputs = Group([(g["inputs"][0], 0)], loads.right() + 0.6, ("p", "VSS"), rail=True)
-    latch = Group([(g["latch_pair"][0], TIE_GAP), (g["latch_pair"][1], GAP), (g["latch_pair"][2], TIE_GAP)]
-                  + after(g["latch_cross_n"], GAP) + [(g["latch_tail"][0], TIE_GAP), (g["inverter_n"][0], TIE_GAP)],
-                  x0 + 0.6, ("p", "VSS"), rail=True)
-    upper = Group([(g["reset"][0], GAP)] + after(g["latch_cross_p"], TIE_GAP)
-                  + [(g["precharge"][0], TIE_GAP), (g["inverter_p"][0], TIE_GAP)],
-                  x0 + 0.6, ("n", "VDD"), well=True, rail=True)
-    return [Row([pair, tail]), Row([loads, inputs], up=True), Row([latch]), Row([upper], up=True)]
+    latch = Group(lower_items, axis - to_centre(lower_items, 4), ("p", "VSS"), rail=True)
+    upper = Group(upper_items, axis - to_centre(upper_items, 3), ("n", "VDD"), well=True, rail=True)
+    return [Row([pair, tail]), Row([loads, inputs], up=True, fixed=True), Row([latch], fixed=True),
+            Row([upper], up=True, fixed=True)], axis
 
 
 def oriented(island, up):
@@ -237,18 +271,20 @@ def channel_pins(rows, groups_of, index):
 
 def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     d = draw.Drawing()
-    rows = floorplan(units)
+    rows, axis = floorplan(units)
     count = len(rows)
     x0 = 1.2
 
     # Each row moves right by up to a micron where that lets its channel below take fewest tracks,
     # since pins of the two rows that line up in x tie the track order down.
     for index in range(1, count):
+        if rows[index].fixed:
+            continue
         best = None
         for step in range(21):
             shift = step * 0.05
             trial = [dataclasses.replace(group, x=group.x + shift) for group in rows[index].groups]
-            moved = rows[:index] + [Row(trial, rows[index].up)] + rows[index + 1:]
+            moved = rows[:index] + [Row(trial, rows[index].up, rows[index].fixed)] + rows[index + 1:]
             ghosts = [placed_row(row, None, 0.0, ghost=True) for row in moved]
             try:
                 levels = max(draw.plan(channel_pins(moved, ghosts, index)).values(), default=-1) + 1
@@ -277,33 +313,58 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     # and C0 over the tail with its pad on CN in channel 1
     c12, c0 = cap_side(c12_ff), cap_side(c0_ff)
     pad = PAD / 2
-    first = x0 + 1.0
-    pads = first + c12 + CAPM_TO_METAL3 + pad
-    other = pads + PAD_PITCH
+    pads, other = axis - PAD_PITCH / 2, axis + PAD_PITCH / 2
+    first = pads - pad - CAPM_TO_METAL3 - c12
     second = other + pad + CAPM_TO_METAL3
-    caps = [dict(x=first, side=c12, top="X", bottom="PO", over=2, pads={2: pads, 3: pads}),
-            dict(x=second, side=c12, top="Y", bottom="NO", over=2, pads={2: other, 3: other})]
-    c0_x = x0 + 0.6 + CAP_MARGIN
+    caps = [dict(x=first, side=c12, top="X", bottom="PO", over=3, tab=2, pads={2: pads, 3: pads}),
+            dict(x=second, side=c12, top="Y", bottom="NO", over=3, tab=2, pads={2: other, 3: other})]
+    reach = CAPM_TO_METAL3 + draw.MET3 / 2 + 0.01
+    c0_x = x0 + CAP_MARGIN
     caps.append(dict(x=c0_x, side=c0, top="CN", bottom=None, over=0, pads={1: c0_x + c0 + CAPM_TO_METAL3 + pad}))
     ends = [{} for _ in range(count + 1)]
     for cap in caps:
         for channel, x in cap["pads"].items():
             ends[channel].setdefault(cap["top"], []).append(x)
         if cap["bottom"]:
-            ends[cap["over"]].setdefault(cap["bottom"], []).append(cap["x"] + cap["side"] / 2)
+            tab = cap["x"] + cap["side"] / 2
+            cap["bottom_track"] = side_name(cap["bottom"], tab, cap["tab"], axis)
+            ends[cap["tab"]].setdefault(cap["bottom_track"], []).append(tab)
     keep_out = []
     for cap in caps:
-        reach = CAPM_TO_METAL3 + 0.2
         keep_out += [(cap["x"] - reach, cap["x"] + cap["side"] + reach, channel)
                      for channel in (cap["over"], cap["over"] + 1)]
+    spots = [(x, PAD, channel) for cap in caps for channel, x in cap["pads"].items()]
+    spots += [(cap["x"] + cap["side"] / 2, TAB, channel) for cap in caps if cap["bottom"] for channel in (2, 3)]
+    for x, width, channel in spots:
+        clear = width / 2 + 0.3 + draw.MET3 / 2 - 0.01
+        keep_out.append((x - clear, x + clear, channel))
     through_caps = {"X", "Y"}
 
-    # risers for nets with tracks in more than one channel
-    risers = place_risers(pins, keep_out, x0, right, skip=through_caps)
-    for net, (x, channels) in risers.items():
-        for index in channels:
-            ends[index].setdefault(net, []).append(x)
-    plans = [draw.plan(channel, ends[index]) for index, channel in enumerate(pins)]
+    # In channels 2 and 3 the latch's A and B take one track on each side of the axis, named A< and
+    # A> (B< and B>), so that both sides mirror each other; in channel 4 each crosses the axis whole.
+    pins = [rename(channel, index, axis) for index, channel in enumerate(pins)]
+
+    # risers: A and B by hand, one on each side, the others where their pins are, all in mirror pairs
+    risers = place_risers(pins, keep_out, x0, right, axis, skip=through_caps)
+    for riser in risers:
+        for index, name in riser.tracks.items():
+            ends[index].setdefault(name, []).append(riser.x)
+    ends[4].setdefault("A<", []).append(axis - TWIST[0])
+    ends[4].setdefault("B>", []).append(axis + TWIST[0])
+    ends[4].setdefault("B<", []).append(axis - TWIST[1])
+    ends[4].setdefault("A>", []).append(axis + TWIST[1])
+    plans = []
+    for index, channel in enumerate(pins):
+        if index == 4:
+            plans.append(twisted_plan(channel, ends[index], axis))
+        elif index in MIRRORED_CHANNELS:
+            extra = [pin for pin in channel if pin.net in EXTRA.get(index, ())]
+            core = [pin for pin in channel if pin.net not in EXTRA.get(index, ())]
+            core_names = {pin.net for pin in core}
+            core_ends = {net: xs for net, xs in ends[index].items() if net in core_names}
+            plans.append(draw.plan_mirrored(core, core_ends, axis, SWAP, extra, ends[index]))
+        else:
+            plans.append(draw.plan(channel, ends[index]))
 
     # rows and channels from the bottom up
     y = 0.0
@@ -318,10 +379,11 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
         bottom, top, taps = row_edges(row, groups, y)
         placed.append(groups)
         edges.append((bottom, top, taps))
-        track_y.append(draw.wire(d, pins_now(rows, placed, index, ring_pins, edges),
+        track_y.append(draw.wire(d, rename(pins_now(rows, placed, index, ring_pins, edges), index, axis),
                                  plans[index], below, ends[index]))
         y = top
-    track_y.append(draw.wire(d, pins_now(rows, placed, count, ring_pins, edges), plans[count], y, ends[count]))
+    track_y.append(draw.wire(d, rename(pins_now(rows, placed, count, ring_pins, edges), count, axis),
+                             plans[count], y, ends[count]))
     top_edge = y + draw.height(plans[count])
 
     # taps, ties and wells
@@ -337,7 +399,10 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
             for item in items:
                 island = item.island
                 if island.strap:
-                    draw.tie(d, item, island.strap, to_y, right=True)
+                    # ties face the axis, so that both halves of a mirrored row match
+                    centre = item.x + island.width / 2
+                    toward = not row.fixed or centre <= axis + 1e-6
+                    draw.tie(d, item, island.strap, to_y, right=toward)
                 for tied in island.tied:
                     draw.tie_gates(d, item, tied, to_y)
             if group.well:
@@ -354,11 +419,25 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
         d.rect("viali", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085, group.pin)
 
     # risers
-    for net, (x, channels) in risers.items():
-        ys = [track_y[index][net] for index in channels]
-        for y_track in ys:
-            d.via2(x, y_track, net)
-        d.riser(x, min(ys) + draw.TRACK / 2, max(ys) + draw.TRACK / 2, net)
+    for riser in risers:
+        ys = [track_y[index][name] for index, name in riser.tracks.items()]
+        for y_track, name in zip(ys, riser.tracks.values()):
+            d.via2(riser.x, y_track, name)
+        d.riser(riser.x, min(ys) + draw.TRACK / 2, max(ys) + draw.TRACK / 2, riser.net)
+
+    # the change-over of A and B at the axis: A on metal3, B on metal4
+    low, high = track_y[4]["A<"] + draw.TRACK / 2, track_y[4]["B<"] + draw.TRACK / 2
+    near, far = axis - TWIST[0], axis + TWIST[1]
+    d.via2(near, track_y[4]["A<"], "A")
+    d.riser(near, low, high, "A")
+    d.rect("metal3", near - draw.MET3 / 2, high - draw.MET3 / 2, far + draw.MET3 / 2, high + draw.MET3 / 2, "A")
+    d.via2(far, track_y[4]["A>"], "A")
+    near, far = axis - TWIST[1], axis + TWIST[0]
+    for x, track in ((near, "B<"), (far, "B>")):
+        d.via2(x, track_y[4][track], "B")
+        via3(d, x, track_y[4][track] + draw.TRACK / 2, "B")
+    d.rect("metal4", near - 0.225, low - 0.225, near + 0.225, high + 0.225, "B")
+    d.rect("metal4", near - 0.225, low - 0.225, far + 0.225, low + 0.225, "B")
 
     # capacitors
     stored = []
@@ -423,31 +502,119 @@ def pins_now(rows, placed, index, ring_pins, edges):
     return out
 
 
-def place_risers(pins, keep_out, x0, right, skip=()):
-    """x of a metal3 riser for every net with tracks in more than one channel, clear of the capacitors."""
+SWAP = {"X": "Y", "P": "Q", "OUT": "OUT_B", "A<": "B>", "A>": "B<", "PO<": "NO>", "PO>": "NO<"}
+SWAP.update({value: key for key, value in SWAP.items()})
+MIRRORED_CHANNELS = (2, 3, 4)
+EXTRA = {2: ("CLAMP", "CLAMP_B", "SELREF", "SELREF_B")}
+
+# The cross-coupled nets are split by side where both sides are mirrored. PO and NO each reach
+# the one channel where they run whole; A and B change tracks at the axis in channel 4, each on
+# its own metal, so that both spend half their length on each track.
+RENAMED = {2: ("A", "B", "PO", "NO"), 3: ("A", "B"), 4: ("A", "B")}
+WHOLE = {"PO": 1, "NO": 1}
+TWIST = (0.4, 1.1)                 # from the axis to the ends of the two tracks that change over
+
+
+def side_name(net, x, index, axis):
+    if net in RENAMED.get(index, ()):
+        return net + ("<" if x < axis else ">")
+    return net
+
+
+def twisted_plan(pins, ends, axis):
+    """Channel 4: the mirrored nets, an empty track, then A< and B< two tracks apart over them."""
+    core = [pin for pin in pins if pin.net.rstrip("<>") not in ("A", "B")]
+    names = {pin.net for pin in core}
+    tracks = draw.plan_mirrored(core, {net: xs for net, xs in ends.items() if net in names}, axis, SWAP)
+    top = max(tracks.values(), default=-1)
+    tracks.update({"A<": top + 2, "B>": top + 2, "B<": top + 4, "A>": top + 4})
+    return draw.plan(pins, ends, fixed=tracks)
+
+
+def rename(pins, index, axis):
+    return [Pin(side_name(pin.net, pin.x, index, axis), pin.x, pin.y, pin.below) for pin in pins]
+
+
+@dataclass
+class Riser:
+    net: str
+    x: float
+    tracks: dict                  # channel: the track's name there
+
+
+def place_risers(pins, keep_out, x0, right, axis, skip=(), fixed=()):
+    """Metal3 risers in mirror pairs about the axis, clear of the capacitors and of each other.
+
+    Every net with tracks in more than one channel gets one, or two for a net that is its own
+    mirror image; A and B get one on each side, each reaching its whole net in channel 4.
+    """
     channels_of = {}
     for index, channel in enumerate(pins):
         for pin in channel:
             channels_of.setdefault(pin.net, set()).add(index)
-    spanning = {net: sorted(found) for net, found in channels_of.items() if len(found) > 1 and net not in skip}
-    taken, out = [], {}
-    for net in sorted(spanning, key=lambda name: (-len(spanning[name]), name)):
-        first, last = spanning[net][0], spanning[net][-1]
-        xs = sorted(pin.x for index in spanning[net] for pin in pins[index] if pin.net == net)
+    wanted = {net: {index: net for index in sorted(found)} for net, found in channels_of.items()
+              if len(found) > 1 and net not in skip and net not in WHOLE and net.rstrip("<>") not in WHOLE}
+    for net, whole in WHOLE.items():
+        for side in ("<", ">"):
+            name = net + side
+            if name in channels_of:
+                tracks = {index: name for index in sorted(channels_of[name])}
+                tracks[whole] = net
+                wanted[name] = dict(sorted(tracks.items()))
+    mirror = lambda x: 2 * axis - x
+    taken = [(riser.x, min(riser.tracks), max(riser.tracks)) for riser in fixed]
+    out = list(fixed)
+    for riser in fixed:
+        name = next(name for name in riser.tracks.values() if name[-1] in "<>")
+        wanted.pop(name, None)
+
+    def free(x, first, last):
+        if any(abs(x - other) < RISER_PITCH and not (last < a or first > b) for other, a, b in taken):
+            return False
+        return not any(k0 < x < k1 and first <= channel <= last for k0, k1, channel in keep_out)
+
+    done = set()
+    for name in sorted(wanted, key=lambda net: (-len(wanted[net]), net)):
+        if name in done:
+            continue
+        partner = SWAP.get(name, name)
+        tracks = wanted[name]
+        first, last = min(tracks), max(tracks)
+        # a mirrored pair takes its side from the mirrored channels, where its pins are on one side
+        sided = [index for index in tracks if index in MIRRORED_CHANNELS] if partner != name else []
+        xs = sorted(pin.x for index in (sided or tracks) for pin in pins[index] if pin.net == tracks[index])
         centre = xs[len(xs) // 2]
-        candidates = sorted((x0 + 0.3 + step * 0.1 for step in range(int((right - x0) / 0.1))),
+        candidates = sorted((x0 + 0.3 + step * 0.05 for step in range(int((right - x0) / 0.05))),
                             key=lambda x: (abs(x - centre), x))
+        if partner == name and name in SELF_MIRRORED:
+            candidates = [axis] + candidates
         for x in candidates:
-            if any(abs(x - other) < RISER_PITCH and not (last < a or first > b) for other, a, b in taken):
+            twin = mirror(x)
+            on_axis = abs(x - axis) < 1e-9 and partner == name
+            if (abs(x - twin) < RISER_PITCH and not on_axis) or not free(x, first, last):
                 continue
-            if any(k0 < x < k1 and first <= channel <= last for k0, k1, channel in keep_out):
+            if partner != name and (x < axis) != (centre < axis):
+                continue
+            paired = (partner != name and partner in wanted) or (partner == name and name in SELF_MIRRORED)
+            if paired and not on_axis and (not x0 + 0.3 <= twin <= right - 0.3 or not free(twin, first, last)):
                 continue
             taken.append((x, first, last))
-            out[net] = (x, spanning[net])
+            out.append(Riser(name.rstrip("<>"), round(x, 3), tracks))
+            if partner in wanted and partner != name:
+                taken.append((twin, first, last))
+                out.append(Riser(partner.rstrip("<>"), round(twin, 3), wanted[partner]))
+                done.add(partner)
+            elif partner == name and name in SELF_MIRRORED and not on_axis:
+                taken.append((twin, first, last))
+                out.append(Riser(name, round(twin, 3), tracks))
+            done.add(name)
             break
         else:
-            raise draw.ChannelError(f"no room for a riser of {net}")
+            raise draw.ChannelError(f"no room for a riser of {name}")
     return out
+
+
+SELF_MIRRORED = ("LATCH",)
 
 
 SHIELD_MARGIN = 1.0
@@ -459,9 +626,9 @@ def capacitor(d, cap, track_y, row_bottom):
     x, side, top, bottom = cap["x"], cap["side"], cap["top"], cap["bottom"]
     y = row_bottom + 0.5
     if bottom:
-        track = track_y[cap["over"]][bottom]
-        d.rect("metal3", x - CAP_MARGIN, min(track - 0.1, y - CAP_MARGIN), x + side + CAP_MARGIN,
-               y + side + CAP_MARGIN, bottom)
+        track = track_y[cap["tab"]][cap["bottom_track"]]
+        d.rect("metal3", x - CAP_MARGIN, y - CAP_MARGIN, x + side + CAP_MARGIN, y + side + CAP_MARGIN, bottom)
+        d.rect("metal3", x + side / 2 - TAB / 2, track - 0.1, x + side / 2 + TAB / 2, y, bottom)
         d.via2(x + side / 2, track, bottom)
     else:
         d.rect("metal3", x - CAP_MARGIN, y - CAP_MARGIN, x + side + CAP_MARGIN, y + side + CAP_MARGIN, "IN")
