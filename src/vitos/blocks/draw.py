@@ -336,11 +336,21 @@ def plan_mirrored(pins: list, ends: dict, axis: float, swap: dict, extra: list =
     partner (swap) on the other; nets that are their own partner run across the axis. Pins in
     extra, outside the mirrored part, are placed around them afterwards."""
     partner = lambda net: swap.get(net, net)
+
+    # a net with any pin that has no mirror image is placed with the extra ones, and so is its partner
+    lone = set()
     for pin in pins:
         mirror = 2 * axis - pin.x
         if not any(abs(other.x - mirror) < 1e-6 and other.net == partner(pin.net) and other.below == pin.below
                    for other in pins):
-            raise ChannelError(f"pin {pin.net} at x {pin.x:.3f} has no mirror image {partner(pin.net)}")
+            lone |= {pin.net, partner(pin.net)}
+    if lone:
+        if all_ends is None:
+            all_ends = dict(ends)
+        extra = list(extra) + [pin for pin in pins if pin.net in lone]
+        pins = [pin for pin in pins if pin.net not in lone]
+        ends = {net: xs for net, xs in ends.items() if net not in lone}
+    for pin in pins:
         if partner(pin.net) != pin.net and abs(pin.x - axis) < (STUB + 0.2) / 2:
             raise ChannelError(f"pin {pin.net} at x {pin.x:.3f} sits on the axis")
     left = [pin for pin in pins if pin.x <= axis + 1e-6]

@@ -471,8 +471,11 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
 
     # the shield reaches the VSS rail on metal5 and steps down to it
     middle = (shield[1] + shield[3]) / 2
-    d.rect("metal5", shield[2] - 0.1, middle - 0.8, rail_x["VSS"] + 0.8, middle + 0.8, "VSS")
-    stack(d, rail_x["VSS"], middle, "VSS")
+    # the stack sits inside the rail's outer edge, its metal1 pad on the rail
+    landing = rail_x["VSS"] + 0.25 - 0.8
+    d.rect("metal5", shield[2] - 0.1, middle - 0.8, landing + 0.8, middle + 0.8, "VSS")
+    d.rect("metal1", landing - 0.16, middle - 0.16, rail_x["VSS"], middle + 0.16, "VSS")
+    stack(d, landing, middle, "VSS")
 
     # pins and probes on their tracks
     for net in PINS + PROBES:
