@@ -16,7 +16,7 @@ We keep the findings in the table below, with the change each one caused
 and the test or run that is meant to catch it. R1 to R15 come from the three
 readers. R16 and R17 were found later, in a second reading of the plan and
 the specification, with nothing simulated. R18 and R19 came out of the design
-study on the schematic (doc/comparator_study.rst), and R20 from the first
+study on the schematic (doc/comparator_study.rst), and R20 from the
 layout (doc/comparator_layout.rst). The comparator now has a schematic, a
 layout and five benches that run on its extracted netlist. The tests and
 runs that need an S-curve or the DC offset bench do not exist yet, and each
@@ -303,19 +303,20 @@ Findings
        ``python3 -m vitos.bench.study`` and ``--local-gain``, and the
        attempts in doc/comparator_study.rst.
    * - R20
-     - The first layout's wiring more than doubles the comparison node: CO
-       goes from about 11 fF to 24 fF and the divider d at X from 0.85 to
-       0.67, so X - Y takes 33 ns at ss to reach 8 mV and decision_time is
-       never met. Its routing is not mirror symmetric either, so X and Y,
-       and PO and NO, see different couplings (X to PO 1.43 fF against Y to
-       NO 0.79 fF), and the extracted comparator has a mean offset of 8.7 to
-       11.0 mV at the three corners.
+     - The layout's wiring more than doubles the comparison node: CO goes
+       from about 11 fF to 23 fF and the divider d at X from 0.85 to 0.71,
+       so X - Y takes 29.5 ns at ss to reach 8 mV and decision_time is
+       31.5 ns. A second floorplan whose routing was not mirrored also left
+       1.2 fF more on B than on A; at a gain of 3 at the strobe the latch
+       then gave the extracted comparator a mean offset of 8.7 to 11.0 mV.
      - serious
-     - None yet. The next floorplan must keep PO, NO, X and Y short and
-       mirror symmetric about the pair's axis. The decision time had only
-       4 % of margin on the schematic, so even a small addition to CO needs
-       more gm1 or a smaller load, which the supply current limit bounds.
+     - The latch, the storage pair and the loads are now mirrored about one
+       axis with their tracks, and A and B change tracks at the axis, which
+       brings A and B within 0.15 fF and the mean offset to 2.0 to 2.7 mV.
+       Nothing is fixed yet for CO. The decision time had only 4 % of margin
+       on the schematic, so even a small addition to CO needs more gm1 or a
+       smaller load, which the supply current limit bounds.
      - ``signoff run signoff/oos_comparator.toml`` on the extracted netlist
-       (decision_time and the offset rows pending), and the parasitics table
-       in doc/comparator_layout.rst from ``python3 -m
-       vitos.bench.parasitics``.
+       (decision_time and the offset rows pending), the parasitics table in
+       doc/comparator_layout.rst from ``python3 -m vitos.bench.parasitics``,
+       and the three floorplans recorded there.

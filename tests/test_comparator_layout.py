@@ -8,7 +8,7 @@ import pytest
 from vitos import cli, layoutcheck
 
 NAME = "oos_comparator"
-DIFF, TAP, POLY, CAPM, MET5 = (65, 20), (65, 44), (66, 20), (89, 44), (72, 20)
+DIFF, TAP, POLY, CAPM, MET5, NWELL = (65, 20), (65, 44), (66, 20), (89, 44), (72, 20), (64, 20)
 
 
 @pytest.fixture(scope="module")
@@ -41,11 +41,16 @@ def edit(path, layer, change):
     layout.write(str(path))
 
 
-def gates(layout, cell, w, l):
+def gates(layout, cell, w, l, kind=None):
+    """Gates of one size, left to right; kind n or p keeps only those outside or inside the n-well."""
     region = lambda layer: db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
     found = (region(POLY) & region(DIFF)).merged()
+    well = region(NWELL)
     size = lambda gate: (round(gate.bbox().height() * layout.dbu, 2), round(gate.bbox().width() * layout.dbu, 2))
-    return sorted((gate for gate in found.each() if size(gate) == (w, l)), key=lambda gate: gate.bbox().left)
+    chosen = [gate for gate in found.each() if size(gate) == (w, l)]
+    if kind:
+        chosen = [gate for gate in chosen if (db.Region(gate) - well).is_empty() == (kind == "p")]
+    return sorted(chosen, key=lambda gate: gate.bbox().left)
 
 
 def test_built_comparator_passes(capsys, built):
@@ -73,7 +78,7 @@ def test_pair_without_its_ring_is_found(capsys, copy):
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_latch_pair_without_an_end_dummy_is_found(capsys, copy, side):
     def drop(shapes, layout, cell):
-        ends = gates(layout, cell, 1.0, 1.0)
+        ends = gates(layout, cell, 1.0, 1.0, "n")
         dummy = ends[0] if side == "left" else ends[-1]
         return shapes - shapes.interacting(db.Region(dummy))
 
