@@ -259,6 +259,9 @@ ordinary prior cycle, and again after a prior cycle whose IN stepped by
 200 mV in the direction opposite to the measured decision. The second search
 lies within 1 mV of the first, in 6 steps. ``shift_mv`` is the difference.
 
-The bisection, the late strobe, the open storage switches and the second
-methods are tested in ``tests/test_comparator_benches.py``, and the study
-that chose the sizes is doc/comparator_study.rst.
+Sign-off runs these decks on the extracted netlist of the layout, where X,
+Y, CN, PO and NO are labelled so that the probes find them. The bisection,
+the late strobe, the open storage switches and the second methods are tested
+in ``tests/test_comparator_benches.py`` on the schematic, the study that
+chose the sizes is doc/comparator_study.rst, and the figures after extraction
+are in doc/comparator_layout.rst.

@@ -2,13 +2,12 @@
 Comparator design study
 =========================
 
-``oos_comparator`` exists as a schematic, written by ``vitos block
-oos_comparator`` from the primitives' own subcircuits, and has no layout yet.
-This note gives the sizes we chose, the levels and timing the benches use, and
-what the benches and the study command measured on the schematic at the three
-corners and at the crossings. Every figure names the run that made it. The
-runs used the kit's device models only, so the wiring of a layout is missing
-from all of them.
+This note gives the sizes we chose for ``oos_comparator``, the levels and
+timing the benches use, and what the benches and the study command measured
+on the schematic at the three corners and at the crossings, before the block
+had a layout. Every figure names the run that made it. The runs used the
+kit's device models only, so the wiring of the layout is missing from all of
+them; doc/comparator_layout.rst gives the figures after extraction.
 
 The circuit
 ===========
