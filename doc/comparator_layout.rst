@@ -94,6 +94,11 @@ CN, PO and NO, for the benches and the planted faults.
 channel over the latch in the second floorplan below and failed DRC and LVS
 at 36 and 40 fF. The block at 1 uA and 4 uA with 20 fF and 30 fF is built by
 ``make block`` and passes the drawn checks in the comparator's sign-off.
+Every other accepted pair of values was checked once: all 77 blocks (seven
+tail currents times eleven storage values), built with ``vitos block`` into a
+scratch project and listed there as cells of one configuration, passed
+``signoff run --only drc,lvs,pex`` and the layout check with the floorplan of
+this landing. CI does not repeat that run.
 
 Parasitics
 ==========

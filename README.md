@@ -59,7 +59,7 @@ Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is wr
 
     vitos block oos_comparator [--ibias 3u] [--cos 25f]
 
-writes `build/blocks/oos_comparator/` with the schematic (`oos_comparator.spice`, the primitives' subcircuits and the comparator's own) and the layout (`.tcl`, `.mag` and `.gds`), with pins VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH OUT OUT_B. `--ibias` is the tail current, 1u to 4u in steps of 0.5u, one tail unit for each 0.5 uA that the column feeds into its own reference unit. `--cos` is each storage capacitor, 20f to 30f in whole fF. The defaults, 3.0 uA and 25 fF, are the values the design study chose. Other values write a variant such as `oos_comparator_i1p0u_c25f`. A refused value stops with a one-line message and exit status 2 and writes nothing. `make block` builds the signed-off block and the four variants at 1 uA and 4 uA with 20 fF and 30 fF, which the sign-off checks for DRC, LVS and extraction. `doc/comparator_layout.rst` describes the floorplan and its parasitics.
+writes `build/blocks/oos_comparator/` with the schematic (`oos_comparator.spice`, the primitives' subcircuits and the comparator's own) and the layout (`.tcl`, `.mag` and `.gds`), with pins VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH OUT OUT_B. `--ibias` is the tail current, 1u to 4u in steps of 0.5u, one tail unit for each 0.5 uA that the column feeds into its own reference unit. `--cos` is each storage capacitor, 20f to 30f in whole fF. The defaults, 3.0 uA and 25 fF, are the values the design study chose. Other values write a variant such as `oos_comparator_i1p0u_c25f`. A refused value stops with a one-line message and exit status 2 and writes nothing. `make block` builds the signed-off block and the four variants at 1 uA and 4 uA with 20 fF and 30 fF, which the sign-off checks for DRC, LVS and extraction. `doc/comparator_layout.rst` describes the floorplan and its parasitics; `python3 -m vitos.bench.parasitics` prints the wiring on X, Y, CN, PO and NO from the last sign-off's extracted netlist.
 
 The benches (offset, supply, decision, function, recovery) are rendered into `benches/` by `make benches` from `src/vitos/bench/templates` and the cycle table `src/vitos/bench/comparator.toml`. `doc/benches.rst` describes them. `python3 -m vitos.bench.study` prints the study's tables of operating points, gain and switches at the corners and crossings; `--tradeoff` and `--step-check` print the other two tables in `doc/`.
 
