@@ -90,17 +90,18 @@ It prints one line for each finding with its place in the cell's own um, and exi
 
 ## CI
 
-`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic and layout, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at 2d2140c, with `shared/` beside it, an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine):
+`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic and layout, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at cd1df81, with `shared/` beside it, an empty HOME and two cores (`taskset -c 0,1` on an 8-core machine):
 
 | step | time |
 |---|---|
-| install | 13 s |
-| build | 15 s |
+| install | 11 s |
+| build (51 cells, the comparator and four variants) | 14 s |
 | layout check | under 1 s |
-| tests (201 passed, 2 listed misses) | 4 min 22 s |
-| primitives sign-off with its three faults | 1 min 28 s |
-| comparator sign-off: spec | 13 min |
-| comparator sign-off: its two faults | 21.4 min |
-| all | 40 min 41 s |
+| tests (225 passed, 2 listed misses) | 3 min 15 s |
+| primitives sign-off with its three faults | 1 min 11 s |
+| comparator sign-off: drawn checks | 11 s |
+| comparator sign-off: spec on the extracted netlist | 14 min 47 s |
+| comparator sign-off: its four faults | 23 min 30 s |
+| all | 43 min 8 s |
 
 The opened-storage fault repeats the 120 offset samples, which is most of the faults' time.
