@@ -153,9 +153,14 @@ def check_shield(layout, cell):
     if capm.is_empty():
         return [f"no capm to shield at {at(layout, cell.bbox().center())}"]
 
+    return short_of_shield(layout, capm, region(layout, cell, MET5))
+
+
+def short_of_shield(layout, capm, shield):
+    """Where metal5 falls short of covering capm grown by the shield margin."""
     # Manhattan sizing keeps square corners, so the margin holds on every side.
     margin = round(SHIELD_MARGIN / layout.dbu)
-    short = capm.sized(margin) - region(layout, cell, MET5)
+    short = capm.sized(margin) - shield
     return [f"metal5 short of the {SHIELD_MARGIN:g} um shield margin at {at(layout, inside(piece))}"
             for piece in short.each()]
 
@@ -221,11 +226,8 @@ def shielded_pair(layout, cell):
         findings.append(f"{len(under)} capacitors under metal5, where the storage pair is two")
     elif under[0].bbox().width() != under[1].bbox().width() or under[0].bbox().height() != under[1].bbox().height():
         findings.append(f"the shielded capacitors differ in size at {at(layout, under[0].bbox().center())}")
-    margin = round(SHIELD_MARGIN / layout.dbu)
     for capm in under:
-        short = db.Region(capm).sized(margin) - shield
-        findings += [f"metal5 short of the {SHIELD_MARGIN:g} um shield margin at {at(layout, inside(piece))}"
-                     for piece in short.each()]
+        findings += short_of_shield(layout, db.Region(capm), shield)
     return findings
 
 

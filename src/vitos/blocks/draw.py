@@ -2,10 +2,11 @@
 
 from dataclasses import dataclass, field
 
+from ..cells import rules
 from ..cells.common import CellError
 
 # sky130 rules that the block draws to, in um
-LICON = 0.17
+LICON = rules.LICON
 CONTACT_INSET = 0.09          # licon from the diffusion's ends, so that li can pass it by 0.08 (li.5)
 STRAP_GAP = 0.08 + 0.17       # from a contact's end to the li strap beyond it
 END_COLUMN = 0.29             # outer source or drain, one contact wide
@@ -17,15 +18,11 @@ STUB = 0.32                   # metal1 upright: via1 0.15 with 0.085 on both sid
 TRACK = 0.26                  # metal2 track: via1 0.15 with 0.055 above and below
 TRACK_PITCH = 0.46
 CHANNEL_EDGE = 0.2            # from a channel's edge to its first track
-VIA1 = 0.26                   # Magic's via1 area, the cut with 0.055 all round
+VIA1 = rules.VIA1_SIDE        # Magic's via1 area, the cut with 0.055 all round
 VIA2 = (0.37, 0.28)           # Magic's via2 area, long side along the track
 MET3 = 0.33
-TAP = 0.41                    # tap diffusion with one licon row
+TAP = rules.TAP_WIDTH         # tap diffusion with one licon row
 TIE = (0.19, 0.36)            # li from an island's strap to its tap, beyond the island's end
-NWELL_OVER_PDIFF = 0.18
-NDIFF_TO_NWELL = 0.34
-
-SHIELD_MARGIN = 1.0
 
 
 @dataclass
@@ -45,11 +42,6 @@ class Drawing:
 
     def label(self, net, layer, x, y, port=True):
         self.labels.append((net, layer, x, y, port))
-
-    def bbox(self):
-        boxes = [shape.box for shape in self.shapes]
-        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
-                max(b[2] for b in boxes), max(b[3] for b in boxes))
 
     def tcl(self, name):
         out = ["tech unlock *", "snap internal", f"load {name} -silent", "box values 0 0 0 0"]

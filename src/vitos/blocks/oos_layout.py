@@ -4,6 +4,8 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
+from ..cells import cappair
+from ..cells.rules import SHIELD_MARGIN
 from . import draw
 from .draw import Island, Pin
 
@@ -13,20 +15,17 @@ TIE_GAP = 0.55                                       # after an island whose str
 RING_GAP = 0.3
 WELL_SPACING = 1.27                                  # nwell.2a
 CAP_MARGIN = 0.14                                    # metal3 around a capm (capm.3)
-CAP_SPACING = 0.84                                   # capm.2a
 CAPM_TO_METAL3 = 1.34                                # capm.11, to metal3 of another net
-MIMCC = 0.32                                         # Magic's via3 area on a capm
 VIA3 = 0.32
 RISER_PITCH = draw.MET3 + 0.3
 PAD = 0.38                                           # metal3 under a via3
 TAB = 0.5                                            # a storage capacitor's bottom plate down to its track
 PAD_PITCH = 2 * (PAD / 2 + 0.3) + draw.MET3               # X and Y pads with the LATCH riser between them
-AREA_CAP, GROWTH = 2.0, 0.15
 
 
 def cap_side(c_ff: float) -> float:
     """Side of one square cap_mim_m3_1 unit of c_ff, to 0.01 um, from the kit's model."""
-    return round(math.sqrt(c_ff / AREA_CAP) - GROWTH, 2)
+    return round(math.sqrt(c_ff / cappair.AREA_CAP) - cappair.GROWTH, 2)
 
 
 def islands(units: int) -> dict:
@@ -59,22 +58,6 @@ def islands(units: int) -> dict:
         "reset": [Island(kind=p, w=0.42, **short,
                          diffs=["VCML", "X", "X", "VCML", "Y", "Y", "VCML"],
                          gates=["AZ_B", "AZ", "AZ_B", "AZ_B", "AZ", "AZ_B"])],
-        "latch_pair": [
-            Island(**latch, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS"], gates=["VSS"]),
-            Island(**latch, diffs=["P", "LT", "Q", "LT", "P"], gates=["X", "Y", "Y", "X"]),
-            Island(**latch, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS"], gates=["VSS"]),
-        ],
-        "latch_cross_n": [
-            Island(kind=n, w=2.0, l=0.5, diffs=["P", "A"], gates=["B"]),
-            Island(kind=n, w=2.0, l=0.5, diffs=["B", "Q"], gates=["A"]),
-        ],
-        "latch_tail": [Island(kind=n, w=2.0, **short, strap="VSS", diffs=["VSS", "LT", "VSS"], gates=["LATCH", "LATCH"])],
-        "inverter_n": [Island(kind=n, w=0.42, **short, strap="VSS", diffs=["OUT", "VSS", "OUT_B"], gates=["A", "B"])],
-        "inverter_p": [Island(kind=p, w=0.84, **short, strap="VDD", diffs=["OUT", "VDD", "OUT_B"], gates=["A", "B"])],
-        "latch_cross_p": [
-            Island(**cross, diffs=["VDD", "VDD", "A"], gates=["VDD", "B"]),
-            Island(**cross, diffs=["B", "VDD", "VDD"], gates=["A", "VDD"]),
-        ],
         # the latch in mirror image about the tail switch and S3/S4: the A side on the left, the B side on the right
         "latch_row": [
             (Island(kind=n, w=0.42, **short, strap="VSS", diffs=["OUT", "VSS"], gates=["A"]), TIE_GAP),
@@ -96,9 +79,6 @@ def islands(units: int) -> dict:
             (Island(kind=p, w=0.42, **short, strap="VDD", diffs=["VDD", "B", "VDD", "Q", "VDD"], gates=["LATCH"] * 4), TIE_GAP),
             (Island(kind=p, w=0.84, **short, strap="VDD", diffs=["VDD", "OUT_B"], gates=["B"]), TIE_GAP),
         ],
-        "precharge": [Island(kind=p, w=0.42, **short, strap="VDD",
-                             diffs=["VDD", "A", "VDD", "B", "VDD", "P", "VDD", "Q", "VDD"],
-                             gates=["LATCH"] * 8)],
     }
 
 
@@ -169,7 +149,8 @@ TAP_INNER = draw.TAP - (draw.TAP - draw.LICON) / 2 - 0.05       # tap li, from t
 MIN_CHANNEL = 0.5                               # between a well and the other type's taps
 
 
-def floorplan(units: int) -> list:
+def floorplan(units: int) -> tuple[list, float]:
+    """The rows bottom to top, and the axis that the mirrored rows share."""
     g = islands(units)
     ring_pad = RING_GAP + draw.TAP
     x0 = 1.2
@@ -205,8 +186,8 @@ def oriented(island, up):
     return dataclasses.replace(island, up=up)
 
 
-def placed_row(row: Row, d, y: float, ghost: bool = False) -> tuple[list, float, float]:
-    """Place a row whose bottom edge is y; returns each group's islands and the row's top."""
+def placed_row(row: Row, d, y: float, ghost: bool = False) -> list:
+    """Place a row whose bottom edge is y; returns each group's placed islands."""
     groups = []
     if not row.up:
         y0 = y + LIFT
@@ -618,9 +599,6 @@ def place_risers(pins, keep_out, x0, right, axis, skip=(), fixed=()):
 
 
 SELF_MIRRORED = ("LATCH",)
-
-
-SHIELD_MARGIN = 1.0
 
 
 def capacitor(d, cap, track_y, row_bottom):
