@@ -49,13 +49,22 @@ def test_mirrored_plan_gives_partners_one_track():
     assert tracks["A"] == tracks["B"] and tracks["S"] != tracks["A"]
 
 
-def test_net_without_a_mirror_image_goes_under_the_mirrored_ones():
+def test_net_without_a_mirror_image_keeps_a_track_away_from_the_mirrored_ones():
     axis = 5.0
     pins = [Pin("A", 1.0, 0.0, True), Pin("A", 3.0, 0.0, True), Pin("B", 9.0, 0.0, True), Pin("B", 7.0, 0.0, True),
             Pin("C", 2.0, 5.0, False), Pin("C", 8.5, 5.0, False)]
     tracks = draw.plan_mirrored(pins, {}, axis, SWAP)
     assert tracks["A"] == tracks["B"]
-    assert tracks["C"] < tracks["A"] - 1
+    assert abs(tracks["C"] - tracks["A"]) >= 2
+
+
+def test_net_without_a_mirror_image_beyond_the_mirrored_spans_adds_no_track():
+    axis = 5.0
+    pins = [Pin("A", 1.0, 0.0, True), Pin("A", 3.0, 0.0, True), Pin("B", 9.0, 0.0, True), Pin("B", 7.0, 0.0, True),
+            Pin("S", 3.9, 5.0, False), Pin("S", 6.1, 5.0, False),
+            Pin("C", 11.0, 5.0, False), Pin("C", 12.0, 5.0, False)]
+    tracks = draw.plan_mirrored(pins, {}, axis, SWAP)
+    assert tracks["C"] <= max(tracks[net] for net in "ABS")
 
 
 def test_mirrored_net_that_crosses_the_axis_is_refused():

@@ -16,8 +16,8 @@ PAD_GAP = 0.24                # gate contact from the diffusion (licon.9 with ps
 ENDCAP = 0.13                 # poly past the diffusion
 STUB = 0.32                   # metal1 upright: via1 0.15 with 0.085 on both sides
 TRACK = 0.26                  # metal2 track: via1 0.15 with 0.055 above and below
-TRACK_PITCH = 0.46
-CHANNEL_EDGE = 0.2            # from a channel's edge to its first track
+TRACK_PITCH = 0.42
+CHANNEL_EDGE = 0.0            # from a channel's edge to its first track
 VIA1 = rules.VIA1_SIDE        # Magic's via1 area, the cut with 0.055 all round
 VIA2 = (0.37, 0.28)           # Magic's via2 area, long side along the track
 MET3 = 0.33
@@ -78,13 +78,16 @@ class Drawing:
             self.stub(x, track_y, y_from, net)
         self.via1(x, track_y, net)
 
-    def via2(self, x, y, net):
-        """Via2 with metal3 around it on a track whose lower edge is at y."""
+    def via2(self, x, y, net, toward=0):
+        """Via2 with metal3 around it on a track whose lower edge is at y. At the end of a riser
+        (toward +1 up or -1 down) the metal3 reaches only the riser's way, which gives it its area."""
         long, short = VIA2
         middle = y + TRACK / 2
         self.rect("metal2", x - long / 2, middle - short / 2, x + long / 2, middle + short / 2, net)
         self.rect("via2", x - short / 2, middle - short / 2, x + short / 2, middle + short / 2, net)
-        self.rect("metal3", x - MET3 / 2, middle - 0.4, x + MET3 / 2, middle + 0.4, net)
+        below = MET3 / 2 if toward > 0 else 0.4
+        above = MET3 / 2 if toward < 0 else 0.4
+        self.rect("metal3", x - MET3 / 2, middle - below, x + MET3 / 2, middle + above, net)
 
     def riser(self, x, y1, y2, net):
         """Metal3 upright between two via2 centres."""
@@ -270,13 +273,15 @@ def apart(a: str, b: str) -> bool:
     return any((a in one and b in other) or (b in one and a in other) for one, other in APART)
 
 
-def plan(pins: list, ends: dict | None = None, fixed: dict | None = None) -> dict:
+def plan(pins: list, ends: dict | None = None, fixed: dict | None = None, aside: set = frozenset(),
+         start: int | None = None) -> dict:
     """Track of each net in a channel, counted from its bottom.
 
     A pin from below must reach its track without crossing the metal1 of a pin from above at the
     same x, so its track goes lower (the vertical constraint of a channel router). ends stretches a
     net's track to further x, for a via2 there. fixed holds tracks already given, which the other
-    nets are placed around.
+    nets are placed around. A net in aside takes no track beside, or on the level of, a fixed net
+    whose span overlaps its own.
     """
     spans = spans_of(pins, ends)
     reach = STUB + 0.14
@@ -302,9 +307,25 @@ def plan(pins: list, ends: dict | None = None, fixed: dict | None = None) -> dic
                 return False
             if abs(at - level) == 1 and not apart_x and apart(net, other):
                 return False
+            if abs(at - level) <= 1 and not apart_x and net in aside and other in (fixed or {}):
+                return False
         return True
 
-    level = 0
+    if fixed and start is None:
+        # Nets may go under the fixed tracks: the lowest level that the free nets start from is
+        # the one that gives the fewest levels in all.
+        best = None
+        for lowest in range(0, -len(spans) - 1, -1):
+            try:
+                found = plan(pins, ends, fixed, aside, start=lowest)
+            except ChannelError:
+                continue
+            if best is None or max(found.values()) < max(best.values()):
+                best = found
+        if best is None:
+            raise ChannelError(f"no track order for {sorted(set(spans) - set(fixed))}")
+        return best
+    level = start or 0
     while len(tracks) < len(spans):
         if level > 4 * len(spans) + max(tracks.values(), default=0):
             raise ChannelError(f"no track order for {sorted(set(spans) - set(tracks))}")
@@ -319,7 +340,8 @@ def plan(pins: list, ends: dict | None = None, fixed: dict | None = None) -> dic
     for net in spans:
         if any(tracks[other] >= tracks[net] for other in under[net]):
             raise ChannelError(f"no track order for {net} over {sorted(under[net])}")
-    return tracks
+    lowest = min(tracks.values(), default=0)
+    return {net: level - lowest for net, level in tracks.items()}
 
 
 def plan_mirrored(pins: list, ends: dict, axis: float, swap: dict, extra: list = (),
@@ -367,15 +389,11 @@ def plan_mirrored(pins: list, ends: dict, axis: float, swap: dict, extra: list =
     if not extra:
         return mirrored
 
-    # The extra nets take tracks of their own under the mirrored ones, with one left empty between,
-    # since an extra net that runs across the axis would otherwise sit beside only one of a pair.
+    # The extra nets take tracks around the mirrored ones but never beside one of them where their
+    # spans overlap, since an extra net would otherwise sit beside only one net of a pair.
     everything = all_ends if all_ends is not None else ends
     names = {pin.net for pin in extra}
-    below = plan(list(extra), {net: xs for net, xs in everything.items() if net in names})
-    shift = max(below.values()) + 2
-    combined = {net: level + shift for net, level in mirrored.items()}
-    combined.update(below)
-    return plan(list(pins) + list(extra), everything, fixed=combined)
+    return plan(list(pins) + list(extra), everything, fixed=mirrored, aside=names)
 
 
 def spans_of(pins, ends):

@@ -13,6 +13,7 @@ PAD_ROW = draw.PAD_GAP + draw.LICON + 0.08           # gate li below the diffusi
 GAP = 0.3                                            # between islands in a row
 TIE_GAP = 0.55                                       # after an island whose strap is tied past its end
 RING_GAP = 0.3
+STRIP_END = 0.6                                      # a tap strip past its islands
 WELL_SPACING = 1.27                                  # nwell.2a
 CAP_MARGIN = 0.14                                    # metal3 around a capm (capm.3)
 CAPM_TO_METAL3 = 1.34                                # capm.11, to metal3 of another net
@@ -52,9 +53,11 @@ def islands(units: int) -> dict:
             Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["NO", "VSS"]),
             Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["PO", "VSS"]),
         ],
-        "inputs": [Island(kind=n, w=0.42, **short,
-                          diffs=["VREF1", "CN", "CN", "VREF1", "REF", "VREF2", "REF", "VREF1"],
-                          gates=["CLAMP", "CLAMP_B", "CLAMP", "SELREF_B", "SELREF", "SELREF", "SELREF_B"])],
+        # S0 on the left of the loads, S1 and S2 on the right
+        "clamp": Island(kind=n, w=0.42, **short, diffs=["VREF1", "CN", "CN", "VREF1"],
+                        gates=["CLAMP", "CLAMP_B", "CLAMP"]),
+        "select": Island(kind=n, w=0.42, **short, diffs=["VREF1", "REF", "VREF2", "REF", "VREF1"],
+                         gates=["SELREF_B", "SELREF", "SELREF", "SELREF_B"]),
         "reset": [Island(kind=p, w=0.42, **short,
                          diffs=["VCML", "X", "X", "VCML", "Y", "Y", "VCML"],
                          gates=["AZ_B", "AZ", "AZ_B", "AZ_B", "AZ", "AZ_B"])],
@@ -124,6 +127,7 @@ class Group:
     well: bool = False
     rail: bool = False            # the tap reaches the supply rail at its side of the cell
     pin: str | None = None        # a net taken from the ring on its source and drain side
+    ends: tuple = (STRIP_END, STRIP_END)   # a strip past the islands on the left and right
 
     @property
     def width(self):
@@ -147,6 +151,8 @@ LIFT = PAD_ROW + RING_GAP + draw.TAP            # from a ring's outer edge to it
 STRAP_SIDE = draw.STRAP_GAP + draw.LICON - draw.CONTACT_INSET   # li strap past the diffusion
 TAP_INNER = draw.TAP - (draw.TAP - draw.LICON) / 2 - 0.05       # tap li, from the tap's outer edge
 MIN_CHANNEL = 0.5                               # between a well and the other type's taps
+CLEAR_RAIL = 0.51                               # from x0 to an island whose first column has metal1
+INPUT_GAP = 0.3                                 # from an input switch to the loads' ring, whose tap its strip joins
 
 
 def floorplan(units: int) -> tuple[list, float]:
@@ -158,8 +164,8 @@ def floorplan(units: int) -> tuple[list, float]:
     def after(items, gap):
         return [(island, gap) for island in items]
 
-    tail = Group(after(g["tail"], TIE_GAP), x0 + ring_pad, ("n", "VDD"), ring=True, well=True, rail=True)
-    pair = Group(after(g["pair"], TIE_GAP), tail.right() + 0.18 + WELL_SPACING + 0.18 + ring_pad,
+    tail = Group(after(g["tail"], GAP), x0 + ring_pad, ("n", "VDD"), ring=True, well=True, rail=True)
+    pair = Group(after(g["pair"], GAP), tail.right() + 0.18 + WELL_SPACING + 0.18 + ring_pad,
                  ("n", "TAIL"), ring=True, well=True, pin="TAIL")
     reset = g["reset"][0]
     upper_items = [(reset if island is None else island, gap) for island, gap in g["upper_row"]]
@@ -171,14 +177,19 @@ def floorplan(units: int) -> tuple[list, float]:
 
     lower_items = g["latch_row"]
     axis = x0 + 0.6 + max(to_centre(lower_items, 4), to_centre(upper_items, 3))
-    loads_items = [(g["loads"][0], TIE_GAP), (g["loads"][1], 2 * TIE_GAP - GAP + draw.TIE[1]),
-                   (g["loads"][2], TIE_GAP), (g["loads"][3], TIE_GAP)]
-    axis = max(axis, x0 + ring_pad + row_width(loads_items) / 2)
+    loads_items = after(g["loads"], GAP)
+    # S0 sits between the VDD rail and the loads' ring, its tap strip running into the ring
+    clamp_x = x0 + CLEAR_RAIL
+    axis = max(axis, clamp_x + g["clamp"].width + INPUT_GAP + ring_pad + row_width(loads_items) / 2)
     loads = Group(loads_items, axis - row_width(loads_items) / 2, ("p", "VSS"), ring=True)
-    inputs = Group([(g["inputs"][0], 0)], loads.right() + 0.6, ("p", "VSS"), rail=True)
+    joined = INPUT_GAP + draw.TAP
+    clamp = Group([(g["clamp"], 0)], loads.x - ring_pad - INPUT_GAP - g["clamp"].width, ("p", "VSS"),
+                  ends=(STRIP_END, joined))
+    select = Group([(g["select"], 0)], loads.right() + INPUT_GAP, ("p", "VSS"), rail=True,
+                   ends=(joined, STRIP_END))
     latch = Group(lower_items, axis - to_centre(lower_items, 4), ("p", "VSS"), rail=True)
     upper = Group(upper_items, axis - to_centre(upper_items, 3), ("n", "VDD"), well=True, rail=True)
-    return [Row([pair, tail]), Row([loads, inputs], up=True, fixed=True), Row([latch], fixed=True),
+    return [Row([pair, tail]), Row([clamp, loads, select], up=True, fixed=True), Row([latch], fixed=True),
             Row([upper], up=True, fixed=True)], axis
 
 
@@ -228,11 +239,11 @@ def row_edges(row: Row, groups: list, y: float) -> tuple[float, float, list]:
             tops.append(outer[3])
         else:
             if not row.up:
-                strip = (box[0] - 0.6, y, box[2] + 0.6, y + draw.TAP)
+                strip = (box[0] - group.ends[0], y, box[2] + group.ends[1], y + draw.TAP)
                 tops.append(box[3])
             else:
                 top = max(item.top for item in placed) + LIFT
-                strip = (box[0] - 0.6, top - draw.TAP, box[2] + 0.6, top)
+                strip = (box[0] - group.ends[0], top - draw.TAP, box[2] + group.ends[1], top)
                 tops.append(top)
             taps.append(strip)
     return y, max(tops), taps
@@ -317,7 +328,7 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     spots = [(x, PAD, channel) for cap in caps for channel, x in cap["pads"].items()]
     spots += [(cap["x"] + cap["side"] / 2, TAB, channel) for cap in caps if cap["bottom"] for channel in (2, 3)]
     for x, width, channel in spots:
-        clear = width / 2 + 0.3 + draw.MET3 / 2 - 0.01
+        clear = width / 2 + 0.3 + draw.MET3 / 2 - 1e-6
         keep_out.append((x - clear, x + clear, channel))
     through_caps = {"X", "Y"}
 
@@ -379,7 +390,16 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
                 to_y = box[1] + TAP_INNER if not row.up else box[3] - TAP_INNER
             for item in items:
                 island = item.island
-                if island.strap:
+                if island.strap and group.ring:
+                    # inside a ring the strap is tied straight across to the ring's near side
+                    if not row.up:
+                        strap, ring_y = item.top - draw.CONTACT_INSET + draw.STRAP_GAP, box[3] - draw.TAP / 2
+                    else:
+                        strap, ring_y = item.y + draw.CONTACT_INSET - draw.STRAP_GAP, box[1] + draw.TAP / 2
+                    for centre in item.sd(island.strap):
+                        d.rect("locali", centre - draw.LICON / 2, min(strap, ring_y), centre + draw.LICON / 2,
+                               max(strap, ring_y), island.strap)
+                elif island.strap:
                     # ties face the axis, so that both halves of a mirrored row match
                     centre = item.x + island.width / 2
                     toward = not row.fixed or centre <= axis + 1e-6
@@ -403,15 +423,17 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     for riser in risers:
         ys = [track_y[index][name] for index, name in riser.tracks.items()]
         for y_track, name in zip(ys, riser.tracks.values()):
-            d.via2(riser.x, y_track, name)
+            d.via2(riser.x, y_track, name, toward=(y_track == min(ys)) - (y_track == max(ys)))
         d.riser(riser.x, min(ys) + draw.TRACK / 2, max(ys) + draw.TRACK / 2, riser.net)
 
     # the change-over of A and B at the axis: A on metal3, B on metal4
     low, high = track_y[4]["A<"] + draw.TRACK / 2, track_y[4]["B<"] + draw.TRACK / 2
     near, far = axis - TWIST[0], axis + TWIST[1]
+    # the bar runs a little above the tracks' centre line, clear of B's pad at the lower track
+    bar = high + 0.1
     d.via2(near, track_y[4]["A<"], "A")
-    d.riser(near, low, high, "A")
-    d.rect("metal3", near - draw.MET3 / 2, high - draw.MET3 / 2, far + draw.MET3 / 2, high + draw.MET3 / 2, "A")
+    d.riser(near, low, bar, "A")
+    d.rect("metal3", near - draw.MET3 / 2, bar - draw.MET3 / 2, far + draw.MET3 / 2, bar + draw.MET3 / 2, "A")
     d.via2(far, track_y[4]["A>"], "A")
     near, far = axis - TWIST[1], axis + TWIST[0]
     for x, track in ((near, "B<"), (far, "B>")):
@@ -526,12 +548,30 @@ class Riser:
     tracks: dict                  # channel: the track's name there
 
 
+class NoRoom(draw.ChannelError):
+    def __init__(self, name):
+        super().__init__(f"no room for a riser of {name}")
+        self.name = name
+
+
 def place_risers(pins, keep_out, x0, right, axis, skip=(), fixed=()):
     """Metal3 risers in mirror pairs about the axis, clear of the capacitors and of each other.
 
     Every net with tracks in more than one channel gets one, or two for a net that is its own
-    mirror image; A and B get one on each side, each reaching its whole net in channel 4.
+    mirror image; A and B get one on each side, each reaching its whole net in channel 4. Nets go
+    longest first; a net that finds no room is moved ahead of the others and the placing starts over.
     """
+    first = []
+    while True:
+        try:
+            return risers_in_order(pins, keep_out, x0, right, axis, skip, fixed, first)
+        except NoRoom as error:
+            if error.name in first:
+                raise
+            first.insert(0, error.name)
+
+
+def risers_in_order(pins, keep_out, x0, right, axis, skip, fixed, first):
     channels_of = {}
     for index, channel in enumerate(pins):
         for pin in channel:
@@ -558,7 +598,8 @@ def place_risers(pins, keep_out, x0, right, axis, skip=(), fixed=()):
         return not any(k0 < x < k1 and first <= channel <= last for k0, k1, channel in keep_out)
 
     done = set()
-    for name in sorted(wanted, key=lambda net: (-len(wanted[net]), net)):
+    order = lambda net: (first.index(net) if net in first else len(first), -len(wanted[net]), net)
+    for name in sorted(wanted, key=order):
         if name in done:
             continue
         partner = SWAP.get(name, name)
@@ -594,7 +635,7 @@ def place_risers(pins, keep_out, x0, right, axis, skip=(), fixed=()):
             done.add(name)
             break
         else:
-            raise draw.ChannelError(f"no room for a riser of {name}")
+            raise NoRoom(name)
     return out
 
 
