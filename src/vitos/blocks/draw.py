@@ -17,6 +17,7 @@ ENDCAP = 0.13                 # poly past the diffusion
 STUB = 0.32                   # metal1 upright: via1 0.15 with 0.085 on both sides
 TRACK = 0.26                  # metal2 track: via1 0.15 with 0.055 above and below
 TRACK_PITCH = 0.42
+MIN_STUB = 0.28               # metal1 upright with its 0.083 um2 of area (met1.6)
 CHANNEL_EDGE = 0.0            # from a channel's edge to its first track
 VIA1 = rules.VIA1_SIDE        # Magic's via1 area, the cut with 0.055 all round
 VIA2 = (0.37, 0.28)           # Magic's via2 area, long side along the track
@@ -71,11 +72,14 @@ class Drawing:
         self.rect("via1", x - VIA1 / 2, y, x + VIA1 / 2, y + VIA1, net)
 
     def drop(self, x, y_from, track_y, net):
-        """Metal1 from y_from to a track and the via1 onto it."""
-        if track_y > y_from:
-            self.stub(x, y_from, track_y + TRACK, net)
-        else:
-            self.stub(x, track_y, y_from, net)
+        """Metal1 from y_from to a track, covering the via1 onto it, and at least MIN_STUB long."""
+        low, high = min(y_from, track_y), max(y_from, track_y + TRACK)
+        if high - low < MIN_STUB:
+            if track_y > y_from:
+                low = high - MIN_STUB
+            else:
+                high = low + MIN_STUB
+        self.stub(x, low, high, net)
         self.via1(x, track_y, net)
 
     def via2(self, x, y, net, toward=0):
@@ -256,6 +260,7 @@ class Pin:
     x: float
     y: float                      # where its metal1 starts
     below: bool                   # comes up from below the channel
+    span: float = 0.0             # its own metal1 back into its row, where a via may land too
 
 
 class ChannelError(CellError):
@@ -405,6 +410,28 @@ def spans_of(pins, ends):
         low, high = spans.get(net, (xs[0], xs[0]))
         spans[net] = (min([low] + list(xs)), max([high] + list(xs)))
     return spans
+
+
+def fit(tracks: dict, lower: list, upper: list, lower_top: float, least: float) -> tuple[float, float]:
+    """Lowest y of the first track and of the upper row's bottom edge for a planned channel.
+
+    lower holds the pins of the row below, placed; upper those of the row above, with y measured
+    from that row's bottom edge. The tracks may run over either row wherever each pin's own metal1
+    reaches its track and metal1 of different nets stays 0.14 apart, which the vertical order of
+    the plan leaves to the rows' positions; the rows stay least apart.
+    """
+    reach = STUB + 0.14
+    level = lambda pin: tracks[pin.net] * TRACK_PITCH
+    near = [(a, b) for a in upper for b in lower if a.net != b.net and abs(a.x - b.x) < reach]
+    base = lower_top
+    if lower:
+        base = max([min(b.y - b.span for b in lower)] + [b.y - b.span - level(b) for b in lower]
+                   + [b.y + 0.14 - level(a) for a, b in near])
+    row = lower_top + least
+    row = max([row] + [base + level(b) + TRACK + 0.14 - a.y for a, b in near]
+              + [b.y + 0.14 - a.y for a, b in near]
+              + [base + level(a) + TRACK - (a.y + a.span) for a in upper])
+    return base, row
 
 
 def height(tracks: dict) -> float:

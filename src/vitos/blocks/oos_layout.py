@@ -17,6 +17,7 @@ STRIP_END = 0.6                                      # a tap strip past its isla
 WELL_SPACING = 1.27                                  # nwell.2a
 CAP_MARGIN = 0.14                                    # metal3 around a capm (capm.3)
 CAPM_TO_METAL3 = 1.34                                # capm.11, to metal3 of another net
+CAP_LIFT = 0.5                                       # a capacitor's lower edge over its row's
 VIA3 = 0.32
 RISER_PITCH = draw.MET3 + 0.3
 PAD = 0.38                                           # metal3 under a via3
@@ -112,7 +113,8 @@ def pins_of(placed: list, gates: bool, below: bool) -> list:
             pins += [Pin(net, x, item.gate_edge, below) for x, net in zip(item.gate_x, island.gates)
                      if net not in island.tied]
         else:
-            pins += [Pin(net, x, item.sd_edge, below) for x, net in zip(item.diff_x, island.diffs)
+            pins += [Pin(net, x, item.sd_edge, below, island.w - draw.CONTACT_INSET)
+                     for x, net in zip(item.diff_x, island.diffs)
                      if net != island.strap]
     return pins
 
@@ -364,9 +366,15 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     placed = []
     edges = []
     for index, row in enumerate(rows):
-        below = y
-        height = max(draw.height(plans[index]), MIN_CHANNEL)
-        y = below + height
+        if index == 0:
+            below = y
+            y = below + max(draw.height(plans[index]), MIN_CHANNEL)
+        else:
+            # the channel's tracks may run over the rows on both sides (draw.fit)
+            lower = [pin for pin in rename(pins_now(rows, placed, index, ring_pins, edges), index, axis)
+                     if pin.below]
+            upper = rename(pins_of(sum(ghosts[index], []), gates=not row.up, below=False), index, axis)
+            below, y = draw.fit(plans[index], lower, upper, y, MIN_CHANNEL)
         groups = placed_row(row, d, y)
         bottom, top, taps = row_edges(row, groups, y)
         placed.append(groups)
@@ -374,9 +382,15 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
         track_y.append(draw.wire(d, rename(pins_now(rows, placed, index, ring_pins, edges), index, axis),
                                  plans[index], below, ends[index]))
         y = top
-    track_y.append(draw.wire(d, rename(pins_now(rows, placed, count, ring_pins, edges), count, axis),
-                             plans[count], y, ends[count]))
-    top_edge = y + draw.height(plans[count])
+    lower = rename(pins_now(rows, placed, count, ring_pins, edges), count, axis)
+    base, _ = draw.fit(plans[count], lower, [], y, 0.0)
+    # the outer vias of the change-over of A and B, beside the storage pair, keep their metal3
+    # 1.34 um above the capacitors
+    cap_top = edges[3][0] + CAP_LIFT + c12
+    lowest = plans[count]["B<"] * draw.TRACK_PITCH + draw.TRACK / 2 - 0.4
+    base = max(base, cap_top + CAPM_TO_METAL3 - lowest)
+    track_y.append(draw.wire(d, lower, plans[count], base, ends[count]))
+    top_edge = max(y, base + draw.height(plans[count]))
 
     # taps, ties and wells
     for row, groups, (bottom, top, taps) in zip(rows, placed, edges):
@@ -538,7 +552,7 @@ def twisted_plan(pins, ends, axis):
 
 
 def rename(pins, index, axis):
-    return [Pin(side_name(pin.net, pin.x, index, axis), pin.x, pin.y, pin.below) for pin in pins]
+    return [dataclasses.replace(pin, net=side_name(pin.net, pin.x, index, axis)) for pin in pins]
 
 
 @dataclass
@@ -646,7 +660,7 @@ def capacitor(d, cap, track_y, row_bottom):
     """A capm over the row that starts at row_bottom; its bottom plate reaches down to its track in the
     channel under that row, and its top plate runs on metal4 to a pad on each of its tracks."""
     x, side, top, bottom = cap["x"], cap["side"], cap["top"], cap["bottom"]
-    y = row_bottom + 0.5
+    y = row_bottom + CAP_LIFT
     if bottom:
         track = track_y[cap["tab"]][cap["bottom_track"]]
         d.rect("metal3", x - CAP_MARGIN, y - CAP_MARGIN, x + side + CAP_MARGIN, y + side + CAP_MARGIN, bottom)
