@@ -62,7 +62,7 @@ def test_pair_without_its_ring_is_found(capsys, copy):
         pair = db.Region()
         for gate in gates(layout, cell, 2.0, 0.4):
             pair.insert(gate)
-        around = db.Region(pair.bbox().enlarged(2500, 2500))
+        around = db.Region(pair.bbox().enlarged(1000, 1000))
         return taps - taps.interacting(around)
 
     edit(copy, TAP, drop_ring)
