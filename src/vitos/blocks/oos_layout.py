@@ -153,6 +153,10 @@ LIFT = PAD_ROW + RING_GAP + draw.TAP            # from a ring's outer edge to it
 STRAP_SIDE = draw.STRAP_GAP + draw.LICON - draw.CONTACT_INSET   # li strap past the diffusion
 TAP_INNER = draw.TAP - (draw.TAP - draw.LICON) / 2 - 0.05       # tap li, from the tap's outer edge
 MIN_CHANNEL = 0.5                               # between a well and the other type's taps
+# Least room between rows, their extents' edges apart: the pair's well 0.18 past its n ring and a
+# p tap 0.13 from the well (0.32 in all); the NMOS row's diffusion 0.34 from the PMOS row's well,
+# which reaches 0.18 past that row's straps, the diffusion 0.33 inside its own (0.2 in all).
+LEAST = {1: 0.32, 3: 0.2}
 CLEAR_RAIL = 0.51                               # from x0 to an island whose first column has metal1
 INPUT_GAP = 0.3                                 # from an input switch to the loads' ring, whose tap its strip joins
 
@@ -374,7 +378,7 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
             lower = [pin for pin in rename(pins_now(rows, placed, index, ring_pins, edges), index, axis)
                      if pin.below]
             upper = rename(pins_of(sum(ghosts[index], []), gates=not row.up, below=False), index, axis)
-            below, y = draw.fit(plans[index], lower, upper, y, MIN_CHANNEL)
+            below, y = draw.fit(plans[index], lower, upper, y, LEAST.get(index, MIN_CHANNEL))
         groups = placed_row(row, d, y)
         bottom, top, taps = row_edges(row, groups, y)
         placed.append(groups)
