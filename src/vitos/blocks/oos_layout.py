@@ -255,6 +255,17 @@ def row_edges(row: Row, groups: list, y: float) -> tuple[float, float, list]:
     return y, max(tops), taps
 
 
+def ring_pins_of(rows, channel):
+    """Nets taken from rings into a channel, at the x of their contact and a y of no use."""
+    pins = []
+    for index, row in enumerate(rows):
+        for group in row.groups:
+            side = index + 1 if not row.up else index
+            if group.pin and side == channel:
+                pins.append(Pin(group.pin, group.x - RING_GAP - draw.TAP / 2, 0.0, channel == index + 1))
+    return pins
+
+
 def channel_pins(rows, groups_of, index):
     """Pins of channel index, which lies under row index and over row index - 1."""
     pins = []
@@ -273,9 +284,9 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     count = len(rows)
     x0 = 1.2
 
-    # Each row moves right by up to a micron where that lets its channel below take fewest tracks,
-    # since pins of the two rows that line up in x tie the track order down.
-    for index in range(1, count):
+    # A row that is not on the axis moves right by up to a micron where that lets its channels take
+    # fewest tracks, since pins of two rows that line up in x tie the track order down.
+    for index in range(count):
         if rows[index].fixed:
             continue
         best = None
@@ -285,13 +296,14 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
             moved = rows[:index] + [Row(trial, rows[index].up, rows[index].fixed)] + rows[index + 1:]
             ghosts = [placed_row(row, None, 0.0, ghost=True) for row in moved]
             try:
-                levels = max(draw.plan(channel_pins(moved, ghosts, index)).values(), default=-1) + 1
+                levels = sum(max(draw.plan(channel_pins(moved, ghosts, channel) + ring_pins_of(moved, channel))
+                                 .values(), default=-1) + 1 for channel in (index, index + 1))
             except draw.ChannelError:
                 continue
             if best is None or levels < best[0]:
                 best = (levels, moved)
         if best is None:
-            raise draw.ChannelError(f"no shift of row {index} gives its channel a track order")
+            raise draw.ChannelError(f"no shift of row {index + 1} gives its channels a track order")
         rows = best[1]
 
     # pins by x, from every row placed nowhere
