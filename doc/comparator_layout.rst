@@ -4,9 +4,9 @@ Comparator layout
 
 ``vitos block oos_comparator`` writes the schematic and the layout together.
 The layout is drawn by ``src/vitos/blocks/oos_layout.py``, which places the
-block's devices in four rows, wires them through metal2 channels between the
-rows, puts the three MIM capacitors over the devices and writes one flat
-Magic cell. Every device finger is its own instance, as in the schematic, and
+block's devices in four rows, wires them on metal2 tracks that run between
+the rows and over them, puts the three MIM capacitors over the devices and
+writes one flat Magic cell. Every device finger is its own instance, as in the schematic, and
 the fingers of one island share their source and drain diffusions. The block
 passes Magic's full DRC, the KLayout deck and LVS against its schematic with
 pins and device sizes, and it is extracted for every bench. It does not yet
@@ -26,7 +26,7 @@ The rows run bottom to top as in the table. Rows 1 and 3 have their gate
 contacts below the diffusions, and rows 2 and 4 above, so rows 1 and 2 send
 their sources and drains into one channel, and so do rows 3 and 4. The
 figures are for the signed-off block (3.0 uA, 25 fF), with the axis at
-x = 10.65 um.
+x = 10.72 um.
 
 .. list-table::
    :header-rows: 1
@@ -37,53 +37,68 @@ x = 10.65 um.
      - Devices
      - Taps
    * - 1
-     - 1.1 to 5.4
+     - 0.7 to 4.9
      - The tail's six units (gate VBP) on the left; the input pair, ABBA
        with a dummy outside each A finger, on the right in a well of its own
      - An n ring on VDD around the tail, an n ring on TAIL around the pair,
        1.27 um of well spacing between them
    * - 2
-     - 7.4 to 10.1
+     - 5.2 to 8.0
      - The loads about the axis: the cross-coupled pair outside the diodes,
        each pair with its dummies at the row's ends, PO drains on the left
-       and NO on the right; S0, S1 and S2 in one island beside them
-     - A p ring on VSS around the loads, a p strip over the switches
+       and NO on the right; S0 on the left of them, S1 and S2 on the right
+     - A p ring on VSS around the loads; over each group of switches a p
+       strip that runs into the ring's tap
    * - 3
-     - 13.1 to 16.6
+     - 8.8 to 12.3
      - From the left: the OUT inverter's NMOS, the cross-coupled NMOS of the
        A side, a dummy, the two A fingers of the latch pair (gate X, drain
        P), the tail switch on the axis, then the same in mirror image for
        the B side
      - A p strip on VSS under the row
    * - 4
-     - 19.1 to 22.6
+     - 12.5 to 16.1
      - From the left: the OUT inverter's PMOS, the precharge switches of P
        and A, the A side of the cross-coupled PMOS pair with its dummy, S3
        and S4 on the axis, then the B side in mirror image
      - An n strip on VDD over the row, in one well
 
-Each channel is routed by a left-edge channel router. A pin from below must
-reach its track before a pin from above at the same x comes down to its own,
-and these vertical constraints set the order of the tracks. Channels 2 to 4
-are planned for their left half only and then mirrored, each net on the right
-taking the track of its partner on the left (PO and NO, X and Y, P and Q, A
-and B, OUT and OUT_B). A cross-coupled net has pins on both sides, so in
-channels 2 and 3 each side of it has a track of its own. In channel 4, A and
-B change tracks at the axis, A on metal3 and B on metal4, so that each runs
-half its length on each of the two top tracks. An empty track lies between
-them and the mirrored tracks below, and the strobe, the clocks and the latch's
-own nets are kept off the tracks beside X, Y, PO, NO, A and B. Rows 2 to 4
-stay on the axis; row 1 moves right by up to 1 um to the place where its
-channel needs the fewest tracks. Nets that have tracks in two channels cross
-the row between them on metal3 risers, placed in mirror pairs, with the one
-strobe riser on the axis itself.
+Each channel is routed by a left-edge channel router on a track pitch of
+0.42 um. A pin from below must reach its track before a pin from above at the
+same x comes down to its own, and these vertical constraints set the order of
+the tracks. Channels 2 to 4 are planned for their left half only and then
+mirrored, each net on the right taking the track of its partner on the left
+(PO and NO, X and Y, P and Q, A and B, OUT and OUT_B). A cross-coupled net has
+pins on both sides, so in channels 2 and 3 each side of it has a track of its
+own. In channel 4, A and B change tracks at the axis, A on metal3 and B on
+metal4, so that each runs half its length on each of the two top tracks. An
+empty track lies between them and the mirrored tracks below, and the strobe,
+the clocks and the latch's own nets are kept off the tracks beside X, Y, PO,
+NO, A and B. The gates of S0, S1 and S2, which have no mirror image, take
+tracks in channel 2 around the mirrored ones but never beside one where their
+spans overlap.
+
+A channel is not a strip of its own between two rows. Its tracks run over
+the rows on both sides wherever every pin that lands on a track reaches it on
+its own metal1 (a source or drain column reaches anywhere across its
+diffusion) and metal1 of different nets stays 0.14 um apart; the rows then
+sit as close as those pins allow, and never closer than the well and tap
+rules: 0.32 um between the input pair's well and the loads' ring, 0.2 um
+between the two latch rows and 0.5 um elsewhere (``draw.fit``). Rows 2 to 4
+stay on the axis; row 1 may move right by up to 1 um to the place where its
+two channels need the fewest tracks, which it does at 1, 2 and 4 uA. Nets
+that have tracks in two channels cross the row between them on metal3
+risers, placed in mirror pairs, with the one strobe riser on the axis
+itself.
 
 C1 (X over PO) and C2 (Y over NO) are single 3.39 um units over row 4, one
 on each side of the axis. Each bottom plate reaches down on metal3 to its
 own side's track in channel 2, and each top plate runs on metal4 to a pad
 beside the axis, which lands on the X or Y track in channels 2 and 3. Metal5
 on VSS covers both capacitors with 1 um to spare and reaches the VSS rail
-through a via stack. C0 is a 4.85 um unit over the tail, with its bottom
+through a via stack. The outer vias of the change-over of A and B in channel
+4 stay 1.34 um above the capacitors, which sets how far that channel may
+reach down over row 4. C0 is a 4.85 um unit over the tail, with its bottom
 plate as the pin IN and its top plate on CN in channel 1. The supply rails
 run on metal1 over the left (VDD) and right (VSS) ends of the rings and
 strips. Pins are labelled on their tracks in the top cell, and so are X, Y,
@@ -98,7 +113,7 @@ Every other accepted pair of values was checked once: all 77 blocks (seven
 tail currents times eleven storage values), built with ``vitos block`` into a
 scratch project and listed there as cells of one configuration, passed
 ``signoff run --only drc,lvs,pex`` and the layout check with the floorplan of
-this landing. CI does not repeat that run.
+this landing, at 367.9 to 407.8 um2. CI does not repeat that run.
 
 Parasitics
 ==========
@@ -111,11 +126,12 @@ PO and to CX.
 
 .. include:: comparator_parasitics.rst
 
-CO still more than doubles, and the divider at X falls from 0.85 to about
-0.7. The tracks of PO and NO run the length of the loads row in channel 1,
-which row 1 shares with the tail and the input switches and which is not
-mirrored, since the input pair's common centroid puts PO in its middle and
-NO at its ends.
+CO still doubles, and the divider at X falls from 0.85 to about 0.7. The
+tracks of PO and NO run the length of the loads row side by side in channel
+1, which is not mirrored, since the input pair's common centroid puts PO in
+its middle and NO at its ends; 3.5 fF of the wiring on each is the coupling
+between the two, which the differential signal sees twice. PO carries 0.5 fF
+more wiring than NO.
 
 After extraction
 ================
@@ -126,25 +142,27 @@ landing before the layout.
 ======================  ====================  ========================  ======
 Row                     Schematic             Extracted                 Limit
 ======================  ====================  ========================  ======
-offset_sigma            2.68 to 4.21 mV       2.50 to 2.95 mV           2 mV
-offset_every_sample     13.2 mV               10.9 mV (7 of 120 out)    6 mV
-supply_current          3.34 uA (ff)          3.66 uA (ff)              4 uA
-decision_time           9.59 ns (ss)          31.5 ns (ss)              10 ns
+offset_sigma            2.68 to 4.21 mV       2.67 to 3.77 mV           2 mV
+offset_every_sample     13.2 mV               8.63 mV (12 of 120 out)   6 mV
+supply_current          3.34 uA (ff)          3.61 uA (ff)              4 uA
+decision_time           9.59 ns (ss)          27.5 ns (ss)              10 ns
 function                0 errors              0 errors                  0
 recovery                0.047 mV              0.047 mV                  0.5 mV
-area                    none                  589.5 um2                 300 um2
+area                    none                  372.1 um2                 300 um2
 ======================  ====================  ========================  ======
 
-The mean offset of the 40 samples is 2.1 mV at tt, 2.0 mV at ss and 2.7 mV
-at ff. The decision bench reads X - Y reaching 8 mV after 24.4 ns at tt,
-29.5 ns at ss and 17.6 ns at ff, with a gain at ts of 2.8 to 4.1, against
-7.7 ns and 8.3 at ss on the schematic. Both follow from CO and d above, and
-design review R20 records them.
+The mean offset of the 40 samples is 1.7 mV at tt, 1.2 mV at ss and 1.6 mV
+at ff, against 2.0 to 2.7 mV in the third floorplan, but their spread grew:
+the sigma at ff went from 2.95 to 3.77 mV on the same seeds, and that rise is
+not explained yet. The decision bench reads X - Y reaching 8 mV after 21.0 ns
+at tt, 25.6 ns at ss and 15.3 ns at ff, with a gain at ts of 3.0 to 4.4,
+against 7.7 ns and 8.3 at ss on the schematic. Both follow from CO and d
+above, and design review R20 records them.
 
 Attempts
 ========
 
-Three floorplans have been drawn, each clean in DRC and LVS. None is
+Four floorplans have been drawn, each clean in DRC and LVS. None is
 recorded as out of reach yet.
 
 .. list-table::
@@ -168,15 +186,26 @@ recorded as out of reach yet.
      - 12.7, 7.6
      - 11.0 over 40 samples
      - A and B differed by 1.2 fF; 108 of 120 samples beyond 6 mV
-   * - The present one
+   * - Mirrored about the axis, channels between the rows, S0 to S2 in one
+       island beside the loads
      - 589.5
      - 12.2, 5.9
      - 2.1 over 40 samples
-     - A and B within 0.15 fF; 7 of 120 samples beyond 6 mV
+     - A and B within 0.15 fF; 7 of 120 samples beyond 6 mV; X - Y reached
+       8 mV after 29.5 ns at ss
+   * - The present one: tracks over the rows, straps tied straight to their
+       rings, S0 and S1/S2 on both sides of the loads, a 0.42 um track pitch
+     - 372.1
+     - 11.0, 5.3
+     - 1.7 over 40 samples
+     - 12 of 120 samples beyond 6 mV, the sigma at ff up from 2.95 to
+       3.77 mV; X - Y reached 8 mV after 25.6 ns at ss
 
-The rows take 14.0 um of the 26.2 um height and the channels 12.2 um. The
-widest row is row 2 (20.3 um with its taps), where the input switches sit
-beside the centred loads; the latch's two rows take 18.9 and 17.8 um. A floorplan that meets the
-area row needs fewer channel tracks (metal3 tracks beside the metal2 ones, or
-more nets joined on li inside the islands) and a place for the input
-switches that does not widen a row.
+The block is 20.0 um wide and 18.6 um high. The four rows take 14.0 um of
+that height with their rings and strips, and the channels add 4.6 um over
+them. At this width 300 um2 allows 15.0 um of height, less than the rows
+alone and their least spacing, so the next floorplan has to narrow the rows
+themselves: the latch's two rows, 17.7 and 16.6 um long, spend 3.9 and 3.3 um
+on the gaps that tie their straps to the taps past each island's end, and
+the tail's 8.0 um island sits beside the input pair's ring in row 1, where
+the two n wells also need 1.27 um between them.

@@ -374,7 +374,7 @@ comparator's sizes take 73.7 um2 (input pair), 45.0 and 44.5 um2 (loads),
 signoff/primitives.toml``, before the switches, C0 and the wiring. That is
 more than twice the 300 um2 limit, so, as the plan expects, the layout must
 share wells and tap strips and place the capacitors over the devices.
-doc/comparator_layout.rst describes the layout that does so, at 589.5 um2.
+doc/comparator_layout.rst describes the layout that does so, at 372.1 um2.
 
 Cost
 ====
