@@ -228,9 +228,11 @@ def place(d: Drawing, island: Island, x: float, y: float) -> Placed:
     return placed
 
 
-def ring(d: Drawing, kind: str, box: tuple, net: str, gap: float = 0.3):
-    """Closed tap ring at gap outside box, with licon all round and li over it; returns its outer box."""
-    x1, y1, x2, y2 = box[0] - gap - TAP, box[1] - gap - TAP, box[2] + gap + TAP, box[3] + gap + TAP
+def ring(d: Drawing, kind: str, box: tuple, net: str, gap: float = 0.3, gap_y: float | None = None):
+    """Closed tap ring at gap (gap_y above and below) outside box, with licon all round and li over it;
+    returns its outer box."""
+    gap_y = gap if gap_y is None else gap_y
+    x1, y1, x2, y2 = box[0] - gap - TAP, box[1] - gap_y - TAP, box[2] + gap + TAP, box[3] + gap_y + TAP
     tap, cut = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
     inset = (TAP - LICON) / 2
     for a, b, c, e in ((x1, y1, x2, y1 + TAP), (x1, y2 - TAP, x2, y2),

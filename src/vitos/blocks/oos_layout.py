@@ -12,7 +12,8 @@ from .draw import Island, Pin
 PAD_ROW = draw.PAD_GAP + draw.LICON + 0.08           # gate li below the diffusion
 GAP = 0.3                                            # between islands in a row
 TIE_GAP = 0.55                                       # after an island whose strap is tied past its end
-RING_GAP = 0.3
+RING_GAP = 0.3                                       # from the islands' ends to a ring (diffusion to tap)
+RING_GAP_Y = 0.17                                    # from gate pads and straps to a ring or strip (li to li)
 STRIP_END = 0.6                                      # a tap strip past its islands
 WELL_SPACING = 1.27                                  # nwell.2a
 CAP_MARGIN = 0.14                                    # metal3 around a capm (capm.3)
@@ -149,7 +150,7 @@ class Row:
 PINS = ("VREF1", "VREF2", "VCML", "VBP", "CLAMP", "CLAMP_B", "AZ", "AZ_B", "SELREF", "SELREF_B",
         "LATCH", "OUT", "OUT_B")
 PROBES = ("X", "Y", "CN", "PO", "NO")
-LIFT = PAD_ROW + RING_GAP + draw.TAP            # from a ring's outer edge to its diffusions' gate side
+LIFT = PAD_ROW + RING_GAP_Y + draw.TAP          # from a ring's outer edge to its diffusions' gate side
 STRAP_SIDE = draw.STRAP_GAP + draw.LICON - draw.CONTACT_INSET   # li strap past the diffusion
 TAP_INNER = draw.TAP - (draw.TAP - draw.LICON) / 2 - 0.05       # tap li, from the tap's outer edge
 MIN_CHANNEL = 0.5                               # between a well and the other type's taps
@@ -212,7 +213,7 @@ def placed_row(row: Row, d, y: float, ghost: bool = False) -> list:
             items = [(oriented(island, False), gap) for island, gap in group.items]
             groups.append(place_group(d, items, group.x, lambda island: y0, ghost))
     else:
-        need = max(max(island.w for island, _ in group.items) + STRAP_SIDE + (RING_GAP + draw.TAP if group.ring else 0)
+        need = max(max(island.w for island, _ in group.items) + STRAP_SIDE + (RING_GAP_Y + draw.TAP if group.ring else 0)
                    for group in row.groups)
         top = y + need
         for group in row.groups:
@@ -239,8 +240,8 @@ def row_edges(row: Row, groups: list, y: float) -> tuple[float, float, list]:
     for group, placed in zip(row.groups, groups):
         box = extent(placed)
         if group.ring:
-            outer = (box[0] - RING_GAP - draw.TAP, box[1] - RING_GAP - draw.TAP,
-                     box[2] + RING_GAP + draw.TAP, box[3] + RING_GAP + draw.TAP)
+            outer = (box[0] - RING_GAP - draw.TAP, box[1] - RING_GAP_Y - draw.TAP,
+                     box[2] + RING_GAP + draw.TAP, box[3] + RING_GAP_Y + draw.TAP)
             taps.append(outer)
             tops.append(outer[3])
         else:
@@ -324,8 +325,10 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     c12, c0 = cap_side(c12_ff), cap_side(c0_ff)
     pad = PAD / 2
     pads, other = axis - PAD_PITCH / 2, axis + PAD_PITCH / 2
-    first = pads - pad - CAPM_TO_METAL3 - c12
-    second = other + pad + CAPM_TO_METAL3
+    # far enough out that the outer vias of A and B's change-over in channel 4 clear them too
+    inner = max(PAD_PITCH / 2 + pad, TWIST[1] + PAD / 2) + CAPM_TO_METAL3
+    first = axis - inner - c12
+    second = axis + inner
     caps = [dict(x=first, side=c12, top="X", bottom="PO", over=3, tab=2, pads={2: pads, 3: pads}),
             dict(x=second, side=c12, top="Y", bottom="NO", over=3, tab=2, pads={2: other, 3: other})]
     reach = CAPM_TO_METAL3 + draw.MET3 / 2 + 0.01
@@ -400,11 +403,6 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
         y = top
     lower = rename(pins_now(rows, placed, count, ring_pins, edges), count, axis)
     base, _ = draw.fit(plans[count], lower, [], y, 0.0)
-    # the outer vias of the change-over of A and B, beside the storage pair, keep their metal3
-    # 1.34 um above the capacitors
-    cap_top = edges[3][0] + CAP_LIFT + c12
-    lowest = plans[count]["B<"] * draw.TRACK_PITCH + draw.TRACK / 2 - 0.4
-    base = max(base, cap_top + CAPM_TO_METAL3 - lowest)
     track_y.append(draw.wire(d, lower, plans[count], base, ends[count]))
     top_edge = max(y, base + draw.height(plans[count]))
 
@@ -413,7 +411,7 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
         for group, items, box in zip(row.groups, groups, taps):
             kind, net = group.tap
             if group.ring:
-                draw.ring(d, kind, extent(items), net, RING_GAP)
+                draw.ring(d, kind, extent(items), net, RING_GAP, RING_GAP_Y)
                 to_y = box[1] + TAP_INNER if not row.up else box[3] - TAP_INNER
             else:
                 draw.strip(d, kind, box[0], box[2], box[1], net)
