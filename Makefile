@@ -53,7 +53,6 @@ $(eval $(call cell,diffpair_p_w2p00_l0p40_f4_abba_d1,diffpair --w 2.0 --l 0.4 --
 $(eval $(call cell,diffpair_n_w0p48_l1p00_f2_abab_d1,diffpair --w 0.48 --l 1.0 --fingers 2 --pattern ABAB --dummies 1 --type n))
 $(eval $(call cell,diffpair_n_w0p42_l1p00_f2_abab_d1,diffpair --w 0.42 --l 1.0 --fingers 2 --pattern ABAB --dummies 1 --type n))
 $(eval $(call cell,diffpair_n_w1p00_l1p00_f4_abba_d1,diffpair --w 1.0 --l 1.0 --fingers 4 --pattern ABBA --dummies 1 --type n))
-$(eval $(call cell,diffpair_p_w2p00_l0p50_f2_abab_d1,diffpair --w 2.0 --l 0.5 --fingers 2 --pattern ABAB --dummies 1 --type p))
 $(eval $(call cell,cappair_c25f_cc_sh,cappair --c 25f --centroid --shield))
 $(eval $(call cell,switch_n_w2p00,switch --w 2.0 --type n))
 

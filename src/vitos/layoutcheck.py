@@ -16,7 +16,7 @@ GUARDED = {("p", 2.0, 0.4): "input pair", ("n", 0.48, 1.0): "diode load",
            ("n", 0.42, 1.0): "cross-coupled load", ("p", 1.0, 1.0): "tail"}
 MATCHED = {("p", 2.0, 0.4): "input pair", ("n", 0.48, 1.0): "diode load",
            ("n", 0.42, 1.0): "cross-coupled load", ("n", 1.0, 1.0): "latch pair",
-           ("p", 2.0, 0.5): "latch PMOS pair"}
+           ("p", 1.0, 0.5): "latch PMOS pair"}
 
 # licon up to metal5, each cut between the conductors either side of it
 STACK = [(66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),

@@ -33,7 +33,7 @@ class Sizes:
     switch_p: float = 0.42                  # S3, S4
     latch_pair: tuple = (1.0, 1.0, 4)       # NMOS input pair, 2 um2 a side
     latch_cross_n: tuple = (2.0, 0.5)       # one device a side
-    latch_cross_p: tuple = (2.0, 0.5, 2)    # PMOS pair, ABAB
+    latch_cross_p: tuple = (1.0, 0.5, 4)    # PMOS pair, two fingers a side, 1 um2 a side
     latch_tail: float = 2.0                 # two fingers, gate LATCH
     latch_reset: float = 0.42               # four reset switches
     inverter: tuple = (0.42, 0.84)          # NMOS and PMOS width, l 0.15

@@ -18,7 +18,7 @@ STRIP_END = 0.6                                      # a tap strip past its isla
 WELL_SPACING = 1.27                                  # nwell.2a
 CAP_MARGIN = 0.14                                    # metal3 around a capm (capm.3)
 CAPM_TO_METAL3 = 1.34                                # capm.11, to metal3 of another net
-CAP_LIFT = 0.5                                       # a capacitor's lower edge over its row's
+CAP_LIFT = -0.5                                      # a capacitor's lower edge from its row's
 VIA3 = 0.32
 RISER_PITCH = draw.MET3 + 0.3
 PAD = 0.38                                           # metal3 under a via3
@@ -35,7 +35,7 @@ def islands(units: int) -> dict:
     n, p = "n", "p"
     pair = dict(kind=p, w=2.0, l=0.4, strap="TAIL", tied=("TAIL",))
     latch = dict(kind=n, w=1.0, l=1.0)
-    cross = dict(kind=p, w=2.0, l=0.5, strap="VDD", tied=("VDD",))
+    cross = dict(kind=p, w=1.0, l=0.5, strap="VDD", tied=("VDD",))
     short = dict(l=0.15)
     return {
         # preamplifier pair: a dummy on the outside of each A finger, B in the middle
@@ -78,9 +78,9 @@ def islands(units: int) -> dict:
         "upper_row": [
             (Island(kind=p, w=0.84, **short, strap="VDD", diffs=["OUT", "VDD"], gates=["A"]), TIE_GAP),
             (Island(kind=p, w=0.42, **short, strap="VDD", diffs=["VDD", "P", "VDD", "A", "VDD"], gates=["LATCH"] * 4), TIE_GAP),
-            (Island(**cross, diffs=["VDD", "VDD", "A"], gates=["VDD", "B"]), TIE_GAP),
+            (Island(**cross, diffs=["VDD", "VDD", "A", "VDD"], gates=["VDD", "B", "B"]), TIE_GAP),
             (None, TIE_GAP),
-            (Island(**cross, diffs=["B", "VDD", "VDD"], gates=["A", "VDD"]), TIE_GAP),
+            (Island(**cross, diffs=["VDD", "B", "VDD", "VDD"], gates=["A", "A", "VDD"]), TIE_GAP),
             (Island(kind=p, w=0.42, **short, strap="VDD", diffs=["VDD", "B", "VDD", "Q", "VDD"], gates=["LATCH"] * 4), TIE_GAP),
             (Island(kind=p, w=0.84, **short, strap="VDD", diffs=["VDD", "OUT_B"], gates=["B"]), TIE_GAP),
         ],
