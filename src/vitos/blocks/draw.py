@@ -109,15 +109,20 @@ class Island:
     strap: str | None = None      # net joined on li beyond the sources and drains
     up: bool = False              # gate contacts above the diffusion
     tied: tuple = ()              # gate nets taken to a tap on li, with no metal1
+    lengths: tuple = ()           # each gate's length where they differ; l otherwise
+
+    def length(self, index):
+        return self.lengths[index] if self.lengths else self.l
 
     @property
     def column(self):
-        return SHORT_COLUMN if self.l < GATE_PAD else END_COLUMN
+        shortest = min(self.lengths) if self.lengths else self.l
+        return SHORT_COLUMN if shortest < GATE_PAD else END_COLUMN
 
     @property
     def width(self):
         inner = len(self.diffs) - 2
-        return 2 * END_COLUMN + inner * self.column + len(self.gates) * self.l
+        return 2 * END_COLUMN + inner * self.column + sum(self.length(i) for i in range(len(self.gates)))
 
 
 @dataclass
@@ -170,8 +175,8 @@ def columns(island: Island, x: float) -> tuple[list, list]:
         diff_x.append(left + width / 2)
         left += width
         if index < len(island.gates):
-            gate_x.append(left + island.l / 2)
-            left += island.l
+            gate_x.append(left + island.length(index) / 2)
+            left += island.length(index)
     return diff_x, gate_x
 
 
@@ -206,7 +211,8 @@ def place(d: Drawing, island: Island, x: float, y: float) -> Placed:
         d.rect("locali", ends[0] - LICON / 2, strap[0], ends[-1] + LICON / 2, strap[1], island.strap)
 
     # gates, with one contact each beyond the diffusion
-    for centre, net in zip(gate_x, island.gates):
+    for index, (centre, net) in enumerate(zip(gate_x, island.gates)):
+        l = island.length(index)
         half = max(l, GATE_PAD) / 2
         if not island.up:
             c1, c2 = y - PAD_GAP - LICON, y - PAD_GAP

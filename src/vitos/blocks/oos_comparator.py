@@ -32,9 +32,9 @@ class Sizes:
     switch_n: float = 0.42                  # S0, S1, S2
     switch_p: float = 0.42                  # S3, S4
     latch_pair: tuple = (1.0, 1.0, 4)       # NMOS input pair, 2 um2 a side
-    latch_cross_n: tuple = (2.0, 0.5)       # one device a side
+    latch_cross_n: tuple = (1.0, 0.5, 2)    # two fingers a side
     latch_cross_p: tuple = (1.0, 0.5, 4)    # PMOS pair, two fingers a side, 1 um2 a side
-    latch_tail: float = 2.0                 # two fingers, gate LATCH
+    latch_tail: float = 1.0                 # two switches of two fingers each, gate LATCH
     latch_reset: float = 0.42               # four reset switches
     inverter: tuple = (0.42, 0.84)          # NMOS and PMOS width, l 0.15
 
@@ -118,14 +118,13 @@ def build(ibias: str | float = DEFAULT["ibias"], cos: str | int = DEFAULT["cos"]
         "",
         "* StrongARM latch: X high pulls A low, and OUT is A inverted",
         f"Xlpair P Q X Y LT VSS {cell['latch_pair']}",
-        f"Xltail VSS LT LATCH VSS {cell['latch_tail']}",
+        f"Xltail1 VSS LT LATCH VSS {cell['latch_tail']}",
+        f"Xltail2 VSS LT LATCH VSS {cell['latch_tail']}",
     ]
-    w, l = sizes.latch_cross_n
-    lines += [
-        f"XN3 A B P VSS {NFET} w={w} l={l}",
-        f"XN4 B A Q VSS {NFET} w={w} l={l}",
-        f"Xlcross A B B A VDD VDD {cell['latch_cross']}",
-    ]
+    w, l, fingers = sizes.latch_cross_n
+    lines += kit_row("N3", fingers, "A B P VSS", NFET, w, l)
+    lines += kit_row("N4", fingers, "B A Q VSS", NFET, w, l)
+    lines += [f"Xlcross A B B A VDD VDD {cell['latch_cross']}"]
     lines += [f"XR{index + 1} VDD {node} LATCH VDD {cell['precharge']}" for index, node in enumerate("ABPQ")]
     lines += [
         "",

@@ -66,13 +66,12 @@ def islands(units: int) -> dict:
         # the latch in mirror image about the tail switch and S3/S4: the A side on the left, the B side on the right
         "latch_row": [
             (Island(kind=n, w=0.42, **short, strap="VSS", diffs=["OUT", "VSS"], gates=["A"]), TIE_GAP),
-            (Island(kind=n, w=2.0, l=0.5, diffs=["A", "P"], gates=["B"]), GAP),
             (Island(**latch, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS"], gates=["VSS"]), TIE_GAP),
-            (Island(**latch, diffs=["LT", "P", "LT"], gates=["X", "X"]), TIE_GAP),
-            (Island(kind=n, w=2.0, **short, strap="VSS", diffs=["VSS", "LT", "VSS"], gates=["LATCH", "LATCH"]), TIE_GAP),
-            (Island(**latch, diffs=["LT", "Q", "LT"], gates=["Y", "Y"]), TIE_GAP),
-            (Island(**latch, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS"], gates=["VSS"]), GAP),
-            (Island(kind=n, w=2.0, l=0.5, diffs=["Q", "B"], gates=["A"]), TIE_GAP),
+            # the latch pair's two fingers a side share their drain P with N3's two fingers
+            (Island(**latch, diffs=["A", "P", "LT", "P", "A"], gates=["B", "X", "X", "B"], lengths=(0.5, 1.0, 1.0, 0.5)), TIE_GAP),
+            (Island(kind=n, w=1.0, **short, strap="VSS", diffs=["VSS", "LT", "VSS", "LT", "VSS"], gates=["LATCH"] * 4), TIE_GAP),
+            (Island(**latch, diffs=["B", "Q", "LT", "Q", "B"], gates=["A", "Y", "Y", "A"], lengths=(0.5, 1.0, 1.0, 0.5)), TIE_GAP),
+            (Island(**latch, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS"], gates=["VSS"]), TIE_GAP),
             (Island(kind=n, w=0.42, **short, strap="VSS", diffs=["VSS", "OUT_B"], gates=["B"]), TIE_GAP),
         ],
         "upper_row": [
@@ -183,7 +182,7 @@ def floorplan(units: int) -> tuple[list, float]:
         return starts[index] + items[index][0].width / 2
 
     lower_items = g["latch_row"]
-    axis = x0 + 0.6 + max(to_centre(lower_items, 4), to_centre(upper_items, 3))
+    axis = x0 + 0.6 + max(to_centre(lower_items, 3), to_centre(upper_items, 3))
     loads_items = after(g["loads"], GAP)
     # S0 sits between the VDD rail and the loads' ring, its tap strip running into the ring
     clamp_x = x0 + CLEAR_RAIL
@@ -194,7 +193,7 @@ def floorplan(units: int) -> tuple[list, float]:
                   ends=(STRIP_END, joined))
     select = Group([(g["select"], 0)], loads.right() + INPUT_GAP, ("p", "VSS"), rail=True,
                    ends=(joined, STRIP_END))
-    latch = Group(lower_items, axis - to_centre(lower_items, 4), ("p", "VSS"), rail=True)
+    latch = Group(lower_items, axis - to_centre(lower_items, 3), ("p", "VSS"), rail=True)
     upper = Group(upper_items, axis - to_centre(upper_items, 3), ("n", "VDD"), well=True, rail=True)
     return [Row([pair, tail]), Row([clamp, loads, select], up=True, fixed=True), Row([latch], fixed=True),
             Row([upper], up=True, fixed=True)], axis
