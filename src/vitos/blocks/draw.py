@@ -23,7 +23,8 @@ VIA1 = rules.VIA1_SIDE        # Magic's via1 area, the cut with 0.055 all round
 VIA2 = (0.37, 0.28)           # Magic's via2 area, long side along the track
 MET3 = 0.33
 TAP = rules.TAP_WIDTH         # tap diffusion with one licon row
-TIE = (0.19, 0.36)            # li from an island's strap to its tap, beyond the island's end
+# li from an island's strap to its tap past the island's end, merged into the end column's li
+TIE = (-(END_COLUMN - LICON) / 2, LICON - (END_COLUMN - LICON) / 2)
 
 
 @dataclass
@@ -286,8 +287,12 @@ def apart(a: str, b: str) -> bool:
     return any((a in one and b in other) or (b in one and a in other) for one, other in APART)
 
 
+ORDERS = (lambda span: span[0], lambda span: -span[1], lambda span: span[0] - span[1],
+          lambda span: span[1] - span[0])
+
+
 def plan(pins: list, ends: dict | None = None, fixed: dict | None = None, aside: set = frozenset(),
-         start: int | None = None) -> dict:
+         start: int | None = None, order=None) -> dict:
     """Track of each net in a channel, counted from its bottom.
 
     A pin from below must reach its track without crossing the metal1 of a pin from above at the
@@ -297,6 +302,20 @@ def plan(pins: list, ends: dict | None = None, fixed: dict | None = None, aside:
     whose span overlaps its own.
     """
     spans = spans_of(pins, ends)
+    if order is None:
+        # the left-edge order first, then others that sometimes need fewer tracks
+        best, first_error = None, None
+        for each in ORDERS:
+            try:
+                found = plan(pins, ends, fixed, aside, start, each)
+            except ChannelError as error:
+                first_error = first_error or error
+                continue
+            if best is None or max(found.values(), default=0) < max(best.values(), default=0):
+                best = found
+        if best is None:
+            raise first_error
+        return best
     reach = STUB + 0.14
     under = {net: set() for net in spans}
     for a in pins:
@@ -330,7 +349,7 @@ def plan(pins: list, ends: dict | None = None, fixed: dict | None = None, aside:
         best = None
         for lowest in range(0, -len(spans) - 1, -1):
             try:
-                found = plan(pins, ends, fixed, aside, start=lowest)
+                found = plan(pins, ends, fixed, aside, start=lowest, order=order)
             except ChannelError:
                 continue
             if best is None or max(found.values()) < max(best.values()):
@@ -342,7 +361,7 @@ def plan(pins: list, ends: dict | None = None, fixed: dict | None = None, aside:
     while len(tracks) < len(spans):
         if level > 4 * len(spans) + max(tracks.values(), default=0):
             raise ChannelError(f"no track order for {sorted(set(spans) - set(tracks))}")
-        for net in sorted(spans, key=lambda name: spans[name][0]):
+        for net in sorted(spans, key=lambda name: (order(spans[name]), spans[name][0])):
             if net in tracks:
                 continue
             below_done = all(other in tracks and tracks[other] < level for other in under[net])
@@ -473,6 +492,9 @@ def wire(d: Drawing, pins: list, tracks: dict, bottom: float, ends: dict | None 
 def tie(d: Drawing, placed: Placed, net: str, to_y: float, right: bool = True):
     """li from an island's strap down (or up) to a tap edge at to_y, just past the island's end."""
     island = placed.island
+    end = island.diffs[-1] if right else island.diffs[0]
+    if end != net:
+        raise CellError(f"a tie of {net} would touch the island's end column on {end}")
     x = placed.right + TIE[0] if right else placed.x - TIE[1]
     if island.up:
         strap = placed.y + CONTACT_INSET - STRAP_GAP - LICON

@@ -11,7 +11,7 @@ from .draw import Island, Pin
 
 PAD_ROW = draw.PAD_GAP + draw.LICON + 0.08           # gate li below the diffusion
 GAP = 0.3                                            # between islands in a row
-TIE_GAP = 0.55                                       # after an island whose strap is tied past its end
+TIE_GAP = GAP                                        # after an island tied past its end: the tie hugs its end column
 RING_GAP = 0.3                                       # from the islands' ends to a ring (diffusion to tap)
 RING_GAP_Y = 0.17                                    # from gate pads and straps to a ring or strip (li to li)
 STRIP_END = 0.6                                      # a tap strip past its islands
@@ -67,10 +67,10 @@ def islands(units: int) -> dict:
         "latch_row": [
             (Island(kind=n, w=0.42, **short, strap="VSS", diffs=["OUT", "VSS"], gates=["A"]), TIE_GAP),
             (Island(**latch, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS"], gates=["VSS"]), TIE_GAP),
-            # the latch pair's two fingers a side share their drain P with N3's two fingers
-            (Island(**latch, diffs=["A", "P", "LT", "P", "A"], gates=["B", "X", "X", "B"], lengths=(0.5, 1.0, 1.0, 0.5)), TIE_GAP),
+            # N3's two fingers, on the outer side, share their source P with the latch pair's drain
+            (Island(**latch, diffs=["P", "A", "P", "LT", "P"], gates=["B", "B", "X", "X"], lengths=(0.5, 0.5, 1.0, 1.0)), TIE_GAP),
             (Island(kind=n, w=1.0, **short, strap="VSS", diffs=["VSS", "LT", "VSS", "LT", "VSS"], gates=["LATCH"] * 4), TIE_GAP),
-            (Island(**latch, diffs=["B", "Q", "LT", "Q", "B"], gates=["A", "Y", "Y", "A"], lengths=(0.5, 1.0, 1.0, 0.5)), TIE_GAP),
+            (Island(**latch, diffs=["Q", "LT", "Q", "B", "Q"], gates=["Y", "Y", "A", "A"], lengths=(1.0, 1.0, 0.5, 0.5)), TIE_GAP),
             (Island(**latch, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS"], gates=["VSS"]), TIE_GAP),
             (Island(kind=n, w=0.42, **short, strap="VSS", diffs=["VSS", "OUT_B"], gates=["B"]), TIE_GAP),
         ],
