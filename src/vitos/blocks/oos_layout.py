@@ -14,7 +14,9 @@ GAP = 0.3                                            # between islands in a row
 TIE_GAP = GAP                                        # after an island tied past its end: the tie hugs its end column
 RING_GAP = 0.3                                       # from the islands' ends to a ring (diffusion to tap)
 RING_GAP_Y = 0.17                                    # from gate pads and straps to a ring or strip (li to li)
-STRIP_END = 0.6                                      # a tap strip past its islands
+STRIP_END = 0.3                                      # a tap strip past its islands, under their end ties
+RAIL = 0.3                                           # metal1 supply rail at each side
+RAIL_X = 0.1                                         # the VDD rail's centre from x0
 WELL_SPACING = 1.27                                  # nwell.2a
 CAP_MARGIN = 0.14                                    # metal3 around a capm (capm.3)
 CAPM_TO_METAL3 = 1.34                                # capm.11, to metal3 of another net
@@ -22,6 +24,7 @@ CAP_LIFT = -0.5                                      # a capacitor's lower edge 
 VIA3 = 0.32
 RISER_PITCH = draw.MET3 + 0.3
 PAD = 0.38                                           # metal3 under a via3
+STACK_METAL3 = PAD / 2                               # half the metal3 of the shield's via stack, in x
 TAB = 0.5                                            # a storage capacitor's bottom plate down to its track
 PAD_PITCH = 2 * (PAD / 2 + 0.3) + draw.MET3               # X and Y pads with the LATCH riser between them
 
@@ -157,7 +160,8 @@ MIN_CHANNEL = 0.5                               # between a well and the other t
 # p tap 0.13 from the well (0.32 in all); the NMOS row's diffusion 0.34 from the PMOS row's well,
 # which reaches 0.18 past that row's straps, the diffusion 0.33 inside its own (0.2 in all).
 LEAST = {1: 0.32, 3: 0.2}
-CLEAR_RAIL = 0.51                               # from x0 to an island whose first column has metal1
+# from x0 to an island whose first column has metal1 0.14 um from the VDD rail
+CLEAR_RAIL = RAIL_X + RAIL / 2 + 0.14 + (draw.STUB - draw.END_COLUMN) / 2
 INPUT_GAP = 0.3                                 # from an input switch to the loads' ring, whose tap its strip joins
 
 
@@ -182,7 +186,7 @@ def floorplan(units: int) -> tuple[list, float]:
         return starts[index] + items[index][0].width / 2
 
     lower_items = g["latch_row"]
-    axis = x0 + 0.6 + max(to_centre(lower_items, 3), to_centre(upper_items, 3))
+    axis = x0 + CLEAR_RAIL + max(to_centre(lower_items, 3), to_centre(upper_items, 3))
     loads_items = after(g["loads"], GAP)
     # S0 sits between the VDD rail and the loads' ring, its tap strip running into the ring
     clamp_x = x0 + CLEAR_RAIL
@@ -357,6 +361,8 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     pins = [rename(channel, index, axis) for index, channel in enumerate(pins)]
 
     # risers: A and B by hand, one on each side, the others where their pins are, all in mirror pairs
+    islands_right = max(group.x + group.width for row in rows for group in row.groups)
+    stack_x = islands_right + CLEAR_RAIL - RAIL_X + RAIL / 2 - 0.8
     risers = place_risers(pins, keep_out, x0, right, axis, skip=through_caps)
     for riser in risers:
         for index, name in riser.tracks.items():
@@ -483,10 +489,9 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
 
     # supply rails on metal1 over the ends of the rings and strips, VDD on the left beside the tail
     # and VSS on the right, each tap of its own net joined to it through an mcon
-    islands_right = max(group.x + group.width for row in rows for group in row.groups)
-    rail_x = {"VDD": x0 + 0.1, "VSS": max(islands_right + 0.45, right - 0.6 + 0.1)}
+    rail_x = {"VDD": x0 + RAIL_X, "VSS": islands_right + CLEAR_RAIL - RAIL_X}
     for net, x in rail_x.items():
-        d.rect("metal1", x - 0.25, 0.0, x + 0.25, top_edge, net)
+        d.rect("metal1", x - RAIL / 2, 0.0, x + RAIL / 2, top_edge, net)
         d.label(net, "metal1", x, top_edge / 2)
     for row, (bottom, top, taps) in zip(rows, edges):
         for group, box in zip(row.groups, taps):
@@ -499,13 +504,14 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
             d.rect("locali", min(x, edge) - 0.085, y_tap - 0.085, max(x, edge) + 0.085, y_tap + 0.085, net)
             d.rect("viali", x - 0.085, y_tap - 0.085, x + 0.085, y_tap + 0.085, net)
 
-    # the shield reaches the VSS rail on metal5 and steps down to it
-    middle = (shield[1] + shield[3]) / 2
-    # the stack sits inside the rail's outer edge, its metal1 pad on the rail
-    landing = rail_x["VSS"] + 0.25 - 0.8
-    d.rect("metal5", shield[2] - 0.1, middle - 0.8, landing + 0.8, middle + 0.8, "VSS")
-    d.rect("metal1", landing - 0.16, middle - 0.16, rail_x["VSS"], middle + 0.16, "VSS")
-    stack(d, landing, middle, "VSS")
+    # The shield reaches down the right edge on metal5 to a via stack onto the VSS rail beside row 1,
+    # right of the input pair's ring, where no track or riser passes.
+    landing = stack_x
+    down = (edges[0][0] + edges[0][1]) / 2
+    d.rect("metal5", shield[2] - 0.1, shield[1], landing + 0.8, shield[1] + 1.6, "VSS")
+    d.rect("metal5", landing - 0.8, down - 0.8, landing + 0.8, shield[1] + 1.6, "VSS")
+    d.rect("metal1", landing - 0.16, down - 0.16, rail_x["VSS"], down + 0.16, "VSS")
+    stack(d, landing, down, "VSS")
 
     # pins and probes on their tracks
     for net in PINS + PROBES:
@@ -636,7 +642,7 @@ def risers_in_order(pins, keep_out, x0, right, axis, skip, fixed, first):
         sided = [index for index in tracks if index in MIRRORED_CHANNELS] if partner != name else []
         xs = sorted(pin.x for index in (sided or tracks) for pin in pins[index] if pin.net == tracks[index])
         centre = xs[len(xs) // 2]
-        candidates = sorted((x0 + 0.3 + step * 0.05 for step in range(int((right - x0) / 0.05))),
+        candidates = sorted((x0 + 0.3 + step * 0.05 for step in range(int((right - x0 - 0.6) / 0.05) + 1)),
                             key=lambda x: (abs(x - centre), x))
         if partner == name and name in SELF_MIRRORED:
             candidates = [axis] + candidates
@@ -709,7 +715,6 @@ def stack(d, x, y, net):
     d.rect("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13, net)
     d.rect("metal2", x - 0.25, y - 0.25, x + 0.25, y + 0.25, net)
     d.rect("via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14, net)
-    d.rect("metal3", x - 0.3, y - 0.3, x + 0.3, y + 0.3, net)
     via3(d, x, y, net)
     d.rect("metal4", x - 0.7, y - 0.7, x + 0.7, y + 0.7, net)
     d.rect("via4", x - 0.59, y - 0.59, x + 0.59, y + 0.59, net)
