@@ -391,8 +391,9 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     edges = []
     for index, row in enumerate(rows):
         if index == 0:
-            below = y
-            y = below + max(draw.height(plans[index]), MIN_CHANNEL)
+            # the first channel's tracks may run under the row's ring, where its gate pins reach them
+            upper = rename(pins_of(sum(ghosts[index], []), gates=not row.up, below=False), index, axis)
+            below, y = draw.fit(plans[index], [], upper, 0.0, 0.0)
         else:
             # the channel's tracks may run over the rows on both sides (draw.fit)
             lower = [pin for pin in rename(pins_now(rows, placed, index, ring_pins, edges), index, axis)
@@ -478,7 +479,7 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     # capacitors
     stored = []
     for cap in caps:
-        box = capacitor(d, cap, track_y, edges[cap["over"]][0])
+        box = capacitor(d, cap, track_y, max(edges[cap["over"]][0], CAP_MARGIN - CAP_LIFT))
         if cap["bottom"]:
             stored.append(box)
         else:
