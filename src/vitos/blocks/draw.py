@@ -24,6 +24,7 @@ VIA2 = (0.37, 0.28)           # Magic's via2 area, long side along the track
 MET3 = 0.33
 TAP = rules.TAP_WIDTH         # tap diffusion with one licon row
 # li from an island's strap to its tap past the island's end, merged into the end column's li
+DIRECT_SIDE = 0.11            # past the diffusion, so that a ring 0.17 further out keeps its tap 0.28 away
 TIE = (-(END_COLUMN - LICON) / 2, LICON - (END_COLUMN - LICON) / 2)
 
 
@@ -111,6 +112,12 @@ class Island:
     up: bool = False              # gate contacts above the diffusion
     tied: tuple = ()              # gate nets taken to a tap on li, with no metal1
     lengths: tuple = ()           # each gate's length where they differ; l otherwise
+    direct: bool = False          # the strap's columns run straight on to a ring, with no strap along
+
+    @property
+    def sd_side(self):
+        """Shapes past the diffusion on its source and drain side."""
+        return DIRECT_SIDE if self.direct else STRAP_GAP + LICON - CONTACT_INSET
 
     def length(self, index):
         return self.lengths[index] if self.lengths else self.l
@@ -155,7 +162,7 @@ class Placed:
     def extent(self):
         """Box of every shape the island draws, poly pads and strap included."""
         below = PAD_GAP + LICON + 0.08
-        above = STRAP_GAP + LICON - CONTACT_INSET
+        above = self.island.sd_side
         if self.island.up:
             below, above = above, below
         return (self.x, self.y - below, self.right, self.top + above)
@@ -193,13 +200,15 @@ def place(d: Drawing, island: Island, x: float, y: float) -> Placed:
     # sources and drains: licon and li down the column, metal1 over it unless the strap takes it
     low, high = y + CONTACT_INSET, y + w - CONTACT_INSET
     strap = None
-    if island.strap:
+    if island.strap and not island.direct:
         strap = ((high + STRAP_GAP, high + STRAP_GAP + LICON) if not island.up
                  else (low - STRAP_GAP - LICON, low - STRAP_GAP))
     for centre, net in zip(diff_x, island.diffs):
         d.rect(contact, centre - LICON / 2, low, centre + LICON / 2, high, net)
         d.rect("locali", centre - LICON / 2, low - 0.08, centre + LICON / 2, high + 0.08, net)
-        if net == island.strap:
+        if net == island.strap and island.direct:
+            pass
+        elif net == island.strap:
             top = max(high, strap[1])
             bottom = min(low, strap[0])
             d.rect("locali", centre - LICON / 2, bottom, centre + LICON / 2, top, net)

@@ -36,7 +36,8 @@ def cap_side(c_ff: float) -> float:
 
 def islands(units: int) -> dict:
     n, p = "n", "p"
-    pair = dict(kind=p, w=2.0, l=0.4, strap="TAIL", tied=("TAIL",))
+    # islands inside rings run their strap's columns straight on to the ring
+    pair = dict(kind=p, w=2.0, l=0.4, strap="TAIL", tied=("TAIL",), direct=True)
     latch = dict(kind=n, w=1.0, l=1.0)
     cross = dict(kind=p, w=1.0, l=0.5, strap="VDD", tied=("VDD",))
     short = dict(l=0.15)
@@ -47,16 +48,16 @@ def islands(units: int) -> dict:
             Island(**pair, diffs=["PO", "TAIL", "PO"], gates=["REF", "REF"]),
             Island(**pair, diffs=["NO", "TAIL", "TAIL"], gates=["CN", "TAIL"]),
         ],
-        "tail": [Island(kind=p, w=1.0, l=1.0, strap="VDD",
+        "tail": [Island(kind=p, w=1.0, l=1.0, strap="VDD", direct=True,
                         diffs=["VDD" if index % 2 == 0 else "TAIL" for index in range(units + 1)],
                         gates=["VBP"] * units)],
         # each pair's dummies at the row's ends, the cross-coupled pair outside the diodes,
         # PO on the left half and NO on the right
         "loads": [
-            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "PO"], gates=["VSS", "NO"]),
-            Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["VSS", "VSS", "PO"], gates=["VSS", "PO"]),
-            Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["NO", "VSS"]),
-            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), diffs=["NO", "VSS", "VSS"], gates=["PO", "VSS"]),
+            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), direct=True, diffs=["VSS", "VSS", "PO"], gates=["VSS", "NO"]),
+            Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), direct=True, diffs=["VSS", "VSS", "PO"], gates=["VSS", "PO"]),
+            Island(kind=n, w=0.48, l=1.0, strap="VSS", tied=("VSS",), direct=True, diffs=["NO", "VSS", "VSS"], gates=["NO", "VSS"]),
+            Island(kind=n, w=0.42, l=1.0, strap="VSS", tied=("VSS",), direct=True, diffs=["NO", "VSS", "VSS"], gates=["PO", "VSS"]),
         ],
         # S0 on the left of the loads, S1 and S2 on the right
         "clamp": Island(kind=n, w=0.42, **short, diffs=["VREF1", "CN", "CN", "VREF1"],
@@ -153,7 +154,6 @@ PINS = ("VREF1", "VREF2", "VCML", "VBP", "CLAMP", "CLAMP_B", "AZ", "AZ_B", "SELR
         "LATCH", "OUT", "OUT_B")
 PROBES = ("X", "Y", "CN", "PO", "NO")
 LIFT = PAD_ROW + RING_GAP_Y + draw.TAP          # from a ring's outer edge to its diffusions' gate side
-STRAP_SIDE = draw.STRAP_GAP + draw.LICON - draw.CONTACT_INSET   # li strap past the diffusion
 TAP_INNER = draw.TAP - (draw.TAP - draw.LICON) / 2 - 0.05       # tap li, from the tap's outer edge
 MIN_CHANNEL = 0.5                               # between a well and the other type's taps
 # Least room between rows, their extents' edges apart: the pair's well 0.18 past its n ring and a
@@ -216,7 +216,7 @@ def placed_row(row: Row, d, y: float, ghost: bool = False) -> list:
             items = [(oriented(island, False), gap) for island, gap in group.items]
             groups.append(place_group(d, items, group.x, lambda island: y0, ghost))
     else:
-        need = max(max(island.w for island, _ in group.items) + STRAP_SIDE + (RING_GAP_Y + draw.TAP if group.ring else 0)
+        need = max(max(island.w + island.sd_side for island, _ in group.items) + (RING_GAP_Y + draw.TAP if group.ring else 0)
                    for group in row.groups)
         top = y + need
         for group in row.groups:
@@ -425,11 +425,11 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
             for item in items:
                 island = item.island
                 if island.strap and group.ring:
-                    # inside a ring the strap is tied straight across to the ring's near side
+                    # inside a ring the strap's columns run straight on to the ring's near side
                     if not row.up:
-                        strap, ring_y = item.top - draw.CONTACT_INSET + draw.STRAP_GAP, box[3] - draw.TAP / 2
+                        strap, ring_y = item.top - draw.CONTACT_INSET, box[3] - draw.TAP / 2
                     else:
-                        strap, ring_y = item.y + draw.CONTACT_INSET - draw.STRAP_GAP, box[1] + draw.TAP / 2
+                        strap, ring_y = item.y + draw.CONTACT_INSET, box[1] + draw.TAP / 2
                     for centre in item.sd(island.strap):
                         d.rect("locali", centre - draw.LICON / 2, min(strap, ring_y), centre + draw.LICON / 2,
                                max(strap, ring_y), island.strap)
