@@ -41,6 +41,14 @@ def test_strobe_stays_off_the_track_beside_a_latch_node():
     assert abs(tracks["A"] - tracks["LATCH"]) >= 2
 
 
+@pytest.mark.parametrize("order", [("PO", "VREF1"), ("VREF1", "PO")])
+def test_a_reference_stays_off_the_track_beside_a_preamplifier_output(order):
+    pins = [Pin(order[0], 1.0, 0.0, True), Pin(order[0], 8.0, 0.0, True),
+            Pin(order[1], 2.0, 0.0, True), Pin(order[1], 9.0, 0.0, True)]
+    tracks = draw.plan(pins)
+    assert abs(tracks["PO"] - tracks["VREF1"]) >= 2
+
+
 def test_mirrored_plan_gives_partners_one_track():
     axis = 5.0
     pins = [Pin("A", 1.0, 0.0, True), Pin("A", 3.6, 0.0, True), Pin("B", 9.0, 0.0, True), Pin("B", 6.4, 0.0, True),

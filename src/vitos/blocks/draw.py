@@ -286,10 +286,12 @@ class ChannelError(CellError):
 
 
 # nets that must not take neighbouring tracks where their spans overlap, since the coupling
-# between them goes into the latch's decision unequally on its two sides
+# between them goes into the latch's decision unequally on its two sides; the last pair keeps the
+# unmirrored nets beside PO and NO in channel 1 off both, so that each sees only the other
 APART = [({"LATCH", "AZ", "AZ_B", "CLAMP", "CLAMP_B", "SELREF", "SELREF_B"},
           {"A", "B", "P", "Q", "X", "Y", "PO", "NO", "OUT", "OUT_B"}),
-         ({"A", "B", "P", "Q", "OUT", "OUT_B", "LT"}, {"X", "Y", "PO", "NO"})]
+         ({"A", "B", "P", "Q", "OUT", "OUT_B", "LT"}, {"X", "Y", "PO", "NO"}),
+         ({"PO", "NO"}, {"VREF1", "VREF2", "CN", "REF", "TAIL", "VBP"})]
 
 
 def apart(a: str, b: str) -> bool:
@@ -481,20 +483,21 @@ def wire(d: Drawing, pins: list, tracks: dict, bottom: float, ends: dict | None 
     track_y = {net: bottom + CHANNEL_EDGE + index * TRACK_PITCH for net, index in tracks.items()}
     for net, (x1, x2) in spans.items():
         d.track(net, x1, x2, track_y[net])
-    # Two pins of one net closer than a via pitch share the first one's via1, joined on metal1.
+    # Two pins of one net closer than a via pitch share the first one's via1, joined on metal1 over
+    # the whole height that both uprights share, so that no notch is left between them.
     last = {}
     for pin in sorted(pins, key=lambda pin: pin.x):
         y = track_y[pin.net]
         near = last.get(pin.net)
-        if near is not None and pin.x - near < STUB + 0.14:
-            if y > pin.y:
-                d.stub(pin.x, pin.y, y + TRACK, pin.net)
-            else:
-                d.stub(pin.x, y, pin.y, pin.net)
-            d.rect("metal1", near, y, pin.x, y + TRACK, pin.net)
+        own = (pin.y - pin.span, pin.y) if pin.below else (pin.y, pin.y + pin.span)
+        reach = (min(own[0], y), max(own[1], y + TRACK))
+        if near is not None and pin.x - near[0] < STUB + 0.14:
+            d.stub(pin.x, min(y, pin.y), max(y + TRACK, pin.y), pin.net)
+            low, high = max(reach[0], near[1][0]), min(reach[1], near[1][1])
+            d.rect("metal1", near[0], min(y, low), pin.x, max(y + TRACK, high), pin.net)
             continue
         d.drop(pin.x, pin.y, y, pin.net)
-        last[pin.net] = pin.x
+        last[pin.net] = (pin.x, reach)
     return track_y
 
 
