@@ -9,8 +9,9 @@ the rows and over them, puts the three MIM capacitors over the devices and
 writes one flat Magic cell. Every device finger is its own instance, as in the schematic, and
 the fingers of one island share their source and drain diffusions. The block
 passes Magic's full DRC, the KLayout deck and LVS against its schematic with
-pins and device sizes, and it is extracted for every bench. It does not yet
-meet the area, decision-time or offset rows, for the reasons given below.
+pins and device sizes, and it is extracted for every bench. It meets the
+area row at 297.2 um2; it does not yet meet the decision-time or offset rows,
+for the reasons given below.
 
 The latch, its storage pair and the loads are drawn in mirror image about
 one vertical axis, the A side of each pair on the left and the B side on the
@@ -26,7 +27,7 @@ The rows run bottom to top as in the table. Rows 1 and 3 have their gate
 contacts below the diffusions, and rows 2 and 4 above, so rows 1 and 2 send
 their sources and drains into one channel, and so do rows 3 and 4. The
 figures are for the signed-off block (3.0 uA, 25 fF), with the axis at
-x = 10.72 um.
+x = 10.62 um. The cell is 19.6 um wide and 15.2 um high.
 
 .. list-table::
    :header-rows: 1
@@ -37,30 +38,32 @@ x = 10.72 um.
      - Devices
      - Taps
    * - 1
-     - 0.7 to 4.9
+     - 0.1 to 3.8
      - The tail's six units (gate VBP) on the left; the input pair, ABBA
        with a dummy outside each A finger, on the right in a well of its own
      - An n ring on VDD around the tail, an n ring on TAIL around the pair,
        1.27 um of well spacing between them
    * - 2
-     - 5.2 to 8.0
+     - 4.3 to 6.5
      - The loads about the axis: the cross-coupled pair outside the diodes,
        each pair with its dummies at the row's ends, PO drains on the left
        and NO on the right; S0 on the left of them, S1 and S2 on the right
      - A p ring on VSS around the loads; over each group of switches a p
        strip that runs into the ring's tap
    * - 3
-     - 8.8 to 12.3
-     - From the left: the OUT inverter's NMOS, the cross-coupled NMOS of the
-       A side, a dummy, the two A fingers of the latch pair (gate X, drain
-       P), the tail switch on the axis, then the same in mirror image for
-       the B side
+     - 7.6 to 10.0
+     - From the left: the OUT inverter's NMOS, a dummy, then one island with
+       the A side's cross-coupled NMOS (two 1 um fingers, gate B, drain A)
+       outside the latch pair's two A fingers (gate X, drain P), the two
+       sharing their P diffusions; the latch's tail switch (four 1 um
+       fingers) on the axis; then the same in mirror image for the B side
      - A p strip on VSS under the row
    * - 4
-     - 12.5 to 16.1
+     - 10.2 to 12.6
      - From the left: the OUT inverter's PMOS, the precharge switches of P
-       and A, the A side of the cross-coupled PMOS pair with its dummy, S3
-       and S4 on the axis, then the B side in mirror image
+       and A, the A side of the cross-coupled PMOS pair (two 1 um fingers)
+       with its dummy, S3 and S4 on the axis, then the B side in mirror
+       image
      - An n strip on VDD over the row, in one well
 
 Each channel is routed by a left-edge channel router on a track pitch of
@@ -76,7 +79,9 @@ empty track lies between them and the mirrored tracks below, and the strobe,
 the clocks and the latch's own nets are kept off the tracks beside X, Y, PO,
 NO, A and B. The gates of S0, S1 and S2, which have no mirror image, take
 tracks in channel 2 around the mirrored ones but never beside one where their
-spans overlap.
+spans overlap. In channel 1, which is not mirrored, the references, CN, REF
+and TAIL are kept off the tracks beside PO and NO, so that each of the two
+has only the other beside it.
 
 A channel is not a strip of its own between two rows. Its tracks run over
 the rows on both sides wherever every pin that lands on a track reaches it on
@@ -84,24 +89,30 @@ its own metal1 (a source or drain column reaches anywhere across its
 diffusion) and metal1 of different nets stays 0.14 um apart; the rows then
 sit as close as those pins allow, and never closer than the well and tap
 rules: 0.32 um between the input pair's well and the loads' ring, 0.2 um
-between the two latch rows and 0.5 um elsewhere (``draw.fit``). Rows 2 to 4
+between the two latch rows and 0.5 um elsewhere (``draw.fit``). The first
+channel runs under row 1's ring, where the gate contacts of the tail and the
+input pair reach it. Inside the rings the strap net's columns run straight
+on to the ring, with no strap along the row, which brings each ring within
+0.28 um of its diffusions on that side; in the tap-strip rows each strap is
+tied on li down the island's end, merged with its end column. Rows 2 to 4
 stay on the axis; row 1 may move right by up to 1 um to the place where its
 two channels need the fewest tracks, which it does at 1, 2 and 4 uA. Nets
 that have tracks in two channels cross the row between them on metal3
 risers, placed in mirror pairs, with the one strobe riser on the axis
 itself.
 
-C1 (X over PO) and C2 (Y over NO) are single 3.39 um units over row 4, one
-on each side of the axis. Each bottom plate reaches down on metal3 to its
+C1 (X over PO) and C2 (Y over NO) are single 3.39 um units over rows 3 and 4,
+one on each side of the axis and far enough from it that the vias of A and
+B's change-over stay 1.34 um from them. Each bottom plate reaches down on metal3 to its
 own side's track in channel 2, and each top plate runs on metal4 to a pad
 beside the axis, which lands on the X or Y track in channels 2 and 3. Metal5
-on VSS covers both capacitors with 1 um to spare and reaches the VSS rail
-through a via stack. The outer vias of the change-over of A and B in channel
-4 stay 1.34 um above the capacitors, which sets how far that channel may
-reach down over row 4. C0 is a 4.85 um unit over the tail, with its bottom
-plate as the pin IN and its top plate on CN in channel 1. The supply rails
-run on metal1 over the left (VDD) and right (VSS) ends of the rings and
-strips. Pins are labelled on their tracks in the top cell, and so are X, Y,
+on VSS covers both capacitors with 1 um to spare and runs down the right
+edge to a via stack onto the VSS rail beside row 1, right of the input
+pair's ring, where no track or riser passes. C0 is a 4.85 um unit over the
+tail, with its bottom
+plate as the pin IN and its top plate on CN in channel 1. The supply rails,
+0.3 um wide, run on metal1 over the left (VDD) and right (VSS) ends of the
+rings and strips. Pins are labelled on their tracks in the top cell, and so are X, Y,
 CN, PO and NO, for the benches and the planted faults.
 
 ``--ibias`` takes 1u to 4u as before, which changes the tail's finger count.
@@ -113,7 +124,7 @@ Every other accepted pair of values was checked once: all 77 blocks (seven
 tail currents times eleven storage values), built with ``vitos block`` into a
 scratch project and listed there as cells of one configuration, passed
 ``signoff run --only drc,lvs,pex`` and the layout check with the floorplan of
-this landing, at 367.9 to 407.8 um2. CI does not repeat that run.
+this landing, at 295.3 to 318.7 um2. CI does not repeat that run.
 
 Parasitics
 ==========

@@ -59,14 +59,17 @@ the input lies above the threshold.
      - ``diffpair_n_w1p00_l1p00_f4_abba_d1``
      - w 1.0, l 1.0, 2 um2 a side
    * - latch cross-coupled NMOS
-     - two nfet_01v8, sources on the pair's drains
-     - w 2.0, l 0.5 (1 um2)
+     - four nfet_01v8, two a side, sources on the pair's drains (the study
+       ran with one of w 2.0 a side)
+     - w 1.0, l 0.5 (1 um2 a side)
    * - latch cross-coupled PMOS
-     - ``diffpair_p_w2p00_l0p50_f2_abab_d1``
-     - w 2.0, l 0.5 (1 um2)
+     - ``diffpair_p_w1p00_l0p50_f4_abba_d1`` (the study ran with
+       ``diffpair_p_w2p00_l0p50_f2_abab_d1``)
+     - w 1.0, l 0.5, 2 fingers a side (1 um2 a side)
    * - latch tail, precharge
-     - ``switch_n_w2p00``, four ``switch_p_w0p42``
-     - w 2.0 and 0.42
+     - two ``switch_n_w1p00`` (the study ran with one ``switch_n_w2p00``),
+       four ``switch_p_w0p42``
+     - w 1.0 and 0.42
    * - output inverters
      - nfet and pfet, l 0.15, one on each latch output
      - w 0.42 and 0.84
@@ -374,7 +377,10 @@ comparator's sizes take 73.7 um2 (input pair), 45.0 and 44.5 um2 (loads),
 signoff/primitives.toml``, before the switches, C0 and the wiring. That is
 more than twice the 300 um2 limit, so, as the plan expects, the layout must
 share wells and tap strips and place the capacitors over the devices.
-doc/comparator_layout.rst describes the layout that does so, at 372.1 um2.
+doc/comparator_layout.rst describes the layout that does so, at 297.2 um2. To
+fit it, the layout draws the latch's cross-coupled pairs and its tail switch
+as fingers of w 1.0 in place of w 2.0, with the same width and length in all;
+the study's tables were simulated before that change.
 
 Cost
 ====

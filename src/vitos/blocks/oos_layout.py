@@ -24,6 +24,7 @@ CAP_LIFT = -0.5                                      # a capacitor's lower edge 
 VIA3 = 0.32
 RISER_PITCH = draw.MET3 + 0.3
 PAD = 0.38                                           # metal3 under a via3
+METAL5 = 1.6                                         # metal5 width (met5.1)
 STACK_METAL3 = PAD / 2                               # half the metal3 of the shield's via stack, in x
 TAB = 0.5                                            # a storage capacitor's bottom plate down to its track
 PAD_PITCH = 2 * (PAD / 2 + 0.3) + draw.MET3               # X and Y pads with the LATCH riser between them
@@ -486,7 +487,12 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
             d.label("IN", "metal3", box[0] + 0.5, box[1] + 0.5)
     shield = (min(b[0] for b in stored) - SHIELD_MARGIN, min(b[1] for b in stored) - SHIELD_MARGIN,
               max(b[2] for b in stored) + SHIELD_MARGIN, max(b[3] for b in stored) + SHIELD_MARGIN)
-    d.rect("metal5", *shield, "VSS")
+    # One shield over each capacitor, joined along their lower edge: the metal5 keeps off the change-over
+    # of A and B at the axis, where B runs on metal4 and A on metal3.
+    for box in stored:
+        d.rect("metal5", box[0] - SHIELD_MARGIN, box[1] - SHIELD_MARGIN, box[2] + SHIELD_MARGIN,
+               box[3] + SHIELD_MARGIN, "VSS")
+    d.rect("metal5", shield[0], shield[1], shield[2], shield[1] + METAL5, "VSS")
 
     # supply rails on metal1 over the ends of the rings and strips, VDD on the left beside the tail
     # and VSS on the right, each tap of its own net joined to it through an mcon
@@ -509,8 +515,10 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     # right of the input pair's ring, where no track or riser passes.
     landing = stack_x
     down = (edges[0][0] + edges[0][1]) / 2
-    d.rect("metal5", shield[2] - 0.1, shield[1], landing + 0.8, shield[1] + 1.6, "VSS")
-    d.rect("metal5", landing - 0.8, down - 0.8, landing + 0.8, shield[1] + 1.6, "VSS")
+    d.rect("metal5", shield[2] - 0.1, shield[1], landing + 0.8, shield[1] + METAL5, "VSS")
+    # and its mirror image on the A side, as far as the cell reaches
+    d.rect("metal5", max(2 * axis - landing - 0.8, x0 - 0.18), shield[1], shield[0] + 0.1, shield[1] + METAL5, "VSS")
+    d.rect("metal5", landing - 0.8, down - 0.8, landing + 0.8, shield[1] + METAL5, "VSS")
     d.rect("metal1", landing - 0.16, down - 0.16, rail_x["VSS"], down + 0.16, "VSS")
     stack(d, landing, down, "VSS")
 

@@ -53,7 +53,7 @@ A p ring around NMOS devices and an n ring around PMOS devices sit on the cell's
 
 Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is written when a command stops. When Magic is missing or fails, the command also stops with exit status 2, and a failed run leaves Magic's log at `build/cells/NAME.magic.log`, which the message names.
 
-`signoff/primitives.toml` lists 50 cells. These are both types of pair at the smallest and largest accepted sizes and at three sizes between, and both types of switch at w 0.42, 1.0 and 10 um with and without the dummy. It also lists both types of mirror at 1:4 (w 1.0, l 1.0), 1:1 (w 0.42, l 0.15), 2:3 and 1:15 (w 10, l 4, not centroid), and capacitor pairs of 20, 50 and 400 fF as well as 50 fF without the centroid or the shield. Eight more are the four pairings of ring type and device type around a pair and a switch, and the last six are the comparator's own sizes that the others leave out (its input pair, loads, latch pair and the latch's tail switch, which its schematic uses, and the 25 fF shielded pair that the design study used for storage); its PMOS cross-coupled pair, w 1.0, l 0.5 um with two fingers a side, is the PMOS pair among the sizes between. `make cells` builds them, and all 50 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy, the NMOS pair at w 1.0, l 0.5 um, the NMOS 1:4 mirror and the shielded 50 fF pair.
+`signoff/primitives.toml` lists 50 cells. These are both types of pair at the smallest and largest accepted sizes and at three sizes between, and both types of switch at w 0.42, 1.0 and 10 um with and without the dummy. It also lists both types of mirror at 1:4 (w 1.0, l 1.0), 1:1 (w 0.42, l 0.15), 2:3 and 1:15 (w 10, l 4, not centroid), and capacitor pairs of 20, 50 and 400 fF as well as 50 fF without the centroid or the shield. Eight more are the four pairings of ring type and device type around a pair and a switch, and the last six are the comparator's own sizes that the others leave out: its input pair, loads and latch pair, which its schematic uses, the switch of w 2.0 um that its latch tail was before the layout split it into two switches of w 1.0, and the 25 fF shielded pair that the design study used for storage. Its PMOS cross-coupled pair, w 1.0, l 0.5 um with two fingers a side, is the PMOS pair among the sizes between. `make cells` builds them, and all 50 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy, the NMOS pair at w 1.0, l 0.5 um, the NMOS 1:4 mirror and the shielded 50 fF pair.
 
 ## Comparator
 
