@@ -6,8 +6,9 @@ Comparator layout
 The layout is drawn by ``src/vitos/blocks/oos_layout.py``, which places the
 block's devices in four rows, wires them on metal2 tracks that run between
 the rows and over them, puts the three MIM capacitors over the devices and
-writes one flat Magic cell. Every device finger is its own instance, as in the schematic, and
-the fingers of one island share their source and drain diffusions. The block
+writes one flat Magic cell. Every device finger is its own instance, as in
+the schematic, and the fingers of one island share their source and drain
+diffusions. The block
 passes Magic's full DRC, the KLayout deck and LVS against its schematic with
 pins and device sizes, and it is extracted for every bench. It meets the
 area row at 297.2 um2; it does not yet meet the decision-time or offset rows,
@@ -96,24 +97,30 @@ on to the ring, with no strap along the row, which brings each ring within
 0.28 um of its diffusions on that side; in the tap-strip rows each strap is
 tied on li down the island's end, merged with its end column. Rows 2 to 4
 stay on the axis; row 1 may move right by up to 1 um to the place where its
-two channels need the fewest tracks, which it does at 1, 2 and 4 uA. Nets
+two channels need the fewest tracks, which it does at 1, 1.5 and 4 uA. Nets
 that have tracks in two channels cross the row between them on metal3
 risers, placed in mirror pairs, with the one strobe riser on the axis
 itself.
 
-C1 (X over PO) and C2 (Y over NO) are single 3.39 um units over rows 3 and 4,
-one on each side of the axis and far enough from it that the vias of A and
-B's change-over stay 1.34 um from them. Each bottom plate reaches down on metal3 to its
-own side's track in channel 2, and each top plate runs on metal4 to a pad
-beside the axis, which lands on the X or Y track in channels 2 and 3. Metal5
-on VSS covers both capacitors with 1 um to spare and runs down the right
-edge to a via stack onto the VSS rail beside row 1, right of the input
-pair's ring, where no track or riser passes. C0 is a 4.85 um unit over the
-tail, with its bottom
-plate as the pin IN and its top plate on CN in channel 1. The supply rails,
-0.3 um wide, run on metal1 over the left (VDD) and right (VSS) ends of the
-rings and strips. Pins are labelled on their tracks in the top cell, and so are X, Y,
-CN, PO and NO, for the benches and the planted faults.
+C1 (X over PO) and C2 (Y over NO) are single 3.39 um units over rows 3 and
+4, one on each side of the axis and far enough from it that the vias of A
+and B's change-over stay 1.34 um from them. Each bottom plate reaches down
+on metal3 to its own side's track in channel 2, and each top plate runs on
+metal4 to a pad beside the axis, which lands on the X or Y track in channels
+2 and 3. Each
+capacitor has a metal5 shield on VSS of its own, 1 um larger all round, and
+the two are joined along their lower edge. They keep off the axis, where B
+crosses A on metal4 in channel 4: with one shield over both, B had 0.31 fF
+more capacitance than A in an extraction probe, and 0.18 fF with the shield
+cut back from the axis. A metal5 bar takes the shields to the right edge
+and down to a via stack onto the VSS rail beside row 1, right of the input
+pair's ring, where no track or riser passes; a bar of the same size on the
+left mirrors the upper part of it as far as the cell reaches. C0 is a
+4.85 um unit over the tail, with its bottom plate as the pin IN and its top
+plate on CN in channel 1. The supply rails, 0.3 um wide, run on metal1 over
+the left (VDD) and right (VSS) ends of the rings and strips. Pins are
+labelled on their tracks in the top cell, and so are X, Y, CN, PO and NO, for
+the benches and the planted faults.
 
 ``--ibias`` takes 1u to 4u as before, which changes the tail's finger count.
 ``--cos`` now takes 20f to 30f, because a larger storage unit reached the
@@ -124,7 +131,7 @@ Every other accepted pair of values was checked once: all 77 blocks (seven
 tail currents times eleven storage values), built with ``vitos block`` into a
 scratch project and listed there as cells of one configuration, passed
 ``signoff run --only drc,lvs,pex`` and the layout check with the floorplan of
-this landing, at 295.3 to 318.7 um2. CI does not repeat that run.
+this landing, at 297.2 to 320.7 um2. CI does not repeat that run.
 
 Parasitics
 ==========
@@ -140,8 +147,8 @@ PO and to CX.
 CO still doubles, and the divider at X falls from 0.85 to about 0.7. The
 tracks of PO and NO run the length of the loads row side by side in channel
 1, which is not mirrored, since the input pair's common centroid puts PO in
-its middle and NO at its ends; 3.5 fF of the wiring on each is the coupling
-between the two, which the differential signal sees twice. PO carries 0.5 fF
+its middle and NO at its ends; 3.7 fF of the wiring on each is the coupling
+between the two, which the differential signal sees twice. PO carries 0.1 fF
 more wiring than NO.
 
 After extraction
@@ -153,28 +160,27 @@ landing before the layout.
 ======================  ====================  ========================  ======
 Row                     Schematic             Extracted                 Limit
 ======================  ====================  ========================  ======
-offset_sigma            2.68 to 4.21 mV       2.67 to 3.77 mV           2 mV
-offset_every_sample     13.2 mV               8.63 mV (12 of 120 out)   6 mV
-supply_current          3.34 uA (ff)          3.61 uA (ff)              4 uA
-decision_time           9.59 ns (ss)          27.5 ns (ss)              10 ns
+offset_sigma            2.68 to 4.21 mV       2.66 to 2.75 mV           2 mV
+offset_every_sample     13.2 mV               9.41 mV (11 of 120 out)   6 mV
+supply_current          3.34 uA (ff)          3.60 uA (ff)              4 uA
+decision_time           9.59 ns (ss)          31.3 ns (ss)              10 ns
 function                0 errors              0 errors                  0
 recovery                0.047 mV              0.047 mV                  0.5 mV
-area                    none                  372.1 um2                 300 um2
+area                    none                  297.2 um2                 300 um2
 ======================  ====================  ========================  ======
 
-The mean offset of the 40 samples is 1.7 mV at tt, 1.2 mV at ss and 1.6 mV
-at ff, against 2.0 to 2.7 mV in the third floorplan, but their spread grew:
-the sigma at ff went from 2.95 to 3.77 mV on the same seeds, and that rise is
-not explained yet. The decision bench reads X - Y reaching 8 mV after 21.0 ns
-at tt, 25.6 ns at ss and 15.3 ns at ff, with a gain at ts of 3.0 to 4.4,
-against 7.7 ns and 8.3 at ss on the schematic. Both follow from CO and d
-above, and design review R20 records them.
+The mean offset of the 40 samples is 2.4 mV at tt, 2.0 mV at ss and 2.3 mV
+at ff. Extraction gives A 0.17 fF less than B (11.30 against 11.47 fF), which
+at about 10 mV a fF accounts for most of it. The decision bench reads X - Y
+reaching 8 mV after 23.6 ns at tt, 29.3 ns at ss and 16.4 ns at ff, with a
+gain at ts of 2.8 to 4.2, against 7.7 ns and 8.3 at ss on the schematic. Both
+follow from CO and d above, and design review R20 records them.
 
 Attempts
 ========
 
-Four floorplans have been drawn, each clean in DRC and LVS. None is
-recorded as out of reach yet.
+Five floorplans have been drawn, each clean in DRC and LVS. The fifth meets
+the area row; no row is recorded as out of reach.
 
 .. list-table::
    :header-rows: 1
@@ -204,19 +210,31 @@ recorded as out of reach yet.
      - 2.1 over 40 samples
      - A and B within 0.15 fF; 7 of 120 samples beyond 6 mV; X - Y reached
        8 mV after 29.5 ns at ss
-   * - The present one: tracks over the rows, straps tied straight to their
-       rings, S0 and S1/S2 on both sides of the loads, a 0.42 um track pitch
+   * - Tracks over the rows, straps tied straight to their rings, S0 and
+       S1/S2 on both sides of the loads, a 0.42 um track pitch
      - 372.1
      - 11.0, 5.3
      - 1.7 over 40 samples
      - 12 of 120 samples beyond 6 mV, the sigma at ff up from 2.95 to
        3.77 mV; X - Y reached 8 mV after 25.6 ns at ss
+   * - The present one: the latch's W=2 devices as 1 um fingers, N3 and N4
+       in one island with the latch pair, ties against the end columns, the
+       first channel under row 1's ring, rings without straps, narrower
+       rails, split shields
+     - 297.2
+     - 11.7, 5.5
+     - 2.4 over 40 samples
+     - area met; 11 of 120 samples beyond 6 mV; X - Y reached 8 mV after
+       29.3 ns at ss
 
-The block is 20.0 um wide and 18.6 um high. The four rows take 14.0 um of
-that height with their rings and strips, and the channels add 4.6 um over
-them. At this width 300 um2 allows 15.0 um of height, less than the rows
-alone and their least spacing, so the next floorplan has to narrow the rows
-themselves: the latch's two rows, 17.7 and 16.6 um long, spend 3.9 and 3.3 um
-on the gaps that tie their straps to the taps past each island's end, and
-the tail's 8.0 um island sits beside the input pair's ring in row 1, where
-the two n wells also need 1.27 um between them.
+The area row is met in the fifth floorplan, which is 19.6 um wide and 15.2 um
+high. Four things took it from 372 to 297 um2: the latch's rows lost 1 um of
+height each when their devices of w 2.0 became two fingers of w 1.0, with N3
+and N4 sharing the latch pair's drain diffusions so that the NMOS row grew by
+no more than its ties gave back; the ties moved from gaps past each island to
+its own end column; the first channel and the rings' strap sides shrank into
+the rows; and the rails and strip ends narrowed. The price is in the
+decision time: X - Y now takes 29.3 ns at ss to reach 8 mV, against 25.6 ns
+in the fourth floorplan, with the wiring on PO up from 11.0 to 11.7 fF and the
+coupling between PO and NO, which the differential signal sees twice, up
+from 3.5 to 3.7 fF.

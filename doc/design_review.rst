@@ -304,21 +304,22 @@ Findings
        attempts in doc/comparator_study.rst.
    * - R20
      - The layout's wiring doubles the comparison node: CO goes from about
-       11 fF to 22 fF and the divider d at X from 0.85 to 0.72, so X - Y
-       takes 25.6 ns at ss to reach 8 mV and decision_time is 27.5 ns (29.5
-       and 31.5 ns in the third floorplan, at 23 fF). A second floorplan whose routing was not mirrored also left
+       11 fF to 23 fF and the divider d at X from 0.85 to 0.71, so X - Y
+       takes 29.3 ns at ss to reach 8 mV and decision_time is 31.3 ns in the
+       fifth floorplan, which meets the area row (25.6 and 27.5 ns in the
+       fourth, at 22 fF). A second floorplan whose routing was not mirrored also left
        1.2 fF more on B than on A; at a gain of 3 at the strobe the latch
        then gave the extracted comparator a mean offset of 8.7 to 11.0 mV.
      - serious
      - The latch, the storage pair and the loads are now mirrored about one
        axis with their tracks, and A and B change tracks at the axis, which
        brought A and B within 0.15 fF and the mean offset to 2.0 to 2.7 mV;
-       in the fourth floorplan, with its tracks over the rows, the mean is
-       1.2 to 1.7 mV. CO fell by only 1 fF with it, since 3.5 fF of it is the
-       coupling between the PO and NO tracks in channel 1. The decision time had only 4 % of margin
+       in the fifth floorplan the mean is 2.0 to 2.4 mV, most of it from A
+       carrying 0.17 fF less than B. CO has not come down, since 3.7 fF of
+       it is the coupling between the PO and NO tracks in channel 1. The decision time had only 4 % of margin
        on the schematic, so even a small addition to CO needs more gm1 or a
        smaller load, which the supply current limit bounds.
      - ``signoff run signoff/oos_comparator.toml`` on the extracted netlist
        (decision_time and the offset rows pending), the parasitics table in
        doc/comparator_layout.rst from ``python3 -m vitos.bench.parasitics``,
-       and the four floorplans recorded there.
+       and the five floorplans recorded there.

@@ -65,13 +65,13 @@ The benches (offset, supply, decision, function, recovery) are rendered into `be
 
 | row | extracted, worst corner | limit |
 |---|---|---|
-| offset_sigma | 3.77 mV (ff_1v98_m40C, 40 samples) | 2 mV, missed |
-| offset_every_sample | 8.63 mV (ff_1v98_m40C) | 6 mV, missed |
-| supply_current | 3.61 uA (ff_1v98_m40C) | 4 uA |
-| decision_time | 27.5 ns (ss_1v62_85C) | 10 ns, missed |
+| offset_sigma | 2.75 mV (tt, 40 samples) | 2 mV, missed |
+| offset_every_sample | 9.41 mV (ff_1v98_m40C) | 6 mV, missed |
+| supply_current | 3.60 uA (ff_1v98_m40C) | 4 uA |
+| decision_time | 31.3 ns (ss_1v62_85C) | 10 ns, missed |
 | function | 0 errors | 0 |
-| recovery | 0.047 mV (ss_1v62_85C) | 0.5 mV |
-| area | 372.1 um2 | 300 um2, missed |
+| recovery | 0.047 mV (ff_1v98_m40C) | 0.5 mV |
+| area | 297.2 um2 | 300 um2 |
 
 These come from `signoff run signoff/oos_comparator.toml`, which runs every bench on the extracted netlist. The temporal noise row has no bench yet. Every open item is in `signoff/pending`.
 
