@@ -23,8 +23,8 @@ VIA1 = rules.VIA1_SIDE        # Magic's via1 area, the cut with 0.055 all round
 VIA2 = (0.37, 0.28)           # Magic's via2 area, long side along the track
 MET3 = 0.33
 TAP = rules.TAP_WIDTH         # tap diffusion with one licon row
-# li from an island's strap to its tap past the island's end, merged into the end column's li
 DIRECT_SIDE = 0.11            # past the diffusion, so that a ring 0.17 further out keeps its tap 0.28 away
+# li from an island's strap to its tap past the island's end, merged into the end column's li
 TIE = (-(END_COLUMN - LICON) / 2, LICON - (END_COLUMN - LICON) / 2)
 
 
@@ -206,12 +206,10 @@ def place(d: Drawing, island: Island, x: float, y: float) -> Placed:
     for centre, net in zip(diff_x, island.diffs):
         d.rect(contact, centre - LICON / 2, low, centre + LICON / 2, high, net)
         d.rect("locali", centre - LICON / 2, low - 0.08, centre + LICON / 2, high + 0.08, net)
-        if net == island.strap and island.direct:
-            pass
-        elif net == island.strap:
-            top = max(high, strap[1])
-            bottom = min(low, strap[0])
-            d.rect("locali", centre - LICON / 2, bottom, centre + LICON / 2, top, net)
+        if net == island.strap:
+            # the column's li runs on to the strap, or to a ring that the caller draws
+            if strap:
+                d.rect("locali", centre - LICON / 2, min(low, strap[0]), centre + LICON / 2, max(high, strap[1]), net)
         else:
             d.rect("viali", centre - LICON / 2, low, centre + LICON / 2, high, net)
             d.rect("metal1", centre - STUB / 2, y + CONTACT_INSET / 2, centre + STUB / 2,

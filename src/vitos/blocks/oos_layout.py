@@ -1,4 +1,4 @@
-"""Floorplan of the comparator: four device rows with metal2 channels between them and the capacitors over them."""
+"""Floorplan of the comparator: four device rows, metal2 channels between and over them, and the capacitors on top."""
 
 import dataclasses
 import math
@@ -25,7 +25,6 @@ VIA3 = 0.32
 RISER_PITCH = draw.MET3 + 0.3
 PAD = 0.38                                           # metal3 under a via3
 METAL5 = 1.6                                         # metal5 width (met5.1)
-STACK_METAL3 = PAD / 2                               # half the metal3 of the shield's via stack, in x
 TAB = 0.5                                            # a storage capacitor's bottom plate down to its track
 PAD_PITCH = 2 * (PAD / 2 + 0.3) + draw.MET3               # X and Y pads with the LATCH riser between them
 
