@@ -136,9 +136,10 @@ this landing, at 297.2 to 320.7 um2. CI does not repeat that run.
 Parasitics
 ==========
 
-The table below is read from the extracted netlist of the last full
-``signoff run signoff/oos_comparator.toml``. Wiring counts every extracted
-capacitance to a net, the substrate included. CO and d use the schematic
+The table below is read from the extracted netlist of the full
+``signoff run signoff/oos_comparator.toml`` at 126a17e, whose layout the later
+commits of this landing leave byte for byte as it was. Wiring counts every
+extracted capacitance to a net, the substrate included. CO and d use the schematic
 study's values at tt (doc/comparator_study.rst), with the wiring added to
 PO and to CX.
 
@@ -154,8 +155,9 @@ more wiring than NO.
 After extraction
 ================
 
-From the same sign-off run, against the schematic's figures from the
-landing before the layout.
+From the same sign-off run at 126a17e, against the schematic's figures from
+the landing before the layout. The figures for the earlier floorplans under
+Attempts come from their own sign-off runs.
 
 ======================  ====================  ========================  ======
 Row                     Schematic             Extracted                 Limit
