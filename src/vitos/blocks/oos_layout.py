@@ -259,15 +259,16 @@ def row_edges(row: Row, groups: list, y: float) -> tuple[float, float, list]:
     return y, max(tops), taps
 
 
+def ring_contacts(rows):
+    """(row index, group, channel, x) of each net taken from a ring, on the ring's source and drain side."""
+    return [(index, group, index + 1 if not row.up else index, group.x - RING_GAP - draw.TAP / 2)
+            for index, row in enumerate(rows) for group in row.groups if group.pin]
+
+
 def ring_pins_of(rows, channel):
     """Nets taken from rings into a channel, at the x of their contact and a y of no use."""
-    pins = []
-    for index, row in enumerate(rows):
-        for group in row.groups:
-            side = index + 1 if not row.up else index
-            if group.pin and side == channel:
-                pins.append(Pin(group.pin, group.x - RING_GAP - draw.TAP / 2, 0.0, channel == index + 1))
-    return pins
+    return [Pin(group.pin, x, 0.0, side == index + 1)
+            for index, group, side, x in ring_contacts(rows) if side == channel]
 
 
 def channel_pins(rows, groups_of, index):
@@ -312,15 +313,8 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
 
     # pins by x, from every row placed nowhere
     ghosts = [placed_row(row, None, 0.0, ghost=True) for row in rows]
-    pins = [channel_pins(rows, ghosts, index) for index in range(count + 1)]
-    ring_pins = []
-    for index, row in enumerate(rows):
-        for group in row.groups:
-            if group.pin:
-                x = group.x - RING_GAP - draw.TAP / 2
-                channel = index + 1 if not row.up else index
-                ring_pins.append((index, group, channel, x))
-                pins[channel].append(Pin(group.pin, x, 0.0, channel == index + 1))
+    pins = [channel_pins(rows, ghosts, index) + ring_pins_of(rows, index) for index in range(count + 1)]
+    ring_pins = ring_contacts(rows)
     right = max(group.right() for row in rows for group in row.groups) + 0.6
 
     # the storage pair over the latch pair, the two top pads between them on X and Y in channels 2 and 3,
@@ -390,15 +384,13 @@ def layout(units: int, c12_ff: int, c0_ff: int) -> draw.Drawing:
     placed = []
     edges = []
     for index, row in enumerate(rows):
+        # the channel's tracks may run over the rows on both sides (draw.fit), the first one under row 1's ring
+        upper = rename(pins_of(sum(ghosts[index], []), gates=not row.up, below=False), index, axis)
         if index == 0:
-            # the first channel's tracks may run under the row's ring, where its gate pins reach them
-            upper = rename(pins_of(sum(ghosts[index], []), gates=not row.up, below=False), index, axis)
             below, y = draw.fit(plans[index], [], upper, 0.0, 0.0)
         else:
-            # the channel's tracks may run over the rows on both sides (draw.fit)
             lower = [pin for pin in rename(pins_now(rows, placed, index, ring_pins, edges), index, axis)
                      if pin.below]
-            upper = rename(pins_of(sum(ghosts[index], []), gates=not row.up, below=False), index, axis)
             below, y = draw.fit(plans[index], lower, upper, y, LEAST.get(index, MIN_CHANNEL))
         groups = placed_row(row, d, y)
         bottom, top, taps = row_edges(row, groups, y)
