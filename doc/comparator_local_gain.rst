@@ -3,7 +3,7 @@ Made by ``python3 -m vitos.bench.study --local-gain``.
 .. list-table::
    :header-rows: 1
 
-   * - sample
+   * - sample at tt
      - trip point (mV)
      - gain at ts
      - trip point times gain (mV)

@@ -268,7 +268,7 @@ def bench_deck(name: str, spice: str, cell: str = oos_comparator.NAME, step: str
 
 
 def tradeoff(workers: int) -> str:
-    """Decision time at ss_1v62_85C and supply current at ff_1v98_m40C against the tail current."""
+    """Decision time at the slow corner and supply current at the fast corner against the tail current."""
     currents = [2.0, 2.5, 3.0, 3.5, 4.0]
     slow, fast = CONDITIONS[1], CONDITIONS[2]
 
@@ -281,7 +281,7 @@ def tradeoff(workers: int) -> str:
     with ThreadPoolExecutor(workers) as pool:
         found = list(pool.map(one, currents))
     lines = [f"Made by ``{COMMAND} --tradeoff``.", ""]
-    lines += table_rst(["tail (uA)", "t8 at ss_1v62_85C (ns)", "tdec_ns at ss_1v62_85C", "iavg_ua at ff_1v98_m40C"],
+    lines += table_rst(["tail (uA)", f"t8 at {slow[0]} (ns)", f"tdec_ns at {slow[0]}", f"iavg_ua at {fast[0]}"],
                        [[f"{current:g}", f"{values['t8_ns']:.2f}", f"{values['tdec_ns']:.2f}",
                          f"{values['iavg_ua']:.2f}"] for current, values in found])
     return "\n".join(lines) + "\n"
@@ -309,14 +309,15 @@ def step_check(workers: int) -> str:
 def local_gain(workers: int, samples: int = 20) -> str:
     """Trip point and effective gain at ts of each mismatch sample at tt, from the decision bench."""
     block = oos_comparator.build()
+    nominal = CONDITIONS[0]
 
     def one(seed):
-        return seed, run(bench_deck("decision", block.spice, block.name), CONDITIONS[0], ["trip_mv", "gain_ts"], seed)
+        return seed, run(bench_deck("decision", block.spice, block.name), nominal, ["trip_mv", "gain_ts"], seed)
 
     with ThreadPoolExecutor(workers) as pool:
         found = list(pool.map(one, range(1, samples + 1)))
     lines = [f"Made by ``{COMMAND} --local-gain``.", ""]
-    lines += table_rst(["sample", "trip point (mV)", "gain at ts", "trip point times gain (mV)"],
+    lines += table_rst([f"sample at {nominal[0]}", "trip point (mV)", "gain at ts", "trip point times gain (mV)"],
                        [[str(seed), f"{values['trip_mv']:.2f}", f"{values['gain_ts']:.2f}",
                          f"{values['trip_mv'] * values['gain_ts']:.1f}"] for seed, values in found])
     return "\n".join(lines) + "\n"
