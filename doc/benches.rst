@@ -265,3 +265,30 @@ the late strobe, the open storage switches and the second methods are tested
 in ``tests/test_comparator_benches.py`` on the schematic, the study that
 chose the sizes is doc/comparator_study.rst, and the figures after extraction
 are in doc/comparator_layout.rst.
+
+Two-stage decks
+===============
+
+The same templates render the decks of the two-stage comparator that the
+design study sizes (doc/comparator_study.rst). ``render.comparator(name,
+cell, block="two_stage")`` takes its levels and cycle from
+``src/vitos/bench/two_stage.toml`` instead of ``comparator.toml``. The
+clocks come from that table's ``[clocks]`` section, which gives each row
+line's level at t = 0, its change at the start of every later cycle and its
+changes within a row cycle, so the same code writes LATCH, BIAS_EN, CLAMP,
+AZ1, AZ2 and SELREF and their complements. The one-stage block's clocks are
+written from the same form (``cycle.ONE_STAGE``), and its committed decks
+under ``benches/`` did not change by a byte.
+
+Three things differ from the one-stage decks. The decision bench reads
+LP - LN, the latch input, in place of X - Y. The initial conditions put X and
+Y 200 mV apart above VREF1 and LP and LN 200 mV apart above VCML, so both
+storage steps must remove an error. VBP carries 1 pF for the column line and
+the tail gates of the other rows, and its reference unit is the 2.0/1.0 um
+unit of ``mirror_p_r1to4_w2p00_l1p00_cc`` fed with 1 uA, the size of the
+two-stage block's tail units. A table entry set to None in a change drops
+it, which the one-stage comparison point of the study uses for the X and Y
+that it does not have.
+
+The two-stage decks are rendered when the study runs and are not committed,
+because nothing signs off the two-stage block yet.

@@ -2,24 +2,37 @@
 Comparator design study
 =========================
 
-This note gives the sizes we chose for ``oos_comparator``, the levels and
-timing the benches use, and what the benches and the study command measured
-on the schematic at the three corners and at the crossings, before the block
-had a layout. Every figure names the run that made it. The runs used the
-kit's device models only, so the wiring of the layout is missing from all of
-them; doc/comparator_layout.rst gives the figures after extraction.
+This note sizes the two-stage ``oos_comparator`` on its schematic, before it
+has a layout. The circuit follows the AROM-0 discriminators of the reference
+thesis (T. Wang, "Development of CMOS pixel sensors for the inner tracking
+system upgrade of the ALICE experiment", section 4.2.3 and equation 4.12):
+two AC-coupled stages of low gain, each with output offset storage and
+released in order, then a dynamic latch. Both tails are gated by a row line
+so that they carry about three times the current while the comparator works.
+Every figure here comes from ``python3 -m vitos.bench.study --two-stage``,
+its ``--skew-check``, ``--latch-check`` and ``--other-rows`` options or
+``tests/test_two_stage.py``, on the budget deck, which is the schematic with
+the wiring budget of every probed node added as capacitors, at tt,
+ss_1v62_85C and ff_1v98_m40C. The attempts table gives the device-only
+figure beside each one. The signed-off one-stage block is unchanged, and a
+section near the end gives its figures as the reason for the change.
 
 The circuit
 ===========
 
-The sensor side drives IN, which reaches the preamplifier's input CN through
-C0. REF is switched between VREF1 and VREF2. The preamplifier's outputs PO and
-NO drive the bottom plates of the storage pair, whose top plates X and Y feed
-the latch. During storage S0 holds CN at VREF1, S1 holds REF at VREF1, and S3
-and S4 hold X and Y at VCML, so C1 and C2 store the preamplifier's output
-offset. At the comparison edge REF moves to VREF2, and the latch is strobed
-ts later. OUT is the latch node on X's side, inverted, so OUT goes high when
-the input lies above the threshold.
+IN reaches the first stage's positive input CN through C0, and REF is
+switched from VREF1 to VREF2 at the comparison edge. A1 drives C1 and C2 from
+PO and NO, whose top plates X and Y are A2's inputs. A2 drives C3 and C4 from
+P2 and N2, whose top plates LP and LN are the latch inputs. In storage S0
+holds CN and S1 holds REF at VREF1, S3 and S4 hold X and Y at VREF1, and S5
+and S6 hold LP and LN at VCML. CLAMP, AZ1 and AZ2 then fall in that order,
+so that each switch's injection is amplified and stored by the stages after
+it. OUT goes high when the input lies above the threshold.
+
+The schematic is written by ``src/vitos/blocks/two_stage.py`` from the same
+subcircuit writers as the cells, with pins VDD VSS IN VREF1 VREF2 VCML VBP
+CLAMP CLAMP_B AZ1 AZ1_B AZ2 AZ2_B SELREF SELREF_B BIAS_EN BIAS_EN_B LATCH OUT
+OUT_B. The chosen sizes are its defaults, attempt 2 below.
 
 .. list-table::
    :header-rows: 1
@@ -27,81 +40,88 @@ the input lies above the threshold.
    * - Part
      - Drawn as
      - Size (um)
-   * - tail
-     - 6 units of pfet_01v8, gate VBP
-     - w 1.0, l 1.0 each
-   * - input pair (CN, REF)
-     - ``diffpair_p_w2p00_l0p40_f4_abba_d1``, in its own well tied to the tail
-     - w 2.0, l 0.4, 2 fingers a side
-   * - diode loads
-     - ``diffpair_n_w0p48_l1p00_f2_abab_d1``
-     - w 0.48, l 1.0, 1 finger a side
-   * - cross-coupled loads
-     - ``diffpair_n_w0p42_l1p00_f2_abab_d1``
-     - w 0.42, l 1.0, ratio 0.875 to the diodes
+   * - A1 tail
+     - 8 units of pfet_01v8, gate VBP, then ``switch_p_w1p00`` on BIAS_EN_B
+     - w 2.0, l 1.0 each, 1 uA a unit
+   * - A1 pair (CN, REF)
+     - ``diffpair_p_w2p00_l0p40_f8_abba_d1``, well on its tail
+     - w 2.0, l 0.4, 4 fingers a side
+   * - A1 and A2 loads
+     - ``diffpair_n_w0p42_l1p33_f2_abab_d1`` as diodes and
+       ``diffpair_n_w0p42_l2p67_f2_abab_d1`` cross-coupled
+     - W/L ratio of 0.5 between the two
+   * - A2 tail
+     - 6 units and its own gate switch
+     - as A1's
+   * - A2 pair (X, Y)
+     - ``diffpair_p_w2p00_l0p30_f4_abba_d1``
+     - w 2.0, l 0.3, 2 fingers a side
    * - C0
-     - one cap_mim_m3_1, top plate on CN
+     - one cap_mim_m3_1
      - 4.85 x 4.85 (50 fF)
-   * - C1, C2
-     - one cap_mim_m3_1 each, top plates on X and Y (the study ran with
-       ``cappair_c25f_cc_sh``, four 2.35 um units of the same 25 fF)
-     - 3.39 x 3.39 (25 fF each)
-   * - S0
+   * - C1 to C4
+     - one cap_mim_m3_1 each, top plates on X, Y, LP and LN
+     - 4.32 x 4.32 (40 fF)
+   * - S0, S3, S4
      - ``switch_n_w0p42_hd``
      - w 0.42
    * - S1, S2
      - ``switch_n_w0p42``
      - w 0.42
-   * - S3, S4
+   * - S5, S6
      - ``switch_p_w0p42_hd``
      - w 0.42
+   * - E1, E2 (across PO and NO, P2 and N2)
+     - ``switch_n_w0p42`` on BIAS_EN_B
+     - w 0.42
    * - latch input pair
-     - ``diffpair_n_w1p00_l1p00_f4_abba_d1``
-     - w 1.0, l 1.0, 2 um2 a side
-   * - latch cross-coupled NMOS
-     - four nfet_01v8, two a side, sources on the pair's drains (the study
-       ran with one of w 2.0 a side)
-     - w 1.0, l 0.5 (1 um2 a side)
-   * - latch cross-coupled PMOS
-     - ``diffpair_p_w1p00_l0p50_f4_abba_d1`` (the study ran with
-       ``diffpair_p_w2p00_l0p50_f2_abab_d1``)
-     - w 1.0, l 0.5, 2 fingers a side (1 um2 a side)
-   * - latch tail, precharge
-     - two ``switch_n_w1p00`` (the study ran with one ``switch_n_w2p00``),
-       four ``switch_p_w0p42``
-     - w 1.0 and 0.42
-   * - output inverters
-     - nfet and pfet, l 0.15, one on each latch output
-     - w 0.42 and 0.84
+     - ``diffpair_n_w1p00_l1p00_f8_abba_d1``
+     - 4 um2 a side
+   * - latch cross-coupled pairs, tail, precharge, inverters
+     - as in the one-stage block
+     - w 1.0, l 0.5; two ``switch_n_w1p00``; four ``switch_p_w0p42``
 
-The tail is a row of 0.5 uA units. The column feeds 0.5 uA into one reference
-unit of the same size (the reference of ``mirror_p_r1to4_w1p00_l1p00_cc`` in
-every bench), so ``--ibias`` must be a multiple of 0.5 uA, and the signed-off
-block has six units for 3.0 uA. We chose C1 and C2 of 25 fF, not the plan's
-50 fF, because the storage time constant G (C1 + C_PO) / gm1 reached 50 to
-60 ns at tt and ff with 50 fF, against the 110 ns of storage. At 25 fF the
-X - Y gain of a 5 mV step at 8 ns fell only from 9.4 to 8.8 at ss (probe runs
-during the study, with decks not kept).
+The tails are gated at their drains, so the tail units' sources stay on VDD
+and see the same source level as the column's reference unit. A switch in
+the sources would drop a few mV, which units near weak inversion turn into a
+large loss of current. While BIAS_EN is low, an NMOS switch across PO and NO
+(E1) and another across P2 and N2 (E2), both ``switch_n_w0p42`` on
+BIAS_EN_B, hold each stage's outputs together. Without them a cycle that
+saturates the stages leaves its output split on the floating outputs through
+the whole idle frame, and the recovery bench's second search ended at the
+edge of its 1 mV window at all three corners (``--other-rows`` with
+``Sizes(equalizer=None)``).
+
+``--ibias`` is A1's tail current while BIAS_EN is high, in whole units of
+1 uA, from 1u to 16u, and A2's tail is three quarters of it (at least one
+unit). ``--cos`` is each of C1 to C4, from 20f to 50f. The defaults are 8u
+and 40f, so the tails carry 8 and 6 uA. ``vitos block oos_comparator --ibias
+1u --cos 50f`` therefore gives one unit to each stage and 50 fF storage
+capacitors. Both options are stated in ``python3 -m vitos.bench.study
+--help`` and refused outside their ranges, and the block command takes them
+when the two-stage layout replaces the one-stage block.
 
 Levels and timing
 =================
 
-The levels and the cycle are in ``src/vitos/bench/comparator.toml``, which
-every comparator bench is rendered from.
+The benches are rendered from ``src/vitos/bench/two_stage.toml`` by the same
+templates as the one-stage decks (doc/benches.rst).
 
 .. list-table::
    :header-rows: 1
 
    * - Level
      - Value
-   * - VREF1 (CN and REF in storage)
+   * - VREF1 (CN, REF, X and Y in storage)
      - 0.25 V
-   * - VCML (X and Y in storage)
-     - VDD - 0.4 V
+   * - VCML (LP and LN in storage)
+     - VDD - 0.6 V
    * - IN between steps
      - 0.5 V
-   * - column reference into one tail unit
-     - 0.5 uA
+   * - column reference
+     - 1 uA into the 2.0/1.0 um unit of ``mirror_p_r1to4_w2p00_l1p00_cc``
+   * - VBP
+     - 1 pF for the column line and the other rows' tails
    * - load on OUT and on OUT_B
      - 2 fF
 
@@ -111,279 +131,247 @@ every comparator bench is rendered from.
    * - Time in a row cycle (ns)
      - Event
    * - 0
-     - LATCH low, CLAMP and AZ high, SELREF low
-   * - 40
-     - CLAMP low
-   * - 100
+     - CLAMP, AZ1 and AZ2 high, SELREF low; the latch holds the last decision
+   * - 60
      - VREF2 takes the cycle's threshold (S2 is off)
-   * - 150
-     - AZ low
-   * - 155
+   * - 104
+     - BIAS_EN high, LATCH low
+   * - 114
+     - CLAMP low
+   * - 124
+     - AZ1 low
+   * - 132
+     - AZ2 low
+   * - 135
      - SELREF high, the comparison edge
-   * - 163
-     - LATCH high (ts = 8 ns)
+   * - 142
+     - LATCH high (ts = 7 ns)
+   * - 145
+     - BIAS_EN low
    * - 200
      - end of the cycle
 
-Edges take 1 ns. VCML sits 0.4 V below VDD because at VCML = VDD the latch's
-pair forms its channels at the strobe with about 1.3 V of gate drive and
-pulls X and Y down by 0.8 V, which C1 and C2 carry onto PO and NO. A probe
-with VCML = VDD showed PO falling from 0.74 V to 0.15 V within 2 ns of the
-strobe, and NO to -68 mV.
+The tails are on for 41 ns of the 200, so 14 uA while on is 2.9 uA over the
+cycle. VCML sits 0.6 V under VDD because the latch pair then works at a
+lower overdrive, which lowers the share of the cross-coupled devices in the
+latch's offset:
+
+.. include:: comparator_two_stage_latch.rst
+
+The lower level brings the one-stage latch from 7.6 to 5.2 mV and the chosen
+one from 6.1 to 5.6 mV. Alone, the two latches differ by less than a
+40-sample sigma moves with its seeds, but in the block the larger pair gives
+the lower offset at ff (the second table), which is why we kept it.
+
+VBP comes from one reference unit, and the tails kick it when they turn on.
+At tt it falls by 8.5 mV at the turn-on and recovers over more than the
+window, so VDD draws 15.0 uA in the middle of the window against 14 uA of
+nominal tail current (the last line of the function and recovery table
+below). The figures below include that, and the datasheet will state the
+reference.
+
+The wiring budget
+=================
+
+The budget deck adds, inside the subcircuit, 8 fF from each of PO, NO, P2
+and N2 to VSS, 4 fF from each of X, Y, LP and LN, 0.5 fF between PO and NO
+and between P2 and N2, and 0.1 fF more on the A side of each pair (PO, X, P2
+and LP). The A side is the one that hurts. With the 0.1 fF on side A the
+nominal trip point moves furthest from the device-only one:
+
+.. include:: comparator_two_stage_skew.rst
+
+Three attempts
+==============
+
+Each attempt is a committed entry of ``ATTEMPTS`` in
+``src/vitos/bench/two_stage_study.py``, and the command runs all three.
+
+1. The first two-stage point, close to the starting sizes: the 80 ns
+   window from 95 to 175 ns, 5 and 3 uA, 25 fF storage, the one-stage latch
+   at VDD - 0.4 V, 2.0/0.4 um pairs, and loads of 0.5/1.0 and 0.42/2.0 um.
+2. A second split: the window cut to 41 ns so that the tails carry 8 and 6 uA
+   at the same supply current, 40 fF storage to raise both dividers, A1's
+   pair doubled, A2's pair shorter for less input capacitance, loads long
+   enough for a gain of about 5 at the higher current, and a latch pair of
+   4 um2 a side at VDD - 0.6 V.
+3. The best one-stage design with a gated tail, as a fair comparison: A1
+   alone with all 14 uA, C1 and C2 of 40 fF straight onto the latch, the
+   latch of attempt 2, and a cross-coupled W/L ratio of 0.92, close to the
+   one-stage block's 0.875, with AZ1 at 132 ns.
+
+The study's tables follow. Each names the command that made it, and they are
+referred to by their titles in the rest of this note.
+
+.. include:: comparator_two_stage_tables.rst
+
+The choice
+==========
+
+Attempt 1 never reaches 8 mV at tt or ss, and its gain at ts is 3 to 6.
+At 5 and 3 uA its loads work near moderate inversion, which keeps each
+stage's gain low, and 25 fF of storage against the wiring and the next input
+gives low dividers. Its offset is 1.6 to 2.2 mV with a sample at 7.4 mV. Attempt 3 is as
+fast as attempt 2 at tt and ff but 0.4 ns slower at ss, and its offset is
+1.2 to 1.5 mV with samples out to 4.8 mV. Its one stage stores an offset
+amplified by its high gain, and the strobe's charge reaches PO and NO
+through C1 and C2, as in the one-stage block. We chose attempt 2. It is the only point
+with the offset under 1 mV at every corner and every sample within 1.4 mV,
+its supply current stays under 3.8 uA, and its decision time is the
+shortest at ss.
+
+Targets at the chosen point
+===========================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target on the budget deck
+     - Attempt 2
+     - Met
+   * - decision_time 8 ns or less at ss_1v62_85C
+     - 8.81 ns (limit 10 ns)
+     - no
+   * - offset sigma 0.5 mV or less at every corner
+     - 0.55, 0.63 and 0.66 mV over 40 samples
+     - no
+   * - every sample within 6 mV
+     - 1.37 mV at worst
+     - yes
+   * - supply current 3.8 uA or less at ff_1v98_m40C
+     - 3.70 uA
+     - yes
+   * - area estimate 300 um2 or less
+     - 660 um2
+     - no
+
+Decision time misses its target by 0.8 ns and keeps 1.2 ns to its limit.
+The latch input reaches 8 mV 7.26 ns after the comparison edge at ss, so the
+strobe at 7 ns comes just before it, and the strobe-to-output delay adds
+1.55 ns. The two stages have gains of 4.9 and 4.7 at ss with time constants
+of 3.5 and 3.9 ns, so the cascade's total gain of about 12 must reach 8 mV,
+two thirds of its final value. A higher gain needs longer loads, which add their
+own capacitance on PO and P2 as fast as they add gain, and a cross-coupled
+ratio above 0.5 is not allowed. More current is the only lever left. Each
+extra ns of the window costs about 0.07 uA of supply current and each extra
+uA of tail about 0.2 uA, so the next step of ``--ibias`` (9 and 7 uA) would
+take ff to about 4.1 uA, past the 4 uA limit.
+
+The offset misses its 0.5 mV target by up to a third and lies well inside
+the 2 mV limit. Almost all of it is the latch's own offset over the gain at
+ts (the table of equation 4.12 below): 4.6 to 5.6 mV over a gain of 7.7 to
+11.5. The latch can't grow much, because its input capacitance sets d2, and
+a later strobe costs decision time. The same point with the one-stage latch
+pair of 2 um2 a side decides in 8.51 ns at ss but has 0.87 mV of sigma at ff,
+so we kept the larger pair. The mean
+offset of 0.08 to 0.28 mV is common to every sample, so it moves the trip
+point and not the sigma. Most of it is the 0.1 fF skew, as the table in the
+wiring budget section shows.
+
+The area estimate is more than twice the limit, and this is the problem the
+layout must settle. The rows are those of the one-stage floorplan with A2's
+two rows added above A1's, 28.7 um wide and 23.0 um high. A1's loads row
+sets the width: the loads of
+1.33 and 2.67 um with a dummy at each end take 20.4 um, and S0, S1, S2 and
+E1 sit beside them. The tail rows are 26.6 and 19.7 um with the pair and its
+ring. The row that gives first is the stack itself:
+A1 and A2 side by side in the same two rows, sharing one VDD ring over both
+tails and one VSS ring over both load groups, would remove two channels and
+half the row height, and the estimator does not yet model that floorplan.
+After that the loads row gives, by folding each load pair into two rows of
+half its length. Both need the layout, and the area row stays open until
+the extracted block is measured.
 
 Operating points, gain and switches
 ===================================
 
-The comparison-phase operating point holds CN, X and Y at their stored levels
-through 1 GOhm, with LATCH low, and an AC source on VREF2 gives the transfer
-to PO - NO and to X - Y. Each switch is closed across 10 mV about its level.
+The study holds CN, X, Y, LP and LN at their stored levels through 1 GOhm,
+with LATCH low and BIAS_EN high. An AC source on VREF2 gives the gains and
+poles, and a 1 mV step on VREF2 gives the step's t8 on the same point. The
+cascade form is the response of two single poles with the measured gains
+and time constants, G1 d1 G2 d2 (1 - (tau1 e^(-t/tau1) - tau2 e^(-t/tau2)) /
+(tau1 - tau2)). It is the second method for t8, and
+``tests/test_two_stage.py`` holds the decision bench's t8 at ss within 0.75
+to 1.33 of it (7.26 against 8.32 ns in the study's tables).
 
-.. include:: comparator_study_tables.rst
+Every device keeps at least 122 mV of saturation margin, the tail units at
+ss -40 C being the least, at the three corners, at both crossings and at
+1.5 V. The NMOS switches at VREF1 stay under 3 kOhm everywhere. S5 and S6 at
+VCML are the slowest, 87.7 kOhm at ss -40 C, a time constant of 4.8 ns with
+C3 and the latch input, against the 28 ns from the tails' turn-on to AZ2.
+The stored output offsets at 3 sigma are 100 to 126 mV, a fifth of each
+stage's linear range.
 
-CN and REF stay at VREF1 at every corner and crossing, and the switches at
-those nodes stay under 3 kOhm, because they conduct near ground. The PMOS
-switches S3 and S4 at VCML are the slowest, 15.6 kOhm at ss -40 C, which still
-gives them under 0.5 ns against C1. G moves from 17 at ss 85 C to 36 at
-ff -40 C, because the input pair's gm/Id follows 1/T in weak inversion while
-the loads sit in moderate inversion. The divider d = C1 / (C1 + CX) is 0.84 to
-0.86, and the comparison node CO is about 11 fF.
+The storage gaps are the weak point of the short window. CLAMP to AZ1 is
+10 ns and AZ1 to AZ2 8 ns, about one to two of each stage's storage time
+constants, so part of the turn-on and of S0's and S3's injection is left
+unstored, and a longer window costs supply current as above. What is left
+is much the same in every sample. The offset's sigma follows the latch's term
+over the gain at ts at tt and ss, and the nominal trip point without the
+wiring is -0.04 to 0.04 mV.
 
-The stored output offset is the weak point. Over 40 samples at tt, PO - NO in
-storage has a sigma of 305 mV, which is G times an input-referred offset of
-about 15 mV from the pair and the small loads together. PO - NO can't leave
-+/- 750 mV at tt, where one side of the pair carries the whole tail. The
-stored offset takes 40 % of that range at one sigma and lies beyond it at
-3 sigma (914 mV), so many samples store from a compressed or saturated
-operating point.
+The terms of equation 4.12 use a Monte Carlo of the latch alone on seeds 1
+to 40 (``latch_deck``, LP and LN from sources at VCML) and the step that S5
+and S6 leave on LP - LN when they open onto C3 / d2 (``injection_deck``), each
+over the decision bench's gain at ts. The latch term alone explains the
+offset at tt and ss. At ff the bench gives 0.66 mV against 0.49 mV, and the
+rest, 0.44 mV, is what storage leaves and the strobe's kickback. Over the
+40 seeds the bench's sigma is 0.90, 1.04 and 1.34 times the sum of the two
+terms at tt, ss and ff. ``tests/test_two_stage.py`` makes the same
+comparison at tt on seeds 1 to 12 to keep CI short, within 0.75 to 1.33:
+the latch alone drew 6.49 mV there and the budget came to 0.708 mV against
+0.649 mV from the offset bench, a ratio of 0.92.
 
-Decision time against supply current
-====================================
+The halved tail
+===============
 
-With LATCH held low, the decision bench reads the difference of X - Y between
-a comparator 1 mV past its trip point and one at it, so the drift of X - Y and
-the latch's own balance point drop out, and t8 is where that difference
-reaches 8 mV. tdec_ns is the later of t8 and ts, each plus the strobe-to-output
-delay of a run strobed there.
+The planted fault halves every tail unit. The last line of the tables gives
+the cascade form at ss with 4 and 3 units: t8 of 25.7 ns and a decision time
+of about 27.2 ns against the 10 ns limit, so the fault should be caught by a
+wide margin on the extracted block.
 
-.. include:: comparator_tradeoff.rst
-
-The supply current is the tail plus about 0.33 uA of latch charge. From
-3.0 uA up, t8 comes before ts at ss, so tdec_ns is ts plus the latch's delay
-and more current buys almost nothing (9.59 ns at 3.0 uA, 9.54 ns at 4.0 uA). A
-shorter ts would be faster, but the effective gain at ts must stay at 8 or
-more, so ts can't come before t8. We chose 3.0 uA, which leaves 0.66 uA of
-margin on supply current at ff and 0.41 ns on decision time at ss. At 2.5 uA
-decision time misses at ss, and at 3.5 uA the supply current at ff comes
-within 0.17 uA of its limit for 0.03 ns.
-
-The sign-off run on the schematic (``signoff run signoff/oos_comparator.toml``)
-gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - t8 (ns)
-     - strobe to OUT at ts (ns)
-     - tdec_ns
-     - iavg_ua
-   * - tt
-     - 6.34
-     - 1.16
-     - 9.16
-     - 3.28
-   * - ss_1v62_85C
-     - 7.67
-     - 1.59
-     - 9.59
-     - 3.22
-   * - ff_1v98_m40C
-     - 4.62
-     - 0.89
-     - 8.89
-     - 3.34
-
-At every corner t8 comes before ts, so tdec_ns is ts plus the latch delay.
-
-Offset
-======
-
-Both offset rows are missed on the schematic. The same sign-off run gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Mean (mV)
-     - Sigma over 40 samples (mV)
-     - Least and greatest (mV)
-   * - tt
-     - 0.54
-     - 2.95
-     - -3.95 and 5.74
-   * - ss_1v62_85C
-     - 0.09
-     - 2.68
-     - -4.73 and 4.88
-   * - ff_1v98_m40C
-     - 0.31
-     - 4.21
-     - -13.24 and 12.54
-
-The limits are 2 mV of sigma and 6 mV in every sample, and three samples at
-ff exceed 6 mV. The residual grows with the stored output offset of its
-sample. Against the storage operating point of the same seeds at tt, samples
-that store less than 60 mV give 0.1 to 1.0 mV, and samples that store 200 to
-350 mV give 3.6 to 5.7 mV.
-
-These probes were made during the study, with decks kept outside the
-repository. Each was run on the design as it stood then.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Effect on the offset
-     - Effect on decision time at ss
-   * - A known input offset applied to REF's switches, VCML = VDD
-     - the trip point moved by 0.45 times that offset, so storage removed only
-       about half of it
-     - none
-   * - An NMOS of 1.0/1.0 um on X and Y whose source and drain follow LATCH,
-       VCML = VDD
-     - sigma 2.4, 3.9 and 7.7 mV at tt, ss and ff over 16 samples
-     - 9.2 ns
-   * - VCML = VDD - 0.8 V with that NMOS
-     - sigma 1.8 mV at ff over 12 samples
-     - 16.7 ns
-   * - VCML = VDD - 0.4 V, no such NMOS (the design)
-     - sigma 4.2 mV at ff over 12 samples
-     - 9.6 ns
-   * - cross-coupled ratio 0.8, 0.75 and 0.7
-     - sigma 7.8, 8.3 and 9.1 mV at ff over 16 samples
-     - t8 never reached at 0.8 and 0.7
-   * - loads 4 times the area at the same ratio
-     - stored sigma 161 mV, offset sigma 4.6 mV at tt over 12 samples
-     - 30 ns
-   * - loads 4 times the area, ratio 0.8
-     - stored sigma 70 mV, offset sigma 2.6 mV at tt over 12 samples
-     - t8 never reached
-   * - latch pair 0.5/1.0 um and 0.42/0.5 um
-     - sigma 2.2 and 2.1 mV at tt over 12 samples
-     - 9.6 and 9.2 ns
-   * - 1.1 us of storage in place of 110 ns
-     - sigma 2.16 mV against 2.16 mV at tt over 12 samples
-     - not run
-
-Longer storage changes nothing, so the residual is not storage that has not
-settled, and a smaller latch pair changes nothing either. The decision bench
-also prints each sample's trip point and the effective gain at ts that a 1 mV
-step sees at the sample's own stored operating point:
-
-.. include:: comparator_local_gain.rst
-
-Two effects show. In 4 of the 20 samples the gain at ts is under 4, and in
-three of them it is negative, so the preamplifier doesn't amplify at the
-point where it stored its offset; those samples have the largest stored
-offsets. Where the gain is 15 to 21, the trip point times the gain, which is
-the latch's balance point at X - Y in place, spreads from -55 to +72 mV. The
-latch alone, driven from sources, has 7.7 mV of sigma. A probe of the latch
-alone with X and Y floating on 25 fF from ideal PO and NO gave 6.8 mV over 16
-samples, against 7.2 mV from sources in the same probe, so the floating
-inputs alone don't make the spread. What remains is the preamplifier's side:
-PO and NO are high-impedance nodes, and the latch's charge at the strobe
-reaches them through C1 and C2 while they sit at mismatched, partly
-saturated operating points. A probe with 40 fF of ideal capacitance added on
-PO and on NO, which holds them still at the strobe, cut the sigma of the
-balance point over 12 samples at tt from 25 mV to 9.0 mV, close to the latch
-alone. It also cut the gain at ts to 7 or less, so the trip point's sigma did
-not improve (2.39 against 2.16 mV). The next attempt must store a smaller
-output offset without adding capacitance at PO and NO, and must keep the
-strobe's charge from moving PO and NO, for instance with a buffer or a
-second, low-gain stage between the storage pair and the latch.
-
-The design review asked for the offset budget of the plan to be checked
-against a latch-only Monte Carlo. The latch alone has a sigma of 7.7 mV over
-40 samples at tt, and the effective gain at ts from the AC run is 10.0, so
-the budget's latch term is 0.77 mV. The offset bench gives 2.16 mV over 12
-samples. The test
-``test_offset_sigma_against_latch_offset_over_effective_gain`` holds the two
-within 0.75 to 1.33 and fails, so it is kept as a listed miss (a strict xfail)
-until the offset rows are met.
-
-The other rows
+Supply current
 ==============
 
-``function`` makes no wrong decision in ten cycles of +/- 5 mV about the trip
-point at any corner, and also at 1.5 V (the stretch row ``low_supply``).
-``recovery`` takes the trip point after a cycle whose input stepped IN by
-200 mV, one idle frame later, against the trip point after an ordinary
-cycle. The shift is 0.016 to 0.047 mV in steps of 0.031 mV
-(``signoff sim signoff/oos_comparator.toml recovery --schematic``). After
-3.2 us of idle storage, nothing of the saturating cycle is left.
+The supply bench gives 3.44 to 3.70 uA. By hand, the tails' 13.8 uA at the
+held point over 42 ns is 2.89 uA, and VDD times the charge of the latch
+nodes that a decision swings (P, Q, A, OUT with its load and LT, from the
+device capacitances at the reset point with overlaps and junctions) is
+0.17 uA, of which the junctions are 0.03 uA. That leaves 0.5 uA at tt, about
+99 fC a cycle, which the hand count does not explain. The VBP kick above
+accounts for about half of it, and we have not traced the rest.
+``test_supply_against_charge_per_cycle`` in ``tests/test_two_stage.py``
+compares the two within 0.9 to 1.1 and is a listed miss at 1.16.
 
-Second methods
-==============
+Function and recovery
+=====================
 
-The tests in ``tests/test_comparator_benches.py`` check the benches against
-other means.
+.. include:: comparator_two_stage_rows.rst
 
-.. list-table::
-   :header-rows: 1
+No pattern cycle decides wrongly at any corner, and one idle frame after a
+cycle that stepped IN by 200 mV the trip point moves by 0.016 mV, half a
+step of the second search, against the 0.5 mV of the recovery row.
 
-   * - Figure
-     - Second method
-     - Last run (``pytest -s tests/test_comparator_benches.py``)
-   * - t8
-     - single pole from the AC run, -tau ln(1 - 8 / H0), and its limit 8 tau / H0
-       = 8 CO / (d gm1)
-     - 6.33 ns against 5.79 ns (limit 4.30 ns) at tt, within 0.75 to 1.33
-   * - tdec_ns
-     - a bench with ts = 30 ns, where tdec_ns must follow ts
-     - passes
-   * - iavg_ua
-     - tail current plus VDD times the charge of the latch nodes that a
-       decision leaves discharged, from the device capacitances at reset
-     - 3.28 uA against 3.04 uA: the latch's share is 0.31 uA against 0.075 uA
-       by hand, so the test is a listed miss. The device capacitances leave
-       out the junctions and the crowbar current while the latch regenerates.
-   * - offset_mv
-     - window edge on a stuck output, known trip points on stand-in circuits,
-       and S3 and S4 held open
-     - passes
-   * - offset sigma
-     - latch-only Monte Carlo over the effective gain
-     - listed miss, above
+The one-stage design
+====================
 
-A block built at 1 uA (``test_one_microamp_tail_misses_decision_time``) draws
-1.33 uA and decides in 19.9 ns at tt.
-
-Time step
-=========
-
-The benches run at a 0.2 ns time step. A quarter of that moves the trip point
-by at most two bisection steps (0.16 mV), well under the spread between
-samples.
-
-.. include:: comparator_step_check.rst
-
-Area
-====
-
-Drawn alone, the primitives at the
-comparator's sizes take 73.7 um2 (input pair), 45.0 and 44.5 um2 (loads),
-76.6 um2 (latch pair), 51.3 um2 (latch PMOS pair), 13.4 um2 (latch tail) and
-360.2 um2 (storage pair), by the area figures of ``signoff run
-signoff/primitives.toml``, before the switches, C0 and the wiring. That is
-more than twice the 300 um2 limit, so, as the plan expects, the layout must
-share wells and tap strips and place the capacitors over the devices.
-doc/comparator_layout.rst describes the layout that does so, at 297.2 um2. To
-fit it, the layout draws the latch's cross-coupled pairs and its tail switch
-as fingers of w 1.0 in place of w 2.0, with the same width and length in all;
-the study's tables were simulated before that change.
+The signed-off block is the one-stage design of the previous study: one
+preamplifier with a gain of 17 to 36 (cross-coupled loads at a ratio of
+0.875) and output offset storage straight into the latch, with its tail
+always on at 3.0 uA. On the schematic it decided in 9.59 ns at ss and missed
+both offset rows (4.21 mV sigma at ff, samples to 13.2 mV), from the study's
+sign-off run on the schematic and ``python3 -m vitos.bench.study`` at
+523ae82 (doc/comparator_study_tables.rst, doc/comparator_tradeoff.rst,
+doc/comparator_step_check.rst and doc/comparator_local_gain.rst keep those
+tables). Laid out and extracted (the sign-off run at 126a17e,
+doc/comparator_layout.rst), it decided in 31.3 ns at ss and had 2.75 mV of
+offset sigma with samples to 9.41 mV, because the wiring doubled the
+comparison node and its 305 mV of stored output offset left the loads'
+linear range (design review R19 to R21).
 
 Cost
 ====
 
-On 8 cores, ``signoff run signoff/oos_comparator.toml`` took 4 min 20 s, 26
-minutes of CPU, of which the 120 offset samples take about 20.
+On 8 cores ``python3 -m vitos.bench.study --two-stage`` took about 18
+minutes, almost all of it the 240 offset samples of the three attempts on
+the budget deck and of attempt 2 without wiring.

@@ -17,10 +17,20 @@ and the test or run that is meant to catch it. R1 to R15 come from the three
 readers. R16 and R17 were found later, in a second reading of the plan and
 the specification, with nothing simulated. R18 and R19 came out of the design
 study on the schematic (doc/comparator_study.rst), and R20 from the
-layout (doc/comparator_layout.rst). The comparator now has a schematic, a
-layout and five benches that run on its extracted netlist. The tests and
-runs that need an S-curve or the DC offset bench do not exist yet, and each
-such entry names the part of the project that will bring it.
+layout (doc/comparator_layout.rst). The one-stage comparator has a
+schematic, a layout and five benches that run on its extracted netlist. The
+tests and runs that need an S-curve or the DC offset bench do not exist yet,
+and each such entry names the part of the project that will bring it.
+
+R21 records why the one-stage comparator was given up after its sign-off.
+The design that replaced it puts two stages of low gain ahead of the latch,
+and it went to one more reader who had not written it and who looked for all
+three kinds of failure. R22 to R26 are that reader's findings, each checked
+against the figures the study measured, and R27 is a schematic probe of an
+early two-stage circuit. The two-stage block has no layout yet, so where a
+finding can only be caught on the extracted two-stage block, the entry says
+that the run belongs to the next issue, the layout and sign-off of the
+two-stage block.
 
 Findings
 ========
@@ -323,3 +333,145 @@ Findings
        (decision_time and the offset rows pending), the parasitics table in
        doc/comparator_layout.rst from ``python3 -m vitos.bench.parasitics``,
        and the five floorplans recorded there.
+   * - R21
+     - The one-stage comparator, one high-gain stage straight into the
+       latch, misses its decision-time and offset rows once it is
+       extracted. decision_time is 31.3 ns at ss_1v62_85C (17.4 ns at tt)
+       against the specification's 10 ns, because the wiring takes the
+       comparison node from about 11 to 23 fF and puts 3.7 fF between PO
+       and NO. The offset sigma is 2.75 mV at tt
+       and the worst sample lies at 9.41 mV. The stored output offset of
+       305 mV sigma drives the cross-coupled loads out of their linear
+       range, and the strobe's charge reaches PO and NO through C1 and C2.
+       The total-noise goal leaves about 0.6 mV for FPN, so the offset is
+       about four times too large.
+     - serious
+     - Two stages of low gain now precede the latch, each with output offset
+       storage and with the storage switches opened in turn, as in the
+       AROM-0 discriminators (T. Wang, "Development of CMOS pixel sensors for
+       the inner tracking system upgrade of the ALICE experiment", doctoral
+       thesis, Université de Strasbourg, 2015, section 4.2.3). Each stored
+       offset then stays inside its own stage's linear range, and A2 with
+       C3 and C4 keeps the latch's kickback away from A1. Every node has a
+       wiring budget, A and B are never routed side by side, and the design
+       study runs on a budget deck that carries those capacitances.
+     - The one-stage figures in doc/comparator_layout.rst, from the sign-off
+       run at 126a17e on the extracted netlist. There decision_time is
+       31.3 ns at ss, offset_sigma is 2.66 to 2.75 mV and
+       offset_every_sample is 9.41 mV with 11 of 120 samples out, while the
+       area row passes at 297.2 um2. For two stages, ``python3 -m
+       vitos.bench.study --two-stage`` runs the budget deck at tt,
+       ss_1v62_85C and ff_1v98_m40C with three attempts
+       (doc/comparator_study.rst). The
+       sign-off run on the extracted two-stage layout belongs to the next
+       issue.
+   * - R22
+     - A2 cannot store its offset at its input, with its input devices
+       diode-connected as in the thesis's V1. Its storage level would stack
+       a PMOS source-gate drop (0.86 V at ss 85 C), an NMOS diode drop
+       (0.68 V) and a tail, which needs about 1.7 V from a 1.62 V supply and
+       about 2.0 V at ss -40 C. S3 and S4 would then sit near 0.7 V, where
+       NMOS switches measured 56 to 430 kOhm (R1).
+     - serious
+     - A2 stores its offset at its output like A1. S3 and S4 reset X and Y
+       to VREF1, so A2 works at the levels that A1 has already shown at
+       every corner. Every device must keep at least 50 mV of saturation
+       margin, and the study prints that margin for each device.
+     - The saturation-margin table of ``python3 -m vitos.bench.study
+       --two-stage`` at the three corners, at ss -40 C and ff 85 C at
+       1.62 V, and at 1.5 V (doc/comparator_study.rst).
+   * - R23
+     - The first two-stage budget divided the terms that are fixed at the
+       latch input by the DC gains, taking G1 G2 d as 20. With the strobe at
+       6.4 ns the cascade has only reached a gain of about 9.7, so the
+       latch's 8 mV and A2's residual each refer to 0.83 mV at the input,
+       and the total is about 1.3 mV against the specification's 1.0 mV.
+     - serious
+     - The latch offset, the injection of the last switches and the noise
+       sampled at the end of storage are all fixed when the strobe comes, so
+       each is budgeted over Gts, the gain reached at ts. The latch grows
+       until its own offset is 4 to 5 mV, and A2's offset is stored rather
+       than divided.
+     - The test in tests/test_two_stage.py that compares the offset sigma
+       with the cascaded form of the thesis's equation 4.12, built from a
+       Monte Carlo of the latch alone on the same seeds.
+   * - R24
+     - An estimate of 5.5 ns for the two-stage decision assumed a gm/Id of
+       25 /V and left the loads out of the node capacitances. The study
+       measured 13.8 /V at ss 85 C, and loads for G1 = 6 add about 15 fF to
+       PO. Each stage's time constant is then 6 to 11 ns, and the decision
+       takes 10 to 19 ns.
+     - serious
+     - Budgets take gm/Id as measured and count every device capacitance.
+       The 10 to 19 ns estimate is stated together with the levers that can
+       shorten it, which are wider input pairs, small loads, the wiring
+       budget and gated tails. If no point closes, decision_time stays unmet
+       after three recorded attempts.
+     - The t8 test in tests/test_two_stage.py, which compares the decision
+       bench on the budget deck at ss 85 C with the cascade form from the
+       operating point.
+   * - R25
+     - With two tails, halving only one of them barely moves the cascade's
+       8 mV time. It comes to about 9.5 to 9.6 ns against 8 ns in the
+       design, so the halved_tail fault would pass.
+     - serious
+     - The fault halves every tail unit on VBP in both views, and the study
+       states before layout by how much the fault is expected to be caught.
+     - The halved-tail margin stated in doc/comparator_study.rst from
+       ``python3 -m vitos.bench.study --two-stage``. The halved_tail fault
+       on the extracted two-stage netlist at ss belongs to the next issue.
+   * - R26
+     - A2's row, the straps of two more capacitors and a larger latch, added
+       to the 297 um2 of the one-stage floorplan, come to an estimated 350
+       to 450 um2 against the specification's 300 um2.
+     - serious
+     - The study budgets area row by row from the one-stage floorplan
+       before the sizes are fixed, and states which row gives way if the
+       sum exceeds 300 um2. The capacitors stay over the devices.
+     - The study's area estimate per row in doc/comparator_study.rst. The
+       area row in the sign-off of the two-stage layout belongs to the next
+       issue.
+   * - R27
+     - A schematic probe of an early two-stage circuit had A1 with output
+       offset storage, A2 with input offset storage on a new NMOS bias, the
+       one-stage latch, and tails always on at 3.4 to 3.5 uA. Lumped wiring
+       of 12 fF plus 3.7 fF sat on each A1 output and 8 fF plus 2 fF on each
+       A2 output. It decided in 20.2 ns at ss 85 C (t8 17.6 ns) and 17.4 ns
+       at tt, reached a gain of only 2.2 to 2.8 at 8 ns, and had an offset
+       sigma of 10.8 mV over 12 samples at tt. Even with unlimited gains the
+       two integrating stages take about 12.5 ns to reach 8 mV, which puts a
+       floor of about 15 ns under the decision time once the latch is added.
+     - serious
+     - A row line (BIAS_EN) gates the tails, so that about three times the
+       current flows while the comparator works and the average over the
+       cycle stays under 4 uA. A2 stores its offset at its output (R22), the
+       wiring budget per node is tighter, and every budget uses the gain
+       reached at ts (R23).
+     - Attempt (1) against attempt (2) in doc/comparator_study.rst, from
+       ``python3 -m vitos.bench.study --two-stage`` on the budget deck at
+       ss_1v62_85C.
+   * - R28
+     - Gated tails leave a saturating cycle's memory on the stage outputs.
+       With the tails off, PO, NO, P2 and N2 float on their loads, and a
+       cycle that saturated the stages keeps its output split through the
+       whole idle frame. The recovery bench's second search then ended at
+       the edge of its 1 mV window at all three corners.
+     - serious
+     - An NMOS switch across PO and NO (E1) and one across P2 and N2 (E2),
+       both on BIAS_EN_B, hold each stage's outputs together while the tails
+       are off. The shift is now 0.016 mV at every corner.
+     - ``python3 -m vitos.bench.study --two-stage --other-rows``
+       (doc/comparator_two_stage_rows.rst), and the same with
+       ``Sizes(equalizer=None)`` for the case without them.
+   * - R29
+     - S5 and S6 that never conduct are not caught at the nominal sample.
+       LP and LN keep what the first turn-on leaves on C3 and C4, and the
+       trip point moves from 0.35 to 1.37 mV, inside the 6 mV of
+       offset_every_sample. S3 and S4 held open put it at the 20 mV edge of
+       the search window, which the row catches.
+     - minor
+     - None yet. The planted storage fault opens S3, which is caught. A
+       fault on S5 and S6 would need a check of LP - LN against VCML at the
+       end of storage, which the next issue can add with the layout.
+     - ``test_storage_held_open_passes_every_sample_limit`` in
+       tests/test_two_stage.py, whose S5 and S6 case is a listed miss.

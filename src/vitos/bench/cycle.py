@@ -6,12 +6,18 @@ from pathlib import Path
 TABLE = Path(__file__).parent / "comparator.toml"
 HIGH = "{vdd}"
 
-# levels at t = 0: the first row cycle starts in its reset state
-START = {"latch": 0, "clamp": 1, "az": 1, "selref": 0}
+# the one-stage block's clocks: level at t = 0, changes at the start of every cycle after
+# the first, and changes within a row cycle, each by the [cycle] entry that times it
+ONE_STAGE = {
+    "latch": {"first": 0, "row": [["start", 0], ["strobe", 1]]},
+    "clamp": {"first": 1, "every": [["start", 1]], "row": [["clamp_low", 0]]},
+    "az": {"first": 1, "every": [["start", 1]], "row": [["az_low", 0]]},
+    "selref": {"first": 0, "every": [["start", 0]], "row": [["compare", 1]]},
+}
 
 
-def table() -> dict:
-    return tomllib.loads(TABLE.read_text())
+def table(path: Path = TABLE) -> dict:
+    return tomllib.loads(path.read_text())
 
 
 def starts(kinds: list[str], cycle: dict) -> list[float]:
@@ -28,25 +34,23 @@ def starts(kinds: list[str], cycle: dict) -> list[float]:
     return out
 
 
-def transitions(kinds: list[str], cycle: dict, strobe: str) -> dict[str, list[tuple[str, int]]]:
+def transitions(kinds: list[str], cycle: dict, strobe: str,
+                plan: dict = ONE_STAGE) -> dict[str, list[tuple[str, int]]]:
     """Each clock's changes as (time in ns, new level). strobe is LATCH's rise within a row cycle."""
-    changes = {name: [] for name in START}
+    changes = {name: [] for name in plan}
     times = starts(kinds, cycle)
     for index, kind in enumerate(kinds):
         begin = times[index]
-        if index:
-            # every cycle begins in storage with SELREF low
-            changes["clamp"].append((f"{begin:g}", 1))
-            changes["az"].append((f"{begin:g}", 1))
-            changes["selref"].append((f"{begin:g}", 0))
-        if kind == "idle":
-            continue
-        if index:
-            changes["latch"].append((f"{begin:g}", 0))
-        changes["clamp"].append((f"{begin + cycle['clamp_low']:g}", 0))
-        changes["az"].append((f"{begin + cycle['az_low']:g}", 0))
-        changes["selref"].append((f"{begin + cycle['compare']:g}", 1))
-        changes["latch"].append((f"{begin:g} + {strobe}", 1))
+        for name, clock in plan.items():
+            edges = (clock.get("every", []) if index else []) + (clock["row"] if kind == "row" else [])
+            for key, bit in edges:
+                if key == "start":
+                    if index:
+                        changes[name].append((f"{begin:g}", bit))
+                elif key == "strobe":
+                    changes[name].append((f"{begin:g} + {strobe}", bit))
+                else:
+                    changes[name].append((f"{begin + cycle[key]:g}", bit))
     return changes
 
 
@@ -65,16 +69,17 @@ def level(bit: int, inverted: bool = False, high: str = HIGH) -> str:
     return high if bit != inverted else "0"
 
 
-def clocks(kinds: list[str], cycle: dict, strobe: str, latch_high: str = HIGH) -> dict[str, str]:
-    """PWL points of LATCH, CLAMP, AZ, SELREF and their complements."""
+def clocks(kinds: list[str], cycle: dict, strobe: str, latch_high: str = HIGH,
+           plan: dict = ONE_STAGE) -> dict[str, str]:
+    """PWL points of every clock and of its complement, LATCH having none."""
     out = {}
-    for name, changes in transitions(kinds, cycle, strobe).items():
+    for name, changes in transitions(kinds, cycle, strobe, plan).items():
         high = latch_high if name == "latch" else HIGH
         for suffix, inverted in (("", False), ("_b", True)):
             if name == "latch" and inverted:
                 continue
             points = [(time, level(bit, inverted, high)) for time, bit in changes]
-            out[name + suffix] = pwl(level(START[name], inverted, high), points, cycle["edge"])
+            out[name + suffix] = pwl(level(plan[name]["first"], inverted, high), points, cycle["edge"])
     return out
 
 

@@ -58,11 +58,27 @@ STEP = "0.2n"
 READ = 6                      # ns after the strobe; OUT settles within 1.6 ns at every corner
 
 
-def comparator(name: str, cell: str = BLOCK, **changes) -> dict:
+# the two blocks' tables, pins without OUT and OUT_B, and the nodes that the latch compares
+BLOCKS = {
+    "one_stage": {"table": cycle.TABLE, "plan": cycle.ONE_STAGE, "latch_inputs": ("x", "y"), "mirror": MIRROR,
+                  "pins": "VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH",
+                  "note": "X and Y start apart and away from VCML, and storage must bring them back"},
+    "two_stage": {"table": cycle.TABLE.with_name("two_stage.toml"), "latch_inputs": ("lp", "ln"),
+                  "mirror": "mirror_p_r1to4_w2p00_l1p00_cc",
+                  "pins": "VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ1 AZ1_B AZ2 AZ2_B SELREF SELREF_B "
+                          "BIAS_EN BIAS_EN_B LATCH",
+                  "note": "X, Y, LP and LN start apart and away from their storage levels, and storage must "
+                          "bring them back"},
+}
+
+
+def comparator(name: str, cell: str = BLOCK, block: str = "one_stage", **changes) -> dict:
     """The context of one comparator bench: levels, timing, and the PWL points of every source."""
-    table = cycle.table()
+    kind = BLOCKS[block]
+    table = cycle.table(kind["table"])
     for section, values in changes.items():
-        table[section] = table[section] | values
+        # an entry set to None drops it, such as an initial condition on a node the block lacks
+        table[section] = {key: value for key, value in (table[section] | values).items() if value is not None}
     timing, search = table["cycle"], table["search"]
     bench = COMPARATOR[name]
     kinds = bench["cycles"]
@@ -80,9 +96,14 @@ def comparator(name: str, cell: str = BLOCK, **changes) -> dict:
         "cycle": timing,
         "search": search,
         "initial": table["initial"],
-        "mirror": MIRROR,
-        "mirror_netlist": f"build/cells/{MIRROR}/{MIRROR}.spice",
-        "clocks": cycle.clocks(kinds, timing, "tstrobe", "{vdd * latch_on}"),
+        "mirror": kind["mirror"],
+        "mirror_netlist": f"build/cells/{kind['mirror']}/{kind['mirror']}.spice",
+        "clocks": cycle.clocks(kinds, timing, "tstrobe", "{vdd * latch_on}", kind.get("plan") or table["clocks"]),
+        "pins": " ".join({"VDD": "vdd", "VSS": "0"}.get(pin, pin.lower()) for pin in kind["pins"].split()),
+        "storage_note": kind["note"],
+        "table_name": kind["table"].name,
+        "latch_inputs": kind["latch_inputs"],
+        "difference": " - ".join(node.upper() for node in kind["latch_inputs"]),
         "step": STEP,
         "measured": measured,
         "compare": measured + timing["compare"],

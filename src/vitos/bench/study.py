@@ -338,8 +338,47 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--tradeoff", action="store_true", help="decision time and supply against the tail current")
     parser.add_argument("--step-check", action="store_true", help="the offset deck at a quarter of its time step")
     parser.add_argument("--local-gain", action="store_true", help="each sample's effective gain at ts, at tt")
+    parser.add_argument("--two-stage", action="store_true",
+                        help="the two-stage study on the wiring budget deck: three attempts at three corners, then "
+                             "the chosen one's operating points, storage, switches and offset terms")
+    parser.add_argument("--skew-check", action="store_true",
+                        help="with --two-stage, the chosen attempt's nominal trip point with the budget's extra "
+                             "0.1 fF on either side of each pair, and without wiring")
+    parser.add_argument("--latch-check", action="store_true",
+                        help="with --two-stage, the latch alone at two levels of VCML and two sizes")
+    parser.add_argument("--other-rows", action="store_true",
+                        help="with --two-stage, function and recovery of the chosen attempt at the three corners")
+    parser.add_argument("--samples", type=int, default=40, help="mismatch samples in --two-stage (default 40)")
+    parser.add_argument("--attempt", type=int, action="append", choices=[1, 2, 3],
+                        help="only these attempts in --two-stage (default all)")
+    parser.add_argument("--ibias", help="with --two-stage, the chosen attempt at this tail current of A1 while "
+                        "BIAS_EN is high, 1u to 16u in whole units of 1 uA; A2's tail is three quarters of it, "
+                        "at least one unit (default 8u, so 8 and 6 uA)")
+    parser.add_argument("--cos", help="with --two-stage, the chosen attempt with C1 to C4 each of this value, "
+                        "20f to 50f in whole fF (default 40f)")
     args = parser.parse_args(argv)
-    if args.tradeoff:
+    if args.samples < 2:
+        parser.error("--samples must be 2 or more")
+    if args.two_stage:
+        from . import two_stage_study
+        from ..blocks import two_stage
+        from ..cells import cappair
+        from ..cells.common import CellError
+        try:
+            ibias = two_stage.current(args.ibias) if args.ibias else None
+            cos = cappair.value(args.cos) if args.cos else None
+            two_stage_study.choose(ibias, cos)
+        except CellError as error:
+            parser.error(str(error))
+        if args.skew_check:
+            text = two_stage_study.skew_check(args.workers)
+        elif args.latch_check:
+            text = two_stage_study.latch_check(args.workers, args.samples)
+        elif args.other_rows:
+            text = two_stage_study.other_rows(args.workers)
+        else:
+            text = two_stage_study.report(args.workers, args.samples, args.attempt)
+    elif args.tradeoff:
         text = tradeoff(args.workers)
     elif args.step_check:
         text = step_check(args.workers)

@@ -12,30 +12,31 @@ Vin in 0 pwl({{ signal }})
 Vcol col 0 {vdd}
 Iref vbp 0 {{ levels.unit_current }}
 Xbias vbp 0 col col 0 {{ mirror }}
+{% if levels.column_cap is defined %}
+Ccol vbp 0 {{ levels.column_cap }}
+{% endif %}
 
 * row clocks
-Vlatch latch 0 pwl({{ clocks.latch }})
-Vclamp clamp 0 pwl({{ clocks.clamp }})
-Vclamp_b clamp_b 0 pwl({{ clocks.clamp_b }})
-Vaz az 0 pwl({{ clocks.az }})
-Vaz_b az_b 0 pwl({{ clocks.az_b }})
-Vselref selref 0 pwl({{ clocks.selref }})
-Vselref_b selref_b 0 pwl({{ clocks.selref_b }})
+{% for clock, points in clocks.items() %}
+V{{ clock }} {{ clock }} 0 pwl({{ points }})
+{% endfor %}
 
-Xdut vdd 0 in vref1 vref2 vcml vbp clamp clamp_b az az_b selref selref_b latch out out_b {{ cell }}
+Xdut {{ pins }} out out_b {{ cell }}
 Cout out 0 {{ levels.out_load }}
 Cout_b out_b 0 {{ levels.out_load }}
 {% if copy %}
 
 * a second comparator {{ copy.mv }} mV further past the threshold, on the same clocks
 Vref2_sig vref2_sig 0 pwl({{ copy.vref2 }})
-Xsig vdd 0 in vref1 vref2_sig vcml vbp clamp clamp_b az az_b selref selref_b latch out_sig out_b_sig {{ cell }}
+Xsig {{ pins | replace(" vref2 ", " vref2_sig ") }} out_sig out_b_sig {{ cell }}
 Cout_sig out_sig 0 {{ levels.out_load }}
 Cout_b_sig out_b_sig 0 {{ levels.out_load }}
 {% endif %}
 
-* X and Y start apart and away from VCML, and storage must bring them back
-.ic v(xdut.x)={ {{- initial.x -}} } v(xdut.y)={ {{- initial.y -}} }
+* {{ storage_note }}
+.ic{% for node, value in initial.items() %} v(xdut.{{ node }})={ {{- value -}} }{% endfor %}
+
 {% if copy %}
-.ic v(xsig.x)={ {{- initial.x -}} } v(xsig.y)={ {{- initial.y -}} }
+.ic{% for node, value in initial.items() %} v(xsig.{{ node }})={ {{- value -}} }{% endfor %}
+
 {% endif %}

@@ -2,7 +2,7 @@
 
 vitos is a Python 3.11 library of SKY130 layout primitives (diffpair, mirror, cappair, switch, guardring) and the block built from them, `oos_comparator`, the clocked offset-cancelled discriminator of a binary pixel. Every cell is Python that writes Magic Tcl calling the PDK's own device generators, and the same Python writes the cell's SPICE netlist apart from the layout code. Benches are Jinja2 templates that render plain ngspice decks.
 
-The comparator exists as a schematic built from the primitives' subcircuits, with its benches on the schematic. Its layout comes next. The design study, with the figures of every bench at three corners and the two offset rows that the schematic still misses, is in `doc/comparator_study.rst`.
+The signed-off comparator is a one-stage design with its schematic, layout and benches on the extracted netlist, and it misses its decision-time and offset rows. Its two-stage successor, with two low-gain stages and gated tails ahead of the latch, is sized on the schematic with the wiring budget added. `doc/comparator_study.rst` gives that study, its three attempts and the chosen point, and the next step lays the two-stage block out.
 
 ## Set-up
 
@@ -61,7 +61,13 @@ Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is wr
 
 writes `build/blocks/oos_comparator/` with the schematic (`oos_comparator.spice`, the primitives' subcircuits and the comparator's own) and the layout (`.tcl`, `.mag` and `.gds`), with pins VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH OUT OUT_B. `--ibias` is the tail current, 1u to 4u in steps of 0.5u, one tail unit for each 0.5 uA that the column feeds into its own reference unit. `--cos` is each storage capacitor, 20f to 30f in whole fF. The defaults, 3.0 uA and 25 fF, are the values the design study chose. Other values write a variant such as `oos_comparator_i1p0u_c25f`. A refused value stops with a one-line message and exit status 2 and writes nothing. `make block` builds the signed-off block and the four variants at 1 uA and 4 uA with 20 fF and 30 fF, which the sign-off checks for DRC, LVS and extraction. `doc/comparator_layout.rst` describes the floorplan and its parasitics; `python3 -m vitos.bench.parasitics` prints the wiring on X, Y, CN, PO and NO from the last sign-off's extracted netlist.
 
-The benches (offset, supply, decision, function, recovery) are rendered into `benches/` by `make benches` from `src/vitos/bench/templates` and the cycle table `src/vitos/bench/comparator.toml`. `doc/benches.rst` describes them. `python3 -m vitos.bench.study` prints the study's tables of operating points, gain and switches at the corners and crossings; `--tradeoff` and `--step-check` print the other two tables in `doc/`.
+The benches (offset, supply, decision, function, recovery) are rendered into `benches/` by `make benches` from `src/vitos/bench/templates` and the cycle table `src/vitos/bench/comparator.toml`. `doc/benches.rst` describes them. `python3 -m vitos.bench.study` prints the one-stage study's tables of operating points, gain and switches at the corners and crossings; `--tradeoff`, `--step-check` and `--local-gain` print its other tables in `doc/`.
+
+## Two-stage study
+
+    python3 -m vitos.bench.study --two-stage [--ibias 8u] [--cos 40f] [--samples 40]
+
+writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs three design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`. `--skew-check`, `--latch-check` and `--other-rows` print the three smaller tables that `doc/comparator_study.rst` includes. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study takes about 18 minutes on 8 cores. Nothing in `signoff/` judges the two-stage design yet.
 
 | row | extracted, worst corner | limit |
 |---|---|---|
