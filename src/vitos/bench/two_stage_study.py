@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from ..blocks import two_stage, two_stage_area
 from ..cells import mirror, switch
 from . import render
-from .figures import FigureError, parse
+from .figures import FigureError
 from .study import CONDITIONS, run, table_rst
 
 COMMAND = "python3 -m vitos.bench.study --two-stage"

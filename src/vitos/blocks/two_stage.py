@@ -3,9 +3,9 @@
 import dataclasses
 import re
 
-from ..cells import cappair, diffpair, switch
+from ..cells import cappair, switch
 from ..cells.common import CellError, check_range
-from .oos_comparator import NFET, PFET
+from .oos_comparator import NFET, PFET, kit_row, pair
 from .oos_layout import cap_side
 
 NAME = "oos_comparator"
@@ -82,15 +82,6 @@ def name(ibias: float, cos: int, default: tuple[float, int]) -> str:
     if (ibias, cos) == default:
         return NAME
     return f"{NAME}_i{ibias:.1f}u_c{cos}f".replace(".", "p")
-
-
-def pair(size: tuple, kind: str):
-    w, l, fingers = size
-    return diffpair.build(w, l, fingers, "ABAB" if fingers == 2 else "ABBA", 1, kind)
-
-
-def kit_row(prefix: str, count: int, nets: str, model: str, w: float, l: float) -> list[str]:
-    return [f"X{prefix}{index + 1} {nets} {model} w={w} l={l}" for index in range(count)]
 
 
 def wiring(skew: str = "A", stages: int = 2) -> list[str]:
