@@ -96,18 +96,19 @@ It prints one line for each finding with its place in the cell's own um, and exi
 
 ## CI
 
-`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic and layout, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at 0f81581, with `shared/` beside it, an empty HOME and two cores (`taskset -c 2,3` on an 8-core machine):
+`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic and layout, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at 00521ef, with `shared/` beside it, an empty HOME and two cores (`taskset -c 4,5` on an 8-core machine, while a second run used two other cores):
 
 | step | time |
 |---|---|
-| install | 9 s |
-| build (50 cells, the comparator and four variants) | 11 s |
+| install | 12 s |
+| build (50 cells, the comparator and four variants) | 14 s |
 | layout check | under 1 s |
-| tests (228 passed, 2 listed misses) | 2 min 52 s |
-| primitives sign-off with its three faults | 1 min 11 s |
-| comparator sign-off: drawn checks | under 10 s |
-| comparator sign-off: spec on the extracted netlist | 14 min 37 s |
-| comparator sign-off: its four faults | 25 min 0 s |
-| all | 44 min 1 s |
+| tests (296 passed, 5 listed misses) | 7 min 24 s |
+| primitives sign-off with its three faults | 1 min 15 s |
+| comparator sign-off: drawn checks | under 15 s |
+| comparator sign-off: spec on the extracted netlist | 15 min 29 s |
+| comparator sign-off: its four faults | 26 min 22 s |
+| all | 50 min 57 s |
 
+The two-stage tests (`tests/test_two_stage.py`) take about 4.5 minutes of the test step, most of it the offset bench and the latch alone on 12 seeds.
 The opened-storage fault repeats the 120 offset samples, which is most of the faults' time.
