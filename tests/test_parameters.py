@@ -159,3 +159,14 @@ def test_drawing_choices_keep_the_rules():
     well = max(rules.NWELL_OVER_NTAP, (rules.NWELL_WIDTH - rules.TAP_WIDTH) / 2)
     assert guardring.SPACING - well >= rules.NDIFF_TO_NWELL
     assert abs(STEP / 2 / rules.GRID - round(STEP / 2 / rules.GRID)) < 1e-9
+
+
+@pytest.mark.parametrize("block, says", [
+    ("oos_comparator", "signoff run signoff/oos_comparator.toml"),
+    ("nokit", "no sign-off configuration signoff/nokit.toml"),
+])
+def test_signoff_names_the_installed_command_and_exits_2(monkeypatch, capsys, block, says):
+    monkeypatch.chdir(SOURCE.parent)
+    assert cli.main(["signoff", block]) == 2
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("vitos: ") and says in message

@@ -24,6 +24,9 @@ def parser() -> argparse.ArgumentParser:
                             help=f"each storage capacitor, {oos_comparator.COS[0]}f to {oos_comparator.COS[1]}f "
                                  "in whole fF")
 
+    judge = commands.add_parser("signoff", help="name the installed command that signs a block off")
+    judge.add_argument("block", help="a block with a configuration under signoff/, such as oos_comparator")
+
     cell = commands.add_parser("cell", help="generate a primitive cell")
     kinds = cell.add_subparsers(dest="cell", required=True)
     width = f"device width in um, {WIDTH[0]:g} to {WIDTH[1]:g} in steps of 0.01"
@@ -71,6 +74,8 @@ def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     if args.command == "block":
         return write_block(args)
+    if args.command == "signoff":
+        return name_signoff(args.block)
     build = Path(args.build or "build/cells")
     try:
         if args.cell == "switch":
@@ -101,6 +106,18 @@ def write_block(args) -> int:
         return 2
     print(folder)
     return 0
+
+
+def name_signoff(block: str) -> int:
+    """vitos never runs the sign-off itself: it points at the installed command, and fails."""
+    config = f"signoff/{block}.toml"
+    if not Path(config).is_file():
+        print(f"vitos: no sign-off configuration {config} in this folder", file=sys.stderr)
+        return 2
+    target = " (or make signoff-comparator)" if block == oos_comparator.NAME else ""
+    print(f"vitos: sign-off is the installed signoff command, which vitos does not wrap; "
+          f"run `signoff run {config}`{target} from the project's root", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":
