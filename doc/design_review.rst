@@ -427,10 +427,16 @@ Findings
      - serious
      - The study budgets area row by row from the one-stage floorplan
        before the sizes are fixed, and states which row gives way if the
-       sum exceeds 300 um2. The capacitors stay over the devices.
-     - The study's area estimate per row in doc/comparator_study.rst. The
-       area row in the sign-off of the two-stage layout belongs to the next
-       issue.
+       sum exceeds 300 um2. The capacitors stay over the devices. The
+       estimate came to 660 um2, and the least area of the row style, with
+       every row narrowed to the mirrored latch rows, is 550 um2 at the
+       chosen sizes and 431 um2 with the A1 and latch pairs halved
+       (attempt 4). The area row gives, and attempt 2 is kept.
+     - The study's area estimate per row and ``two_stage_area.least`` in
+       doc/comparator_study.rst, with the bound checked against the
+       one-stage layout (291.6 against 297.2 um2) in
+       tests/test_two_stage_area.py. The area row in the sign-off of the
+       two-stage layout is not run yet.
    * - R27
      - A schematic probe of an early two-stage circuit had A1 with output
        offset storage, A2 with input offset storage on a new NMOS bias, the
@@ -473,5 +479,5 @@ Findings
      - None yet. The planted storage fault opens S3, which is caught. A
        fault on S5 and S6 would need a check of LP - LN against VCML at the
        end of storage, which the next issue can add with the layout.
-     - ``test_storage_held_open_passes_every_sample_limit`` in
+     - ``test_storage_held_open_exceeds_every_sample_limit`` in
        tests/test_two_stage.py, whose S5 and S6 case is a listed miss.

@@ -22,6 +22,7 @@ KIT = "sky130_fd_pr__"
 VDD = 1.8
 
 CYCLE = cycle.table()["cycle"]
+PLAN = cycle.table()["clocks"]
 STROBE = CYCLE["compare"] + CYCLE["strobe_delay"]
 
 
@@ -241,7 +242,7 @@ def edges(line: list[tuple[float, float]]) -> list[tuple[float, float, int]]:
 
 def clock_points(kinds: list[str]) -> dict[str, list[tuple[float, float]]]:
     return {name: points(pwl, vdd=VDD, tstrobe=STROBE)
-            for name, pwl in cycle.clocks(kinds, CYCLE, "tstrobe").items()}
+            for name, pwl in cycle.clocks(kinds, CYCLE, "tstrobe", cycle.HIGH, PLAN).items()}
 
 
 def test_starts_follow_the_period_and_idle_frame():
@@ -306,7 +307,7 @@ def test_wrong_kind_and_value_count_are_refused():
     with pytest.raises(ValueError):
         cycle.starts(["row", "rest"], CYCLE)
     with pytest.raises(ValueError):
-        cycle.clocks(["rest"], CYCLE, "tstrobe")
+        cycle.clocks(["rest"], CYCLE, "tstrobe", cycle.HIGH, PLAN)
     with pytest.raises(ValueError):
         cycle.per_cycle("0", ["0.1", "0.2"], ["row", "idle", "row", "row"], CYCLE, "100")
 

@@ -362,6 +362,18 @@ def test_storage_switches_appear_once():
             assert CELL[1].count(old) == 1, old
 
 
+def held_open(runs, switches: str) -> float:
+    """Trip point with a storage pair that never conducts; the initial conditions put 200 mV
+    across the nodes that it should reset."""
+    name, spice = CELL
+    for old, new in OPENED[switches]:
+        assert spice.count(old) == 1
+        spice = spice.replace(old, new)
+    stuck = runs.offset(switches, (name, spice)).result()["offset_mv"]
+    print(f"\noffset {stuck:.3f} mV with {switches} open")
+    return stuck
+
+
 @pytest.mark.parametrize("switches", [
     "S3 S4",
     pytest.param("S5 S6", marks=pytest.mark.xfail(
@@ -369,14 +381,7 @@ def test_storage_switches_appear_once():
                             "first turn-on of the tails leaves there")),
 ])
 def test_offset_at_window_edge_with_storage_held_open(runs, switches):
-    """The initial conditions put 200 mV across the nodes that the open pair should reset."""
-    name, spice = CELL
-    for old, new in OPENED[switches]:
-        assert spice.count(old) == 1
-        spice = spice.replace(old, new)
-    stuck = runs.offset(switches, (name, spice)).result()["offset_mv"]
-    print(f"\noffset {stuck:.3f} mV with {switches} open")
-    assert abs(stuck) == WINDOW_MV
+    assert abs(held_open(runs, switches)) == WINDOW_MV
 
 
 @pytest.mark.parametrize("switches", [
@@ -385,13 +390,8 @@ def test_offset_at_window_edge_with_storage_held_open(runs, switches):
         strict=True, reason="trip point 1.37 mV (0.35 mV intact), inside the 6 mV of offset_every_sample: "
                             "LP and LN keep what the first turn-on of the tails leaves on C3 and C4")),
 ])
-def test_storage_held_open_passes_every_sample_limit(runs, switches):
-    """The nominal sample alone already lies beyond offset_every_sample's 6 mV."""
-    name, spice = CELL
-    for old, new in OPENED[switches]:
-        spice = spice.replace(old, new)
-    stuck = runs.offset(switches, (name, spice)).result()["offset_mv"]
-    assert abs(stuck) > 6.0
+def test_storage_held_open_exceeds_every_sample_limit(runs, switches):
+    assert abs(held_open(runs, switches)) > 6.0
 
 
 def test_offset_of_the_intact_block_is_small(runs):

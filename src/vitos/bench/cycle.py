@@ -6,16 +6,6 @@ from pathlib import Path
 TABLE = Path(__file__).parent / "comparator.toml"
 HIGH = "{vdd}"
 
-# the one-stage block's clocks: level at t = 0, changes at the start of every cycle after
-# the first, and changes within a row cycle, each by the [cycle] entry that times it
-ONE_STAGE = {
-    "latch": {"first": 0, "row": [["start", 0], ["strobe", 1]]},
-    "clamp": {"first": 1, "every": [["start", 1]], "row": [["clamp_low", 0]]},
-    "az": {"first": 1, "every": [["start", 1]], "row": [["az_low", 0]]},
-    "selref": {"first": 0, "every": [["start", 0]], "row": [["compare", 1]]},
-}
-
-
 def table(path: Path = TABLE) -> dict:
     return tomllib.loads(path.read_text())
 
@@ -35,7 +25,7 @@ def starts(kinds: list[str], cycle: dict) -> list[float]:
 
 
 def transitions(kinds: list[str], cycle: dict, strobe: str,
-                plan: dict = ONE_STAGE) -> dict[str, list[tuple[str, int]]]:
+                plan: dict) -> dict[str, list[tuple[str, int]]]:
     """Each clock's changes as (time in ns, new level). strobe is LATCH's rise within a row cycle."""
     changes = {name: [] for name in plan}
     times = starts(kinds, cycle)
@@ -69,8 +59,8 @@ def level(bit: int, inverted: bool = False, high: str = HIGH) -> str:
     return high if bit != inverted else "0"
 
 
-def clocks(kinds: list[str], cycle: dict, strobe: str, latch_high: str = HIGH,
-           plan: dict = ONE_STAGE) -> dict[str, str]:
+def clocks(kinds: list[str], cycle: dict, strobe: str, latch_high: str,
+           plan: dict) -> dict[str, str]:
     """PWL points of every clock and of its complement, LATCH having none."""
     out = {}
     for name, changes in transitions(kinds, cycle, strobe, plan).items():

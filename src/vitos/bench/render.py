@@ -5,6 +5,8 @@ from pathlib import Path
 
 import jinja2
 
+from ..blocks import oos_comparator, two_stage
+from ..cells.common import number
 from . import cycle
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -53,20 +55,28 @@ COMPARATOR = {
     "recovery": {"cycles": ["row", "idle", "row"], "saturation_mv": 200, "shift_window_mv": 1, "shift_steps": 6},
 }
 BLOCK = "oos_comparator"
-MIRROR = "mirror_p_r1to4_w1p00_l1p00_cc"
 STEP = "0.2n"
 READ = 6                      # ns after the strobe; OUT settles within 1.6 ns at every corner
 
 
+def pins(ports: str) -> str:
+    return " ".join(port for port in ports.split() if port not in ("OUT", "OUT_B"))
+
+
+def column_mirror(unit: tuple) -> str:
+    """The column's 1:4 reference of tail units, as vitos cell mirror names it."""
+    return f"mirror_p_r1to4_w{number(unit[0])}_l{number(unit[1])}_cc"
+
+
+MIRROR = column_mirror(oos_comparator.TAIL_UNIT)
+
 # the two blocks' tables, pins without OUT and OUT_B, and the nodes that the latch compares
 BLOCKS = {
-    "one_stage": {"table": cycle.TABLE, "plan": cycle.ONE_STAGE, "latch_inputs": ("x", "y"), "mirror": MIRROR,
-                  "pins": "VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH",
+    "one_stage": {"table": cycle.TABLE, "latch_inputs": ("x", "y"), "mirror": MIRROR,
+                  "pins": pins(oos_comparator.PORTS),
                   "note": "X and Y start apart and away from VCML, and storage must bring them back"},
     "two_stage": {"table": cycle.TABLE.with_name("two_stage.toml"), "latch_inputs": ("lp", "ln"),
-                  "mirror": "mirror_p_r1to4_w2p00_l1p00_cc",
-                  "pins": "VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ1 AZ1_B AZ2 AZ2_B SELREF SELREF_B "
-                          "BIAS_EN BIAS_EN_B LATCH",
+                  "mirror": column_mirror(two_stage.TAIL_UNIT), "pins": pins(two_stage.PORTS),
                   "note": "X, Y, LP and LN start apart and away from their storage levels, and storage must "
                           "bring them back"},
 }
@@ -98,7 +108,7 @@ def comparator(name: str, cell: str = BLOCK, block: str = "one_stage", **changes
         "initial": table["initial"],
         "mirror": kind["mirror"],
         "mirror_netlist": f"build/cells/{kind['mirror']}/{kind['mirror']}.spice",
-        "clocks": cycle.clocks(kinds, timing, "tstrobe", "{vdd * latch_on}", kind.get("plan") or table["clocks"]),
+        "clocks": cycle.clocks(kinds, timing, "tstrobe", "{vdd * latch_on}", table["clocks"]),
         "pins": " ".join({"VDD": "vdd", "VSS": "0"}.get(pin, pin.lower()) for pin in kind["pins"].split()),
         "storage_note": kind["note"],
         "table_name": kind["table"].name,
