@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from vitos import cli
+from vitos.blocks import preamp
 from vitos.cells import diffpair, guardring, mirror, row, rules, switch, tcl
 from vitos.cells.common import STEP, WIDTH, CellError, CellOutput, write_cell
 
@@ -49,6 +50,10 @@ SOURCE = Path(__file__).resolve().parents[1] / "src"
     ["cell", "guardring", "--around", "no_such_cell"],
     ["cell", "guardring", "--around", "no_such_cell", "--type", "x"],
     ["cell", "guardring", "--around", "guardring_p_diffpair_n_w1p00_l0p50_f4_abba_d1"],
+    ["cell", "preamp", "--ibias", "0.5u"],
+    ["cell", "preamp", "--ibias", "17u"],
+    ["cell", "preamp", "--ibias", "3.5u"],
+    ["cell", "preamp", "--ibias", "8mA"],
 ])
 def test_bad_parameters_exit_2_and_write_nothing(tmp_path, capsys, argv):
     build = tmp_path / "cells"
@@ -56,6 +61,17 @@ def test_bad_parameters_exit_2_and_write_nothing(tmp_path, capsys, argv):
     message = capsys.readouterr().err.strip()
     assert message.startswith("vitos: ") and "\n" not in message
     assert not build.exists() or not any(build.iterdir())
+
+
+def test_n_ring_around_both_device_types_is_refused(tmp_path, capsys):
+    folder = tmp_path / "preamp"
+    folder.mkdir()
+    (folder / "preamp.mag").write_text("magic\n")
+    (folder / "preamp.spice").write_text(preamp.build().spice)
+    assert cli.main(["--build", str(tmp_path), "cell", "guardring", "--around", "preamp", "--type", "n"]) == 2
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("vitos: ") and "\n" not in message and "p ring" in message
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["preamp"]
 
 
 def test_sizes_at_the_limits_are_accepted():
@@ -139,6 +155,7 @@ def test_failing_magic_run_keeps_its_log(tmp_path, magic):
     ("diffpair", ["0.42 to 10", "0.15 to 4", "2 to 16", "0 to 2"]),
     ("mirror", ["0.42 to 10", "0.15 to 4", "at most 16 units"]),
     ("cappair", ["20f to 400f"]),
+    ("preamp", ["1u to 16u"]),
 ])
 def test_help_states_the_ranges(capsys, cell, ranges):
     with pytest.raises(SystemExit):

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks import oos_comparator
+from .blocks import oos_comparator, preamp, two_stage
 from .cells import cappair, diffpair, guardring, mirror, switch
 from .cells.common import LENGTH, WIDTH, CellError, write_cell
 
@@ -63,7 +63,12 @@ def parser() -> argparse.ArgumentParser:
     cp.add_argument("--centroid", action="store_true", help="columns ABBA instead of AABB")
     cp.add_argument("--shield", action="store_true", help="metal5 plane over both, port VSS")
 
-    gr = kinds.add_parser("guardring", help="closed tap ring around a generated switch or pair")
+    pa = kinds.add_parser("preamp", help="first stage of the two-stage comparator: tail, bias gate, pair and loads")
+    pa.add_argument("--ibias", default=f"{two_stage.DEFAULT[0]:g}u",
+                    help=f"tail current, {two_stage.IBIAS[0]:g}u to {two_stage.IBIAS[1]:g}u "
+                         f"in steps of {two_stage.UNIT_CURRENT:g}u")
+
+    gr = kinds.add_parser("guardring", help="closed tap ring around a generated switch, pair or preamp")
     gr.add_argument("--around", required=True, help="name of a cell under the build folder")
     gr.add_argument("--type", dest="kind", default="p",
                     help="p (p+ taps) or n (n+ taps in n-well)")
@@ -86,6 +91,8 @@ def main(argv: list[str] | None = None) -> int:
             out = cappair.build(args.c, args.centroid, args.shield)
         elif args.cell == "mirror":
             out = mirror.build(args.ratio, args.w, args.l, args.centroid, args.kind)
+        elif args.cell == "preamp":
+            out = preamp.build(args.ibias)
         else:
             out = guardring.build(args.around, args.kind, build)
         folder = write_cell(out, build)

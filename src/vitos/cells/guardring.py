@@ -101,16 +101,24 @@ def build(around: str, kind: str, cells: Path) -> CellOutput:
         if line.lower().startswith(".subckt"):
             ports = " ".join(line.split()[2:])
     found = {device for device in ("n", "p") if f"{device}fet" in spice}
-    if len(found) != 1 or "B" not in ports.split():
-        raise CellError(f"'{around}' is not a one-type primitive with a bulk port B")
+    mixed = found == {"n", "p"} and {"VDD", "VSS"} <= set(ports.split())
+    if mixed and kind == "n":
+        raise CellError(f"'{around}' holds both device types, so only a p ring (on VSS) can go around it")
+    if not mixed and (len(found) != 1 or "B" not in ports.split()):
+        raise CellError(f"'{around}' is neither a one-type primitive with a bulk port B "
+                        "nor a cell of both types with ports VDD and VSS")
 
     # A ring of the bulk's own type sits on that bulk (substrate or well) and
-    # takes the cell's port B; otherwise it is a rail of its own.
-    on_bulk = found != {kind}
-    rail = "B" if on_bulk else LAYERS[kind]["rail"]
+    # takes the cell's port B; otherwise it is a rail of its own. Around a cell of
+    # both types a p ring sits on the substrate, which is the cell's VSS.
+    on_bulk = mixed or found != {kind}
+    if mixed:
+        rail = "VSS"
+    else:
+        rail = "B" if on_bulk else LAYERS[kind]["rail"]
     name = f"guardring_{kind}_{around}"
     script = (f"path search [concat [path search] {child.parent.resolve()}]\n"
-              + tcl.HEADER + CHILD.format(top=name, child=around) + ring(kind, on_bulk)
+              + tcl.HEADER + CHILD.format(top=name, child=around) + ring(kind, on_bulk, rail)
               + tcl.FLATTEN.format(top=name) + copy_labels(child) + tcl.SAVE.format(top=name))
 
     netlist = "\n".join([
@@ -124,8 +132,9 @@ def build(around: str, kind: str, cells: Path) -> CellOutput:
     return CellOutput(name, script, netlist)
 
 
-def ring(kind: str, on_bulk: bool) -> str:
-    """Tcl for a closed ring around $bounds, labelled B when it sits on the guarded devices' bulk."""
+def ring(kind: str, on_bulk: bool, bulk: str = "B") -> str:
+    """Tcl for a closed ring around $bounds, labelled with the bulk's port when it sits on the guarded
+    devices' bulk."""
     layers = LAYERS[kind]
     width = rules.TAP_WIDTH
     well = ""
@@ -139,5 +148,5 @@ def ring(kind: str, on_bulk: bool) -> str:
         diff=layers["diff"], surround=rules.TAP_ENCLOSURE, contact=rules.LICON,
         contact_layer=layers["contact"], li_inset=rules.TAP_ENCLOSURE - rules.LI_END_ENCLOSURE,
         li_width=f"{rules.LI_PAD_LONG:.3f}", cut=rules.MCON / 2, pad=rules.MCON_PAD_LONG / 2,
-        rail="B" if on_bulk else layers["rail"],
+        rail=bulk if on_bulk else layers["rail"],
     )

@@ -1,0 +1,248 @@
+"""A1 of the two-stage comparator as a cell of its own: tail, bias gate, PMOS pair and NMOS loads."""
+
+from ..cells import switch
+from ..cells.common import CellError, CellOutput
+from . import draw, two_stage
+from .draw import Island
+from .oos_comparator import pair
+from .oos_layout import (LEAST, RAIL, RING_GAP, RING_GAP_Y, TAP_INNER, WELL_SPACING, Group, Row, channel_pins, extent,
+                         pins_now, pins_of, placed_row, ring_contacts, ring_pins_of, row_edges, row_width)
+
+NAME = "preamp"
+PORTS = "VDD VSS VBP BIAS_EN_B CN REF PO NO"
+INPUTS = ("CN", "REF")
+OUTPUTS = ("PO", "NO")
+PINS = ("VBP", "BIAS_EN_B", "CN", "REF", "PO", "NO")
+PROBES = ("TAIL1",)
+
+GAP = 0.3                     # between islands in a row
+RAIL_X = 0.1                  # a rail's centre from the ring edge under it
+WELL_MARGIN = 0.18            # n-well past its ring
+SHIELD_OVERHANG = 0.4         # the VSS track past the stretch where PO and NO run side by side
+
+
+def name(ibias: float) -> str:
+    if ibias == two_stage.DEFAULT[0]:
+        return NAME
+    return f"{NAME}_i{ibias:.1f}u".replace(".", "p")
+
+
+def parts(sizes: two_stage.Sizes) -> dict:
+    found = {"pair1": pair(sizes.pair1, "p"), "diode1": pair(sizes.diode1, "n"),
+             "bias": switch.build(sizes.bias_gate, False, "p")}
+    if sizes.cross1:
+        found["cross1"] = pair(sizes.cross1, "n")
+    return found
+
+
+def netlist(ibias: float, units: int, sizes: two_stage.Sizes) -> str:
+    found = parts(sizes)
+    cells = {key: part.name for key, part in found.items()}
+    lines = [f"* {name(ibias)}: A1 of the two-stage comparator, written by vitos.blocks.preamp "
+             f"(tail {units} units of {two_stage.UNIT_CURRENT:g} uA)"]
+    for spice in dict.fromkeys(part.spice for part in found.values()):
+        lines.append(spice.rstrip())
+    lines += [f".subckt {name(ibias)} {PORTS}"]
+    lines += two_stage.stage("1", "TAIL1", INPUTS, OUTPUTS, units, cells)
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def build(ibias: str | float = two_stage.DEFAULT[0], sizes: two_stage.Sizes = two_stage.Sizes()) -> CellOutput:
+    ibias = two_stage.current(ibias)
+    units = two_stage.split(ibias, sizes.ratio2)[0]
+    top = name(ibias)
+    return CellOutput(top, layout(units, sizes).tcl(top), netlist(ibias, units, sizes))
+
+
+# floorplan
+
+def pair_islands(size: tuple) -> list:
+    """Dummy, ABBA fingers and dummy, split where two neighbours have different drains."""
+    w, l, fingers = size
+    if fingers % 4:
+        raise CellError(f"the pair's layout takes ABBA fingers in fours, not {fingers}")
+    drains = {"A": OUTPUTS[1], "B": OUTPUTS[0]}
+    gates = {"A": INPUTS[0], "B": INPUTS[1], "D": "TAIL1"}
+    order = "D" + "ABBA" * (fingers // 4) + "D"
+    out, diffs, nets = [], ["TAIL1"], []
+    for finger in order:
+        drain = drains.get(finger, "TAIL1")
+        if diffs[-1] == drain:
+            diffs.append("TAIL1")
+        elif diffs[-1] == "TAIL1":
+            diffs.append(drain)
+        else:
+            out.append((diffs, nets))
+            diffs, nets = [drain, "TAIL1"], []
+        nets.append(gates[finger])
+    out.append((diffs, nets))
+    common = dict(kind="p", w=w, l=l, strap="TAIL1", tied=("TAIL1",), direct=True)
+    return [Island(**common, diffs=diffs, gates=nets) for diffs, nets in out]
+
+
+def load_islands(sizes: two_stage.Sizes) -> list:
+    """The cross-coupled pair outside the diodes, each pair with a dummy at both ends; PO on the left."""
+    high, low = OUTPUTS
+
+    def island(size, diffs, gates):
+        w, l, _ = size
+        return Island(kind="n", w=w, l=l, strap="VSS", tied=("VSS",), direct=True, diffs=diffs, gates=gates)
+
+    middle = [island(sizes.diode1, ["VSS", "VSS", high], ["VSS", high]),
+              island(sizes.diode1, [low, "VSS", "VSS"], [low, "VSS"])]
+    if not sizes.cross1:
+        return middle
+    return ([island(sizes.cross1, ["VSS", "VSS", high], ["VSS", low])] + middle
+            + [island(sizes.cross1, [low, "VSS", "VSS"], [high, "VSS"])])
+
+
+def tail_islands(units: int, sizes: two_stage.Sizes) -> list:
+    w, l = two_stage.TAIL_UNIT
+    tail = Island(kind="p", w=w, l=l, strap="VDD", direct=True,
+                  diffs=["VDD" if index % 2 == 0 else "TD1" for index in range(units + 1)], gates=["VBP"] * units)
+    gate = Island(kind="p", w=sizes.bias_gate, l=switch.LENGTH, diffs=["TD1", "TAIL1", "TD1"],
+                  gates=["BIAS_EN_B"] * 2)
+    return [tail, gate]
+
+
+def floorplan(units: int, sizes: two_stage.Sizes) -> tuple[list, float, float, float]:
+    """Both rows, the axis that the pair and the loads share, and the x of the VDD and VSS rails."""
+    ring_pad = RING_GAP + draw.TAP
+    after = lambda items: [(island, GAP) for island in items]
+    pair_items = after(pair_islands(sizes.pair1))
+    load_items = after(load_islands(sizes))
+    tail_items = after(tail_islands(units, sizes))
+
+    # the pair's ring and the tail's ring keep their wells WELL_SPACING apart
+    to_pair = ring_pad + 2 * WELL_MARGIN + WELL_SPACING + ring_pad
+    tail_left = WELL_MARGIN + ring_pad + row_width(tail_items) + to_pair + row_width(pair_items) / 2
+    loads_left = row_width(load_items) / 2 + ring_pad
+    axis = max(tail_left, loads_left)
+    pair = Group(pair_items, axis - row_width(pair_items) / 2, ("n", "TAIL1"), ring=True, well=True, pin="TAIL1")
+    tail = Group(tail_items, pair.x - to_pair - row_width(tail_items), ("n", "VDD"), ring=True, well=True,
+                 rail=True)
+    loads = Group(load_items, axis - row_width(load_items) / 2, ("p", "VSS"), ring=True, rail=True)
+    left = min(tail.x, loads.x) - ring_pad
+    right = max(loads.right(), pair.right() + WELL_MARGIN)
+    return [Row([tail, pair]), Row([loads], up=True)], axis, left + RAIL_X, right - RAIL_X
+
+
+# channels
+
+def shielded(pins, ends, shield_ends):
+    """Tracks with PO and NO two apart and VSS between them, either way up."""
+    spans = draw.spans_of(pins, ends)
+    low = max(spans[net][0] for net in OUTPUTS) - SHIELD_OVERHANG
+    ends = dict(ends, VSS=[low] + shield_ends)
+    first_error = None
+    for bottom, top in (OUTPUTS[::-1], OUTPUTS):
+        try:
+            return draw.plan(pins, ends, fixed={bottom: 0, "VSS": 1, top: 2}), ends
+        except draw.ChannelError as error:
+            first_error = first_error or error
+    raise first_error
+
+
+def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes()) -> draw.Drawing:
+    d = draw.Drawing()
+    rows, axis, vdd_x, vss_x = floorplan(units, sizes)
+    count = len(rows)
+    ghosts = [placed_row(row, None, 0.0, ghost=True) for row in rows]
+    pins = [channel_pins(rows, ghosts, index) + ring_pins_of(rows, index) for index in range(count + 1)]
+    ring_pins = ring_contacts(rows)
+
+    # PO and NO rise on metal3 from channel 1 to channel 2, mirror images about the axis, PO between
+    # the pair's PO drains right of the axis
+    drains = sorted(pin.x for pin in pins[1] if pin.net == OUTPUTS[0] and pin.below and pin.x > axis)
+    offset = (drains[0] + drains[1]) / 2 - axis
+    risers = {OUTPUTS[0]: axis + offset, OUTPUTS[1]: axis - offset}
+    ends = [{}, {net: [x] for net, x in risers.items()}, {net: [x] for net, x in risers.items()}]
+    plans = [draw.plan(pins[0])]
+    for index in (1, 2):
+        found, ends[index] = shielded(pins[index], ends[index], [vss_x])
+        plans.append(found)
+
+    # rows and channels from the bottom up
+    y = 0.0
+    track_y, placed, edges = [], [], []
+    for index, row in enumerate(rows):
+        upper = pins_of(sum(ghosts[index], []), gates=not row.up, below=False)
+        if index == 0:
+            below, y = draw.fit(plans[index], [], upper, 0.0, 0.0)
+        else:
+            lower = [pin for pin in pins_now(rows, placed, index, ring_pins, edges) if pin.below]
+            below, y = draw.fit(plans[index], lower, upper, y, LEAST[index])
+        groups = placed_row(row, d, y)
+        bottom, top, taps = row_edges(row, groups, y)
+        placed.append(groups)
+        edges.append((bottom, top, taps))
+        track_y.append(draw.wire(d, pins_now(rows, placed, index, ring_pins, edges), plans[index], below,
+                                 ends[index]))
+        y = top
+    lower = pins_now(rows, placed, count, ring_pins, edges)
+    base, _ = draw.fit(plans[count], lower, [], y, 0.0)
+    track_y.append(draw.wire(d, lower, plans[count], base, ends[count]))
+    top_edge = max(y, base + draw.height(plans[count]))
+
+    # rings, ties and wells
+    for row, groups, (_, _, taps) in zip(rows, placed, edges):
+        for group, items, box in zip(row.groups, groups, taps):
+            kind, net = group.tap
+            draw.ring(d, kind, extent(items), net, RING_GAP, RING_GAP_Y)
+            to_y = box[1] + TAP_INNER if not row.up else box[3] - TAP_INNER
+            for item in items:
+                island = item.island
+                if island.strap:
+                    # the strap's columns run straight on to the ring's near side
+                    if not row.up:
+                        strap, ring_y = item.top - draw.CONTACT_INSET, box[3] - draw.TAP / 2
+                    else:
+                        strap, ring_y = item.y + draw.CONTACT_INSET, box[1] + draw.TAP / 2
+                    for centre in item.sd(island.strap):
+                        d.rect("locali", centre - draw.LICON / 2, min(strap, ring_y), centre + draw.LICON / 2,
+                               max(strap, ring_y), island.strap)
+                for tied in island.tied:
+                    draw.tie_gates(d, item, tied, to_y)
+            if group.well:
+                d.rect("nwell", box[0] - WELL_MARGIN, box[1] - WELL_MARGIN, box[2] + WELL_MARGIN,
+                       box[3] + WELL_MARGIN)
+
+    # TAIL1 from the pair's ring
+    for index, group, channel, x in ring_pins:
+        box = edges[index][2][rows[index].groups.index(group)]
+        middle = box[3] - draw.TAP / 2 if channel == index + 1 else box[1] + draw.TAP / 2
+        d.rect("viali", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085, group.pin)
+
+    # risers
+    for net, x in risers.items():
+        low, high = track_y[1][net], track_y[2][net]
+        d.via2(x, low, net, toward=1)
+        d.via2(x, high, net, toward=-1)
+        d.riser(x, low + draw.TRACK / 2, high + draw.TRACK / 2, net)
+
+    # supply rails on metal1 over the rings' outer sides, the shields joined to VSS
+    for net, x in (("VDD", vdd_x), ("VSS", vss_x)):
+        d.rect("metal1", x - RAIL / 2, 0.0, x + RAIL / 2, top_edge, net)
+        d.label(net, "metal1", x, top_edge / 2)
+    for row, (_, _, taps) in zip(rows, edges):
+        for group, box in zip(row.groups, taps):
+            if not group.rail:
+                continue
+            net = group.tap[1]
+            x = vdd_x if net == "VDD" else vss_x
+            y_tap = box[1] + draw.TAP / 2 if not row.up else box[3] - draw.TAP / 2
+            edge = box[0] + 0.05 if net == "VDD" else box[2] - 0.05
+            d.rect("locali", min(x, edge) - 0.085, y_tap - 0.085, max(x, edge) + 0.085, y_tap + 0.085, net)
+            d.rect("viali", x - 0.085, y_tap - 0.085, x + 0.085, y_tap + 0.085, net)
+    for index in (1, 2):
+        d.drop(vss_x, track_y[index]["VSS"], track_y[index]["VSS"], "VSS")
+
+    # ports and TAIL1 on their tracks
+    for net in PINS + PROBES:
+        for index, tracks in enumerate(track_y):
+            if net in tracks:
+                xs = [pin.x for pin in pins[index] if pin.net == net]
+                d.label(net, "metal2", xs[0], tracks[net] + draw.TRACK / 2, port=net in PINS)
+                break
+    return d
