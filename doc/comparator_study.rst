@@ -181,11 +181,11 @@ nominal trip point moves furthest from the device-only one:
 
 .. include:: comparator_two_stage_skew.rst
 
-Three attempts
-==============
+Four attempts
+=============
 
 Each attempt is a committed entry of ``ATTEMPTS`` in
-``src/vitos/bench/two_stage_study.py``, and the command runs all three.
+``src/vitos/bench/two_stage_study.py``, and the command runs all four.
 
 1. The first two-stage point, close to the starting sizes: the 80 ns
    window from 95 to 175 ns, 5 and 3 uA, 25 fF storage, the one-stage latch
@@ -199,6 +199,10 @@ Each attempt is a committed entry of ``ATTEMPTS`` in
    alone with all 14 uA, C1 and C2 of 40 fF straight onto the latch, the
    latch of attempt 2, and a cross-coupled W/L ratio of 0.92, close to the
    one-stage block's 0.875, with AZ1 at 132 ns.
+4. Attempt 2 made smaller for the area row: A1's pair at two fingers a
+   side, the latch pair at 2 um2 a side as in the one-stage block, and C1
+   to C4 at 30 fF. It was added after the area estimate, to see how much
+   area the devices themselves can give.
 
 The study's tables follow. Each names the command that made it, and they are
 referred to by their titles in the rest of this note.
@@ -242,7 +246,7 @@ Targets at the chosen point
      - 3.70 uA
      - yes
    * - area estimate 300 um2 or less
-     - 660 um2
+     - 660 um2, and at least 550 um2 in this row style
      - no
 
 Decision time misses its target by 0.8 ns and keeps 1.2 ns to its limit.
@@ -268,19 +272,43 @@ offset of 0.08 to 0.28 mV is common to every sample, so it moves the trip
 point and not the sigma. Most of it is the 0.1 fF skew, as the table in the
 wiring budget section shows.
 
-The area estimate is more than twice the limit, and this is the problem the
-layout must settle. The rows are those of the one-stage floorplan with A2's
+The area estimate is more than twice the limit, and the layout can't
+settle it by itself. The rows are those of the one-stage floorplan with A2's
 two rows added above A1's, 28.7 um wide and 23.0 um high. A1's loads row
-sets the width: the loads of
-1.33 and 2.67 um with a dummy at each end take 20.4 um, and S0, S1, S2 and
-E1 sit beside them. The tail rows are 26.6 and 19.7 um with the pair and its
-ring. The row that gives first is the stack itself:
-A1 and A2 side by side in the same two rows, sharing one VDD ring over both
-tails and one VSS ring over both load groups, would remove two channels and
-half the row height, and the estimator does not yet model that floorplan.
-After that the loads row gives, by folding each load pair into two rows of
-half its length. Both need the layout, and the area row stays open until
-the extracted block is measured.
+sets the width: the loads of 1.33 and 2.67 um with a dummy at each end take
+20.4 um, and S0, S1, S2 and E1 sit beside them. A1 has also been drawn on
+its own, as the preamp cell (``vitos cell preamp``), which passes DRC and
+LVS in the primitives' sign-off. It measures 31.92 by 6.95 um, 221.7 um2,
+which is three quarters of the limit for one stage. Its height lies within
+1 % of the estimate's four A1 rows, which ``tests/test_two_stage_area.py``
+checks.
+
+The least area of this row style follows from the latch rows. Both are drawn
+in mirror image about the latch's tail switch, so neither can be split
+without adding a row, and the stack keeps its height. With every other row
+narrowed to the wider latch row, which takes folded loads and short tail
+units that the layout has not shown yet, the cell still needs 23.0 um of
+height. ``two_stage_area.least`` gives this bound: 550 um2 for attempt 2
+(23.87 by 23.03 um) and 431 um2 for attempt 4 (18.71 by 23.03 um). For the
+one-stage block the same bound gives 291.6 um2 against the 297.2 um2 it
+has as laid out, so the bound sits about 2 % under a real layout. Putting
+A1 and A2 side by side does not help. It saves one PMOS row, one loads row
+and two channels, 7.5 um of height, but the rows become 42 um wide.
+
+Attempt 4 shows what the devices can give. Halving the A1 pair and the
+latch pair and taking 30 fF of storage lowers the bound by 119 um2, and the
+rows still hold on the budget deck (decision time 9.22 ns at ss, supply
+3.56 uA at ff). The offset sigma, however, reaches 0.98 mV at ff. The goal
+on total noise, the root sum of squares of the temporal noise and the offset
+sigma, allows 1.0 mV, so attempt 4 would leave about 0.2 mV for temporal
+noise against the 0.5 mV budget. Attempt 2 keeps 0.75 mV for it.
+
+So the area row gives. Neither attempt comes within 40 % of 300 um2 in
+the row style that fitted the one-stage block, while the one-stage block
+misses decision time and offset by a factor of three. We keep attempt 2 for
+the layout. The area row will be judged on the extracted two-stage block,
+and it stays open with its figure and the attempts made until a denser
+style is found.
 
 Operating points, gain and switches
 ===================================

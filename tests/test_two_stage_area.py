@@ -4,9 +4,9 @@ import dataclasses
 
 import pytest
 
-from vitos.blocks import oos_layout, two_stage
+from vitos.blocks import oos_layout, preamp, two_stage
 from vitos.blocks.two_stage import Sizes
-from vitos.blocks.two_stage_area import CHANNELS, estimate, total
+from vitos.blocks.two_stage_area import CHANNELS, estimate, least, total
 from vitos.cells.common import CellError
 
 # the signed-off one-stage block: 3.0 uA, 25 fF, 297.2 um2
@@ -16,6 +16,33 @@ ONE_STAGE = Sizes(stages=1, pair1=(2.0, 0.4, 4), diode1=(0.48, 1.0, 2), cross1=(
 
 def test_one_stage_block_lands_near_its_layout():
     assert total(estimate(ONE_STAGE, 3.0, 25)) == pytest.approx(297.2, rel=0.1)
+
+
+def test_least_area_lies_just_under_the_one_stage_layout():
+    width, height, area = least(ONE_STAGE, 3.0, 25)
+    assert 0.95 * 297.2 < area <= 297.2
+    assert area == pytest.approx(width * height, abs=0.1)
+
+
+@pytest.mark.parametrize("small, large", [((1.0, 1.0, 4), (1.0, 1.0, 8)), ((1.0, 1.0, 8), (1.0, 1.0, 12))])
+def test_least_area_follows_the_latch_row(small, large):
+    area = lambda size: least(dataclasses.replace(Sizes(), latch_pair=size))[2]
+    assert area(small) < area(large)
+
+
+def test_least_area_refuses_what_the_estimate_refuses():
+    with pytest.raises(CellError):
+        least(Sizes(stages=3))
+
+
+def test_first_stage_rows_match_the_drawn_preamp():
+    """The preamp cell is A1's two rows drawn alone, so its height checks the estimate's A1 rows."""
+    sizes = Sizes()
+    boxes = [shape.box for shape in preamp.layout(two_stage.split(two_stage.DEFAULT[0], sizes.ratio2)[0], sizes).shapes]
+    drawn = max(box[3] for box in boxes) - min(box[1] for box in boxes)
+    rows = {row.name: row.height_um for row in estimate(sizes, *two_stage.DEFAULT)}
+    first = sum(rows[name] for name in ("bottom channel", "A1 tail and pair", "A1 channel", "A1 loads"))
+    assert first == pytest.approx(drawn, rel=0.02)
 
 
 def test_channel_gaps_still_match_the_one_stage_layout():
@@ -63,3 +90,11 @@ def test_larger_storage_that_overruns_the_top_costs_area():
 def test_bad_input_is_refused(sizes, ibias, cos):
     with pytest.raises(CellError):
         estimate(sizes, ibias, cos)
+
+
+@pytest.mark.parametrize("field, size", [("latch_pair", (1.0, 1.0, 12)), ("latch_cross_p", (1.0, 0.5, 16))])
+def test_least_area_takes_the_wider_latch_row(field, size):
+    rows = {row.name: row.width_um for row in estimate(dataclasses.replace(Sizes(), **{field: size}))}
+    width = least(dataclasses.replace(Sizes(), **{field: size}))[0]
+    assert width == max(rows["latch NMOS"], rows["latch PMOS"])
+    assert rows["latch NMOS"] != rows["latch PMOS"]

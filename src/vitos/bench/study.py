@@ -339,7 +339,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--step-check", action="store_true", help="the offset deck at a quarter of its time step")
     parser.add_argument("--local-gain", action="store_true", help="each sample's effective gain at ts, at tt")
     parser.add_argument("--two-stage", action="store_true",
-                        help="the two-stage study on the wiring budget deck: three attempts at three corners, then "
+                        help="the two-stage study on the wiring budget deck: four attempts at three corners, then "
                              "the chosen one's operating points, storage, switches and offset terms")
     parser.add_argument("--skew-check", action="store_true",
                         help="with --two-stage, the chosen attempt's nominal trip point with the budget's extra "
@@ -349,7 +349,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--other-rows", action="store_true",
                         help="with --two-stage, function and recovery of the chosen attempt at the three corners")
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples in --two-stage (default 40)")
-    parser.add_argument("--attempt", type=int, action="append", choices=[1, 2, 3],
+    parser.add_argument("--attempt", type=int, action="append", choices=[1, 2, 3, 4],
                         help="only these attempts in --two-stage (default all)")
     parser.add_argument("--ibias", help="with --two-stage, the chosen attempt at this tail current of A1 while "
                         "BIAS_EN is high, 1u to 16u in whole units of 1 uA; A2's tail is three quarters of it, "

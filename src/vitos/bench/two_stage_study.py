@@ -41,6 +41,10 @@ ATTEMPTS = {
     3: Attempt(3, "one stage with the gated tail, cross-coupled W/L ratio 0.92, 14 uA in A1",
                two_stage.Sizes(stages=1, cross1=(0.42, 1.45, 2)), 14.0, two_stage.DEFAULT[1],
                {"cycle": {"az1_low": 132}, "initial": {"x": None, "y": None}}),
+    # attempt 2 made smaller for the area row: the A1 pair and the latch pair at half their gate
+    # area, and C1 to C4 at 30 fF
+    4: Attempt(4, "attempt 2 for area: A1 pair of two fingers a side, latch pair of 2 um2 a side, 30 fF",
+               two_stage.Sizes(pair1=(2.0, 0.4, 4), latch_pair=(1.0, 1.0, 4)), two_stage.DEFAULT[0], 30, {}),
 }
 CHOSEN = 2
 
@@ -505,13 +509,19 @@ def report(workers: int, samples: int = SAMPLES, attempts: list[int] | None = No
         figures[number] = {"budget": bench_figures(attempt, "A", samples, workers),
                            "devices": bench_figures(attempt, None, samples if number == CHOSEN else 0, workers)}
     lines += attempts_table(figures) + [""]
-    lines += ["Area estimate from the one-stage floorplan's rules (um2):", ""]
-    lines += table_rst(["attempt", "what changed", "tails (units)", "area"],
-                       [[str(number), ATTEMPTS[number].title,
-                         str(two_stage.split(ATTEMPTS[number].ibias, ATTEMPTS[number].sizes.ratio2)
-                             if ATTEMPTS[number].sizes.stages == 2 else round(ATTEMPTS[number].ibias / two_stage.UNIT_CURRENT)),
-                         f"{two_stage_area.total(two_stage_area.estimate(ATTEMPTS[number].sizes, ATTEMPTS[number].ibias, ATTEMPTS[number].cos)):.0f}"]
-                        for number in numbers])
+    lines += ["Area estimate from the one-stage floorplan's rules, and the least area with every row narrowed "
+              "to the widest latch row (um2):", ""]
+    area_rows = []
+    for number in numbers:
+        attempt = ATTEMPTS[number]
+        sizes, values = attempt.sizes, (attempt.ibias, attempt.cos)
+        units = (two_stage.split(attempt.ibias, sizes.ratio2) if sizes.stages == 2
+                 else round(attempt.ibias / two_stage.UNIT_CURRENT))
+        width, height, least = two_stage_area.least(sizes, *values)
+        area_rows.append([str(number), attempt.title, str(units),
+                          f"{two_stage_area.total(two_stage_area.estimate(sizes, *values)):.0f}",
+                          f"{least:.0f} ({width:.2f} x {height:.2f})"])
+    lines += table_rst(["attempt", "what changed", "tails (units)", "area", "least area"], area_rows)
     rows = two_stage_area.estimate(chosen.sizes, chosen.ibias, chosen.cos)
     lines += ["", f"Rows of attempt {CHOSEN}, bottom to top, each at the widest row's width:", ""]
     lines += table_rst(["row", "content", "own width (um)", "height (um)", "area (um2)"],

@@ -226,6 +226,21 @@ def estimate(sizes: two_stage.Sizes = two_stage.Sizes(), ibias: float = two_stag
     return rows
 
 
+def least(sizes: two_stage.Sizes = two_stage.Sizes(), ibias: float = two_stage.DEFAULT[0],
+          cos: int = two_stage.DEFAULT[1]) -> tuple[float, float, float]:
+    """(width, height, area) with every other row narrowed to the widest latch row.
+
+    The latch rows are drawn in mirror image about the tail switch, so neither can be split
+    without a row more, and the stack keeps its height. No rearrangement of the same rows in
+    the same style gets below this; putting A1 and A2 side by side widens the cell by more than
+    it saves in height.
+    """
+    rows = estimate(sizes, ibias, cos)
+    width = max(row.width_um for row in rows if row.name.startswith("latch ") and "channel" not in row.name)
+    height = sum(row.height_um for row in rows)
+    return round(width, 2), round(height, 3), round(width * height, 1)
+
+
 def total(rows: list[Row]) -> float:
     return round(sum(row.area_um2 for row in rows), 1)
 

@@ -2,7 +2,7 @@
 
 vitos is a Python 3.11 library of SKY130 layout primitives (diffpair, mirror, cappair, switch, guardring) and the block built from them, `oos_comparator`, the clocked offset-cancelled discriminator of a binary pixel. Every cell is Python that writes Magic Tcl calling the PDK's own device generators, and the same Python writes the cell's SPICE netlist apart from the layout code. Benches are Jinja2 templates that render plain ngspice decks.
 
-The signed-off comparator is a one-stage design with its schematic, layout and benches on the extracted netlist, and it misses its decision-time and offset rows. Its two-stage successor, with two low-gain stages and gated tails ahead of the latch, is sized on the schematic with the wiring budget added. `doc/comparator_study.rst` gives that study, its three attempts and the chosen point, and the next step lays the two-stage block out.
+The signed-off comparator is a one-stage design with its schematic, layout and benches on the extracted netlist, and it misses its decision-time and offset rows. Its two-stage successor, with two low-gain stages and gated tails ahead of the latch, is sized on the schematic with the wiring budget added. `doc/comparator_study.rst` gives that study, its four attempts and the chosen point. Its first stage is drawn as the preamp cell, and the study shows that the whole block, in the row style of the one-stage layout, needs at least 431 um2 against the 300 um2 of the area row.
 
 ## Set-up
 
@@ -12,7 +12,7 @@ Build the cells and the comparator's schematic and layout, and sign both off:
 
     pip install -e ".[test]" && make signoff
 
-`make signoff-comparator` runs the comparator's sign-off alone. It takes about 4.5 minutes on 8 cores, most of it in the 40 offset samples at each corner.
+`make signoff-comparator` runs the comparator's sign-off alone. `vitos signoff oos_comparator` only names these commands and exits with status 2, since vitos does not wrap the sign-off. It takes about 4.5 minutes on 8 cores, most of it in the 40 offset samples at each corner.
 
 Run the tests:
 
@@ -71,7 +71,7 @@ The benches (offset, supply, decision, function, recovery) are rendered into `be
 
     python3 -m vitos.bench.study --two-stage [--ibias 8u] [--cos 40f] [--samples 40]
 
-writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs three design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`. `--skew-check`, `--latch-check` and `--other-rows` print the three smaller tables that `doc/comparator_study.rst` includes. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study takes about 18 minutes on 8 cores. Nothing in `signoff/` judges the two-stage design yet.
+writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs four design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`, with the least area of that row style for each attempt. `--skew-check`, `--latch-check` and `--other-rows` print the three smaller tables that `doc/comparator_study.rst` includes. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study takes about 18 minutes on 8 cores. Nothing in `signoff/` judges the two-stage design yet.
 
 | row | extracted, worst corner | limit |
 |---|---|---|
