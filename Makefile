@@ -56,14 +56,18 @@ $(eval $(call cell,diffpair_n_w1p00_l1p00_f4_abba_d1,diffpair --w 1.0 --l 1.0 --
 $(eval $(call cell,cappair_c25f_cc_sh,cappair --c 25f --centroid --shield))
 $(eval $(call cell,switch_n_w2p00,switch --w 2.0 --type n))
 
-# A1 of the two-stage comparator, drawn from the block modules too
+# A1, A2 and the latch of the two-stage comparator, drawn from the block modules too
 $(eval $(call cell,preamp,preamp))
-$(CELLS)/preamp/preamp.gds: $(wildcard src/vitos/blocks/*.py)
+$(eval $(call cell,preamp2,preamp --stage 2))
+$(eval $(call cell,latch,latch))
+$(CELLS)/preamp/preamp.gds $(CELLS)/preamp2/preamp2.gds $(CELLS)/latch/latch.gds: $(wildcard src/vitos/blocks/*.py)
 
 $(foreach type,n p,\
   $(foreach inner,diffpair_n_w1p00_l0p50_f4_abba_d1 diffpair_p_w1p00_l0p50_f4_abba_d1 switch_n_w0p42_hd switch_p_w0p42_hd,\
     $(eval $(call ring,$(type),$(inner)))))
 $(eval $(call ring,p,preamp))
+$(eval $(call ring,p,preamp2))
+$(eval $(call ring,p,latch))
 
 cells: $(CELL_LIST)
 

@@ -281,7 +281,12 @@ its own, as the preamp cell (``vitos cell preamp``), which passes DRC and
 LVS in the primitives' sign-off. It measures 31.92 by 6.95 um, 221.7 um2,
 which is three quarters of the limit for one stage. Its height lies within
 1 % of the estimate's four A1 rows, which ``tests/test_two_stage_area.py``
-checks.
+checks. A2 is drawn in the same floorplan as the preamp2 cell
+(``vitos cell preamp --stage 2``), which passes the same checks at 27.22 by
+6.95 um, 189.04 um2, and the latch with S5 and S6 as the latch cell
+(``vitos cell latch``) at 23.74 by 7.55 um, 179.1 um2. The three drawn
+parts come to 589.9 um2 before the switches S0 to S4, the equalizers and
+the channels between them.
 
 The least area of this row style follows from the latch rows. Both are drawn
 in mirror image about the latch's tail switch, so neither can be split

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from vitos import cli
-from vitos.blocks import preamp, two_stage
+from vitos.blocks import draw, preamp, two_stage
 
 POLY, DIFF, NWELL = (66, 20), (65, 20), (64, 20)
 
@@ -33,6 +33,25 @@ def built(tmp_path_factory, magic):
     return build
 
 
+@pytest.fixture(scope="module")
+def second(tmp_path_factory, magic):
+    build = tmp_path_factory.mktemp("cells")
+    assert cli.main(["--build", str(build), "cell", "preamp", "--stage", "2"]) == 0
+    return build / "preamp2"
+
+
+def labels(mag):
+    return {line.split()[-1] for line in mag.read_text().splitlines() if line.startswith(("flabel", "rlabel"))}
+
+
+def gates_and_wells(gds, top):
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(top)
+    region = lambda layer: db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return (region(POLY) & region(DIFF)).merged().count(), region(NWELL).count()
+
+
 # schematic
 
 def test_netlist_is_a1_of_the_two_stage_comparator():
@@ -47,10 +66,49 @@ def test_netlist_is_a1_of_the_two_stage_comparator():
         assert subcircuits(whole)[name] == lines
 
 
+def test_second_stage_netlist_is_a2_of_the_two_stage_comparator():
+    whole = two_stage.build()[1]
+    own = preamp.build(stage=2).spice
+    lines = whole.splitlines()
+    first = lines.index("* A2 on X and Y") + 1
+    last = next(index for index in range(first, len(lines)) if lines[index].startswith("XC3"))
+    a2 = lines[first:last]
+    assert body(own, ".subckt preamp2 VDD VSS VBP BIAS_EN_B X Y P2 N2", ".ends") == a2
+    parts = subcircuits(own)
+    del parts["preamp2"]
+    assert set(parts) == {line.split()[-1] for line in a2 if line.startswith(("XSB", "X2"))}
+    for name, text in parts.items():
+        assert subcircuits(whole)[name] == text
+
+
 @pytest.mark.parametrize("ibias, units", [("1u", 1), ("16u", 16), (5, 5)])
 def test_tail_follows_ibias(ibias, units):
     spice = preamp.build(ibias).spice
     assert sum(line.startswith("XT1_") for line in spice.splitlines()) == units
+
+
+@pytest.mark.parametrize("ibias, units, name", [("1u", 1, "preamp2_i1p0u"), ("4u", 3, "preamp2_i4p0u"),
+                                                 ("8u", 6, "preamp2"), ("16u", 12, "preamp2_i16p0u")])
+def test_second_tail_follows_ibias_of_the_first(ibias, units, name):
+    out = preamp.build(ibias, stage=2)
+    assert out.name == name
+    assert sum(line.startswith("XT2_") for line in out.spice.splitlines()) == units
+    assert units == two_stage.split(two_stage.current(ibias), two_stage.Sizes().ratio2)[1]
+
+
+@pytest.mark.parametrize("stage", ["3", "0", "two"])
+def test_stage_other_than_1_or_2_exits_2(tmp_path, capsys, stage):
+    assert cli.main(["--build", str(tmp_path), "cell", "preamp", "--stage", stage]) == 2
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("vitos: ") and "\n" not in message
+    assert not any(tmp_path.iterdir())
+
+
+def test_help_names_both_stages(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["cell", "preamp", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert "1 (A1, the cell preamp) or 2 (A2, the cell preamp2)" in text
 
 
 @pytest.mark.parametrize("ibias", ["0.5u", "17u", "2.5u", "eight"])
@@ -66,20 +124,40 @@ def test_ibias_outside_the_range_exits_2(tmp_path, capsys, ibias):
 def test_layout_is_written_with_every_port(built):
     folder = built / "preamp"
     assert {path.name for path in folder.iterdir()} >= {"preamp.mag", "preamp.gds", "preamp.spice"}
-    labels = {line.split()[-1] for line in (folder / "preamp.mag").read_text().splitlines()
-              if line.startswith(("flabel", "rlabel"))}
-    assert labels >= set(preamp.PORTS.split()) | {"TAIL1"}
+    assert labels(folder / "preamp.mag") >= set(preamp.PORTS.split()) | {"TAIL1"}
 
 
 def test_layout_holds_every_finger_in_two_wells(built):
-    layout = db.Layout()
-    layout.read(str(built / "preamp" / "preamp.gds"))
-    cell = layout.cell("preamp")
-    region = lambda layer: db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-    gates = (region(POLY) & region(DIFF)).merged()
     # 8 tail units, 2 bias gate fingers, 10 pair fingers and 8 load fingers
-    assert gates.count() == 28
-    assert region(NWELL).count() == 2
+    assert gates_and_wells(built / "preamp" / "preamp.gds", "preamp") == (28, 2)
+
+
+def test_second_stage_is_written_with_every_label(second):
+    assert {path.name for path in second.iterdir()} >= {"preamp2.mag", "preamp2.gds", "preamp2.spice"}
+    assert labels(second / "preamp2.mag") >= set(preamp.STAGES[2].ports.split()) | {"TAIL2"}
+    # 6 tail units, 2 bias gate fingers, 6 pair fingers and 8 load fingers
+    assert gates_and_wells(second / "preamp2.gds", "preamp2") == (22, 2)
+
+
+def test_second_stage_outputs_are_shielded_and_rise_as_mirror_images():
+    sizes, stage = two_stage.Sizes(), preamp.STAGES[2]
+    axis = preamp.floorplan(6, sizes, stage)[1]
+    shapes = preamp.layout(6, sizes, stage).shapes
+    risers = {shape.net: (shape.box[0] + shape.box[2]) / 2 for shape in shapes if shape.layer == "metal3"}
+    assert risers["P2"] - axis == pytest.approx(axis - risers["N2"])
+
+    tracks = [shape for shape in shapes
+              if shape.layer == "metal2" and shape.box[3] - shape.box[1] == pytest.approx(draw.TRACK)]
+    outputs = lambda net: [shape.box for shape in tracks if shape.net == net]
+    # one pair in each channel, the channels being over a micron apart
+    pairs = [(p, n) for p in outputs("P2") for n in outputs("N2")
+             if p[0] < n[2] and n[0] < p[2] and abs(p[1] - n[1]) < 1.0]
+    assert len(pairs) == 2
+    for p, n in pairs:
+        assert abs(p[1] - n[1]) == pytest.approx(2 * draw.TRACK_PITCH)
+        middle = (p[1] + n[1]) / 2
+        assert any(shape.net == "VSS" and shape.box[1] == pytest.approx(middle)
+                   and shape.box[0] <= max(p[0], n[0]) and shape.box[2] >= min(p[2], n[2]) for shape in tracks)
 
 
 def test_p_ring_goes_around_and_n_ring_is_refused(built, capsys):

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks import oos_comparator, preamp, two_stage
+from .blocks import latch, oos_comparator, preamp, two_stage
 from .cells import cappair, diffpair, guardring, mirror, switch
 from .cells.common import LENGTH, WIDTH, CellError, write_cell
 
@@ -63,12 +63,17 @@ def parser() -> argparse.ArgumentParser:
     cp.add_argument("--centroid", action="store_true", help="columns ABBA instead of AABB")
     cp.add_argument("--shield", action="store_true", help="metal5 plane over both, port VSS")
 
-    pa = kinds.add_parser("preamp", help="first stage of the two-stage comparator: tail, bias gate, pair and loads")
+    pa = kinds.add_parser("preamp", help="a stage of the two-stage comparator: tail, bias gate, pair and loads")
     pa.add_argument("--ibias", default=f"{two_stage.DEFAULT[0]:g}u",
-                    help=f"tail current, {two_stage.IBIAS[0]:g}u to {two_stage.IBIAS[1]:g}u "
-                         f"in steps of {two_stage.UNIT_CURRENT:g}u")
+                    help=f"A1's tail current, {two_stage.IBIAS[0]:g}u to {two_stage.IBIAS[1]:g}u "
+                         f"in steps of {two_stage.UNIT_CURRENT:g}u; A2's tail is {two_stage.Sizes().ratio2:g} "
+                         "of it in whole units, at least one")
+    pa.add_argument("--stage", default="1",
+                    help=f"1 (A1, the cell {preamp.STAGES[1].name}) or 2 (A2, the cell {preamp.STAGES[2].name})")
 
-    gr = kinds.add_parser("guardring", help="closed tap ring around a generated switch, pair or preamp")
+    kinds.add_parser("latch", help="latch of the two-stage comparator: StrongARM latch, output inverters, S5 and S6")
+
+    gr = kinds.add_parser("guardring", help="closed tap ring around a generated switch, pair, preamp or latch")
     gr.add_argument("--around", required=True, help="name of a cell under the build folder")
     gr.add_argument("--type", dest="kind", default="p",
                     help="p (p+ taps) or n (n+ taps in n-well)")
@@ -92,7 +97,9 @@ def main(argv: list[str] | None = None) -> int:
         elif args.cell == "mirror":
             out = mirror.build(args.ratio, args.w, args.l, args.centroid, args.kind)
         elif args.cell == "preamp":
-            out = preamp.build(args.ibias)
+            out = preamp.build(args.ibias, stage=args.stage)
+        elif args.cell == "latch":
+            out = latch.build()
         else:
             out = guardring.build(args.around, args.kind, build)
         folder = write_cell(out, build)

@@ -83,6 +83,7 @@ class Drawing:
                 high = low + MIN_STUB
         self.stub(x, low, high, net)
         self.via1(x, track_y, net)
+        return low, high
 
     def via2(self, x, y, net, toward=0):
         """Via2 with metal3 around it on a track whose lower edge is at y. At the end of a riser
@@ -494,8 +495,9 @@ def wire(d: Drawing, pins: list, tracks: dict, bottom: float, ends: dict | None 
             low, high = max(reach[0], near[1][0]), min(reach[1], near[1][1])
             d.rect("metal1", near[0], min(y, low), pin.x, max(y + TRACK, high), pin.net)
             continue
-        d.drop(pin.x, pin.y, y, pin.net)
-        last[pin.net] = (pin.x, reach)
+        # the upright may have grown to its least area, and a neighbour's join must cover that too
+        low, high = d.drop(pin.x, pin.y, y, pin.net)
+        last[pin.net] = (pin.x, (min(reach[0], low), max(reach[1], high)))
     return track_y
 
 

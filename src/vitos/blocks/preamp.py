@@ -1,4 +1,6 @@
-"""A1 of the two-stage comparator as a cell of its own: tail, bias gate, PMOS pair and NMOS loads."""
+"""A1 or A2 of the two-stage comparator as a cell of its own: tail, bias gate, PMOS pair and NMOS loads."""
+
+from dataclasses import dataclass
 
 from ..cells import switch
 from ..cells.common import CellError, CellOutput
@@ -8,118 +10,160 @@ from .oos_comparator import pair
 from .oos_layout import (LEAST, RAIL, RING_GAP, RING_GAP_Y, TAP_INNER, WELL_SPACING, Group, Row, channel_pins, extent,
                          pins_now, pins_of, placed_row, ring_contacts, ring_pins_of, row_edges, row_width)
 
-NAME = "preamp"
-PORTS = "VDD VSS VBP BIAS_EN_B CN REF PO NO"
-INPUTS = ("CN", "REF")
-OUTPUTS = ("PO", "NO")
-PINS = ("VBP", "BIAS_EN_B", "CN", "REF", "PO", "NO")
-PROBES = ("TAIL1",)
+
+@dataclass(frozen=True)
+class Stage:
+    number: int
+    name: str
+    inputs: tuple
+    outputs: tuple
+
+    @property
+    def tail(self):
+        return f"TAIL{self.number}"
+
+    @property
+    def drain(self):
+        return f"TD{self.number}"
+
+    @property
+    def ports(self):
+        return " ".join(("VDD", "VSS", "VBP", "BIAS_EN_B") + self.inputs + self.outputs)
+
+    @property
+    def pins(self):
+        return ("VBP", "BIAS_EN_B") + self.inputs + self.outputs
+
+    def size(self, sizes: two_stage.Sizes, part: str):
+        return getattr(sizes, f"{part}{self.number}")
+
+
+STAGES = {1: Stage(1, "preamp", ("CN", "REF"), ("PO", "NO")),
+          2: Stage(2, "preamp2", ("X", "Y"), ("P2", "N2"))}
+FIRST = STAGES[1]
+PORTS = FIRST.ports
 
 GAP = 0.3                     # between islands in a row
 RAIL_X = 0.1                  # a rail's centre from the ring edge under it
 WELL_MARGIN = 0.18            # n-well past its ring
-SHIELD_OVERHANG = 0.4         # the VSS track past the stretch where PO and NO run side by side
+SHIELD_OVERHANG = 0.4         # the VSS track past the stretch where the two outputs run side by side
 
 
-def name(ibias: float) -> str:
+def name(ibias: float, stage: Stage = FIRST) -> str:
     if ibias == two_stage.DEFAULT[0]:
-        return NAME
-    return f"{NAME}_i{ibias:.1f}u".replace(".", "p")
+        return stage.name
+    return f"{stage.name}_i{ibias:.1f}u".replace(".", "p")
 
 
-def parts(sizes: two_stage.Sizes) -> dict:
-    found = {"pair1": pair(sizes.pair1, "p"), "diode1": pair(sizes.diode1, "n"),
+def parts(sizes: two_stage.Sizes, stage: Stage = FIRST) -> dict:
+    number = stage.number
+    found = {f"pair{number}": pair(stage.size(sizes, "pair"), "p"),
+             f"diode{number}": pair(stage.size(sizes, "diode"), "n"),
              "bias": switch.build(sizes.bias_gate, False, "p")}
-    if sizes.cross1:
-        found["cross1"] = pair(sizes.cross1, "n")
+    if stage.size(sizes, "cross"):
+        found[f"cross{number}"] = pair(stage.size(sizes, "cross"), "n")
     return found
 
 
-def netlist(ibias: float, units: int, sizes: two_stage.Sizes) -> str:
-    found = parts(sizes)
+def netlist(ibias: float, units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> str:
+    found = parts(sizes, stage)
     cells = {key: part.name for key, part in found.items()}
-    lines = [f"* {name(ibias)}: A1 of the two-stage comparator, written by vitos.blocks.preamp "
+    lines = [f"* {name(ibias, stage)}: A{stage.number} of the two-stage comparator, written by vitos.blocks.preamp "
              f"(tail {units} units of {two_stage.UNIT_CURRENT:g} uA)"]
     for spice in dict.fromkeys(part.spice for part in found.values()):
         lines.append(spice.rstrip())
-    lines += [f".subckt {name(ibias)} {PORTS}"]
-    lines += two_stage.stage("1", "TAIL1", INPUTS, OUTPUTS, units, cells)
+    lines += [f".subckt {name(ibias, stage)} {stage.ports}"]
+    lines += two_stage.stage(str(stage.number), stage.tail, stage.inputs, stage.outputs, units, cells)
     lines += [".ends", ""]
     return "\n".join(lines)
 
 
-def build(ibias: str | float = two_stage.DEFAULT[0], sizes: two_stage.Sizes = two_stage.Sizes()) -> CellOutput:
+def stage_of(number: str | int) -> Stage:
+    try:
+        return STAGES[int(number)]
+    except (KeyError, ValueError):
+        raise CellError(f"stage {number!r} is neither 1 (A1) nor 2 (A2)") from None
+
+
+def build(ibias: str | float = two_stage.DEFAULT[0], sizes: two_stage.Sizes = two_stage.Sizes(),
+          stage: str | int = 1) -> CellOutput:
+    """The cell of A1 or A2; ibias is A1's tail current in both, and A2's tail follows at sizes.ratio2."""
+    stage = stage_of(stage)
     ibias = two_stage.current(ibias)
-    units = two_stage.split(ibias, sizes.ratio2)[0]
-    top = name(ibias)
-    return CellOutput(top, layout(units, sizes).tcl(top), netlist(ibias, units, sizes))
+    units = two_stage.split(ibias, sizes.ratio2)[stage.number - 1]
+    top = name(ibias, stage)
+    return CellOutput(top, layout(units, sizes, stage).tcl(top), netlist(ibias, units, sizes, stage))
 
 
 # floorplan
 
-def pair_islands(size: tuple) -> list:
+def pair_islands(size: tuple, stage: Stage = FIRST) -> list:
     """Dummy, ABBA fingers and dummy, split where two neighbours have different drains."""
     w, l, fingers = size
     if fingers % 4:
         raise CellError(f"the pair's layout takes ABBA fingers in fours, not {fingers}")
-    drains = {"A": OUTPUTS[1], "B": OUTPUTS[0]}
-    gates = {"A": INPUTS[0], "B": INPUTS[1], "D": "TAIL1"}
+    tail = stage.tail
+    drains = {"A": stage.outputs[1], "B": stage.outputs[0]}
+    gates = {"A": stage.inputs[0], "B": stage.inputs[1], "D": tail}
     order = "D" + "ABBA" * (fingers // 4) + "D"
-    out, diffs, nets = [], ["TAIL1"], []
+    out, diffs, nets = [], [tail], []
     for finger in order:
-        drain = drains.get(finger, "TAIL1")
+        drain = drains.get(finger, tail)
         if diffs[-1] == drain:
-            diffs.append("TAIL1")
-        elif diffs[-1] == "TAIL1":
+            diffs.append(tail)
+        elif diffs[-1] == tail:
             diffs.append(drain)
         else:
             out.append((diffs, nets))
-            diffs, nets = [drain, "TAIL1"], []
+            diffs, nets = [drain, tail], []
         nets.append(gates[finger])
     out.append((diffs, nets))
-    common = dict(kind="p", w=w, l=l, strap="TAIL1", tied=("TAIL1",), direct=True)
+    common = dict(kind="p", w=w, l=l, strap=tail, tied=(tail,), direct=True)
     return [Island(**common, diffs=diffs, gates=nets) for diffs, nets in out]
 
 
-def load_islands(sizes: two_stage.Sizes) -> list:
-    """The cross-coupled pair outside the diodes, each pair with a dummy at both ends; PO on the left."""
-    high, low = OUTPUTS
+def load_islands(sizes: two_stage.Sizes, stage: Stage = FIRST) -> list:
+    """The cross-coupled pair outside the diodes, each pair with a dummy at both ends; the first output on the left."""
+    high, low = stage.outputs
+    diode, cross = stage.size(sizes, "diode"), stage.size(sizes, "cross")
 
     def island(size, diffs, gates):
         w, l, _ = size
         return Island(kind="n", w=w, l=l, strap="VSS", tied=("VSS",), direct=True, diffs=diffs, gates=gates)
 
-    middle = [island(sizes.diode1, ["VSS", "VSS", high], ["VSS", high]),
-              island(sizes.diode1, [low, "VSS", "VSS"], [low, "VSS"])]
-    if not sizes.cross1:
+    middle = [island(diode, ["VSS", "VSS", high], ["VSS", high]),
+              island(diode, [low, "VSS", "VSS"], [low, "VSS"])]
+    if not cross:
         return middle
-    return ([island(sizes.cross1, ["VSS", "VSS", high], ["VSS", low])] + middle
-            + [island(sizes.cross1, [low, "VSS", "VSS"], [high, "VSS"])])
+    return ([island(cross, ["VSS", "VSS", high], ["VSS", low])] + middle
+            + [island(cross, [low, "VSS", "VSS"], [high, "VSS"])])
 
 
-def tail_islands(units: int, sizes: two_stage.Sizes) -> list:
+def tail_islands(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> list:
     w, l = two_stage.TAIL_UNIT
+    drain = stage.drain
     tail = Island(kind="p", w=w, l=l, strap="VDD", direct=True,
-                  diffs=["VDD" if index % 2 == 0 else "TD1" for index in range(units + 1)], gates=["VBP"] * units)
-    gate = Island(kind="p", w=sizes.bias_gate, l=switch.LENGTH, diffs=["TD1", "TAIL1", "TD1"],
+                  diffs=["VDD" if index % 2 == 0 else drain for index in range(units + 1)], gates=["VBP"] * units)
+    gate = Island(kind="p", w=sizes.bias_gate, l=switch.LENGTH, diffs=[drain, stage.tail, drain],
                   gates=["BIAS_EN_B"] * 2)
     return [tail, gate]
 
 
-def floorplan(units: int, sizes: two_stage.Sizes) -> tuple[list, float, float, float]:
+def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> tuple[list, float, float, float]:
     """Both rows, the axis that the pair and the loads share, and the x of the VDD and VSS rails."""
     ring_pad = RING_GAP + draw.TAP
     after = lambda items: [(island, GAP) for island in items]
-    pair_items = after(pair_islands(sizes.pair1))
-    load_items = after(load_islands(sizes))
-    tail_items = after(tail_islands(units, sizes))
+    pair_items = after(pair_islands(stage.size(sizes, "pair"), stage))
+    load_items = after(load_islands(sizes, stage))
+    tail_items = after(tail_islands(units, sizes, stage))
 
     # the pair's ring and the tail's ring keep their wells WELL_SPACING apart
     to_pair = ring_pad + 2 * WELL_MARGIN + WELL_SPACING + ring_pad
     tail_left = WELL_MARGIN + ring_pad + row_width(tail_items) + to_pair + row_width(pair_items) / 2
     loads_left = row_width(load_items) / 2 + ring_pad
     axis = max(tail_left, loads_left)
-    pair = Group(pair_items, axis - row_width(pair_items) / 2, ("n", "TAIL1"), ring=True, well=True, pin="TAIL1")
+    pair = Group(pair_items, axis - row_width(pair_items) / 2, ("n", stage.tail), ring=True, well=True,
+                 pin=stage.tail)
     tail = Group(tail_items, pair.x - to_pair - row_width(tail_items), ("n", "VDD"), ring=True, well=True,
                  rail=True)
     loads = Group(load_items, axis - row_width(load_items) / 2, ("p", "VSS"), ring=True, rail=True)
@@ -130,13 +174,13 @@ def floorplan(units: int, sizes: two_stage.Sizes) -> tuple[list, float, float, f
 
 # channels
 
-def shielded(pins, ends, shield_ends):
-    """Tracks with PO and NO two apart and VSS between them, either way up."""
+def shielded(pins, ends, shield_ends, outputs):
+    """Tracks with the two outputs two apart and VSS between them, either way up."""
     spans = draw.spans_of(pins, ends)
-    low = max(spans[net][0] for net in OUTPUTS) - SHIELD_OVERHANG
+    low = max(spans[net][0] for net in outputs) - SHIELD_OVERHANG
     ends = dict(ends, VSS=[low] + shield_ends)
     first_error = None
-    for bottom, top in (OUTPUTS[::-1], OUTPUTS):
+    for bottom, top in (outputs[::-1], outputs):
         try:
             return draw.plan(pins, ends, fixed={bottom: 0, "VSS": 1, top: 2}), ends
         except draw.ChannelError as error:
@@ -144,23 +188,25 @@ def shielded(pins, ends, shield_ends):
     raise first_error
 
 
-def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes()) -> draw.Drawing:
+def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage = FIRST) -> draw.Drawing:
     d = draw.Drawing()
-    rows, axis, vdd_x, vss_x = floorplan(units, sizes)
+    rows, axis, vdd_x, vss_x = floorplan(units, sizes, stage)
+    first, second = stage.outputs
     count = len(rows)
     ghosts = [placed_row(row, None, 0.0, ghost=True) for row in rows]
     pins = [channel_pins(rows, ghosts, index) + ring_pins_of(rows, index) for index in range(count + 1)]
     ring_pins = ring_contacts(rows)
 
-    # PO and NO rise on metal3 from channel 1 to channel 2, mirror images about the axis, PO between
-    # the pair's PO drains right of the axis
-    drains = sorted(pin.x for pin in pins[1] if pin.net == OUTPUTS[0] and pin.below and pin.x > axis)
-    offset = (drains[0] + drains[1]) / 2 - axis
-    risers = {OUTPUTS[0]: axis + offset, OUTPUTS[1]: axis - offset}
+    # The outputs rise on metal3 from channel 1 to channel 2, mirror images about the axis, the first
+    # output over the pair's first tail column past its own innermost drain right of the axis
+    drain = min(pin.x for pin in pins[1] if pin.net == first and pin.below and pin.x > axis)
+    sources = [x for item in ghosts[0][1] for x in item.sd(stage.tail)]
+    offset = min(x for x in sources if x > drain) - axis
+    risers = {first: axis + offset, second: axis - offset}
     ends = [{}, {net: [x] for net, x in risers.items()}, {net: [x] for net, x in risers.items()}]
     plans = [draw.plan(pins[0])]
     for index in (1, 2):
-        found, ends[index] = shielded(pins[index], ends[index], [vss_x])
+        found, ends[index] = shielded(pins[index], ends[index], [vss_x], stage.outputs)
         plans.append(found)
 
     # rows and channels from the bottom up
@@ -208,7 +254,7 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes()) -> draw.Drawi
                 d.rect("nwell", box[0] - WELL_MARGIN, box[1] - WELL_MARGIN, box[2] + WELL_MARGIN,
                        box[3] + WELL_MARGIN)
 
-    # TAIL1 from the pair's ring
+    # the tail net from the pair's ring
     for index, group, channel, x in ring_pins:
         box = edges[index][2][rows[index].groups.index(group)]
         middle = box[3] - draw.TAP / 2 if channel == index + 1 else box[1] + draw.TAP / 2
@@ -238,11 +284,11 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes()) -> draw.Drawi
     for index in (1, 2):
         d.drop(vss_x, track_y[index]["VSS"], track_y[index]["VSS"], "VSS")
 
-    # ports and TAIL1 on their tracks
-    for net in PINS + PROBES:
+    # ports and the tail net on their tracks
+    for net in stage.pins + (stage.tail,):
         for index, tracks in enumerate(track_y):
             if net in tracks:
                 xs = [pin.x for pin in pins[index] if pin.net == net]
-                d.label(net, "metal2", xs[0], tracks[net] + draw.TRACK / 2, port=net in PINS)
+                d.label(net, "metal2", xs[0], tracks[net] + draw.TRACK / 2, port=net in stage.pins)
                 break
     return d

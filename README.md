@@ -2,7 +2,7 @@
 
 vitos is a Python 3.11 library of SKY130 layout primitives (diffpair, mirror, cappair, switch, guardring) and the block built from them, `oos_comparator`, the clocked offset-cancelled discriminator of a binary pixel. Every cell is Python that writes Magic Tcl calling the PDK's own device generators, and the same Python writes the cell's SPICE netlist apart from the layout code. Benches are Jinja2 templates that render plain ngspice decks.
 
-The signed-off comparator is a one-stage design with its schematic, layout and benches on the extracted netlist, and it misses its decision-time and offset rows. Its two-stage successor, with two low-gain stages and gated tails ahead of the latch, is sized on the schematic with the wiring budget added. `doc/comparator_study.rst` gives that study, its four attempts and the chosen point. Its first stage is drawn as the preamp cell, and the study shows that the whole block, in the row style of the one-stage layout, needs at least 431 um2 against the 300 um2 of the area row.
+The signed-off comparator is a one-stage design with its schematic, layout and benches on the extracted netlist, and it misses its decision-time and offset rows. Its two-stage successor, with two low-gain stages and gated tails ahead of the latch, is sized on the schematic with the wiring budget added. `doc/comparator_study.rst` gives that study, its four attempts and the chosen point. Its two stages and its latch are drawn as the preamp, preamp2 and latch cells, and the study shows that the whole block, in the row style of the one-stage layout, needs at least 431 um2 against the 300 um2 of the area row.
 
 ## Set-up
 
@@ -33,7 +33,9 @@ The project needs the `signoff` command. A design is signed off only when the la
 | `vitos cell mirror --ratio 1:4 --l 1.0 --centroid [--type n\|p]` | mirror of whole units in one row, a dummy at each end, inside a p guard ring |
 | `vitos cell cappair --c 50f --centroid --shield` | two cap_mim_m3_1 capacitors in square units, optionally under a VSS metal5 shield |
 | `vitos cell preamp [--ibias 8u]` | A1 of the two-stage comparator: tail units, bias gate, PMOS input pair and NMOS loads |
-| `vitos cell guardring --around CELL --type p\|n` | closed tap ring around a switch, pair or preamp that was already generated |
+| `vitos cell preamp --stage 2 [--ibias 8u]` | A2 of the two-stage comparator in the same floorplan, written as preamp2 |
+| `vitos cell latch` | the two-stage comparator's StrongARM latch with its output inverters and the reset switches S5 and S6 |
+| `vitos cell guardring --around CELL --type p\|n` | closed tap ring around a switch, pair, preamp or latch that was already generated |
 
 Each command accepts these values and refuses any other with a one-line message and exit status 2:
 
@@ -45,9 +47,10 @@ Each command accepts these values and refuses any other with a one-line message 
 | `--dummies` | 0 to 2 at each end |
 | `--ratio` (mirror) | reference to output units such as 1:4 or 2:3, at most 16 units in the row |
 | `--c` (cappair) | 20f to 400f on each side, in whole fF |
-| `--ibias` (preamp) | 1u to 16u in steps of 1u, one tail unit (w 2.0, l 1.0 um) for each 1 uA |
+| `--ibias` (preamp) | 1u to 16u in steps of 1u, A1's tail current with one tail unit (w 2.0, l 1.0 um) for each 1 uA |
+| `--stage` (preamp) | 1 for A1 (the default) or 2 for A2 |
 | `--type` | n or p; a p cell sits in one n-well of its own, tied to B |
-| `--around` | a switch, pair or preamp under the build folder, not a cell that already has a ring; a preamp takes only a p ring |
+| `--around` | a switch, pair, preamp or latch under the build folder, not a cell that already has a ring; a preamp or latch takes only a p ring |
 
 A centroid mirror spreads its reference units evenly about the middle of the row (1:4 is drawn OOROO), and when both counts are odd it doubles them, so 1:1 is drawn ORRO. Each reference unit joins its drain to its own gate contact. The p ring around a PMOS mirror sits on the substrate and adds port VSS. The capacitor pair's unit is square and sized from the kit's capacitance model, 2.0 fF/um2 on the drawn side grown by 0.15 um. Each side is split into 2 to 8 units in columns (ABBA with `--centroid`, AABB without), and the top plate comes first in the netlist. `--shield` covers the capacitors with a metal5 plane at least 1 um past every capm edge.
 
@@ -55,9 +58,13 @@ A p ring around NMOS devices and an n ring around PMOS devices sit on the cell's
 
 The preamp is A1 of the two-stage comparator exactly as `src/vitos/blocks/two_stage.py` writes it, with ports VDD VSS VBP BIAS_EN_B CN REF PO NO, and other tail currents write a variant such as `preamp_i4p0u`. Its lower row holds the tail units and the bias gate in an n ring on VDD, and the input pair in an n ring and n-well of its own on TAIL1. The upper row holds the diode and cross-coupled loads in a p ring on VSS, mirrored about the pair's axis. PO and NO run on metal2 in the channels between and above the rows with a VSS track between them where they run side by side, and rise on metal3 from one channel to the other. At 8 uA the cell measures 31.92 by 6.95 um (221.7 um2). All 16 accepted values of `--ibias` passed signoff's drc and lvs in a one-off run outside CI, and CI checks the 8 uA cell.
 
+With `--stage 2` the same generator draws A2 as the cell preamp2, with ports VDD VSS VBP BIAS_EN_B X Y P2 N2 and TAIL2 in place of TAIL1. `--ibias` is still A1's tail current, and A2 takes three quarters of its units, rounded and at least one, so a block built at one value uses both cells (preamp2 at 8 uA has 6 units, `preamp2_i1p0u` has 1). Its pair is w 2.0, l 0.3 um with four fingers, ABBA with a dummy at each end. P2 and N2 keep a VSS track between them and rise as mirror images about the axis, as PO and NO do. At 8 uA preamp2 measures 27.22 by 6.95 um, and `signoff run signoff/primitives.toml --only drc,lvs` gives its area as 189.04 um2. All 16 values of `--ibias` for preamp2, and the p ring at 8 uA, passed drc and lvs in a one-off run of signoff on a scratch configuration outside CI.
+
+The latch cell holds the two-stage comparator's output part at its default sizes, with ports VDD VSS LP LN VCML AZ2 AZ2_B LATCH OUT OUT_B: the StrongARM latch with its pair of w 1.0, l 1.0 um and four fingers a side, the output inverters, and S5 and S6 on LP and LN. Its NMOS and PMOS rows are mirror images about the latch's tail switch, with LP and LN, A and B, P and Q, and OUT and OUT_B on mirrored tracks. It measures 23.74 by 7.55 um, 179.1 um2 in a one-off run of signoff's drc and lvs on a scratch configuration.
+
 Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is written when a command stops. When Magic is missing or fails, the command also stops with exit status 2, and a failed run leaves Magic's log at `build/cells/NAME.magic.log`, which the message names.
 
-`signoff/primitives.toml` lists 52 cells. These are both types of pair at the smallest and largest accepted sizes and at three sizes between, and both types of switch at w 0.42, 1.0 and 10 um with and without the dummy. It also lists both types of mirror at 1:4 (w 1.0, l 1.0), 1:1 (w 0.42, l 0.15), 2:3 and 1:15 (w 10, l 4, not centroid), and capacitor pairs of 20, 50 and 400 fF as well as 50 fF without the centroid or the shield. Eight more are the four pairings of ring type and device type around a pair and a switch, and the last six are the comparator's own sizes that the others leave out: its input pair, loads and latch pair, which its schematic uses, the switch of w 2.0 um that its latch tail was before the layout split it into two switches of w 1.0, and the 25 fF shielded pair that the design study used for storage. The preamp at 8 uA and its p ring close the list. Its PMOS cross-coupled pair, w 1.0, l 0.5 um with two fingers a side, is the PMOS pair among the sizes between. `make cells` builds them, and all 52 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy, the NMOS pair at w 1.0, l 0.5 um, the NMOS 1:4 mirror and the shielded 50 fF pair.
+`signoff/primitives.toml` lists 56 cells. These are both types of pair at the smallest and largest accepted sizes and at three sizes between, and both types of switch at w 0.42, 1.0 and 10 um with and without the dummy. It also lists both types of mirror at 1:4 (w 1.0, l 1.0), 1:1 (w 0.42, l 0.15), 2:3 and 1:15 (w 10, l 4, not centroid), and capacitor pairs of 20, 50 and 400 fF as well as 50 fF without the centroid or the shield. Eight more are the four pairings of ring type and device type around a pair and a switch, and the last six are the comparator's own sizes that the others leave out: its input pair, loads and latch pair, which its schematic uses, the switch of w 2.0 um that its latch tail was before the layout split it into two switches of w 1.0, and the 25 fF shielded pair that the design study used for storage. Both stages of the two-stage comparator at 8 uA, preamp and preamp2, and its latch, each with its p ring, close the list. Its PMOS cross-coupled pair, w 1.0, l 0.5 um with two fingers a side, is the PMOS pair among the sizes between. `make cells` builds them, and all 56 pass DRC, LVS and extraction. The spec rows measure the NMOS switch at w 0.42 um with its dummy, the NMOS pair at w 1.0, l 0.5 um, the NMOS 1:4 mirror and the shielded 50 fF pair.
 
 ## Comparator
 
