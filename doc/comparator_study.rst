@@ -405,6 +405,8 @@ linear range (design review R19 to R21).
 Cost
 ====
 
-On 8 cores ``python3 -m vitos.bench.study --two-stage`` took about 18
-minutes, almost all of it the 240 offset samples of the three attempts on
-the budget deck and of attempt 2 without wiring.
+With three attempts ``python3 -m vitos.bench.study --two-stage`` took
+about 18 minutes on 8 cores, almost all of it the 240 offset samples of the
+attempts on the budget deck and of attempt 2 without wiring. With attempt 4
+added it took 49 minutes with ``--workers 4``, while layout checks shared
+the machine.

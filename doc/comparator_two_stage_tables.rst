@@ -93,8 +93,35 @@ Made by ``python3 -m vitos.bench.study --two-stage``. Figures on the budget deck
      - 1.52
      - 4.80
      - 1.95
+   * - 4
+     - tt
+     - 8.07 (8.17)
+     - 6.55 (3.53)
+     - 8.5 (14.0)
+     - 3.44 (3.44)
+     - 0.61
+     - 1.37
+     - 0.32
+   * - 4
+     - ss_1v62_85C
+     - 9.22 (8.72)
+     - 7.68 (4.11)
+     - 7.3 (12.8)
+     - 3.35 (3.35)
+     - 0.62
+     - 1.68
+     - 0.43
+   * - 4
+     - ff_1v98_m40C
+     - 7.81 (7.87)
+     - 5.24 (2.91)
+     - 10.3 (15.9)
+     - 3.56 (3.56)
+     - 0.98
+     - 2.46
+     - 0.11
 
-Area estimate from the one-stage floorplan's rules (um2):
+Area estimate from the one-stage floorplan's rules, and the least area with every row narrowed to the widest latch row (um2):
 
 .. list-table::
    :header-rows: 1
@@ -103,18 +130,27 @@ Area estimate from the one-stage floorplan's rules (um2):
      - what changed
      - tails (units)
      - area
+     - least area
    * - 1
      - the first two-stage point: 80 ns window, 5 and 3 uA, 25 fF, the one-stage latch
      - (5, 3)
      - 572
+     - 434 (18.71 x 23.19)
    * - 2
      - 41 ns window, 8 and 6 uA, 40 fF, wider A1 pair, latch pair of 4 um2 a side at VDD - 0.6 V
      - (8, 6)
      - 660
+     - 550 (23.87 x 23.03)
    * - 3
      - one stage with the gated tail, cross-coupled W/L ratio 0.92, 14 uA in A1
      - 14
      - 532
+     - 371 (23.87 x 15.53)
+   * - 4
+     - attempt 2 for area: A1 pair of two fingers a side, latch pair of 2 um2 a side, 30 fF
+     - (8, 6)
+     - 660
+     - 431 (18.71 x 23.03)
 
 Rows of attempt 2, bottom to top, each at the widest row's width:
 
