@@ -431,11 +431,14 @@ Findings
        estimate came to 660 um2, and the least area of the row style, with
        every row narrowed to the mirrored latch rows, is 550 um2 at the
        chosen sizes and 431 um2 with the A1 and latch pairs halved
-       (attempt 4). The area row gives, and attempt 2 is kept.
+       (attempt 4). A1, A2 and the latch drawn as cells of their own
+       (preamp, preamp2 and latch) come to 589.9 um2 before the switches.
+       The area row gives, and attempt 2 is kept.
      - The study's area estimate per row and ``two_stage_area.least`` in
        doc/comparator_study.rst, with the bound checked against the
-       one-stage layout (291.6 against 297.2 um2) in
-       tests/test_two_stage_area.py. The area row in the sign-off of the
+       one-stage layout (291.6 against 297.2 um2) and the estimate's A1
+       rows against the drawn preamp in tests/test_two_stage_area.py. The
+       drawn cells' areas come from the primitives' sign-off. The area row in the sign-off of the
        two-stage layout is not run yet.
    * - R27
      - A schematic probe of an early two-stage circuit had A1 with output
