@@ -315,6 +315,40 @@ the layout. The area row will be judged on the extracted two-stage block,
 and it stays open with its figure and the attempts made until a denser
 style is found.
 
+A first flat layout
+===================
+
+To see how far the extracted block is from the budget deck, A1, A2 and the
+latch were drawn as cells and then assembled flat, with two rows of
+switches between them and the five capacitors over the parts. This
+assembly is kept on the branch ``two-stage-layout`` (commit 295e983, module
+``two_stage_layout.py``) and is not used by any command on main. In a
+scratch configuration of signoff it passed DRC, LVS (114 devices, 20 pins)
+and extraction, at 31.9 by 31.5 um, 1003.9 um2. Its switch rows take about
+9 um of the height, and A2's axis sits 4.7 um left of A1's, so X and Y,
+and LP and LN, are not mirror images.
+
+Extraction put 13.6 fF on PO and 12.5 fF on NO against 8 fF, 13.6 and
+11.1 fF on P2 and N2, 5.7 and 4.2 fF on X and Y, and 5.8 and 6.5 fF on LP
+and LN against 4 fF. PO and NO couple by 3.3 fF against 0.5 fF, and A1 drawn
+alone already has 2.2 fF of that and 8.1 fF on PO. The capacitors' bottom
+plates over the parts and the tracks of the switch rows add most of the
+rest. The chosen attempt's benches on that extracted netlist, beside the
+budget deck:
+
+.. include:: comparator_two_stage_extracted.rst
+
+Decision time is 12.5 ns at ss against its 10 ns limit, because the gain at
+ts falls from 7.7 to 5.4 with the extra wiring on the stage outputs. The
+offset stays inside its limits, 1.02 mV of sigma and 2.93 mV at worst, and
+the supply current rises to 3.98 uA at ff, just under 4 uA. The rise has
+not been traced; the charge of the extra wiring in every cycle is the first
+suspect. The next floorplan therefore has to
+bring PO, NO, P2 and N2 down to their budget before anything else. The
+stage cells' own output wiring must shrink first, since A1 alone is at the
+budget, and the switches and capacitors must be placed inside the parts'
+rows rather than in rows of their own.
+
 Operating points, gain and switches
 ===================================
 

@@ -13,7 +13,7 @@ from pathlib import Path
 from ..blocks import oos_comparator
 from ..cells import mirror, switch
 from . import cycle, render
-from .figures import parse
+from .figures import FigureError, parse
 
 COMMAND = "python3 -m vitos.bench.study"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -348,6 +348,9 @@ def main(argv: list[str] | None = None) -> int:
                         help="with --two-stage, the latch alone at two levels of VCML and two sizes")
     parser.add_argument("--other-rows", action="store_true",
                         help="with --two-stage, function and recovery of the chosen attempt at the three corners")
+    parser.add_argument("--extracted", type=Path,
+                        help="with --two-stage, the chosen attempt's decision, supply and offset on this extracted "
+                             "netlist of the two-stage block, beside the budget deck")
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples in --two-stage (default 40)")
     parser.add_argument("--attempt", type=int, action="append", choices=[1, 2, 3, 4],
                         help="only these attempts in --two-stage (default all)")
@@ -376,6 +379,11 @@ def main(argv: list[str] | None = None) -> int:
             text = two_stage_study.latch_check(args.workers, args.samples)
         elif args.other_rows:
             text = two_stage_study.other_rows(args.workers)
+        elif args.extracted:
+            try:
+                text = two_stage_study.extracted(args.extracted, args.workers, args.samples)
+            except FigureError as error:
+                parser.error(str(error))
         else:
             text = two_stage_study.report(args.workers, args.samples, args.attempt)
     elif args.tradeoff:

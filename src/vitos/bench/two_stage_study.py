@@ -5,6 +5,7 @@ import math
 import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from ..blocks import two_stage, two_stage_area
 from ..cells import mirror, switch
@@ -320,9 +321,10 @@ def spread(values: list[float]) -> dict:
             "worst": max(values, key=abs), "count": len(values)}
 
 
-def bench_figures(attempt: Attempt, budget: str | None, samples: int, workers: int) -> dict:
-    """decision, supply and offset of an attempt at the three corners."""
-    cell = netlist(attempt, budget)
+def bench_figures(attempt: Attempt, budget: str | None, samples: int, workers: int,
+                  cell: tuple[str, str] | None = None) -> dict:
+    """decision, supply and offset of an attempt at the three corners; cell replaces its schematic."""
+    cell = cell or netlist(attempt, budget)
     jobs = [(corner, "decision", None) for corner in CORNERS] + [(corner, "supply", None) for corner in CORNERS]
     jobs += [(corner, "offset", seed) for corner in CORNERS for seed in range(1, samples + 1)]
     names = {"decision": ["t8_ns", "tdec_ns", "gain_ts"], "supply": ["iavg_ua"], "offset": ["offset_mv"]}
@@ -649,6 +651,42 @@ def skew_check(workers: int) -> str:
     lines = [f"Made by ``{COMMAND} --skew-check``. Nominal trip point (mV) of attempt {CHOSEN}:", ""]
     lines += table_rst(["wiring", *(corner[0] for corner in CORNERS)],
                        [[label, *(f"{values[corner[0]]:.3f}" for corner in CORNERS)] for label, values in found.items()])
+    return "\n".join(lines) + "\n"
+
+
+def read_extracted(path: Path) -> tuple[str, str]:
+    """(name, netlist) of an extracted two-stage block; it must carry wiring and the block's pins."""
+    if not path.is_file():
+        raise FigureError(f"no extracted netlist at {path}")
+    text = path.read_text()
+    header = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", text)
+    if not header:
+        raise FigureError(f"{path} holds no subcircuit")
+    if header.group(2).split() != two_stage.PORTS.split():
+        raise FigureError(f"{path}: the subcircuit's pins are not the two-stage block's ({two_stage.PORTS})")
+    if not re.search(r"(?m)^C\S*\s", text):
+        raise FigureError(f"{path} has no wiring capacitors, so it is no extracted netlist")
+    return header.group(1), text
+
+
+def extracted(path: Path, workers: int, samples: int = SAMPLES) -> str:
+    """The chosen attempt's decision, supply and offset on an extracted netlist, beside the budget deck."""
+    chosen = ATTEMPTS[CHOSEN]
+    cell = read_extracted(path)
+    figures = {"extracted": bench_figures(chosen, None, samples, workers, cell),
+               "budget deck": bench_figures(chosen, "A", samples, workers)}
+    lines = [f"Made by ``{COMMAND} --extracted {path}``. Attempt {CHOSEN} on that netlist and on the budget "
+             f"deck; offsets over {samples} samples (seeds 1 to {samples}).", ""]
+    rows = []
+    for label, found in figures.items():
+        for corner in CORNERS:
+            here = found[corner[0]]
+            offset = here["offset"]
+            rows.append([label, corner[0], fmt(here["tdec_ns"]), fmt(here["t8_ns"]), f"{here['gain_ts']:.1f}",
+                         f"{here['iavg_ua']:.2f}", f"{offset['sigma']:.2f}", f"{abs(offset['worst']):.2f}",
+                         f"{offset['mean']:.2f}"])
+    lines += table_rst(["netlist", "corner", "tdec_ns", "t8 (ns)", "gain at ts", "iavg_ua", "offset sigma (mV)",
+                        "worst sample (mV)", "mean (mV)"], rows)
     return "\n".join(lines) + "\n"
 
 

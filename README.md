@@ -78,7 +78,7 @@ The benches (offset, supply, decision, function, recovery) are rendered into `be
 
     python3 -m vitos.bench.study --two-stage [--ibias 8u] [--cos 40f] [--samples 40]
 
-writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs four design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`, with the least area of that row style for each attempt. `--skew-check`, `--latch-check` and `--other-rows` print the three smaller tables that `doc/comparator_study.rst` includes. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study took 49 minutes with `--workers 4` on a shared 8-core machine. Nothing in `signoff/` judges the two-stage design yet.
+writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs four design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`, with the least area of that row style for each attempt. `--skew-check`, `--latch-check` and `--other-rows` print the three smaller tables that `doc/comparator_study.rst` includes. `--extracted PATH` runs the chosen attempt's decision, supply and offset benches on an extracted netlist of the two-stage block, beside the budget deck, and stops with status 2 when the file is missing, has other pins or carries no wiring. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study took 49 minutes with `--workers 4` on a shared 8-core machine. Nothing in `signoff/` judges the two-stage design yet.
 
 | row | extracted, worst corner | limit |
 |---|---|---|
