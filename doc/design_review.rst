@@ -27,10 +27,10 @@ The design that replaced it puts two stages of low gain ahead of the latch,
 and it went to one more reader who had not written it and who looked for all
 three kinds of failure. R22 to R26 are that reader's findings, each checked
 against the figures the study measured, and R27 is a schematic probe of an
-early two-stage circuit. The two-stage block has no layout yet, so where a
-finding can only be caught on the extracted two-stage block, the entry says
-that the run belongs to the next issue, the layout and sign-off of the
-two-stage block.
+early two-stage circuit. R28 to R30 come from the study and from a first
+flat layout of the two-stage block, which is not on main yet. Where a
+finding can only be caught on the signed-off two-stage block, the entry says
+that the run belongs to its layout and sign-off.
 
 Findings
 ========
@@ -484,3 +484,17 @@ Findings
        end of storage, which the next issue can add with the layout.
      - ``test_storage_held_open_exceeds_every_sample_limit`` in
        tests/test_two_stage.py, whose S5 and S6 case is a listed miss.
+   * - R30
+     - The first flat layout of the two-stage block, assembled from the drawn
+       stages and latch with two switch rows between them, carries 13.6 fF
+       on PO and P2 against the 8 fF budget and 3.3 fF between PO and NO
+       against 0.5 fF. On its extracted netlist the decision takes 12.5 ns
+       at ss against the 10 ns limit, the gain at ts falling from 7.7 to
+       5.4. It also takes 1003.9 um2.
+     - serious
+     - None yet. The layout stays off main (branch ``two-stage-layout``).
+       The next floorplan must bring the stage outputs within budget,
+       starting inside the stage cells, where A1 alone has 8.1 fF on PO,
+       and must place the switches and capacitors inside the parts' rows.
+     - ``python3 -m vitos.bench.study --two-stage --extracted`` on that
+       layout's extracted netlist (doc/comparator_two_stage_extracted.rst).
