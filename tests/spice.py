@@ -8,6 +8,9 @@ from vitos.bench.study import SPICEINIT, models
 
 VDD = 1.8
 
+# GDS layers that the layout tests count
+POLY, DIFF, NWELL = (66, 20), (65, 20), (64, 20)
+
 
 def simulate(folder: Path, name: str, body: str, section: str = "tt", seed: int = 1) -> str:
     """Run one deck in its own folder, on one thread, and return its output."""
@@ -21,3 +24,17 @@ def simulate(folder: Path, name: str, body: str, section: str = "tt", seed: int 
                          timeout=120, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     assert run.returncode == 0, run.stdout + run.stderr
     return run.stdout
+
+
+def subcircuits(netlist: str) -> dict:
+    """Lines of each subcircuit, from .subckt to .ends, by name."""
+    found, current = {}, None
+    for line in netlist.splitlines():
+        if line.startswith(".subckt"):
+            current = line.split()[1]
+            found[current] = [line]
+        elif current:
+            found[current].append(line)
+            if line == ".ends":
+                current = None
+    return found

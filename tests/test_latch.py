@@ -4,21 +4,9 @@ import pytest
 from vitos.blocks import latch, two_stage
 from vitos.cells.common import write_cell
 
-POLY, DIFF, NWELL = (66, 20), (65, 20), (64, 20)
+from spice import DIFF, NWELL, POLY, subcircuits
+
 PARTNER = dict(latch.MIRROR, **latch.PARTNERS)
-
-
-def subcircuits(netlist):
-    found, current = {}, None
-    for line in netlist.splitlines():
-        if line.startswith(".subckt"):
-            current = line.split()[1]
-            found[current] = [line]
-        elif current:
-            found[current].append(line)
-            if line == ".ends":
-                current = None
-    return found
 
 
 def devices(lines):

@@ -4,26 +4,14 @@ import pytest
 from vitos import cli
 from vitos.blocks import draw, preamp, two_stage
 
-POLY, DIFF, NWELL = (66, 20), (65, 20), (64, 20)
+from spice import DIFF, NWELL, POLY, subcircuits
+
 
 
 def body(netlist, start, stop):
     lines = netlist.splitlines()
     first = lines.index(start) + 1
     return lines[first:lines.index(stop, first)]
-
-
-def subcircuits(netlist):
-    found, current = {}, None
-    for line in netlist.splitlines():
-        if line.startswith(".subckt"):
-            current = line.split()[1]
-            found[current] = [line]
-        elif current:
-            found[current].append(line)
-            if line == ".ends":
-                current = None
-    return found
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ from ..cells.common import CellError, CellOutput
 from ..cells.rules import NWELL_MARGIN
 from . import draw, two_stage
 from .draw import Island
-from .oos_comparator import NFET, PFET, kit_row, pair
+from .oos_comparator import pair
 from .oos_layout import (CLEAR_RAIL, LEAST, RAIL, RAIL_X, RISER_PITCH, SWAP, TAP_INNER, TIE_GAP, TWIST, Group,
                          Row, channel_pins, extent, pins_now, pins_of, place_risers, placed_row, rename, row_edges,
                          twisted_plan, via3)
@@ -36,29 +36,11 @@ def parts(sizes: two_stage.Sizes) -> dict:
 def netlist(sizes: two_stage.Sizes) -> str:
     found = parts(sizes)
     cell = {key: part.name for key, part in found.items()}
-    n_w, p_w = sizes.inverter
-    w, l, fingers = sizes.latch_cross_n
     lines = [f"* {NAME}: latch of the two-stage comparator, written by vitos.blocks.latch"]
     for spice in dict.fromkeys(part.spice for part in found.values()):
         lines.append(spice.rstrip())
-    lines += [
-        f".subckt {NAME} {PORTS}",
-        f"XS5 VCML LP AZ2_B AZ2 VDD {cell['reset']}",
-        f"XS6 VCML LN AZ2_B AZ2 VDD {cell['reset']}",
-        f"Xlpair P Q LP LN LT VSS {cell['latch_pair']}",
-        f"Xltail1 VSS LT LATCH VSS {cell['latch_tail']}",
-        f"Xltail2 VSS LT LATCH VSS {cell['latch_tail']}",
-        *kit_row("N3", fingers, "A B P VSS", NFET, w, l),
-        *kit_row("N4", fingers, "B A Q VSS", NFET, w, l),
-        f"Xlcross A B B A VDD VDD {cell['latch_cross']}",
-        *[f"XR{index + 1} VDD {node} LATCH VDD {cell['precharge']}" for index, node in enumerate("ABPQ")],
-        f"XIN1 OUT A VSS VSS {NFET} w={n_w} l=0.15",
-        f"XIP1 OUT A VDD VDD {PFET} w={p_w} l=0.15",
-        f"XIN2 OUT_B B VSS VSS {NFET} w={n_w} l=0.15",
-        f"XIP2 OUT_B B VDD VDD {PFET} w={p_w} l=0.15",
-        ".ends",
-        "",
-    ]
+    resets, core, inverters = two_stage.output_lines(cell, sizes)
+    lines += [f".subckt {NAME} {PORTS}", *resets, *core, *inverters, ".ends", ""]
     return "\n".join(lines)
 
 

@@ -112,6 +112,26 @@ def stage(prefix: str, tail: str, inputs: tuple[str, str], outputs: tuple[str, s
     return lines
 
 
+def output_lines(cell: dict, sizes: Sizes, gate: str = "AZ2", gate_b: str = "AZ2_B") -> tuple[list, list, list]:
+    """S5 and S6, the StrongARM latch and the output inverters, as three groups of instance lines."""
+    resets = [f"XS5 VCML LP {gate_b} {gate} VDD {cell['reset']}",
+              f"XS6 VCML LN {gate_b} {gate} VDD {cell['reset']}"]
+    w, l, fingers = sizes.latch_cross_n
+    core = [f"Xlpair P Q LP LN LT VSS {cell['latch_pair']}",
+            f"Xltail1 VSS LT LATCH VSS {cell['latch_tail']}",
+            f"Xltail2 VSS LT LATCH VSS {cell['latch_tail']}",
+            *kit_row("N3", fingers, "A B P VSS", NFET, w, l),
+            *kit_row("N4", fingers, "B A Q VSS", NFET, w, l),
+            f"Xlcross A B B A VDD VDD {cell['latch_cross']}",
+            *[f"XR{index + 1} VDD {node} LATCH VDD {cell['precharge']}" for index, node in enumerate("ABPQ")]]
+    n_w, p_w = sizes.inverter
+    inverters = [f"XIN1 OUT A VSS VSS {NFET} w={n_w} l=0.15",
+                 f"XIP1 OUT A VDD VDD {PFET} w={p_w} l=0.15",
+                 f"XIN2 OUT_B B VSS VSS {NFET} w={n_w} l=0.15",
+                 f"XIP2 OUT_B B VDD VDD {PFET} w={p_w} l=0.15"]
+    return resets, core, inverters
+
+
 def build(ibias: str | float = DEFAULT[0], cos: str | int = DEFAULT[1], sizes: Sizes = Sizes(),
           budget: str | None = None, default: tuple[float, int] = DEFAULT) -> tuple[str, str]:
     """The two-stage schematic as (subcircuit name, netlist); budget adds the wiring budget with that skew."""
@@ -141,7 +161,6 @@ def build(ibias: str | float = DEFAULT[0], cos: str | int = DEFAULT[1], sizes: S
         if size:
             parts[key] = pair(size, "n")
     cell = {key: part.name for key, part in parts.items()}
-    n_w, p_w = sizes.inverter
 
     lines = [f"* {top}: {sizes.stages} stages, written by vitos.blocks.two_stage "
              f"(tails {first} and {second} units of {UNIT_CURRENT:g} uA, C1 C2 {c1} fF, C3 C4 {c3} fF)"]
@@ -183,28 +202,9 @@ def build(ibias: str | float = DEFAULT[0], cos: str | int = DEFAULT[1], sizes: S
             f"XC2 LN NO {cappair.MODEL} w={storage:.2f} l={storage:.2f}",
         ]
     gate, gate_b = ("AZ2", "AZ2_B") if sizes.stages == 2 else ("AZ1", "AZ1_B")
-    lines += [
-        f"XS5 VCML LP {gate_b} {gate} VDD {cell['reset']}",
-        f"XS6 VCML LN {gate_b} {gate} VDD {cell['reset']}",
-        "",
-        "* StrongARM latch: LP high pulls A low, and OUT is A inverted",
-        f"Xlpair P Q LP LN LT VSS {cell['latch_pair']}",
-        f"Xltail1 VSS LT LATCH VSS {cell['latch_tail']}",
-        f"Xltail2 VSS LT LATCH VSS {cell['latch_tail']}",
-    ]
-    w, l, fingers = sizes.latch_cross_n
-    lines += kit_row("N3", fingers, "A B P VSS", NFET, w, l)
-    lines += kit_row("N4", fingers, "B A Q VSS", NFET, w, l)
-    lines += [f"Xlcross A B B A VDD VDD {cell['latch_cross']}"]
-    lines += [f"XR{index + 1} VDD {node} LATCH VDD {cell['precharge']}" for index, node in enumerate("ABPQ")]
-    lines += [
-        "",
-        "* equal output inverters",
-        f"XIN1 OUT A VSS VSS {NFET} w={n_w} l=0.15",
-        f"XIP1 OUT A VDD VDD {PFET} w={p_w} l=0.15",
-        f"XIN2 OUT_B B VSS VSS {NFET} w={n_w} l=0.15",
-        f"XIP2 OUT_B B VDD VDD {PFET} w={p_w} l=0.15",
-    ]
+    resets, core, inverters = output_lines(cell, sizes, gate, gate_b)
+    lines += [*resets, "", "* StrongARM latch: LP high pulls A low, and OUT is A inverted", *core,
+              "", "* equal output inverters", *inverters]
     if budget:
         lines += wiring(budget, sizes.stages)
     lines += [".ends", ""]
