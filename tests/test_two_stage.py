@@ -118,6 +118,20 @@ def test_wiring_skews_exactly_the_named_side(skew):
         assert to_ground[other] == pytest.approx(two_stage.BUDGET[other])
 
 
+
+@pytest.mark.parametrize("number", [2, 5])
+def test_decks_bias_the_tails_from_a_reference_of_their_own_unit(number):
+    attempt = study.ATTEMPTS[number]
+    unit = attempt.sizes.tail_unit
+    name = render.column_mirror(unit)
+    other = render.column_mirror((2.0, 1.0) if unit != (2.0, 1.0) else (1.0, 0.5))
+    texts = [study.deck("supply", study.netlist(attempt), attempt.changes, unit), study.held_deck(attempt)[0],
+             study.storage_deck(attempt)]
+    for text in texts:
+        assert re.search(rf"(?m)^Xbias vbp 0 col col 0 {name}$", text)
+        assert f".subckt {name} " in text
+        assert other not in text and ".include build/cells" not in text
+
 def test_wiring_refuses_an_unknown_side():
     with pytest.raises(ValueError):
         two_stage.wiring("C")

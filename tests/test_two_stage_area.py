@@ -4,7 +4,7 @@ import dataclasses
 
 import pytest
 
-from vitos.blocks import oos_layout, preamp, two_stage
+from vitos.blocks import oos_layout, preamp, two_stage, two_stage_area
 from vitos.blocks.two_stage import Sizes
 from vitos.blocks.two_stage_area import CHANNELS, estimate, least, total
 from vitos.cells.common import CellError
@@ -98,3 +98,69 @@ def test_least_area_takes_the_wider_latch_row(field, size):
     width = least(dataclasses.replace(Sizes(), **{field: size}))[0]
     assert width == max(rows["latch NMOS"], rows["latch PMOS"])
     assert rows["latch NMOS"] != rows["latch PMOS"]
+
+
+# drawn density
+
+def gds(path, shapes, cells=1):
+    """A GDS of rectangles in um: (layer, datatype, left, bottom, right, top)."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for index in range(cells):
+        cell = layout.create_cell(f"top{index}")
+        for layer, datatype, *box in shapes:
+            cell.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+    layout.write(str(path))
+    return path
+
+
+def test_footprint_against_hand_calculation(tmp_path):
+    """Two overlapping diffusions of 2 x 1 and 1 x 1 um sharing 0.5 um2, a tap and a well past them."""
+    path = gds(tmp_path / "cell.gds", [(65, 20, 0, 0, 2, 1), (65, 20, 1.5, 0, 2.5, 1),
+                                       (65, 44, 3, 0, 3.5, 1), (64, 20, -1, -1, 4, 2)])
+    assert two_stage_area.footprint(path) == (15.0, 2.5)
+
+
+@pytest.mark.parametrize("reference, expected", [((300.0, 50.0), 600.0), ((300.0, 100.0), 300.0)])
+def test_density_scales_with_the_reference(reference, expected):
+    assert two_stage_area.at_density(100.0, reference) == expected
+
+
+@pytest.mark.parametrize("diffusion, reference", [(0.0, (300.0, 50.0)), (10.0, (300.0, 0.0)), (10.0, (-1.0, 5.0))])
+def test_density_refuses_empty_areas(diffusion, reference):
+    with pytest.raises(CellError):
+        two_stage_area.at_density(diffusion, reference)
+
+
+def test_footprint_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "cell.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbage")
+    with pytest.raises(CellError):
+        two_stage_area.footprint(path)
+
+
+def test_footprint_refuses_a_missing_file(tmp_path):
+    with pytest.raises(CellError):
+        two_stage_area.footprint(tmp_path / "none.gds")
+
+
+def test_footprint_refuses_a_cell_without_diffusion(tmp_path):
+    with pytest.raises(CellError):
+        two_stage_area.footprint(gds(tmp_path / "cell.gds", [(65, 44, 0, 0, 1, 1)]))
+
+
+def test_footprint_refuses_two_top_cells(tmp_path):
+    with pytest.raises(CellError):
+        two_stage_area.footprint(gds(tmp_path / "cell.gds", [(65, 20, 0, 0, 1, 1)], cells=2))
+
+
+# tail unit
+
+def test_tail_unit_reaches_both_stages():
+    unit = (1.0, 0.5)
+    _, spice = two_stage.build(9.0, 30, Sizes(tail_unit=unit))
+    tails = [line for line in spice.splitlines() if line.startswith("XT")]
+    assert len(tails) == 9 + 7
+    assert all(line.endswith("w=1.0 l=0.5") for line in tails), tails

@@ -339,7 +339,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--step-check", action="store_true", help="the offset deck at a quarter of its time step")
     parser.add_argument("--local-gain", action="store_true", help="each sample's effective gain at ts, at tt")
     parser.add_argument("--two-stage", action="store_true",
-                        help="the two-stage study on the wiring budget deck: four attempts at three corners, then "
+                        help="the two-stage study on the wiring budget deck: five attempts at three corners, then "
                              "the chosen one's operating points, storage, switches and offset terms")
     parser.add_argument("--skew-check", action="store_true",
                         help="with --two-stage, the chosen attempt's nominal trip point with the budget's extra "
@@ -351,8 +351,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--extracted", type=Path,
                         help="with --two-stage, the chosen attempt's decision, supply and offset on this extracted "
                              "netlist of the two-stage block, beside the budget deck")
+    parser.add_argument("--density", action="store_true",
+                        help="with --two-stage, the drawn diffusion of each attempt's parts against the one-stage "
+                             "block's box per unit of diffusion")
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples in --two-stage (default 40)")
-    parser.add_argument("--attempt", type=int, action="append", choices=[1, 2, 3, 4],
+    parser.add_argument("--attempt", type=int, action="append", choices=[1, 2, 3, 4, 5],
                         help="only these attempts in --two-stage (default all)")
     parser.add_argument("--ibias", help="with --two-stage, the chosen attempt at this tail current of A1 while "
                         "BIAS_EN is high, 1u to 16u in whole units of 1 uA; A2's tail is three quarters of it, "
@@ -379,6 +382,8 @@ def main(argv: list[str] | None = None) -> int:
             text = two_stage_study.latch_check(args.workers, args.samples)
         elif args.other_rows:
             text = two_stage_study.other_rows(args.workers)
+        elif args.density:
+            text = two_stage_study.density(args.workers)
         elif args.extracted:
             try:
                 text = two_stage_study.extracted(args.extracted, args.workers, args.samples)

@@ -1,6 +1,7 @@
 """Design study of the two-stage comparator on the wiring budget deck."""
 
 import dataclasses
+import functools
 import math
 import re
 import statistics
@@ -16,7 +17,12 @@ from .study import CONDITIONS, run, table_rst
 COMMAND = "python3 -m vitos.bench.study --two-stage"
 CORNERS = CONDITIONS[:3]
 SAMPLES = 40
-BIAS = mirror.build("1:4", two_stage.TAIL_UNIT[0], two_stage.TAIL_UNIT[1], True, "p")
+
+
+@functools.cache
+def bias(unit: tuple = two_stage.TAIL_UNIT):
+    """The column's 1:4 reference in units of the tails' own size."""
+    return mirror.build("1:4", unit[0], unit[1], True, "p")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -46,6 +52,10 @@ ATTEMPTS = {
     # area, and C1 to C4 at 30 fF
     4: Attempt(4, "attempt 2 for area: A1 pair of two fingers a side, latch pair of 2 um2 a side, 30 fF",
                two_stage.Sizes(pair1=(2.0, 0.4, 4), latch_pair=(1.0, 1.0, 4)), two_stage.DEFAULT[0], 30, {}),
+    # Tail units of a quarter of the area kick VBP less at turn-on, so the same tail draws less
+    # supply current and A1 can take one more unit.
+    5: Attempt(5, "attempt 4 with tail units of 1.0/0.5 um and 9 and 7 uA",
+               two_stage.Sizes(pair1=(2.0, 0.4, 4), latch_pair=(1.0, 1.0, 4), tail_unit=(1.0, 0.5)), 9.0, 30, {}),
 }
 CHOSEN = 2
 
@@ -62,11 +72,13 @@ def netlist(attempt: Attempt, budget: str | None = "A", ibias: float | None = No
     return two_stage.build(ibias or attempt.ibias, attempt.cos, attempt.sizes, budget)
 
 
-def deck(bench: str, cell: tuple[str, str], changes: dict) -> str:
+def deck(bench: str, cell: tuple[str, str], changes: dict, unit: tuple = two_stage.TAIL_UNIT) -> str:
     """A rendered two-stage deck with the block and the bias mirror written in."""
     name, spice = cell
-    text = render.render(bench, **render.comparator(bench, name, block="two_stage", **changes))
-    text = re.sub(r"(?m)^\.include build/cells/.*$", lambda _: BIAS.spice, text)
+    context = render.comparator(bench, name, block="two_stage", **changes)
+    context["mirror"] = bias(unit).name
+    text = render.render(bench, **context)
+    text = re.sub(r"(?m)^\.include build/cells/.*$", lambda _: bias(unit).spice, text)
     return text.replace("\n.control", f"\n{spice}\n.control", 1)
 
 
@@ -200,8 +212,8 @@ def held_deck(attempt: Attempt, budget: str | None = "A", ibias: float | None = 
     op += ["let supply_ua = -i(vdd) * 1e6", "print supply_ua"]
     names += ["supply_ua", "g1", "gtotal", "tau1_ns", "d1", "g2", "d2", "tau2_ns", "step_t8_ns", "step_gain_ts"]
     text = HELD.format(vcml=levels["vcml"], vref1=levels["vref1"], step_low=levels["vref1"] - 0.001,
-                       in_level=levels["in_level"], unit_current=levels["unit_current"], mirror=BIAS.name,
-                       cell=cell[0], holds="\n".join(holds), cells=f"{BIAS.spice}\n{cell[1]}", op="\n".join(op),
+                       in_level=levels["in_level"], unit_current=levels["unit_current"], mirror=bias(attempt.sizes.tail_unit).name,
+                       cell=cell[0], holds="\n".join(holds), cells=f"{bias(attempt.sizes.tail_unit).spice}\n{cell[1]}", op="\n".join(op),
                        a="total", a_node="lp", b_node="ln", ts_at=1.05 + timing["strobe_delay"],
                        ac=TWO_STAGE_AC if stages == 2 else ONE_STAGE_AC)
     return text, names
@@ -331,7 +343,7 @@ def bench_figures(attempt: Attempt, budget: str | None, samples: int, workers: i
 
     def one(job):
         corner, bench, seed = job
-        return run(deck(bench, cell, attempt.changes), corner, names[bench], seed)
+        return run(deck(bench, cell, attempt.changes, attempt.sizes.tail_unit), corner, names[bench], seed)
 
     with ThreadPoolExecutor(workers) as pool:
         values = list(pool.map(one, jobs))
@@ -438,15 +450,15 @@ print s0_kohm s1_kohm s5_kohm gate_kohm
 
 def level_context(attempt: Attempt) -> dict:
     context = render.comparator("offset", block="two_stage", **attempt.changes)
-    return context["levels"] | {"cycle": context["cycle"], "mirror": BIAS.name}
+    return context["levels"] | {"cycle": context["cycle"], "mirror": bias(attempt.sizes.tail_unit).name}
 
 
 def storage_deck(attempt: Attempt) -> str:
     levels = level_context(attempt)
     cell = netlist(attempt)
     return STORAGE.format(vcml=levels["vcml"], vref1=levels["vref1"], in_level=levels["in_level"],
-                          unit_current=levels["unit_current"], mirror=BIAS.name, cell=cell[0],
-                          cells=f"{BIAS.spice}\n{cell[1]}")
+                          unit_current=levels["unit_current"], mirror=levels["mirror"], cell=cell[0],
+                          cells=f"{bias(attempt.sizes.tail_unit).spice}\n{cell[1]}")
 
 
 def linear_decks(attempt: Attempt) -> dict[str, str]:
@@ -643,7 +655,7 @@ def skew_check(workers: int) -> str:
     variants = {"side A": "A", "side B": "B", "no wiring": None}
     jobs = [(label, corner) for label in variants for corner in CORNERS]
     with ThreadPoolExecutor(workers) as pool:
-        values = list(pool.map(lambda job: run(deck("offset", netlist(chosen, variants[job[0]]), chosen.changes),
+        values = list(pool.map(lambda job: run(deck("offset", netlist(chosen, variants[job[0]]), chosen.changes, chosen.sizes.tail_unit),
                                                job[1], ["offset_mv"])["offset_mv"], jobs))
     found = {}
     for (label, corner), value in zip(jobs, values):
@@ -697,7 +709,7 @@ def other_rows(workers: int) -> str:
     names = {"function": ["errors", "cycles"], "recovery": ["reference_mv", "saturated_mv", "shift_mv"]}
     jobs = [(bench, corner) for bench in names for corner in CORNERS]
     with ThreadPoolExecutor(workers) as pool:
-        values = list(pool.map(lambda job: run(deck(job[0], cell, chosen.changes), job[1], names[job[0]]), jobs))
+        values = list(pool.map(lambda job: run(deck(job[0], cell, chosen.changes, chosen.sizes.tail_unit), job[1], names[job[0]]), jobs))
     found = {corner[0]: {} for corner in CORNERS}
     for (bench, corner), value in zip(jobs, values):
         found[corner[0]].update(value)
@@ -715,7 +727,7 @@ def other_rows(workers: int) -> str:
 
 def vbp_deck(attempt: Attempt) -> str:
     """The supply deck with VBP and the VDD current read around the measured cycle's turn-on."""
-    text = deck("supply", netlist(attempt), attempt.changes)
+    text = deck("supply", netlist(attempt), attempt.changes, attempt.sizes.tail_unit)
     context = render.comparator("supply", block="two_stage", **attempt.changes)
     on = context["measured"] + context["cycle"]["bias_on"]
     control = "\n".join([
@@ -765,4 +777,47 @@ def latch_check(workers: int, samples: int = SAMPLES) -> str:
                         "worst sample (mV)"],
                        [[name, fmt(v["tdec_ns"]), fmt(v["t8_ns"]), f"{v['gain_ts']:.1f}", f"{v['iavg_ua']:.2f}",
                          f"{v['offset']['sigma']:.2f}", f"{abs(v['offset']['worst']):.2f}"] for name, v in found.items()])
+    return "\n".join(lines) + "\n"
+
+
+def density(workers: int, folder: Path = Path("build/study/density")) -> str:
+    """Diffusion of each two-stage attempt's drawn A1, A2 and latch, and the box it needs at the one-stage block's density."""
+    from ..blocks import latch, oos_comparator, preamp
+    from ..cells.common import write_cell
+
+    one_stage = write_cell(oos_comparator.build(), folder / "one_stage")
+    reference = two_stage_area.footprint(one_stage / f"{oos_comparator.NAME}.gds")
+    jobs = []
+    for number, attempt in ATTEMPTS.items():
+        if attempt.sizes.stages != 2:
+            continue
+        place = folder / f"attempt{number}"
+        jobs += [(number, "A1", preamp.build(attempt.ibias, attempt.sizes, 1), place),
+                 (number, "A2", preamp.build(attempt.ibias, attempt.sizes, 2), place),
+                 (number, "latch", latch.build(attempt.sizes), place)]
+
+    def one(job):
+        number, part, out, place = job
+        cell = write_cell(out, place)
+        return two_stage_area.footprint(cell / f"{out.name}.gds")
+
+    with ThreadPoolExecutor(workers) as pool:
+        measured = list(pool.map(one, jobs))
+    found = {}
+    for (number, part, _, _), value in zip(jobs, measured):
+        found.setdefault(number, {})[part] = value
+
+    box, drawn = reference
+    lines = [f"Made by ``{COMMAND} --density``. Drawn diffusion and cell box of each part (um2), and the "
+             f"box that the parts' diffusion needs at the one-stage block's {box / drawn:.2f} um2 of box per um2 "
+             f"of diffusion ({box:.1f} um2 holding {drawn:.1f} um2). Switches S0 to S4 and the equalizers "
+             "are left out.", ""]
+    rows = []
+    for number, parts in found.items():
+        diffusion = sum(value[1] for value in parts.values())
+        rows.append([str(number), *(f"{parts[part][1]:.1f} ({parts[part][0]:.1f})" for part in ("A1", "A2", "latch")),
+                     f"{diffusion:.1f}", f"{two_stage_area.at_density(diffusion, reference):.0f}",
+                     f"{300 / diffusion:.2f}"])
+    lines += table_rst(["attempt", "A1", "A2", "latch", "diffusion", "box at that density",
+                        "box per diffusion for 300 um2"], rows)
     return "\n".join(lines) + "\n"

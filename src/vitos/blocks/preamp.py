@@ -73,7 +73,8 @@ def netlist(ibias: float, units: int, sizes: two_stage.Sizes, stage: Stage = FIR
     for spice in dict.fromkeys(part.spice for part in found.values()):
         lines.append(spice.rstrip())
     lines += [f".subckt {name(ibias, stage)} {stage.ports}"]
-    lines += two_stage.stage(str(stage.number), stage.tail, stage.inputs, stage.outputs, units, cells)
+    lines += two_stage.stage(str(stage.number), stage.tail, stage.inputs, stage.outputs, units, cells,
+                             sizes.tail_unit)
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -140,7 +141,7 @@ def load_islands(sizes: two_stage.Sizes, stage: Stage = FIRST) -> list:
 
 
 def tail_islands(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> list:
-    w, l = two_stage.TAIL_UNIT
+    w, l = sizes.tail_unit
     drain = stage.drain
     tail = Island(kind="p", w=w, l=l, strap="VDD", direct=True,
                   diffs=["VDD" if index % 2 == 0 else drain for index in range(units + 1)], gates=["VBP"] * units)

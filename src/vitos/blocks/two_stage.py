@@ -42,6 +42,7 @@ class Sizes:
     switch_p: float = 0.42                  # S5, S6
     bias_gate: float = 1.0                  # PMOS between each tail and its pair
     equalizer: float | None = 0.42          # NMOS across each stage's outputs while the tails are off
+    tail_unit: tuple = TAIL_UNIT            # w, l of every tail unit and of the column reference
     # latch
     latch_pair: tuple = (1.0, 1.0, 8)
     latch_cross_n: tuple = (1.0, 0.5, 2)    # fingers a side
@@ -99,11 +100,11 @@ def wiring(skew: str = "A", stages: int = 2) -> list[str]:
 
 
 def stage(prefix: str, tail: str, inputs: tuple[str, str], outputs: tuple[str, str], units: int,
-          cells: dict) -> list[str]:
+          cells: dict, unit: tuple = TAIL_UNIT) -> list[str]:
     """PMOS pair with its tail units from VBP and NMOS loads; the first input raises the first output."""
     plus, minus = inputs
     high, low = outputs
-    lines = kit_row(f"T{prefix}_", units, f"TD{prefix} VBP VDD VDD", PFET, *TAIL_UNIT)
+    lines = kit_row(f"T{prefix}_", units, f"TD{prefix} VBP VDD VDD", PFET, *unit)
     lines += [f"XSB{prefix} TD{prefix} {tail} BIAS_EN_B VDD {cells['bias']}",
               f"X{prefix}pair {low} {high} {plus} {minus} {tail} {tail} {cells['pair' + prefix]}",
               f"X{prefix}diode {high} {low} {high} {low} VSS VSS {cells['diode' + prefix]}"]
@@ -167,7 +168,7 @@ def build(ibias: str | float = DEFAULT[0], cos: str | int = DEFAULT[1], sizes: S
     for part in dict.fromkeys(part.spice for part in parts.values()):
         lines.append(part.rstrip())
     lines += [f".subckt {top} {PORTS}", "", "* A1 on CN and REF, its tail gated by BIAS_EN"]
-    lines += stage("1", "TAIL1", ("CN", "REF"), ("PO", "NO"), first, cell)
+    lines += stage("1", "TAIL1", ("CN", "REF"), ("PO", "NO"), first, cell, sizes.tail_unit)
     side, storage, storage2 = cap_side(COUPLING), cap_side(c1), cap_side(c3)
     lines += [
         "",
@@ -191,7 +192,7 @@ def build(ibias: str | float = DEFAULT[0], cos: str | int = DEFAULT[1], sizes: S
             f"XS4 VREF1 Y AZ1 AZ1_B VSS {cell['clamp']}",
             "",
             "* A2 on X and Y",
-            *stage("2", "TAIL2", ("X", "Y"), ("P2", "N2"), second, cell),
+            *stage("2", "TAIL2", ("X", "Y"), ("P2", "N2"), second, cell, sizes.tail_unit),
             f"XC3 LP P2 {cappair.MODEL} w={storage2:.2f} l={storage2:.2f}",
             f"XC4 LN N2 {cappair.MODEL} w={storage2:.2f} l={storage2:.2f}",
         ]

@@ -66,8 +66,8 @@ def group_height(islands: list, ring: bool) -> float:
     return tallest + oos_layout.PAD_ROW + (oos_layout.RING_GAP_Y + draw.TAP) * (2 if ring else 1)
 
 
-def pmos_row(units: int, gate: float, inputs: tuple) -> tuple[float, float, str]:
-    tail = [island(two_stage.TAIL_UNIT[0], [two_stage.TAIL_UNIT[1]] * units, direct=True), island(gate, [switch.LENGTH] * 2)]
+def pmos_row(units: int, gate: float, inputs: tuple, unit: tuple = two_stage.TAIL_UNIT) -> tuple[float, float, str]:
+    tail = [island(unit[0], [unit[1]] * units, direct=True), island(gate, [switch.LENGTH] * 2)]
     pair_islands = pair(inputs)
     width = EDGE + span(tail) + 2 * RING + WELLS_APART + span(pair_islands) + 2 * RING + EDGE
     height = max(group_height(tail, True), group_height(pair_islands, True))
@@ -140,7 +140,7 @@ def estimate(sizes: two_stage.Sizes = two_stage.Sizes(), ibias: float = two_stag
     stack = []
     gap, basis = channel("bottom", 1, "BIAS_EN_B")
     stack.append(("bottom channel", "gates of A1 and its tail", None, gap, basis))
-    width, height, text = pmos_row(first, sizes.bias_gate, sizes.pair1)
+    width, height, text = pmos_row(first, sizes.bias_gate, sizes.pair1, sizes.tail_unit)
     stack.append(("A1 tail and pair", f"{first} tail units; {text}", width, height,
                   "one-stage row 1, ring rows w + 1.76 um high"))
     gap, basis = channel("sources")
@@ -154,7 +154,7 @@ def estimate(sizes: two_stage.Sizes = two_stage.Sizes(), ibias: float = two_stag
         gap, basis = channel("gates")
         stack.append(("A1 to A2 channel", "gates of A1 loads and of A2", None, gap,
                       basis + ", A2's gates in place of the latch's"))
-        width, height, text = pmos_row(second, sizes.bias_gate, sizes.pair2)
+        width, height, text = pmos_row(second, sizes.bias_gate, sizes.pair2, sizes.tail_unit)
         stack.append(("A2 tail and pair", f"{second} tail units; {text}", width, height, "one-stage row 1"))
         gap, basis = channel("sources")
         stack.append(("A2 channel", "sources and drains of A2, S3 and S4", None, gap,
@@ -258,3 +258,36 @@ def table(rows: list[Row]) -> str:
 
 if __name__ == "__main__":
     print(table(estimate()))
+
+
+# drawn density
+
+DIFF = (65, 20)
+
+
+def footprint(path) -> tuple[float, float]:
+    """(bounding box, diffusion) in um2 of a GDS's top cell; taps are a layer of their own and not counted."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CellError(f"{path}: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CellError(f"{path} has {len(tops)} top cells, not one")
+    cell = tops[0]
+    diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*DIFF))).merged()
+    if diffusion.is_empty():
+        raise CellError(f"{path} holds no diffusion")
+    box = cell.dbbox()
+    return round(box.width() * box.height(), 3), round(diffusion.area() * layout.dbu ** 2, 3)
+
+
+def at_density(diffusion: float, reference: tuple[float, float]) -> float:
+    """The box that a diffusion area needs at a reference layout's box per unit of diffusion."""
+    box, drawn = reference
+    if drawn <= 0 or box <= 0 or diffusion <= 0:
+        raise CellError(f"density needs positive areas, not {diffusion}, {box} and {drawn}")
+    return round(diffusion * box / drawn, 1)
