@@ -2,21 +2,42 @@
 
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import klayout.db as db
 
+from .blocks import latch, preamp, two_stage
 from .cells.rules import GRID, SHIELD_MARGIN
 
 DIFF, TAP, POLY, CAPM, MET5, NWELL = (65, 20), (65, 44), (66, 20), (89, 44), (72, 20), (64, 20)
 
-# the comparator's devices by type, width and length in um: those that a ring must guard, and
+# the one-stage comparator's devices by type, width and length in um: those that a ring must guard, and
 # the matched rows that must end in dummies
 GUARDED = {("p", 2.0, 0.4): "input pair", ("n", 0.48, 1.0): "diode load",
            ("n", 0.42, 1.0): "cross-coupled load", ("p", 1.0, 1.0): "tail"}
 MATCHED = {("p", 2.0, 0.4): "input pair", ("n", 0.48, 1.0): "diode load",
            ("n", 0.42, 1.0): "cross-coupled load", ("n", 1.0, 1.0): "latch pair",
            ("p", 1.0, 0.5): "latch PMOS pair"}
+
+
+# the same for A1, A2 and the latch of the two-stage comparator, from its default sizes
+def device(kind, size):
+    return (kind, round(size[0], 2), round(size[1], 2))
+
+
+def stage_tables(stage, sizes=two_stage.Sizes()):
+    """The guarded devices and matched rows of A1 or A2."""
+    matched = {device("p", stage.size(sizes, "pair")): "input pair",
+               device("n", stage.size(sizes, "diode")): "diode load"}
+    if stage.size(sizes, "cross"):
+        matched[device("n", stage.size(sizes, "cross"))] = "cross-coupled load"
+    return {**matched, device("p", sizes.tail_unit): "tail"}, matched
+
+
+STAGE_TABLES = {stage.name: stage_tables(stage) for stage in preamp.STAGES.values()}
+LATCH_MATCHED = {device("n", two_stage.Sizes().latch_pair): "latch pair",
+                 device("p", two_stage.Sizes().latch_cross_p): "latch PMOS pair"}
 
 # licon up to metal5, each cut between the conductors either side of it
 STACK = [(66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
@@ -177,7 +198,7 @@ def kinds(layout, cell):
     return out
 
 
-def guarded(layout, cell):
+def guarded(layout, cell, table=GUARDED):
     """Every gate of a guarded device inside a closed tap ring."""
     holes = db.Region()
     for ring in region(layout, cell, TAP).each():
@@ -186,32 +207,32 @@ def guarded(layout, cell):
     findings = []
     found = set()
     for key, gate in kinds(layout, cell):
-        if key not in GUARDED:
+        if key not in table:
             continue
         found.add(key)
         if not (db.Region(gate) - holes).is_empty():
-            findings.append(f"{GUARDED[key]} gate outside any closed guard ring at {at(layout, inside(gate))}")
-    for key in set(GUARDED) - found:
-        findings.append(f"no {GUARDED[key]} gates ({key[0]}, w {key[1]:g}, l {key[2]:g}) at all")
+            findings.append(f"{table[key]} gate outside any closed guard ring at {at(layout, inside(gate))}")
+    for key in set(table) - found:
+        findings.append(f"no {table[key]} gates ({key[0]}, w {key[1]:g}, l {key[2]:g}) at all")
     return findings
 
 
-def matched_dummies(layout, cell):
+def matched_dummies(layout, cell, table=MATCHED):
     """Both ends of every matched row are dummies tied to a tap."""
     groups = {}
     for key, gate in kinds(layout, cell):
-        if key in MATCHED:
+        if key in table:
             groups.setdefault(key, db.Region()).insert(gate)
-    findings = [f"no {name} gates at all" for key, name in MATCHED.items() if key not in groups]
+    findings = [f"no {name} gates at all" for key, name in table.items() if key not in groups]
     l2n, layers, tied = nets(layout, cell)
     for key, found in groups.items():
         for row in rows(found):
             if len(row) < 3:
-                findings.append(f"{MATCHED[key]} row of only {len(row)} gates at {at(layout, row[0].bbox().center())}")
+                findings.append(f"{table[key]} row of only {len(row)} gates at {at(layout, row[0].bbox().center())}")
                 continue
             for side, gate in (("left", row[0]), ("right", row[-1])):
                 if not is_dummy(l2n, layers, tied, gate):
-                    findings.append(f"{MATCHED[key]} row has no dummy at its {side} end, "
+                    findings.append(f"{table[key]} row has no dummy at its {side} end, "
                                     f"at {at(layout, gate.bbox().center())}")
     return findings
 
@@ -240,6 +261,14 @@ def selected(name):
         chosen["ring"] = check_ring
 
     core = re.sub(r"^guardring_[np]_", "", name)
+    stage = re.sub(r"_i\d+p\d+u$", "", core)
+    if stage in STAGE_TABLES:
+        rings, matched = STAGE_TABLES[stage]
+        chosen["rings"] = partial(guarded, table=rings)
+        chosen["dummies"] = partial(matched_dummies, table=matched)
+    elif core == latch.NAME:
+        chosen["dummies"] = partial(matched_dummies, table=LATCH_MATCHED)
+
     dummies = re.search(r"_d(\d+)$", core)
     if core.startswith("mirror_"):
         chosen["dummies"] = lambda layout, cell: check_dummies(layout, cell, 1)

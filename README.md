@@ -102,6 +102,8 @@ These come from `signoff run signoff/oos_comparator.toml`, which runs every benc
 | `diffpair_*_dN` with N of 1 or more, `mirror_*` | every row of gates has N dummies (one for a mirror) at each end, each with its gate and both diffusions on a net that reaches a tap |
 | `cappair_*_sh` | metal5 covers every capm grown by 1 um on each side |
 | `oos_comparator*` | every gate of the input pair, the loads and the tail inside a closed tap ring; both ends of the input pair, both loads, the latch pair and the latch's PMOS pair are dummies tied to a tap; exactly two equal capacitors under metal5, each with the 1 um margin |
+| `preamp`, `preamp2` and their `_iNpNu` variants, bare or in a `guardring_*` | every gate of the input pair, the diode load, the cross-coupled load and the tail units inside a closed tap ring; both ends of the input pair and of both loads are dummies tied to a tap, with the sizes taken from `two_stage.Sizes()` |
+| `latch`, bare or in a `guardring_*` | both ends of the latch pair and of the latch's PMOS pair are dummies tied to a tap |
 
 It prints one line for each finding with its place in the cell's own um, and exits 1 when there is any. A missing, unreadable or garbled GDS exits 2. The fault `removed_guard_ring` in `signoff/primitives.toml` leaves the ring out of every mirror, and the one in `signoff/oos_comparator.toml` leaves the input pair's ring out of the comparator (`make check-layout-block`); this check must report both.
 
