@@ -181,11 +181,11 @@ nominal trip point moves furthest from the device-only one:
 
 .. include:: comparator_two_stage_skew.rst
 
-Four attempts
+Five attempts
 =============
 
 Each attempt is a committed entry of ``ATTEMPTS`` in
-``src/vitos/bench/two_stage_study.py``, and the command runs all four.
+``src/vitos/bench/two_stage_study.py``, and the command runs all five.
 
 1. The first two-stage point, close to the starting sizes: the 80 ns
    window from 95 to 175 ns, 5 and 3 uA, 25 fF storage, the one-stage latch
@@ -203,6 +203,14 @@ Each attempt is a committed entry of ``ATTEMPTS`` in
    side, the latch pair at 2 um2 a side as in the one-stage block, and C1
    to C4 at 30 fF. It was added after the area estimate, to see how much
    area the devices themselves can give.
+5. Attempt 4 with tail units of 1.0/0.5 um in place of 2.0/1.0 um, at the
+   same W/L and a quarter of the area, and 9 and 7 uA in place of 8 and 6.
+   At 9 and 7 uA it draws 3.64 uA at ff against attempt 4's 3.56 uA at 8
+   and 6 uA, where the rule of about 0.2 uA per uA of tail (see Targets at
+   the chosen point) would give about 4.0 uA. We take the difference to
+   come from the smaller gate capacitance on VBP, which the tails' turn-on
+   kicks less, but VBP has not been measured for attempt 5. It was added to
+   cut the diffusion that the layout must hold (see Area below).
 
 The study's tables follow. Each names the command that made it, and they are
 referred to by their titles in the rest of this note.
@@ -308,12 +316,45 @@ on total noise, the root sum of squares of the temporal noise and the offset
 sigma, allows 1.0 mV, so attempt 4 would leave about 0.2 mV for temporal
 noise against the 0.5 mV budget. Attempt 2 keeps 0.75 mV for it.
 
-So the area row gives. Neither attempt comes within 40 % of 300 um2 in
-the row style that fitted the one-stage block, while the one-stage block
-misses decision time and offset by a factor of three. We keep attempt 2 for
-the layout. The area row will be judged on the extracted two-stage block,
-and it stays open with its figure and the attempts made until a denser
-style is found.
+Neither attempt comes within 40 % of 300 um2 in the row style that fitted
+the one-stage block. An earlier version of this note let the area row give
+way. It can't. The specification's list of open items names decision time,
+the offset rows, the noise rows and two faults as rows that may stay open
+while the redesign is under way, but not area, and ``signoff lock``
+refuses a pending row that the list does not allow. The one-stage block
+meets area today, so a two-stage block over 300 um2 would turn its OPEN
+sign-off into a failing one. The two-stage block therefore replaces the
+one-stage block only once a layout of it fits 300 um2, and the rows that
+may give way are decision time and offset.
+
+Area
+====
+
+The drawn parts show how much denser a two-stage layout must be. The
+one-stage block holds 49.9 um2 of diffusion in its 297.2 um2, or 5.95 um2
+of cell for each um2 of diffusion, after five floorplans and with its
+taps, rings, channels and capacitor room included. The next table gives the
+diffusion of each attempt's A1, A2 and latch as the part generators draw
+them, and the cell that it needs at the one-stage block's density:
+
+.. include:: comparator_two_stage_density.rst
+
+Attempt 5 carries the least, 76.5 um2, half as much again as the whole
+one-stage block, before the switches S0 to S4 and the two equalizers. At
+the one-stage block's density it needs 456 um2. To fit 300 um2 its layout
+must hold each um2 of diffusion in 3.92 um2 of cell, about a third denser
+than the one-stage block. The latch alone carries 25.0 um2, half of the
+one-stage block's diffusion, and each stage's loads stay 0.42 um wide and
+1.33 or 2.67 um long, because the cross-coupled ratio is held to 0.5 and a
+gain of about 5 at 4 uA a side needs that little gm in the diodes.
+
+On the budget deck attempt 5 holds every row: decision time 8.95 ns at ss,
+supply current 3.64 uA at ff, offset sigma 0.62 to 1.12 mV and no sample
+beyond 3.01 mV. Its sigma at ff leaves less of the total-noise goal to
+temporal noise than attempt 2 does, as attempt 4's did, so attempt 2 stays
+the chosen point for the schematic benches. The next floorplan starts from
+attempt 5, with wells and rings shared between the two stages rather than
+one ring for each group.
 
 A first flat layout
 ===================

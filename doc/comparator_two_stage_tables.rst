@@ -120,6 +120,33 @@ Made by ``python3 -m vitos.bench.study --two-stage``. Figures on the budget deck
      - 0.98
      - 2.46
      - 0.11
+   * - 5
+     - tt
+     - 8.07 (8.17)
+     - 6.39 (3.47)
+     - 8.7 (14.3)
+     - 3.57 (3.57)
+     - 0.62
+     - 1.76
+     - 0.60
+   * - 5
+     - ss_1v62_85C
+     - 8.95 (8.71)
+     - 7.42 (4.01)
+     - 7.6 (13.1)
+     - 3.50 (3.50)
+     - 0.69
+     - 1.99
+     - 0.75
+   * - 5
+     - ff_1v98_m40C
+     - 7.81 (7.87)
+     - 5.19 (2.89)
+     - 10.4 (16.0)
+     - 3.64 (3.64)
+     - 1.12
+     - 3.01
+     - 0.71
 
 Area estimate from the one-stage floorplan's rules, and the least area with every row narrowed to the widest latch row (um2):
 
@@ -149,6 +176,11 @@ Area estimate from the one-stage floorplan's rules, and the least area with ever
    * - 4
      - attempt 2 for area: A1 pair of two fingers a side, latch pair of 2 um2 a side, 30 fF
      - (8, 6)
+     - 660
+     - 431 (18.71 x 23.03)
+   * - 5
+     - attempt 4 with tail units of 1.0/0.5 um and 9 and 7 uA
+     - (9, 7)
      - 660
      - 431 (18.71 x 23.03)
 

@@ -27,7 +27,7 @@ The design that replaced it puts two stages of low gain ahead of the latch,
 and it went to one more reader who had not written it and who looked for all
 three kinds of failure. R22 to R26 are that reader's findings, each checked
 against the figures the study measured, and R27 is a schematic probe of an
-early two-stage circuit. R28 to R30 come from the study and from a first
+early two-stage circuit. R28 to R31 come from the study and from a first
 flat layout of the two-stage block, which is not on main yet. Where a
 finding can only be caught on the signed-off two-stage block, the entry says
 that the run belongs to its layout and sign-off.
@@ -433,7 +433,9 @@ Findings
        chosen sizes and 431 um2 with the A1 and latch pairs halved
        (attempt 4). A1, A2 and the latch drawn as cells of their own
        (preamp, preamp2 and latch) come to 589.9 um2 before the switches.
-       The area row gives, and attempt 2 is kept.
+       The area row cannot give way, because the specification's list of
+       open items does not name it (R31), so the two-stage block replaces
+       the one-stage block only once a layout of it fits 300 um2.
      - The study's area estimate per row and ``two_stage_area.least`` in
        doc/comparator_study.rst, with the bound checked against the
        one-stage layout (291.6 against 297.2 um2) and the estimate's A1
@@ -498,3 +500,22 @@ Findings
        and must place the switches and capacitors inside the parts' rows.
      - ``python3 -m vitos.bench.study --two-stage --extracted`` on that
        layout's extracted netlist (doc/comparator_two_stage_extracted.rst).
+   * - R31
+     - The study first let the area row give way for the two-stage block.
+       The specification's list of open items names decision time, the
+       offset rows, the noise rows and two faults as rows that may stay
+       open during the redesign, but not area, and ``signoff lock``
+       refuses any other pending row. A two-stage block over 300 um2 would
+       fail sign-off where the one-stage block passes it today.
+     - serious
+     - The one-stage block stays the signed-off block until a two-stage
+       layout fits 300 um2. The drawn parts show how far that is. The
+       one-stage block holds 49.9 um2 of diffusion in 297.2 um2. Attempt
+       5, with tail units of a quarter of the area, carries the least
+       diffusion in its A1, A2 and latch, 76.5 um2, and needs 456 um2 at
+       the one-stage block's density, so its layout must be about a third
+       denser than that block's before the switches are added.
+     - ``python3 -m vitos.bench.study --two-stage --density``
+       (doc/comparator_two_stage_density.rst), with the measurement checked
+       against a hand calculation in tests/test_two_stage_area.py, and
+       ``signoff lock``.

@@ -148,6 +148,32 @@ def test_second_stage_outputs_are_shielded_and_rise_as_mirror_images():
                    and shape.box[0] <= max(p[0], n[0]) and shape.box[2] >= min(p[2], n[2]) for shape in tracks)
 
 
+@pytest.mark.parametrize("number, units", [(1, 8), (1, 1), (2, 6), (2, 12)])
+def test_outputs_see_a_centred_shield_and_mirrored_uprights(number, units):
+    sizes, stage = two_stage.Sizes(), preamp.STAGES[number]
+    axis = preamp.floorplan(units, sizes, stage)[1]
+    shapes = preamp.layout(units, sizes, stage).shapes
+    middle = lambda box: (box[0] + box[2]) / 2
+    tracks = [shape for shape in shapes
+              if shape.layer == "metal2" and shape.box[3] - shape.box[1] == pytest.approx(draw.TRACK)]
+
+    shields = [shape.box for shape in tracks if shape.net == "VSS"]
+    assert len(shields) == 2
+    assert all(middle(box) == pytest.approx(axis) for box in shields)
+    assert any(shape.net == "VSS" and shape.layer == "metal3" and middle(shape.box) == pytest.approx(axis)
+               for shape in shapes)
+
+    # the uprights of both outputs in the upper channel reach the same height, mirrored
+    upper = min(max(shape.box[1] for shape in tracks if shape.net == net) for net in stage.outputs)
+    tops = {net: {} for net in stage.outputs}
+    for shape in shapes:
+        if shape.layer == "metal1" and shape.net in tops and shape.box[3] > upper:
+            x = round(middle(shape.box), 3)
+            tops[shape.net][x] = max(tops[shape.net].get(x, 0.0), round(shape.box[3], 3))
+    first, second = stage.outputs
+    assert {round(2 * axis - x, 3): y for x, y in tops[first].items()} == tops[second]
+
+
 def test_p_ring_goes_around_and_n_ring_is_refused(built, capsys):
     assert cli.main(["--build", str(built), "cell", "guardring", "--around", "preamp", "--type", "p"]) == 0
     spice = (built / "guardring_p_preamp" / "guardring_p_preamp.spice").read_text()

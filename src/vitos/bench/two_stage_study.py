@@ -52,8 +52,8 @@ ATTEMPTS = {
     # area, and C1 to C4 at 30 fF
     4: Attempt(4, "attempt 2 for area: A1 pair of two fingers a side, latch pair of 2 um2 a side, 30 fF",
                two_stage.Sizes(pair1=(2.0, 0.4, 4), latch_pair=(1.0, 1.0, 4)), two_stage.DEFAULT[0], 30, {}),
-    # Tail units of a quarter of the area kick VBP less at turn-on, so the same tail draws less
-    # supply current and A1 can take one more unit.
+    # attempt 4 with tail units of a quarter of the area, which leave room in the supply current
+    # for one more unit in each stage
     5: Attempt(5, "attempt 4 with tail units of 1.0/0.5 um and 9 and 7 uA",
                two_stage.Sizes(pair1=(2.0, 0.4, 4), latch_pair=(1.0, 1.0, 4), tail_unit=(1.0, 0.5)), 9.0, 30, {}),
 }

@@ -175,15 +175,19 @@ def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> tuple
 
 # channels
 
-def shielded(pins, ends, shield_ends, outputs):
-    """Tracks with the two outputs two apart and VSS between them, either way up."""
+def shielded(pins, ends, outputs, axis, top=None):
+    """Tracks with the two outputs two apart and VSS between them, either way up, top first if given.
+    The VSS track reaches as far on both sides of the axis."""
     spans = draw.spans_of(pins, ends)
     low = max(spans[net][0] for net in outputs) - SHIELD_OVERHANG
-    ends = dict(ends, VSS=[low] + shield_ends)
+    high = min(spans[net][1] for net in outputs) + SHIELD_OVERHANG
+    half = max(axis - low, high - axis)
+    ends = dict(ends, VSS=[axis - half, axis + half])
+    orders = sorted((outputs[::-1], outputs), key=lambda order: order[1] != top)
     first_error = None
-    for bottom, top in (outputs[::-1], outputs):
+    for bottom, upper in orders:
         try:
-            return draw.plan(pins, ends, fixed={bottom: 0, "VSS": 1, top: 2}), ends
+            return draw.plan(pins, ends, fixed={bottom: 0, "VSS": 1, upper: 2}), ends
         except draw.ChannelError as error:
             first_error = first_error or error
     raise first_error
@@ -205,9 +209,13 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage 
     offset = min(x for x in sources if x > drain) - axis
     risers = {first: axis + offset, second: axis - offset}
     ends = [{}, {net: [x] for net, x in risers.items()}, {net: [x] for net, x in risers.items()}]
+    # The output that channel 1 puts on top stays on top in channel 2. With it below there, it would
+    # carry the long riser across both shields and the other output's track.
     plans = [draw.plan(pins[0])]
+    above = None
     for index in (1, 2):
-        found, ends[index] = shielded(pins[index], ends[index], [vss_x], stage.outputs)
+        found, ends[index] = shielded(pins[index], ends[index], stage.outputs, axis, above)
+        above = max(stage.outputs, key=found.get)
         plans.append(found)
 
     # rows and channels from the bottom up
@@ -268,7 +276,24 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage 
         d.via2(x, high, net, toward=-1)
         d.riser(x, low + draw.TRACK / 2, high + draw.TRACK / 2, net)
 
-    # supply rails on metal1 over the rings' outer sides, the shields joined to VSS
+    # The lower output's uprights in channel 2 run on to the top of the upper output's track, as the
+    # upper output's own do, so that both carry the same metal1 over the loads' ring and the shield.
+    lower_net, upper_net = sorted(stage.outputs, key=plans[count].get)
+    for pin in lower:
+        if pin.net == lower_net:
+            d.stub(pin.x, track_y[count][lower_net], track_y[count][upper_net] + draw.TRACK, pin.net)
+
+    # shields joined on the axis, and to the loads' ring under the upper one
+    low, high = track_y[1]["VSS"], track_y[2]["VSS"]
+    d.via2(axis, low, "VSS", toward=1)
+    d.via2(axis, high, "VSS", toward=-1)
+    d.riser(axis, low + draw.TRACK / 2, high + draw.TRACK / 2, "VSS")
+    ring_y = edges[1][2][0][3] - draw.TAP / 2
+    d.rect("viali", axis - draw.LICON / 2, ring_y - draw.LICON / 2, axis + draw.LICON / 2, ring_y + draw.LICON / 2,
+           "VSS")
+    d.drop(axis, ring_y - draw.LICON / 2 - 0.06, high, "VSS")
+
+    # supply rails on metal1 over the rings' outer sides
     for net, x in (("VDD", vdd_x), ("VSS", vss_x)):
         d.rect("metal1", x - RAIL / 2, 0.0, x + RAIL / 2, top_edge, net)
         d.label(net, "metal1", x, top_edge / 2)
@@ -282,8 +307,6 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage 
             edge = box[0] + 0.05 if net == "VDD" else box[2] - 0.05
             d.rect("locali", min(x, edge) - 0.085, y_tap - 0.085, max(x, edge) + 0.085, y_tap + 0.085, net)
             d.rect("viali", x - 0.085, y_tap - 0.085, x + 0.085, y_tap + 0.085, net)
-    for index in (1, 2):
-        d.drop(vss_x, track_y[index]["VSS"], track_y[index]["VSS"], "VSS")
 
     # ports and the tail net on their tracks
     for net in stage.pins + (stage.tail,):

@@ -2,7 +2,7 @@
 
 vitos is a Python 3.11 library of SKY130 layout primitives (diffpair, mirror, cappair, switch, guardring) and the block built from them, `oos_comparator`, the clocked offset-cancelled discriminator of a binary pixel. Every cell is Python that writes Magic Tcl calling the PDK's own device generators, and the same Python writes the cell's SPICE netlist apart from the layout code. Benches are Jinja2 templates that render plain ngspice decks.
 
-The signed-off comparator is a one-stage design with its schematic, layout and benches on the extracted netlist, and it misses its decision-time and offset rows. Its two-stage successor, with two low-gain stages and gated tails ahead of the latch, is sized on the schematic with the wiring budget added. `doc/comparator_study.rst` gives that study, its four attempts and the chosen point. Its two stages and its latch are drawn as the preamp, preamp2 and latch cells, and the study shows that the whole block, in the row style of the one-stage layout, needs at least 431 um2 against the 300 um2 of the area row.
+The signed-off comparator is a one-stage design with its schematic, layout and benches on the extracted netlist, and it misses its decision-time and offset rows. Its two-stage successor, with two low-gain stages and gated tails ahead of the latch, is sized on the schematic with the wiring budget added. `doc/comparator_study.rst` gives that study, its five attempts and the chosen point. Its two stages and its latch are drawn as the preamp, preamp2 and latch cells. The study shows that the whole block, in the row style of the one-stage layout, needs at least 431 um2 against the 300 um2 of the area row, and that even the smallest attempt's drawn parts carry half as much diffusion again as the whole one-stage block. The specification lets decision time and offset stay open during the redesign but not area, so the one-stage block stays the signed-off one until a two-stage layout fits 300 um2.
 
 ## Set-up
 
@@ -56,7 +56,7 @@ A centroid mirror spreads its reference units evenly about the middle of the row
 
 A p ring around NMOS devices and an n ring around PMOS devices sit on the cell's own bulk and join port B. The other two pairings add a port, VSS for a p ring and VDD for an n ring. A cell with both device types and ports VDD and VSS, such as the preamp, takes a p ring on the substrate, which joins its VSS; an n ring around it is refused. Every pair and switch has a tap strip under its whole row, so no diffusion is farther from a tap than LU.2 allows. The kit rules that the generators draw to are named once, in `src/vitos/cells/rules.py`.
 
-The preamp is A1 of the two-stage comparator exactly as `src/vitos/blocks/two_stage.py` writes it, with ports VDD VSS VBP BIAS_EN_B CN REF PO NO, and other tail currents write a variant such as `preamp_i4p0u`. Its lower row holds the tail units and the bias gate in an n ring on VDD, and the input pair in an n ring and n-well of its own on TAIL1. The upper row holds the diode and cross-coupled loads in a p ring on VSS, mirrored about the pair's axis. PO and NO run on metal2 in the channels between and above the rows with a VSS track between them where they run side by side, and rise on metal3 from one channel to the other. At 8 uA the cell measures 31.92 by 6.95 um (221.7 um2). All 16 accepted values of `--ibias` passed signoff's drc and lvs in a one-off run outside CI, and CI checks the 8 uA cell.
+The preamp is A1 of the two-stage comparator exactly as `src/vitos/blocks/two_stage.py` writes it, with ports VDD VSS VBP BIAS_EN_B CN REF PO NO, and other tail currents write a variant such as `preamp_i4p0u`. Its lower row holds the tail units and the bias gate in an n ring on VDD, and the input pair in an n ring and n-well of its own on TAIL1. The upper row holds the diode and cross-coupled loads in a p ring on VSS, mirrored about the pair's axis. PO and NO run on metal2 in the channels between and above the rows with a VSS track between them where they run side by side, and rise on metal3 from one channel to the other. The VSS track reaches equally far on both sides of the axis, and the output below in the upper channel carries the same uprights as the one above it. In the extracted netlist of `signoff run signoff/primitives.toml` at 8 uA, PO and NO carry 7.78 and 7.79 fF (P2 and N2 in preamp2 6.23 and 6.25 fF), within the wiring budget's 0.1 fF between A and B, while 2.20 fF between PO and NO (1.52 fF between P2 and N2) is over its 0.5 fF. At 8 uA the cell measures 31.92 by 6.95 um (221.7 um2). All 16 accepted values of `--ibias` passed signoff's drc and lvs in a one-off run outside CI, and CI checks the 8 uA cell.
 
 With `--stage 2` the same generator draws A2 as the cell preamp2, with ports VDD VSS VBP BIAS_EN_B X Y P2 N2 and TAIL2 in place of TAIL1. `--ibias` is still A1's tail current, and A2 takes three quarters of its units, rounded and at least one, so a block built at one value uses both cells (preamp2 at 8 uA has 6 units, `preamp2_i1p0u` has 1). Its pair is w 2.0, l 0.3 um with four fingers, ABBA with a dummy at each end. P2 and N2 keep a VSS track between them and rise as mirror images about the axis, as PO and NO do. At 8 uA preamp2 measures 27.22 by 6.95 um, and `signoff run signoff/primitives.toml --only drc,lvs` gives its area as 189.04 um2. All 16 values of `--ibias` for preamp2, and the p ring at 8 uA, passed drc and lvs in a one-off run of signoff on a scratch configuration outside CI.
 
@@ -78,7 +78,7 @@ The benches (offset, supply, decision, function, recovery) are rendered into `be
 
     python3 -m vitos.bench.study --two-stage [--ibias 8u] [--cos 40f] [--samples 40]
 
-writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs four design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`, with the least area of that row style for each attempt. `--skew-check`, `--latch-check` and `--other-rows` print the three smaller tables that `doc/comparator_study.rst` includes. `--extracted PATH` runs the chosen attempt's decision, supply and offset benches on an extracted netlist of the two-stage block, beside the budget deck, and stops with status 2 when the file is missing, has other pins or carries no wiring. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study took 49 minutes with `--workers 4` on a shared 8-core machine. The primitives' sign-off draws and checks its two stages and its latch as cells, and nothing in `signoff/` judges the two-stage block yet.
+writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs five design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`, with the least area of that row style for each attempt. `--skew-check`, `--latch-check`, `--other-rows` and `--density` print the four smaller tables that `doc/comparator_study.rst` includes. `--density` builds each attempt's A1, A2 and latch with Magic under `build/study/density/` and reads their diffusion and cell area from the GDS. `--extracted PATH` runs the chosen attempt's decision, supply and offset benches on an extracted netlist of the two-stage block, beside the budget deck, and stops with status 2 when the file is missing, has other pins or carries no wiring. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study took 49 minutes with `--workers 4` on a shared 8-core machine. The primitives' sign-off draws and checks its two stages and its latch as cells, and nothing in `signoff/` judges the two-stage block yet.
 
 | row | extracted, worst corner | limit |
 |---|---|---|
