@@ -350,9 +350,9 @@ gain of about 5 at 4 uA a side needs that little gm in the diodes.
 
 On the budget deck attempt 5 holds every row: decision time 8.95 ns at ss,
 supply current 3.64 uA at ff, offset sigma 0.62 to 1.12 mV and no sample
-beyond 3.01 mV. Its sigma at ff leaves less of the total-noise goal to
-temporal noise than attempt 2 does, as attempt 4's did, so attempt 2 stays
-the chosen point for the schematic benches. The next floorplan starts from
+beyond 3.01 mV. Its sigma of 1.12 mV at ff, however, is already over the
+1.0 mV goal on total noise before any temporal noise is added, so attempt 2
+stays the chosen point for the schematic benches. The next floorplan starts from
 attempt 5, with wells and rings shared between the two stages rather than
 one ring for each group.
 
