@@ -28,7 +28,8 @@ and it went to one more reader who had not written it and who looked for all
 three kinds of failure. R22 to R26 are that reader's findings, each checked
 against the figures the study measured, and R27 is a schematic probe of an
 early two-stage circuit. R28 to R31 come from the study and from a first
-flat layout of the two-stage block, which is not on main yet. Where a
+flat layout of the two-stage block, which is not on main yet, and R32 from
+the layout check's rules for the drawn latch. Where a
 finding can only be caught on the signed-off two-stage block, the entry says
 that the run belongs to its layout and sign-off.
 
@@ -519,3 +520,20 @@ Findings
        (doc/comparator_two_stage_density.rst), with the measurement checked
        against a hand calculation in tests/test_two_stage_area.py, and
        ``signoff lock``.
+   * - R32
+     - The latch cell's matched rows do not all end in dummies of their
+       own. N3 and N4 share the latch pair's diffusion and end in live
+       gates. The latch pair's dummies sit on islands of their own outside
+       N3 and N4, so each half of the pair has N3 or N4 on its outer side
+       and the tail switch on its inner side. The PMOS cross-coupled pair
+       is split around S5 and S6, so the inner end of each half faces a
+       switch. The one-stage block's latch is drawn the same way.
+     - minor
+     - None yet. Dummies for N3 and N4 would widen both latch rows, which
+       set the width of every row-style floorplan, while the area row is
+       the one that the two-stage block cannot meet. The two halves are
+       mirror images about the tail switch, so a gradient across the row
+       reaches both alike.
+     - The layout check's rules for the latch cell, and
+       ``test_latch_cross_nmos_row_ends_in_dummies`` in
+       tests/test_layout_check_stages.py, a listed miss.

@@ -412,3 +412,23 @@ def test_offset_of_the_intact_block_is_small(runs):
     normal = runs.offset("intact", CELL).result()["offset_mv"]
     print(f"\noffset {normal:.3f} mV intact")
     assert abs(normal) < 6.0
+
+
+# the area row that the density table divides
+
+def test_area_limit_is_the_specification_row():
+    assert study.area_limit() == 300.0
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]]\nname = \"supply_current\"\nmax = 4.0\n",
+                                  "[[spec]]\nname = \"area\"\n", "[[spec\nname = area"])
+def test_area_limit_refuses_a_file_without_the_row(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(FigureError):
+        study.area_limit(path)
+
+
+def test_area_limit_refuses_a_missing_file(tmp_path):
+    with pytest.raises(FigureError):
+        study.area_limit(tmp_path / "none.toml")

@@ -383,7 +383,10 @@ def main(argv: list[str] | None = None) -> int:
         elif args.other_rows:
             text = two_stage_study.other_rows(args.workers)
         elif args.density:
-            text = two_stage_study.density(args.workers)
+            try:
+                text = two_stage_study.density(args.workers)
+            except (CellError, FigureError) as error:
+                parser.error(str(error))
         elif args.extracted:
             try:
                 text = two_stage_study.extracted(args.extracted, args.workers, args.samples)

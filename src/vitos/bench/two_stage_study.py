@@ -5,6 +5,7 @@ import functools
 import math
 import re
 import statistics
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -780,10 +781,24 @@ def latch_check(workers: int, samples: int = SAMPLES) -> str:
     return "\n".join(lines) + "\n"
 
 
+LIMITS = Path("signoff/oos_comparator.limits.toml")
+
+
+def area_limit(path: Path = LIMITS) -> float:
+    """The specification's area row, in um2."""
+    try:
+        rows = tomllib.loads(path.read_text())["spec"]
+        return float(next(row["max"] for row in rows if row["name"] == "area"))
+    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration, TypeError, ValueError) as error:
+        raise FigureError(f"no area row in {path}: {error!r}") from None
+
+
 def density(workers: int, folder: Path = Path("build/study/density")) -> str:
     """Diffusion of each two-stage attempt's drawn A1, A2 and latch, and the box it needs at the one-stage block's density."""
     from ..blocks import latch, oos_comparator, preamp
     from ..cells.common import write_cell
+
+    limit = area_limit()
 
     one_stage = write_cell(oos_comparator.build(), folder / "one_stage")
     reference = two_stage_area.footprint(one_stage / f"{oos_comparator.NAME}.gds")
@@ -817,7 +832,7 @@ def density(workers: int, folder: Path = Path("build/study/density")) -> str:
         diffusion = sum(value[1] for value in parts.values())
         rows.append([str(number), *(f"{parts[part][1]:.1f} ({parts[part][0]:.1f})" for part in ("A1", "A2", "latch")),
                      f"{diffusion:.1f}", f"{two_stage_area.at_density(diffusion, reference):.0f}",
-                     f"{300 / diffusion:.2f}"])
+                     f"{limit / diffusion:.2f}"])
     lines += table_rst(["attempt", "A1", "A2", "latch", "diffusion", "box at that density",
-                        "box per diffusion for 300 um2"], rows)
+                        f"box per diffusion for {limit:g} um2"], rows)
     return "\n".join(lines) + "\n"

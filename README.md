@@ -78,7 +78,7 @@ The benches (offset, supply, decision, function, recovery) are rendered into `be
 
     python3 -m vitos.bench.study --two-stage [--ibias 8u] [--cos 40f] [--samples 40]
 
-writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs five design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`, with the least area of that row style for each attempt. `--skew-check`, `--latch-check`, `--other-rows` and `--density` print the four smaller tables that `doc/comparator_study.rst` includes. `--density` builds each attempt's A1, A2 and latch with Magic under `build/study/density/` and reads their diffusion and cell area from the GDS. `--extracted PATH` runs the chosen attempt's decision, supply and offset benches on an extracted netlist of the two-stage block, beside the budget deck, and stops with status 2 when the file is missing, has other pins or carries no wiring. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study took 49 minutes with `--workers 4` on a shared 8-core machine. The primitives' sign-off draws and checks its two stages and its latch as cells, and nothing in `signoff/` judges the two-stage block yet.
+writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs five design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`, with the least area of that row style for each attempt. `--skew-check`, `--latch-check`, `--other-rows` and `--density` print the four smaller tables that `doc/comparator_study.rst` includes. `--density` builds each attempt's A1, A2 and latch with Magic under `build/study/density/` and reads their diffusion and cell area from the GDS. `--extracted PATH` runs the chosen attempt's decision, supply and offset benches on an extracted netlist of the two-stage block, beside the budget deck, and stops with status 2 when the file is missing, has other pins or carries no wiring. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study took 31 minutes with `--workers 7` on an 8-core machine, at 8844e61. The primitives' sign-off draws and checks its two stages and its latch as cells, and nothing in `signoff/` judges the two-stage block yet.
 
 | row | extracted, worst corner | limit |
 |---|---|---|
@@ -109,19 +109,19 @@ It prints one line for each finding with its place in the cell's own um, and exi
 
 ## CI
 
-`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic and layout, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at dd83f65, with `shared/` beside it, an empty HOME and two cores (`taskset -c 2,3` on an 8-core machine, while layout checks of another job used other cores):
+`.ci/run` installs the Python packages into a virtual environment, builds the cells and the comparator's schematic and layout, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml` and on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at c19457c, with `shared/` beside it, an empty HOME and two cores (`taskset -c 2,3` on an 8-core machine, while the other cores were mostly idle):
 
 | step | time |
 |---|---|
-| install | 14 s |
-| build (56 cells, the comparator and four variants) | 17 s |
-| layout check | under 1 s |
-| tests (338 passed, 5 listed misses) | 7 min 16 s |
-| primitives sign-off with its three faults | 1 min 36 s |
+| install | 10 s |
+| build (56 cells, the comparator and four variants) | 13 s |
+| layout check | 1 s |
+| tests (430 passed, 6 listed misses) | 6 min 34 s |
+| primitives sign-off with its three faults | 1 min 37 s |
 | comparator sign-off: drawn checks | under 15 s |
-| comparator sign-off: spec on the extracted netlist | 15 min 46 s |
-| comparator sign-off: its four faults | 27 min 7 s |
-| all | 52 min 16 s |
+| comparator sign-off: spec on the extracted netlist | 13 min 58 s |
+| comparator sign-off: its four faults | 24 min 50 s |
+| all | 47 min 23 s |
 
 The two-stage tests (`tests/test_two_stage.py`) take about 4.5 minutes of the test step, most of it the offset bench and the latch alone on 12 seeds.
 The opened-storage fault repeats the 120 offset samples, which is most of the faults' time.
