@@ -174,6 +174,63 @@ def test_outputs_see_a_centred_shield_and_mirrored_uprights(number, units):
     assert {round(2 * axis - x, 3): y for x, y in tops[first].items()} == tops[second]
 
 
+def column_shapes(island, net):
+    d = draw.Drawing()
+    placed = draw.place(d, island, 0.0, 0.0)
+    xs = placed.sd(net)
+    return {(shape.layer, round((shape.box[0] + shape.box[2]) / 2, 3)): shape.box for shape in d.shapes
+            if shape.net == net and shape.layer in ("metal1", "viali")}, xs, d.shapes
+
+
+@pytest.mark.parametrize("up, top", [(False, True), (True, False)])
+def test_trimmed_column_stops_at_its_reach(up, top):
+    island = draw.Island(kind="p", w=2.0, l=0.4, diffs=["PO", "TAIL", "NO"], gates=["REF", "CN"], strap="TAIL",
+                         tied=("TAIL",), direct=True, up=up, trim=("PO",), reach=0.4)
+    shapes, xs, _ = column_shapes(island, "PO")
+    metal, cut = shapes[("metal1", round(xs[0], 3))], shapes[("viali", round(xs[0], 3))]
+    end = island.w - draw.CONTACT_INSET / 2 if top else draw.CONTACT_INSET / 2
+    assert metal[3] - metal[1] == pytest.approx(0.4)
+    assert (metal[3] if top else metal[1]) == pytest.approx(end)
+    assert metal[1] < cut[1] < cut[3] < metal[3]
+
+    # the column that is not named keeps its full height
+    shapes, xs, _ = column_shapes(island, "NO")
+    metal = shapes[("metal1", round(xs[0], 3))]
+    assert metal[3] - metal[1] == pytest.approx(island.w - draw.CONTACT_INSET)
+
+
+def test_untrimmed_island_draws_as_before():
+    plain = dict(kind="p", w=2.0, l=0.4, diffs=["PO", "TAIL", "NO"], gates=["REF", "CN"])
+    old = column_shapes(draw.Island(**plain), "PO")[2]
+    assert column_shapes(draw.Island(**plain, reach=0.4), "PO")[2] == old
+    assert column_shapes(draw.Island(**plain, trim=("VSS",), reach=0.4), "PO")[2] == old
+    metal = [shape.box for shape in old if shape.layer == "metal1" and shape.net == "PO"][0]
+    assert (metal[1], metal[3]) == pytest.approx((draw.CONTACT_INSET / 2, 2.0 - draw.CONTACT_INSET / 2))
+
+
+@pytest.mark.parametrize("reach", [0.2, 1.95])
+def test_reach_outside_the_column_is_refused(reach):
+    island = draw.Island(kind="p", w=2.0, l=0.4, diffs=["PO", "TAIL"], gates=["REF"], trim=("PO",), reach=reach)
+    with pytest.raises(draw.CellError):
+        draw.place(draw.Drawing(), island, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("number, units", [(1, 8), (2, 6)])
+def test_pair_drains_are_trimmed_from_the_channel(number, units):
+    sizes, stage = two_stage.Sizes(), preamp.STAGES[number]
+    pair = preamp.pair_islands(stage.size(sizes, "pair"), stage)
+    assert all(island.trim == stage.outputs and island.reach == preamp.DRAIN_REACH for island in pair)
+    shapes = preamp.layout(units, sizes, stage).shapes
+    of = lambda layer: [shape.box for shape in shapes if shape.layer == layer and shape.net in stage.outputs]
+    columns = [box for box in of("locali") if box[3] - box[1] > 1.0]
+    # four drains a side in A1's two ABBA groups, two in A2's one
+    assert len(columns) == (8 if number == 1 else 4)
+    for column in columns:
+        top = column[3] - 0.08 + draw.CONTACT_INSET
+        metal = [box for box in of("metal1") if box[0] < column[0] < box[2] and box[1] < column[3]]
+        assert min(box[1] for box in metal) == pytest.approx(top - draw.CONTACT_INSET / 2 - preamp.DRAIN_REACH)
+
+
 def test_p_ring_goes_around_and_n_ring_is_refused(built, capsys):
     assert cli.main(["--build", str(built), "cell", "guardring", "--around", "preamp", "--type", "p"]) == 0
     spice = (built / "guardring_p_preamp" / "guardring_p_preamp.spice").read_text()

@@ -114,6 +114,8 @@ class Island:
     tied: tuple = ()              # gate nets taken to a tap on li, with no metal1
     lengths: tuple = ()           # each gate's length where they differ; l otherwise
     direct: bool = False          # the strap's columns run straight on to a ring, with no strap along
+    trim: tuple = ()              # source and drain nets whose viali and metal1 stop short
+    reach: float = 0.0            # length of a trimmed column's metal1, from its channel side
 
     @property
     def sd_side(self):
@@ -122,6 +124,24 @@ class Island:
 
     def length(self, index):
         return self.lengths[index] if self.lengths else self.l
+
+    def span(self, net):
+        """How far a source or drain column's metal1 runs back into the row from its channel side."""
+        return self.reach if net in self.trim else self.w - CONTACT_INSET
+
+    def contacted(self, net, y):
+        """Metal1 and viali spans of a source or drain column, for a diffusion whose bottom is at y."""
+        metal = (y + CONTACT_INSET / 2, y + self.w - CONTACT_INSET / 2)
+        cut = (y + CONTACT_INSET, y + self.w - CONTACT_INSET)
+        if net not in self.trim:
+            return metal, cut
+        if not MIN_STUB <= self.reach <= self.w - CONTACT_INSET:
+            raise CellError(f"a trimmed column's reach must be {MIN_STUB} to {self.w - CONTACT_INSET:.2f} um, "
+                            f"not {self.reach}")
+        # the channel is above a row whose gates are below, and below one whose gates are above
+        if not self.up:
+            return (metal[1] - self.reach, metal[1]), (metal[1] - self.reach + CONTACT_INSET / 2, cut[1])
+        return (metal[0], metal[0] + self.reach), (cut[0], metal[0] + self.reach - CONTACT_INSET / 2)
 
     @property
     def column(self):
@@ -212,9 +232,9 @@ def place(d: Drawing, island: Island, x: float, y: float) -> Placed:
             if strap:
                 d.rect("locali", centre - LICON / 2, min(low, strap[0]), centre + LICON / 2, max(high, strap[1]), net)
         else:
-            d.rect("viali", centre - LICON / 2, low, centre + LICON / 2, high, net)
-            d.rect("metal1", centre - STUB / 2, y + CONTACT_INSET / 2, centre + STUB / 2,
-                   y + w - CONTACT_INSET / 2, net)
+            metal, cut = island.contacted(net, y)
+            d.rect("viali", centre - LICON / 2, cut[0], centre + LICON / 2, cut[1], net)
+            d.rect("metal1", centre - STUB / 2, metal[0], centre + STUB / 2, metal[1], net)
     if strap:
         ends = placed.sd(island.strap)
         d.rect("locali", ends[0] - LICON / 2, strap[0], ends[-1] + LICON / 2, strap[1], island.strap)

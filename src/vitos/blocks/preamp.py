@@ -1,6 +1,6 @@
 """A1 or A2 of the two-stage comparator as a cell of its own: tail, bias gate, PMOS pair and NMOS loads."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..cells import switch
 from ..cells.common import CellError, CellOutput
@@ -47,6 +47,10 @@ GAP = 0.3                     # between islands in a row
 RAIL_X = 0.1                  # a rail's centre from the ring edge under it
 WELL_MARGIN = 0.18            # n-well past its ring
 SHIELD_OVERHANG = 0.4         # the VSS track past the stretch where the two outputs run side by side
+# The two outputs' drain columns face each other across the gaps between the pair's islands, so
+# their metal1 and viali stop this far in from the channel to cut the coupling between the outputs.
+# The li carries the rest of each column.
+DRAIN_REACH = 0.4
 
 
 def name(ibias: float, stage: Stage = FIRST) -> str:
@@ -119,7 +123,8 @@ def pair_islands(size: tuple, stage: Stage = FIRST) -> list:
             diffs, nets = [drain, tail], []
         nets.append(gates[finger])
     out.append((diffs, nets))
-    common = dict(kind="p", w=w, l=l, strap=tail, tied=(tail,), direct=True)
+    common = dict(kind="p", w=w, l=l, strap=tail, tied=(tail,), direct=True, trim=stage.outputs,
+                  reach=DRAIN_REACH)
     return [Island(**common, diffs=diffs, gates=nets) for diffs, nets in out]
 
 
@@ -175,6 +180,13 @@ def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> tuple
 
 # channels
 
+def trimmed(pins: list, placed: list) -> list:
+    """The pins with the span of metal1 that their columns draw, which is shorter on trimmed ones."""
+    short = {(round(x, 6), round(item.sd_edge, 6), net): item.island.span(net)
+             for item in placed for net in item.island.trim for x in item.sd(net)}
+    return [replace(pin, span=short.get((round(pin.x, 6), round(pin.y, 6), pin.net), pin.span)) for pin in pins]
+
+
 def shielded(pins, ends, outputs, axis, top=None):
     """Tracks with the two outputs two apart and VSS between them, either way up, top first if given.
     The VSS track reaches as far on both sides of the axis."""
@@ -221,21 +233,21 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage 
     # rows and channels from the bottom up
     y = 0.0
     track_y, placed, edges = [], [], []
+    channel = lambda index: trimmed(pins_now(rows, placed, index, ring_pins, edges), sum(sum(placed, []), []))
     for index, row in enumerate(rows):
-        upper = pins_of(sum(ghosts[index], []), gates=not row.up, below=False)
+        upper = trimmed(pins_of(sum(ghosts[index], []), gates=not row.up, below=False), sum(ghosts[index], []))
         if index == 0:
             below, y = draw.fit(plans[index], [], upper, 0.0, 0.0)
         else:
-            lower = [pin for pin in pins_now(rows, placed, index, ring_pins, edges) if pin.below]
+            lower = [pin for pin in channel(index) if pin.below]
             below, y = draw.fit(plans[index], lower, upper, y, LEAST[index])
         groups = placed_row(row, d, y)
         bottom, top, taps = row_edges(row, groups, y)
         placed.append(groups)
         edges.append((bottom, top, taps))
-        track_y.append(draw.wire(d, pins_now(rows, placed, index, ring_pins, edges), plans[index], below,
-                                 ends[index]))
+        track_y.append(draw.wire(d, channel(index), plans[index], below, ends[index]))
         y = top
-    lower = pins_now(rows, placed, count, ring_pins, edges)
+    lower = channel(count)
     base, _ = draw.fit(plans[count], lower, [], y, 0.0)
     track_y.append(draw.wire(d, lower, plans[count], base, ends[count]))
     top_edge = max(y, base + draw.height(plans[count]))

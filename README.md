@@ -56,7 +56,7 @@ A centroid mirror spreads its reference units evenly about the middle of the row
 
 A p ring around NMOS devices and an n ring around PMOS devices sit on the cell's own bulk and join port B. The other two pairings add a port, VSS for a p ring and VDD for an n ring. A cell with both device types and ports VDD and VSS, such as the preamp, takes a p ring on the substrate, which joins its VSS; an n ring around it is refused. Every pair and switch has a tap strip under its whole row, so no diffusion is farther from a tap than LU.2 allows. The kit rules that the generators draw to are named once, in `src/vitos/cells/rules.py`.
 
-The preamp is A1 of the two-stage comparator exactly as `src/vitos/blocks/two_stage.py` writes it, with ports VDD VSS VBP BIAS_EN_B CN REF PO NO, and other tail currents write a variant such as `preamp_i4p0u`. Its lower row holds the tail units and the bias gate in an n ring on VDD, and the input pair in an n ring and n-well of its own on TAIL1. The upper row holds the diode and cross-coupled loads in a p ring on VSS, mirrored about the pair's axis. PO and NO run on metal2 in the channels between and above the rows with a VSS track between them where they run side by side, and rise on metal3 from one channel to the other. The VSS track reaches equally far on both sides of the axis, and the output below in the upper channel carries the same uprights as the one above it. In the extracted netlist of `signoff run signoff/primitives.toml` at 8 uA, PO and NO carry 7.78 and 7.79 fF (P2 and N2 in preamp2 6.23 and 6.25 fF), within the wiring budget's 0.1 fF between A and B, while 2.20 fF between PO and NO (1.52 fF between P2 and N2) is over its 0.5 fF. At 8 uA the cell measures 31.92 by 6.95 um (221.7 um2). All 16 accepted values of `--ibias` passed signoff's drc and lvs in a one-off run outside CI, and CI checks the 8 uA cell.
+The preamp is A1 of the two-stage comparator exactly as `src/vitos/blocks/two_stage.py` writes it, with ports VDD VSS VBP BIAS_EN_B CN REF PO NO, and other tail currents write a variant such as `preamp_i4p0u`. Its lower row holds the tail units and the bias gate in an n ring on VDD, and the input pair in an n ring and n-well of its own on TAIL1. The upper row holds the diode and cross-coupled loads in a p ring on VSS, mirrored about the pair's axis. PO and NO run on metal2 in the channels between and above the rows with a VSS track between them where they run side by side, and rise on metal3 from one channel to the other. The VSS track reaches equally far on both sides of the axis, and the output below in the upper channel carries the same uprights as the one above it. The pair's output drains face each other across the gaps between its islands, so their metal1 stops 0.4 um in from the channel and li carries the rest of each column. In the extracted netlist of `signoff run signoff/primitives.toml` at 8 uA, PO and NO carry 7.01 and 6.96 fF (P2 and N2 in preamp2 5.86 and 5.78 fF), within the wiring budget's 0.1 fF between A and B, while 1.65 fF between PO and NO (1.24 fF between P2 and N2) is over its 0.5 fF. At 8 uA the cell measures 31.92 by 6.95 um (221.7 um2). All 16 accepted values of `--ibias` passed signoff's drc and lvs in a one-off run outside CI, and CI checks the 8 uA cell.
 
 With `--stage 2` the same generator draws A2 as the cell preamp2, with ports VDD VSS VBP BIAS_EN_B X Y P2 N2 and TAIL2 in place of TAIL1. `--ibias` is still A1's tail current, and A2 takes three quarters of its units, rounded and at least one, so a block built at one value uses both cells (preamp2 at 8 uA has 6 units, `preamp2_i1p0u` has 1). Its pair is w 2.0, l 0.3 um with four fingers, ABBA with a dummy at each end. P2 and N2 keep a VSS track between them and rise as mirror images about the axis, as PO and NO do. At 8 uA preamp2 measures 27.22 by 6.95 um, and `signoff run signoff/primitives.toml --only drc,lvs` gives its area as 189.04 um2. All 16 values of `--ibias` for preamp2, and the p ring at 8 uA, passed drc and lvs in a one-off run of signoff on a scratch configuration outside CI.
 
