@@ -372,7 +372,10 @@ and LP and LN, are not mirror images.
 Extraction put 13.6 fF on PO and 12.5 fF on NO against 8 fF, 13.6 and
 11.1 fF on P2 and N2, 5.7 and 4.2 fF on X and Y, and 5.8 and 6.5 fF on LP
 and LN against 4 fF. PO and NO couple by 3.3 fF against 0.5 fF, and A1 drawn
-alone already has 2.2 fF of that and 8.1 fF on PO. The capacitors' bottom
+alone then had 2.2 fF of that and 8.1 fF on PO. Since then the preamp cell
+has been balanced and its output drains shortened, and alone it now has
+7.0 fF on PO, 0.05 fF less on NO, and 1.65 fF between them, from the
+extraction in the primitives' sign-off. The capacitors' bottom
 plates over the parts and the tracks of the switch rows add most of the
 rest. The chosen attempt's benches on that extracted netlist, beside the
 budget deck:

@@ -497,8 +497,12 @@ Findings
      - serious
      - None yet. The layout stays off main (branch ``two-stage-layout``).
        The next floorplan must bring the stage outputs within budget,
-       starting inside the stage cells, where A1 alone has 8.1 fF on PO,
-       and must place the switches and capacitors inside the parts' rows.
+       starting inside the stage cells, and must place the switches and
+       capacitors inside the parts' rows. A1 alone had 8.1 fF on PO and
+       2.2 fF between PO and NO. With its shield centred, its uprights
+       matched and its output drains' metal1 shortened, it has 7.0 fF on
+       PO, within 0.05 fF of NO, and 1.65 fF between them, still over the
+       0.5 fF budget.
      - ``python3 -m vitos.bench.study --two-stage --extracted`` on that
        layout's extracted netlist (doc/comparator_two_stage_extracted.rst).
    * - R31
