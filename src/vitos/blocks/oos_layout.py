@@ -117,7 +117,7 @@ def pins_of(placed: list, gates: bool, below: bool) -> list:
             pins += [Pin(net, x, item.gate_edge, below) for x, net in zip(item.gate_x, island.gates)
                      if net not in island.tied]
         else:
-            pins += [Pin(net, x, item.sd_edge, below, island.w - draw.CONTACT_INSET)
+            pins += [Pin(net, x, item.sd_edge, below, island.span(net))
                      for x, net in zip(item.diff_x, island.diffs)
                      if net != island.strap]
     return pins

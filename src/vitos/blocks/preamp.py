@@ -1,6 +1,6 @@
 """A1 or A2 of the two-stage comparator as a cell of its own: tail, bias gate, PMOS pair and NMOS loads."""
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from ..cells import switch
 from ..cells.common import CellError, CellOutput
@@ -180,13 +180,6 @@ def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> tuple
 
 # channels
 
-def trimmed(pins: list, placed: list) -> list:
-    """The pins with the span of metal1 that their columns draw, which is shorter on trimmed ones."""
-    short = {(round(x, 6), round(item.sd_edge, 6), net): item.island.span(net)
-             for item in placed for net in item.island.trim for x in item.sd(net)}
-    return [replace(pin, span=short.get((round(pin.x, 6), round(pin.y, 6), pin.net), pin.span)) for pin in pins]
-
-
 def shielded(pins, ends, outputs, axis, top=None):
     """Tracks with the two outputs two apart and VSS between them, either way up, top first if given.
     The VSS track reaches as far on both sides of the axis."""
@@ -233,9 +226,9 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage 
     # rows and channels from the bottom up
     y = 0.0
     track_y, placed, edges = [], [], []
-    channel = lambda index: trimmed(pins_now(rows, placed, index, ring_pins, edges), sum(sum(placed, []), []))
+    channel = lambda index: pins_now(rows, placed, index, ring_pins, edges)
     for index, row in enumerate(rows):
-        upper = trimmed(pins_of(sum(ghosts[index], []), gates=not row.up, below=False), sum(ghosts[index], []))
+        upper = pins_of(sum(ghosts[index], []), gates=not row.up, below=False)
         if index == 0:
             below, y = draw.fit(plans[index], [], upper, 0.0, 0.0)
         else:

@@ -256,29 +256,21 @@ def table(rows: list[Row]) -> str:
     return "\n".join(lines)
 
 
-if __name__ == "__main__":
-    print(table(estimate()))
-
-
 # drawn density
 
-DIFF = (65, 20)
-
-
 def footprint(path) -> tuple[float, float]:
-    """(bounding box, diffusion) in um2 of a GDS's top cell; taps are a layer of their own and not counted."""
-    import klayout.db as db
+    """(bounding box, diffusion) in um2 of a GDS's one top cell; taps are a layer of their own and not counted."""
+    from .. import layoutcheck
 
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CellError(f"{path}: {str(error).splitlines()[0]}") from None
+        layout = layoutcheck.read(path)
+    except (OSError, RuntimeError, ValueError) as error:
+        raise CellError(f"{path}: {error}") from None
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CellError(f"{path} has {len(tops)} top cells, not one")
     cell = tops[0]
-    diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*DIFF))).merged()
+    diffusion = layoutcheck.region(layout, cell, layoutcheck.DIFF)
     if diffusion.is_empty():
         raise CellError(f"{path} holds no diffusion")
     box = cell.dbbox()
@@ -291,3 +283,7 @@ def at_density(diffusion: float, reference: tuple[float, float]) -> float:
     if drawn <= 0 or box <= 0 or diffusion <= 0:
         raise CellError(f"density needs positive areas, not {diffusion}, {box} and {drawn}")
     return round(diffusion * box / drawn, 1)
+
+
+if __name__ == "__main__":
+    print(table(estimate()))
