@@ -4,7 +4,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from vitos.bench.study import SPICEINIT, models
+from vitos.bench.runner import SPICEINIT, models
 
 VDD = 1.8
 

@@ -9,8 +9,7 @@ import klayout.db as db
 
 from .blocks import latch, preamp, two_stage
 from .cells.rules import GRID, SHIELD_MARGIN
-
-DIFF, TAP, POLY, CAPM, MET5, NWELL = (65, 20), (65, 44), (66, 20), (89, 44), (72, 20), (64, 20)
+from .gds import CAPM, DIFF, MET5, NWELL, POLY, TAP, read, region
 
 # the one-stage comparator's devices by type, width and length in um: those that a ring must guard, and
 # the matched rows that must end in dummies
@@ -42,12 +41,6 @@ LATCH_MATCHED = {device("n", two_stage.Sizes().latch_pair): "latch pair",
 # licon up to metal5, each cut between the conductors either side of it
 STACK = [(66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
          (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)]
-
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
 def gates(layout, cell):
@@ -279,17 +272,6 @@ def selected(name):
     if name.startswith("cappair_") and "sh" in name.split("_")[1:]:
         chosen["shield"] = check_shield
     return chosen
-
-
-def read(path):
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise ValueError("not a GDS file")
-    layout = db.Layout()
-    layout.read(str(path))
-    if layout.cells() == 0:
-        raise ValueError("no cells in it")
-    return layout
 
 
 def main(argv=None):

@@ -5,32 +5,18 @@ import math
 import os
 import re
 import statistics
-import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..blocks import oos_comparator
-from ..cells import mirror, switch
-from . import cycle, render
-from .figures import FigureError, parse
+from ..blocks import oos_comparator, two_stage
+from ..cells import cappair, mirror, switch
+from ..cells.common import CellError
+from . import cycle, render, two_stage_study
+from .figures import FigureError
+from .runner import CONDITIONS, run, table_rst
 
 COMMAND = "python3 -m vitos.bench.study"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-# name, process, vdd, temperature: the three corners, then the crossings
-CONDITIONS = [
-    ("tt", "tt", 1.8, 27),
-    ("ss_1v62_85C", "ss", 1.62, 85),
-    ("ff_1v98_m40C", "ff", 1.98, -40),
-    ("ss_1v62_m40C", "ss", 1.62, -40),
-    ("ff_1v62_85C", "ff", 1.62, 85),
-    ("tt_1v5", "tt", 1.5, 27),
-]
 SAMPLES = 40
-
-# ngspice as signoff starts it for sky130
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 # the comparison phase: S0, S3 and S4 open, S2 closed, LATCH low; CN, X and Y are held at
 # their stored levels through resistors whose corner lies far below the band
@@ -148,36 +134,6 @@ print s3_kohm
 .endc
 .end
 """
-
-
-def models(section: str) -> str:
-    """One section of the kit's library written out as plain cards, which ngspice reads far faster than .lib."""
-    text = LIBRARY.read_text()
-    body = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl", text, re.S | re.M)
-    if not body:
-        raise SystemExit(f"no section {section} in {LIBRARY}")
-    cards = []
-    for line in body.group(1).splitlines():
-        if line.startswith(".include "):
-            cards.append(f".include {LIBRARY.parent / line.split()[1]}")
-        elif line.startswith(".param "):
-            cards.append(line)
-    return "\n".join(cards)
-
-
-def run(deck: str, condition: tuple, names: list[str], seed: int | None = None) -> dict[str, float]:
-    _, process, vdd, temp = condition
-    title, body = deck.split("\n", 1)
-    text = "\n".join([title, models(process + ("_mm" if seed is not None else "")), f".option seed={seed or 1}",
-                      f".temp {temp}", f".param vdd={vdd}", body])
-    with tempfile.TemporaryDirectory(prefix="vitos-study-") as folder:
-        Path(folder, ".spiceinit").write_text(SPICEINIT)
-        Path(folder, "run.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": folder})
-    if done.returncode:
-        raise SystemExit(f"ngspice failed at {condition[0]}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return parse(done.stdout, names)
 
 
 def decks() -> dict[str, str]:
@@ -323,14 +279,6 @@ def local_gain(workers: int, samples: int = 20) -> str:
     return "\n".join(lines) + "\n"
 
 
-def table_rst(header: list[str], rows: list[list[str]]) -> list[str]:
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        out.append(f"   * - {row[0]}")
-        out += [f"     - {cell}" for cell in row[1:]]
-    return out
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description="the comparator's design study tables")
     parser.add_argument("--out", type=Path, help="write the tables here (default: print them)")
@@ -348,9 +296,10 @@ def main(argv: list[str] | None = None) -> int:
                         help="with --two-stage, the latch alone at two levels of VCML and two sizes")
     parser.add_argument("--other-rows", action="store_true",
                         help="with --two-stage, function and recovery of the chosen attempt at the three corners")
-    parser.add_argument("--extracted", type=Path,
+    parser.add_argument("--extracted", type=Path, nargs="?", const=two_stage_study.EXTRACTED, metavar="PATH",
                         help="with --two-stage, the chosen attempt's decision, supply and offset on this extracted "
-                             "netlist of the two-stage block, beside the budget deck")
+                             "netlist of the two-stage block, beside the budget deck (default: "
+                             f"{two_stage_study.EXTRACTED}, as make two-stage-extract writes it)")
     parser.add_argument("--density", action="store_true",
                         help="with --two-stage, the drawn diffusion of each attempt's parts against the one-stage "
                              "block's box per unit of diffusion")
@@ -366,10 +315,6 @@ def main(argv: list[str] | None = None) -> int:
     if args.samples < 2:
         parser.error("--samples must be 2 or more")
     if args.two_stage:
-        from . import two_stage_study
-        from ..blocks import two_stage
-        from ..cells import cappair
-        from ..cells.common import CellError
         try:
             ibias = two_stage.current(args.ibias) if args.ibias else None
             cos = cappair.value(args.cos) if args.cos else None

@@ -12,12 +12,14 @@ from pathlib import Path
 from ..blocks import two_stage, two_stage_area
 from ..cells import mirror, switch
 from . import render
-from .figures import FigureError
-from .study import CONDITIONS, run, table_rst
+from .figures import LINE, FigureError, parse
+from .runner import CONDITIONS, run, simulate, table_rst
 
 COMMAND = "python3 -m vitos.bench.study --two-stage"
 CORNERS = CONDITIONS[:3]
 SAMPLES = 40
+EXTRACTED = Path("build/extracted/oos_comparator_two_stage.spice")
+NEVER = render.COMPARATOR["decision"]["never"]
 
 
 @functools.cache
@@ -344,7 +346,11 @@ def bench_figures(attempt: Attempt, budget: str | None, samples: int, workers: i
 
     def one(job):
         corner, bench, seed = job
-        return run(deck(bench, cell, attempt.changes, attempt.sizes.tail_unit), corner, names[bench], seed)
+        output = simulate(deck(bench, cell, attempt.changes, attempt.sizes.tail_unit), corner, seed)
+        values = parse(output, names[bench])
+        if bench == "decision":
+            values["delays"] = printed(output, "delay_ns")
+        return values
 
     with ThreadPoolExecutor(workers) as pool:
         values = list(pool.map(one, jobs))
@@ -358,6 +364,37 @@ def bench_figures(attempt: Attempt, budget: str | None, samples: int, workers: i
         if samples > 1:
             corner["offset"] = spread(corner["offsets"])
     return found
+
+
+def printed(output: str, name: str) -> list[float]:
+    """Every value printed under a name, in the order printed."""
+    values = []
+    for line in output.splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) == name:
+            try:
+                values.append(float(match.group(2)))
+            except ValueError:
+                raise FigureError(f"{name} is printed as '{match.group(2)}', not a number") from None
+    return values
+
+
+def delay_at_ts(delays: list[float], t8: float) -> float:
+    """Strobe to OUT at ts, from the delay_ns values the decision bench printed, or infinity where OUT stayed low.
+
+    The bench strobes at t8 and then at ts, skipping t8 when the latch input never reached 8 mV, and
+    prints delay_ns only after a strobe that OUT rose from. With one value and two strobes it cannot
+    be told which strobe the value belongs to, so that case is refused.
+    """
+    strobes = 2 if t8 < NEVER else 1
+    if not delays:
+        return math.inf
+    if len(delays) == strobes:
+        return delays[-1]
+    if len(delays) > strobes:
+        raise FigureError(f"{len(delays)} delay_ns printed for {strobes} strobes")
+    raise FigureError(f"one delay_ns printed for the strobes at t8 = {t8} ns and at ts: OUT rose after only "
+                      "one of them, and which one is not in the output")
 
 
 def held_figures(attempt: Attempt, conditions: list[tuple], workers: int, budget: str | None = "A",
@@ -682,24 +719,36 @@ def read_extracted(path: Path) -> tuple[str, str]:
     return header.group(1), text
 
 
+def made_by(path: Path) -> str:
+    """The command that reads path, with no folder of this machine in it."""
+    if path.resolve() == EXTRACTED.resolve():
+        return f"``{COMMAND} --extracted``, reading {EXTRACTED}"
+    try:
+        shown = path.resolve().relative_to(Path.cwd().resolve())
+    except ValueError:
+        return f"``{COMMAND} --extracted PATH``, PATH being a netlist named {path.name} outside the project"
+    return f"``{COMMAND} --extracted {shown}``"
+
+
 def extracted(path: Path, workers: int, samples: int = SAMPLES) -> str:
     """The chosen attempt's decision, supply and offset on an extracted netlist, beside the budget deck."""
     chosen = ATTEMPTS[CHOSEN]
     cell = read_extracted(path)
     figures = {"extracted": bench_figures(chosen, None, samples, workers, cell),
                "budget deck": bench_figures(chosen, "A", samples, workers)}
-    lines = [f"Made by ``{COMMAND} --extracted {path}``. Attempt {CHOSEN} on that netlist and on the budget "
-             f"deck; offsets over {samples} samples (seeds 1 to {samples}).", ""]
+    lines = [f"Made by {made_by(path)}. Attempt {CHOSEN} on that netlist and on the budget deck; offsets over "
+             f"{samples} samples (seeds 1 to {samples}).", ""]
     rows = []
     for label, found in figures.items():
         for corner in CORNERS:
             here = found[corner[0]]
             offset = here["offset"]
-            rows.append([label, corner[0], fmt(here["tdec_ns"]), fmt(here["t8_ns"]), f"{here['gain_ts']:.1f}",
+            rows.append([label, corner[0], fmt(here["tdec_ns"]), fmt(here["t8_ns"]),
+                         fmt(delay_at_ts(here["delays"], here["t8_ns"])), f"{here['gain_ts']:.1f}",
                          f"{here['iavg_ua']:.2f}", f"{offset['sigma']:.2f}", f"{abs(offset['worst']):.2f}",
                          f"{offset['mean']:.2f}"])
-    lines += table_rst(["netlist", "corner", "tdec_ns", "t8 (ns)", "gain at ts", "iavg_ua", "offset sigma (mV)",
-                        "worst sample (mV)", "mean (mV)"], rows)
+    lines += table_rst(["netlist", "corner", "tdec_ns", "t8 (ns)", "strobe to output (ns)", "gain at ts", "iavg_ua",
+                        "offset sigma (mV)", "worst sample (mV)", "mean (mV)"], rows)
     return "\n".join(lines) + "\n"
 
 

@@ -2,6 +2,7 @@
 
 import dataclasses
 
+from .. import gds
 from ..cells import cappair, switch
 from ..cells.common import CellError, check_range
 from ..cells.rules import NWELL_MARGIN, SHIELD_MARGIN
@@ -260,17 +261,15 @@ def table(rows: list[Row]) -> str:
 
 def footprint(path) -> tuple[float, float]:
     """(bounding box, diffusion) in um2 of a GDS's one top cell; taps are a layer of their own and not counted."""
-    from .. import layoutcheck
-
     try:
-        layout = layoutcheck.read(path)
+        layout = gds.read(path)
     except (OSError, RuntimeError, ValueError) as error:
         raise CellError(f"{path}: {error}") from None
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CellError(f"{path} has {len(tops)} top cells, not one")
     cell = tops[0]
-    diffusion = layoutcheck.region(layout, cell, layoutcheck.DIFF)
+    diffusion = gds.region(layout, cell, gds.DIFF)
     if diffusion.is_empty():
         raise CellError(f"{path} holds no diffusion")
     box = cell.dbbox()
