@@ -4,9 +4,11 @@ CELLS := build/cells
 GENERATORS := $(wildcard src/vitos/cells/*.py)
 BLOCKS := build/blocks
 COMPARATOR := $(BLOCKS)/oos_comparator/oos_comparator.gds
+TWO_STAGE := oos_comparator_two_stage
 BENCH_SOURCES := $(wildcard src/vitos/bench/*.py src/vitos/bench/*.toml src/vitos/bench/templates/*.j2)
 
-.PHONY: all cells block benches check-layout check-layout-block test signoff signoff-comparator clean
+.PHONY: all cells block two-stage two-stage-extract benches check-layout check-layout-block test signoff \
+	signoff-comparator clean
 
 all: cells block
 
@@ -86,6 +88,17 @@ block: $(COMPARATOR) $(VARIANTS)
 
 $(COMPARATOR): $(GENERATORS) $(wildcard src/vitos/blocks/*.py)
 	$(VITOS) block oos_comparator
+
+# the current floorplan attempt of the two-stage comparator, and its netlist as signoff extracts it
+two-stage: $(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds
+
+$(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds: $(GENERATORS) $(wildcard src/vitos/blocks/*.py)
+	$(VITOS) block $(TWO_STAGE)
+
+two-stage-extract: build/extracted/$(TWO_STAGE).spice
+
+build/extracted/$(TWO_STAGE).spice: $(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds signoff/$(TWO_STAGE).toml
+	signoff extract signoff/$(TWO_STAGE).toml $(TWO_STAGE)
 
 # the decks under benches/ are generated and committed; this renders them again
 benches: $(BENCH_SOURCES)

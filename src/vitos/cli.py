@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks import latch, oos_comparator, preamp, two_stage
+from .blocks import latch, oos_comparator, preamp, two_stage, two_stage_layout
 from .cells import cappair, diffpair, guardring, mirror, switch
 from .cells.common import LENGTH, WIDTH, CellError, write_cell
 
@@ -23,6 +23,11 @@ def parser() -> argparse.ArgumentParser:
     comparator.add_argument("--cos", default=f"{oos_comparator.DEFAULT['cos']}f",
                             help=f"each storage capacitor, {oos_comparator.COS[0]}f to {oos_comparator.COS[1]}f "
                                  "in whole fF")
+
+    blocks.add_parser(two_stage_layout.TOP,
+                      help=f"floorplan attempt {two_stage_layout.ATTEMPT} of the two-stage comparator, at the "
+                           f"design study's chosen values ({two_stage.DEFAULT[0]:g} uA in A1, "
+                           f"{two_stage.DEFAULT[1]} fF in C1 to C4)")
 
     judge = commands.add_parser("signoff", help="name the installed command that signs a block off")
     judge.add_argument("block", help="a block with a configuration under signoff/, such as oos_comparator")
@@ -113,7 +118,10 @@ def main(argv: list[str] | None = None) -> int:
 def write_block(args) -> int:
     """The block's schematic and layout, written whole or not at all."""
     try:
-        out = oos_comparator.build(args.ibias, args.cos)
+        if args.block == two_stage_layout.TOP:
+            out = two_stage_layout.build()
+        else:
+            out = oos_comparator.build(args.ibias, args.cos)
         folder = write_cell(out, Path(args.build or "build/blocks"))
     except CellError as error:
         print(f"vitos: {error}", file=sys.stderr)

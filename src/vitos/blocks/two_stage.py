@@ -134,14 +134,15 @@ def output_lines(cell: dict, sizes: Sizes, gate: str = "AZ2", gate_b: str = "AZ2
 
 
 def build(ibias: str | float = DEFAULT[0], cos: str | int = DEFAULT[1], sizes: Sizes = Sizes(),
-          budget: str | None = None, default: tuple[float, int] = DEFAULT) -> tuple[str, str]:
-    """The two-stage schematic as (subcircuit name, netlist); budget adds the wiring budget with that skew."""
+          budget: str | None = None, default: tuple[float, int] = DEFAULT, top: str | None = None) -> tuple[str, str]:
+    """The two-stage schematic as (subcircuit name, netlist); budget adds the wiring budget with that skew,
+    and top names the subcircuit in place of the name that the values give."""
     ibias = current(ibias)
     c1 = cappair.value(cos)
     check_range("storage capacitance", c1, COS, " fF")
     c3 = sizes.storage2 or c1
     first, second = split(ibias, sizes.ratio2) if sizes.stages == 2 else (round(ibias / UNIT_CURRENT), 0)
-    top = name(ibias, c1, default)
+    top = top or name(ibias, c1, default)
 
     parts = {
         "pair1": pair(sizes.pair1, "p"),
