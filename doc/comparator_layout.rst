@@ -240,3 +240,102 @@ decision time: X - Y now takes 29.3 ns at ss to reach 8 mV, against 25.6 ns
 in the fourth floorplan, with the wiring on PO up from 11.0 to 11.7 fF and the
 coupling between PO and NO, which the differential signal sees twice, up
 from 3.5 to 3.7 fF.
+
+Floorplan attempts
+==================
+
+The two-stage comparator replaces the block above once one of its
+floorplans fits the area row. Each attempt is drawn on main, so its figures
+can be made again from a clean clone: ``make two-stage`` writes the current
+attempt (``vitos block oos_comparator_two_stage``, drawn by
+``src/vitos/blocks/two_stage_layout.py``), CI runs ``signoff run
+signoff/oos_comparator_two_stage.toml --only drc,lvs,pex`` on it and prints
+its area, ``make two-stage-extract`` writes the netlist that signoff
+extracts, and the two commands named under each table read that netlist.
+
+A first flat assembly of the drawn stages and latch, at 1003.9 um2, was
+measured before these targets existed. Its code never reached main, so it
+has no row here, and doc/comparator_study.rst keeps its figures as a
+one-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 10 40
+
+   * - Attempt
+     - Commit
+     - Floorplan
+     - Area (um2)
+     - What sets its box
+   * - 1
+     - 780829e
+     - The preamp, a row of S0 to S4, E1 and E2, preamp2 and the latch
+       stacked with their VSS rails on one line; C0 to C4 in a column to
+       their right, C1 to C4 under one VSS metal5 shield; the nets between
+       the parts on a 0.7 um grid of metal3 and metal4
+     - 1409.3
+     - The width, 50.6 um, is A1's 31.8 um, 6.0 um of wiring and the left
+       tabs of the bottom plates (each past capm.11), 10.2 um for two
+       capacitors of 4.32 um side by side and 2.5 um for the right tabs.
+       The height, 27.9 um, is the four parts with 1 um between them.
+       Every group keeps the ring that its cell draws, and the capacitors
+       sit beside the devices, not over them.
+
+The extracted wiring of each probed node beside its budget comes from
+``python3 -m vitos.bench.parasitics --two-stage``. The latch's own nodes
+have no budget yet. For attempt 1:
+
+.. include:: comparator_two_stage_wiring.rst
+
+The benches on each attempt's extracted netlist come from ``python3 -m
+vitos.bench.study --two-stage --extracted``, with the study's chosen sizes
+(attempt 2 of the design study), beside the budget deck. The full table,
+with t8 and the gain at ts, is in doc/comparator_study.rst. A decision time
+of 1000 ns means that the latch input never reached 8 mV in the measured
+cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Decision time (ns)
+     - Strobe to output (ns)
+     - Offset sigma (mV)
+     - Worst sample (mV)
+     - Supply current (uA)
+   * - 1
+     - tt
+     - 11.62
+     - 1.47
+     - 0.89
+     - 4.10
+     - 3.83
+   * - 1
+     - ss_1v62_85C
+     - 1000
+     - 2.31
+     - 1.26
+     - 4.80
+     - 3.68
+   * - 1
+     - ff_1v98_m40C
+     - 8.76
+     - 1.05
+     - 0.77
+     - 3.79
+     - 3.99
+   * - limit
+     -
+     - 10
+     - 1.8 at ss (budget)
+     - 2
+     - 6
+     - 4
+
+Attempt 1 records what the drawn cells give when they are only put side by
+side. It is almost five times the area row, every stage output carries 13
+to 16 fF against its 8 fF budget, and the two sides of each pair differ by
+1.2 to 2.0 fF, which moves the mean offset to about -2 mV. The next attempt
+must be one floorplan of its own with shared wells and rings, the loads
+without dummies and the capacitors over the devices.

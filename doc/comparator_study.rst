@@ -2,10 +2,11 @@
 Comparator design study
 =========================
 
-This note sizes the two-stage ``oos_comparator`` on its schematic, before it
-has a layout. The circuit follows the AROM-0 discriminators of the reference
-thesis (T. Wang, "Development of CMOS pixel sensors for the inner tracking
-system upgrade of the ALICE experiment", section 4.2.3 and equation 4.12):
+This note sizes the two-stage ``oos_comparator`` on its schematic and
+compares it with its first layouts. The circuit follows the AROM-0
+discriminators of the reference thesis (T. Wang, "Development of CMOS pixel
+sensors for the inner tracking system upgrade of the ALICE experiment",
+section 4.2.3 and equation 4.12):
 two AC-coupled stages of low gain, each with output offset storage and
 released in order, then a dynamic latch. Both tails are gated by a row line
 so that they carry about three times the current while the comparator works.
@@ -14,8 +15,10 @@ its ``--skew-check``, ``--latch-check`` and ``--other-rows`` options or
 ``tests/test_two_stage.py``, on the budget deck, which is the schematic with
 the wiring budget of every probed node added as capacitors, at tt,
 ss_1v62_85C and ff_1v98_m40C. The attempts table gives the device-only
-figure beside each one. The signed-off one-stage block is unchanged, and a
-section near the end gives its figures as the reason for the change.
+figure beside each one. The sections on area and on the first layouts name
+the commands behind their own figures. The signed-off one-stage block is
+unchanged, and a section near the end gives its figures as the reason for
+the change.
 
 The circuit
 ===========
@@ -281,15 +284,19 @@ point and not the sigma. Most of it is the 0.1 fF skew, as the table in the
 wiring budget section shows.
 
 The area estimate is more than twice the limit, and the layout can't
-settle it by itself. The rows are those of the one-stage floorplan with A2's
-two rows added above A1's, 28.7 um wide and 23.0 um high. A1's loads row
-sets the width: the loads of 1.33 and 2.67 um with a dummy at each end take
-20.4 um, and S0, S1, S2 and E1 sit beside them. A1 has also been drawn on
-its own, as the preamp cell (``vitos cell preamp``), which passes DRC and
-LVS in the primitives' sign-off. It measures 31.92 by 6.95 um, 221.7 um2,
-which is three quarters of the limit for one stage. Its height lies within
-1 % of the estimate's four A1 rows, which ``tests/test_two_stage_area.py``
-checks. A2 is drawn in the same floorplan as the preamp2 cell
+settle it by itself. The estimate and the least area below come from
+``python3 -m vitos.bench.study --two-stage`` (``two_stage_area``), in the
+area table of the study's tables. The rows are those of the one-stage
+floorplan with A2's two rows added above A1's, 28.7 um wide and 23.0 um
+high. A1's loads row sets the width: the loads of 1.33 and 2.67 um with a
+dummy at each end take 20.4 um, and S0, S1, S2 and E1 sit beside them.
+A1 has also been drawn on its own, as the preamp cell (``vitos cell
+preamp``), which passes DRC and LVS in the primitives' sign-off (``signoff
+run signoff/primitives.toml``). That run gives the drawn cells' areas here.
+It measures 31.92 by 6.95 um, 221.7 um2, which is three quarters of the
+limit for one stage. Its height lies within 1 % of the estimate's four A1
+rows, which ``tests/test_two_stage_area.py`` checks. A2 is drawn in the
+same floorplan as the preamp2 cell
 (``vitos cell preamp --stage 2``), which passes the same checks at 27.22 by
 6.95 um, 189.04 um2, and the latch with S5 and S6 as the latch cell
 (``vitos cell latch``) at 23.74 by 7.55 um, 179.1 um2. The three drawn
@@ -324,8 +331,9 @@ while the redesign is under way, but not area, and ``signoff lock``
 refuses a pending row that the list does not allow. The one-stage block
 meets area today, so a two-stage block over 300 um2 would turn its OPEN
 sign-off into a failing one. The two-stage block therefore replaces the
-one-stage block only once a layout of it fits 300 um2, and the rows that
-may give way are decision time and offset.
+one-stage block only once a layout of it fits 300 um2. Decision time and
+the offset rows may stay open meanwhile, as that list allows, but no row's
+limit is relaxed for the two-stage block.
 
 Area
 ====
@@ -333,9 +341,11 @@ Area
 The drawn parts show how much denser a two-stage layout must be. The
 one-stage block holds 49.9 um2 of diffusion in its 297.2 um2, or 5.95 um2
 of cell for each um2 of diffusion, after five floorplans and with its
-taps, rings, channels and capacitor room included. The next table gives the
-diffusion of each attempt's A1, A2 and latch as the part generators draw
-them, and the cell that it needs at the one-stage block's density:
+taps, rings, channels and capacitor room included. The next table, from
+``python3 -m vitos.bench.study --two-stage --density``, gives the diffusion
+of each attempt's A1, A2 and latch as the part generators draw them, and the
+cell that it needs at the one-stage block's density. It measures the
+one-stage block's figures from its layout the same way:
 
 .. include:: comparator_two_stage_density.rst
 
@@ -348,50 +358,125 @@ one-stage block's diffusion, and each stage's loads stay 0.42 um wide and
 1.33 or 2.67 um long, because the cross-coupled ratio is held to 0.5 and a
 gain of about 5 at 4 uA a side needs that little gm in the diodes.
 
-On the budget deck attempt 5 holds every row: decision time 8.95 ns at ss,
-supply current 3.64 uA at ff, offset sigma 0.62 to 1.12 mV and no sample
+On the budget deck attempt 5 holds every row in the study's tables:
+decision time 8.95 ns at ss, supply current 3.64 uA at ff, offset sigma
+0.62 to 1.12 mV and no sample
 beyond 3.01 mV. Its sigma of 1.12 mV at ff, however, is already over the
 1.0 mV goal on total noise before any temporal noise is added, so attempt 2
-stays the chosen point for the schematic benches. The next floorplan starts from
-attempt 5, with wells and rings shared between the two stages rather than
-one ring for each group.
+stays the chosen point for the schematic benches.
+
+The dense floorplan that the fourth reading of the design review asks for
+(R33 to R37) takes the chosen attempt's pairs and 40 fF storage with
+attempt 5's tail units. It puts one p ring around each stage and one around
+the latch, draws the loads without dummies of their own, places each pair's
+well beside NMOS rows rather than beside a VDD well, and keeps the
+capacitors over the devices but clear of the latch's A, B, P and Q. It is
+not built yet and belongs to the layout work of the two-stage block.
 
 A first flat layout
 ===================
 
 To see how far the extracted block is from the budget deck, A1, A2 and the
-latch were drawn as cells and then assembled flat, with two rows of
-switches between them and the five capacitors over the parts. This
-assembly is kept on the branch ``two-stage-layout`` (commit 295e983, module
-``two_stage_layout.py``) and is not used by any command on main. In a
-scratch configuration of signoff it passed DRC, LVS (114 devices, 20 pins)
-and extraction, at 31.9 by 31.5 um, 1003.9 um2. Its switch rows take about
-9 um of the height, and A2's axis sits 4.7 um left of A1's, so X and Y,
-and LP and LN, are not mirror images.
+latch were first drawn as cells and assembled flat, with two rows of
+switches between them and the five capacitors over the parts. The code of
+that assembly never reached main, so none of its figures in this section
+can be rerun. They come from one-off runs outside CI, in which it passed
+signoff's DRC, LVS (114 devices, 20 pins) and extraction at 31.9 by 31.5 um,
+1003.9 um2, and from the parasitics and the study's benches on that
+extracted netlist. Its switch rows took about 9 um of the height, and A2's
+axis sat 4.7 um left of A1's, so X and Y, and LP and LN, were not mirror
+images.
 
 Extraction put 13.6 fF on PO and 12.5 fF on NO against 8 fF, 13.6 and
 11.1 fF on P2 and N2, 5.7 and 4.2 fF on X and Y, and 5.8 and 6.5 fF on LP
-and LN against 4 fF. PO and NO couple by 3.3 fF against 0.5 fF, and A1 drawn
+and LN against 4 fF. PO and NO coupled by 3.3 fF against 0.5 fF, and A1 drawn
 alone then had 2.2 fF of that and 8.1 fF on PO. Since then the preamp cell
 has been balanced and its output drains shortened, and alone it now has
 7.0 fF on PO, 0.05 fF less on NO, and 1.65 fF between them, from the
-extraction in the primitives' sign-off. The capacitors' bottom
-plates over the parts and the tracks of the switch rows add most of the
-rest. The chosen attempt's benches on that extracted netlist, beside the
-budget deck:
+extraction in ``signoff run signoff/primitives.toml``. The capacitors'
+bottom plates over the parts and the tracks of the switch rows added most of
+the rest.
+
+On that extracted netlist the chosen attempt decided in 12.5 ns at ss
+against its 10 ns limit, because the gain at ts fell from 7.7 to 5.4 with
+the extra wiring on the stage outputs. The offset stayed inside its limits,
+1.02 mV of sigma and 2.93 mV at worst, and the supply current rose to
+3.98 uA at ff, just under 4 uA. The rise has not been traced, and the charge
+of the extra wiring in every cycle is the first suspect. A floorplan
+therefore has to bring PO, NO, P2 and N2 down to their budget before
+anything else. The stage cells' own output wiring must shrink first, since
+A1 alone is at the budget, and the switches and capacitors must be placed
+inside the parts' rows rather than in rows of their own.
+
+Floorplan attempt 1
+-------------------
+
+The first recorded attempt is floorplan attempt 1, which ``make
+two-stage`` writes with ``vitos block oos_comparator_two_stage``. It keeps
+the drawn cells as they are, at the chosen attempt's sizes. A1 (the preamp cell), a row of the NMOS
+switches S0 to S4 with the equalizers E1 and E2, A2 (preamp2) and the latch
+are stacked with their VSS rails on one line. The five MIM capacitors stand
+in a column to their right, C0 at the bottom, then C1 and C2 side by side,
+then C3 and C4 side by side, with a VSS metal5 shield over C1 to C4. The
+nets between the parts are wired on a grid of metal3 and metal4 at 0.7 um
+pitch. CI runs ``signoff run signoff/oos_comparator_two_stage.toml --only
+drc,lvs,pex`` on it, and it passes drc, lvs (114 devices, 20 ports) and pex
+at 1409.3 um2.
+
+``make two-stage-extract`` writes its netlist as signoff extracts it, and
+``python3 -m vitos.bench.parasitics --two-stage`` gives its wiring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Wiring (fF)
+     - Budget (fF)
+   * - PO, NO
+     - 14.56, 15.81
+     - 8 each
+   * - P2, N2
+     - 12.69, 14.67
+     - 8 each
+   * - X, Y
+     - 6.26, 7.89
+     - 4 each
+   * - LP, LN
+     - 7.74, 8.91
+     - 4 each
+   * - PO to NO
+     - 3.01
+     - 0.5
+   * - P2 to N2
+     - 2.36
+     - 0.5
+   * - A, B
+     - 10.20, 10.37
+     - not set yet
+
+Every stage output, storage top plate and coupling is over its budget, and
+the two sides of each pair differ by 1.2 to 2.0 fF against 0.1 fF. The
+capacitors sit beside the parts rather than over them, and the cells keep a
+ring for each group, so attempt 1 is neither the dense floorplan above nor
+within the wiring budget. The chosen attempt's decision, supply and offset
+benches on its extracted netlist, beside the budget deck, are in the next
+table, from ``python3 -m vitos.bench.study --two-stage --extracted`` after
+``make two-stage-extract``:
 
 .. include:: comparator_two_stage_extracted.rst
 
-Decision time is 12.5 ns at ss against its 10 ns limit, because the gain at
-ts falls from 7.7 to 5.4 with the extra wiring on the stage outputs. The
-offset stays inside its limits, 1.02 mV of sigma and 2.93 mV at worst, and
-the supply current rises to 3.98 uA at ff, just under 4 uA. The rise has
-not been traced; the charge of the extra wiring in every cycle is the first
-suspect. The next floorplan therefore has to
-bring PO, NO, P2 and N2 down to their budget before anything else. The
-stage cells' own output wiring must shrink first, since A1 alone is at the
-budget, and the switches and capacitors must be placed inside the parts'
-rows rather than in rows of their own.
+On attempt 1 the cascade never reaches 8 mV at ss within the measured
+cycle, which the decision bench marks with its value of 1000 ns, and the
+gain at ts falls from 7.7 to 4.4. At tt the decision takes 11.6 ns. The
+latch's strobe-to-output delay at ts grows from 1.54 to 2.31 ns at ss, over
+the 1.8 ns that its wiring budget is to hold. The sigma stays within 2 mV
+(1.26 mV at worst, at ss), but the mean moves to about -2 mV at every corner
+and the worst sample reaches 4.8 mV, which is what the 1.2 to 2.0 fF between
+the two sides of each pair gives. The supply current is 3.99 uA at ff,
+0.29 uA over the budget deck, much as the first flat assembly's rise.
+
+The attempts table, with each attempt's area, extracted wiring and bench
+figures, is in doc/comparator_layout.rst, section "Floorplan attempts".
 
 Operating points, gain and switches
 ===================================

@@ -28,10 +28,20 @@ and it went to one more reader who had not written it and who looked for all
 three kinds of failure. R22 to R26 are that reader's findings, each checked
 against the figures the study measured, and R27 is a schematic probe of an
 early two-stage circuit. R28 to R31 come from the study and from a first
-flat layout of the two-stage block, which is not on main yet, and R32 from
-the layout check's rules for the drawn latch. Where a
-finding can only be caught on the signed-off two-stage block, the entry says
-that the run belongs to its layout and sign-off.
+flat assembly of the two-stage block, whose code never reached main, and R32
+from the layout check's rules for the drawn latch.
+
+The area paragraph of the design was then rewritten as one floorplan for the
+two-stage block, and that paragraph went, with the specification and the
+study, to one more reader who had not written it and who looked for failures
+against the budgets. The reader worked from the study's tables, the row
+estimator and a two-pole model of the cascade, with nothing simulated.
+R33 to R37 are the findings of this fourth reading. They also replace R26's
+way out, in which the study could name a row that gives way, because no row
+of the specification's table gives way. Where a finding can only be caught
+on the signed-off two-stage block, the entry says that the run belongs to its
+layout and sign-off, and where part of a fix is not built yet, the entry says
+so and leaves it to the layout work of the two-stage block.
 
 Findings
 ========
@@ -488,23 +498,42 @@ Findings
      - ``test_storage_held_open_exceeds_every_sample_limit`` in
        tests/test_two_stage.py, whose S5 and S6 case is a listed miss.
    * - R30
-     - The first flat layout of the two-stage block, assembled from the drawn
-       stages and latch with two switch rows between them, carries 13.6 fF
-       on PO and P2 against the 8 fF budget and 3.3 fF between PO and NO
-       against 0.5 fF. On its extracted netlist the decision takes 12.5 ns
-       at ss against the 10 ns limit, the gain at ts falling from 7.7 to
-       5.4. It also takes 1003.9 um2.
+     - The first flat assembly of the two-stage block put the drawn stages
+       and latch together with two switch rows between them. It carried
+       13.6 fF on PO and 12.5 fF on NO, and 13.6 and 11.1 fF on P2 and N2,
+       against the 8 fF budget, and 3.3 fF between PO and NO against
+       0.5 fF. On its extracted netlist the decision took 12.5 ns at ss
+       against the 10 ns limit, the gain at ts falling from 7.7 to 5.4, and
+       it took 1003.9 um2. The code of that assembly never reached main, so
+       these figures can't be rerun.
      - serious
-     - None yet. The layout stays off main (branch ``two-stage-layout``).
-       The next floorplan must bring the stage outputs within budget,
-       starting inside the stage cells, and must place the switches and
-       capacitors inside the parts' rows. A1 alone had 8.1 fF on PO and
-       2.2 fF between PO and NO. With its shield centred, its uprights
-       matched and its output drains' metal1 shortened, it has 7.0 fF on
-       PO, within 0.05 fF of NO, and 1.65 fF between them, still over the
-       0.5 fF budget.
-     - ``python3 -m vitos.bench.study --two-stage --extracted`` on that
-       layout's extracted netlist (doc/comparator_two_stage_extracted.rst).
+     - None yet. Floorplan attempt 1 replaces the flat assembly as the first
+       recorded attempt. A1 (the preamp cell), a row of the NMOS switches S0
+       to S4 with the equalizers E1 and E2, A2 (preamp2) and the latch are
+       stacked with their VSS rails on one line. The five MIM capacitors
+       stand in a column to their right, C0 at the bottom, then C1 and C2,
+       then C3 and C4, side by side, with a VSS metal5 shield over C1 to C4.
+       The nets between the parts run on a grid of metal3 and metal4 at
+       0.7 um pitch. It passes drc, lvs (114 devices, 20 ports) and pex at
+       1409.3 um2. Extracted, it carries 14.56, 15.81, 12.69 and 14.67 fF on
+       PO, NO, P2 and N2 against 8 fF, 6.26, 7.89, 7.74 and 8.91 fF on X, Y,
+       LP and LN against 4 fF, and 3.01 fF between PO and NO and 2.36 fF
+       between P2 and N2 against 0.5 fF. A and B carry 10.20 and 10.37 fF.
+       These figures come from the runs in the last column.
+       Bringing the stage outputs within budget, starting inside the stage
+       cells and with the switches and capacitors inside the parts' rows, is
+       not built yet and belongs to the layout work of the two-stage block.
+       A1 alone had 8.1 fF on PO and 2.2 fF between PO and NO. With its
+       shield centred, its uprights matched and its output drains' metal1
+       shortened, it has 7.0 fF on PO, within 0.05 fF of NO, and 1.65 fF
+       between them, still over the 0.5 fF budget.
+     - ``make two-stage`` with the drawn checks that CI runs on it,
+       ``signoff run signoff/oos_comparator_two_stage.toml --only
+       drc,lvs,pex``, then ``python3 -m vitos.bench.parasitics --two-stage``
+       and ``python3 -m vitos.bench.study --two-stage --extracted`` after
+       ``make two-stage-extract`` (doc/comparator_two_stage_extracted.rst).
+       The attempts table is in doc/comparator_layout.rst, section
+       "Floorplan attempts".
    * - R31
      - The study first let the area row give way for the two-stage block.
        The specification's list of open items names decision time, the
@@ -541,3 +570,102 @@ Findings
      - The layout check's rules for the latch cell, and
        ``test_latch_cross_nmos_row_ends_in_dummies`` in
        tests/test_layout_check_stages.py, a listed miss.
+   * - R33
+     - At attempt 5's sizes, with a ring and end dummies around every group,
+       the groups alone come to about 350 um2 before any channel. Each
+       stage's loads take 21.8 by 2.18 um inside their ring, and half of
+       their eight 0.42 um gates are dummies, so the loads of both stages
+       take 124 um2. Without a ring and dummies of the loads' own, the rows
+       still need about 280 um2, which leaves 7 % of the cell for channels
+       where the one-stage block used 29 %.
+     - serious
+     - One p ring goes around each stage and one around the latch. The loads
+       are drawn as mirror images without dummies of their own, because
+       their mismatch is stored with the pair's and at 1.33 and 2.67 um of
+       length the poly end effects are negligible. Every floorplan attempt
+       is recorded together with its size changes, and area can stand as an
+       unmet row only after three recorded attempts. Attempt 1 stacks the
+       drawn cells, which keep a ring for each group, so the dense floorplan
+       with one ring for each stage is not built yet and belongs to the
+       layout work of the two-stage block.
+     - ``make two-stage`` and ``signoff run
+       signoff/oos_comparator_two_stage.toml --only drc,lvs,pex`` in CI,
+       which prints each attempt's area (area_um2), with the attempts table
+       in doc/comparator_layout.rst, section "Floorplan attempts". The area
+       row itself is not run on the two-stage block.
+   * - R34
+     - Wells that abut the pairs' wells would short them. Wells on TAIL1,
+       TAIL2 and VDD must stay 1.27 um apart (nwell.2a), so pdiff faces
+       pdiff across a well edge at about 1.6 um, and wells that abut merge
+       and tie the tail to VDD. Each edge of a pair's well that faces a VDD
+       well costs about 5 um2.
+     - serious
+     - Wells on different nets keep the 1.27 um, and a pair's well is placed
+       beside NMOS rows, with a p tap shared by both in the gap, rather than
+       beside a VDD well. Attempt 1 keeps the drawn cells' own wells, so the
+       shared wells and taps are not built yet and belong to the layout work
+       of the two-stage block.
+     - drc on each attempt, in ``signoff run
+       signoff/oos_comparator_two_stage.toml --only drc,lvs,pex`` on the
+       output of ``make two-stage``, which attempt 1 passes.
+   * - R35
+     - The capacitors' footprint was left out of the area. The kit's
+       generator draws metal3 about 1.9 um wider and 0.4 um taller than the
+       capm, and unrelated metal3 keeps 1.34 um away (capm.11), so five
+       plates of 40 fF take about 190 um2 with their gaps. Over routed rows
+       each bottom plate adds an estimated 1.5 to 2.5 fF to PO, NO, P2 or
+       N2, and C3 and C4 over the latch would couple to A and B, which swing
+       from rail to rail.
+     - serious
+     - The area counts the plates' metal3 and capm.11. Of each stage
+       output's 8 fF budget, 2 fF is set aside for its plate, and no plate
+       lies over A, B, P or Q of the latch. Attempt 1 puts the capacitors in
+       a column beside the parts, clear of the latch, with its stage outputs
+       at 12.7 to 15.8 fF. Plates over the devices within that share of the
+       budget are not built yet and belong to the layout work of the
+       two-stage block.
+     - ``python3 -m vitos.bench.parasitics --two-stage`` on each attempt's
+       extraction from ``make two-stage-extract``, which prints every probed
+       node's wiring beside its budget.
+   * - R36
+     - The latch had no wiring budget. In the flat assembly's extraction its
+       strobe-to-output delay at ss grew from 1.55 to 2.52 ns, which took
+       0.97 ns of the 1.19 ns left under the 10 ns limit. Scaled from that
+       extraction, a floorplan with the stage outputs within budget decides
+       in about 10.2 ns, or about 9.3 ns if the latch keeps its schematic
+       delay.
+     - serious
+     - A, B, P, Q, OUT and OUT_B get a wiring budget from the latch cell's
+       extraction, such that the strobe-to-output delay at ss stays within
+       1.8 ns after extraction, and decision time is held to be as tight as
+       area. The budget's numbers are not set yet, and setting them belongs
+       to the layout work of the two-stage block. Until then the latch's
+       nodes are printed without a budget.
+     - ``python3 -m vitos.bench.parasitics --two-stage``, which prints the
+       wiring of A, B, P, Q, OUT and OUT_B, and ``python3 -m
+       vitos.bench.study --two-stage --extracted`` after ``make
+       two-stage-extract``, which runs the decision bench with its
+       strobe-to-output delay at ts on the extraction at the three corners.
+   * - R37
+     - The sizing levers were not ranked. Tail units of 1.0/0.5 um save
+       about 38 um2 at no measured cost, and loads without a ring and
+       dummies of their own about 70 um2. A latch pair of 2 um2 a side saves
+       about 39 um2 but gives 0.87 mV of offset sigma at ff against 0.66 mV.
+       C1 to C4 at 30 fF save no area, because they sit over the devices,
+       and cost about 16 % of d1 d2. Attempt 5 already had 1.12 mV of sigma
+       at ff on the budget deck, over the total-noise goal by itself, and
+       the flat assembly's supply current at ff rose by 0.28 uA to 3.98 uA,
+       which has not been traced.
+     - serious
+     - The first dense attempt takes the chosen attempt's pairs and 40 fF
+       storage with attempt 5's tail units. The latch pair is set from the
+       offset at ff on the extracted netlist, where 0.87 mV of FPN is the
+       most that leaves room for 0.5 mV of temporal noise under the total
+       of 1.0 mV. The supply rise is traced before the unit counts are
+       fixed. Attempt 1 keeps the chosen attempt's sizes as drawn, tail
+       units included, so attempt 5's tail units and the trace of the
+       0.28 uA rise are not built yet and belong to the layout work of the
+       two-stage block.
+     - ``python3 -m vitos.bench.study --two-stage --extracted`` after ``make
+       two-stage-extract``, which runs the chosen attempt's offset and
+       supply benches on each attempt's extraction at the three corners.

@@ -379,7 +379,7 @@ class Router:
         return None
 
     def route(self, net: str, terminals: list):
-        """Join every terminal (a list of Access) of one net into a tree, nearest first."""
+        """Join the terminals of one net (each a list of Access) into a tree, in their order."""
         terminals = [[way for way in ways if self.legal(way.shapes, net)] for ways in terminals]
         for index, ways in enumerate(terminals):
             if not ways:

@@ -78,7 +78,14 @@ The benches (offset, supply, decision, function, recovery) are rendered into `be
 
     python3 -m vitos.bench.study --two-stage [--ibias 8u] [--cos 40f] [--samples 40]
 
-writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs five design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`, with the least area of that row style for each attempt. `--skew-check`, `--latch-check`, `--other-rows` and `--density` print the four smaller tables that `doc/comparator_study.rst` includes. `--density` builds each attempt's A1, A2 and latch with Magic under `build/study/density/` and reads their diffusion and cell area from the GDS. `--extracted PATH` runs the chosen attempt's decision, supply and offset benches on an extracted netlist of the two-stage block, beside the budget deck, and stops with status 2 when the file is missing, has other pins or carries no wiring. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study took 31 minutes with `--workers 7` on an 8-core machine, at 8844e61. The primitives' sign-off draws and checks its two stages and its latch as cells, and nothing in `signoff/` judges the two-stage block yet.
+writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the same bench templates from `src/vitos/bench/two_stage.toml`, and runs five design attempts on the budget deck (the schematic with the wiring budget of every probed node) at tt, ss_1v62_85C and ff_1v98_m40C. It then prints the chosen attempt's operating points, saturation margins, gains and time constants, storage, switches, the terms of the offset budget and the halved-tail margin, and an area estimate per row from `src/vitos/blocks/two_stage_area.py`, with the least area of that row style for each attempt. `--skew-check`, `--latch-check`, `--other-rows` and `--density` print the four smaller tables that `doc/comparator_study.rst` includes. `--density` builds each attempt's A1, A2 and latch with Magic under `build/study/density/` and reads their diffusion and cell area from the GDS. `--extracted [PATH]` runs the chosen attempt's decision (with the strobe-to-output delay at ts), supply and offset benches on an extracted netlist of the two-stage block, beside the budget deck. Without PATH it reads `build/extracted/oos_comparator_two_stage.spice`, which `make two-stage-extract` writes, and it stops with status 2 when the file is missing, has other pins or carries no wiring. With two stages, `--ibias` is A1's tail current while BIAS_EN is high (1u to 16u in units of 1 uA, A2's tail three quarters of it) and `--cos` is each of C1 to C4 (20f to 50f). The whole study took 31 minutes with `--workers 7` on an 8-core machine, at 8844e61. The primitives' sign-off draws and checks its two stages and its latch as cells.
+
+## Two-stage floorplan
+
+    make two-stage            # vitos block oos_comparator_two_stage
+    make two-stage-extract    # signoff extract, into build/extracted/
+
+`make two-stage` writes the current floorplan attempt of the two-stage block to `build/blocks/oos_comparator_two_stage/`, drawn by `src/vitos/blocks/two_stage_layout.py` at the study's chosen values (8 uA in A1, 40 fF in C1 to C4), with the pins of `two_stage.PORTS` and CN, PO, NO, X, Y, P2, N2, LP and LN labelled in the top cell. The command takes no other values. Attempt 1 stacks the preamp, a row of S0 to S4 and the equalizers, preamp2 and the latch, puts the five capacitors in a column beside them under a VSS shield, and wires the nets between the parts on a grid of metal3 and metal4. `signoff run signoff/oos_comparator_two_stage.toml --only drc,lvs,pex` passes drc, lvs and pex on it and gives its area, 1409.3 um2, so it is not the signed-off block. `python3 -m vitos.bench.parasitics --two-stage` prints the extracted wiring of every probed node and of the latch's own nodes beside the wiring budget, and `doc/comparator_layout.rst`, section Floorplan attempts, keeps each attempt's area, wiring and benches on the extracted netlist. The layout check has no rules for it yet, so `make check-layout` leaves it out.
 
 | row | extracted, worst corner | limit |
 |---|---|---|
