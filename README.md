@@ -134,4 +134,3 @@ It prints one line for each finding with its place in the cell's own um, and exi
 That is over the 60 minutes that CI is meant to take on two cores. The steps that this landing did not touch slowed by about the same factor on this host: the primitives' sign-off took 2 min 11 s against 1 min 37 s, and the one-stage spec 25 min 48 s against 16 min 46 s in the run at 464cb9c (55 min 24 s in all). Signoff runs each fault's samples one at a time, so the opened-storage fault's 120 offset samples are now the longest step, and they are the first to shorten.
 
 The two-stage tests (`tests/test_two_stage.py`) take about 4.5 minutes of the test step, most of it the offset bench and the latch alone on 12 seeds.
-The opened-storage fault repeats the 120 offset samples, which is most of the faults' time.
