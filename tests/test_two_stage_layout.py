@@ -139,8 +139,26 @@ def test_command_writes_the_schematic_and_layout(tmp_path, magic):
     folder = tmp_path / layout.TOP
     spice = (folder / f"{layout.TOP}.spice").read_text()
     assert f".subckt {layout.TOP} {two_stage.PORTS}" in spice
-    assert spice.replace(layout.TOP, two_stage.NAME) == two_stage.build()[1]
+    assert spice.replace(layout.TOP, two_stage.NAME) == two_stage.build(*two_stage.DEFAULT, layout.SIZES)[1]
     assert (folder / f"{layout.TOP}.gds").stat().st_size > 0
+
+
+def test_each_attempt_draws_its_own_sizes_and_box():
+    for attempt, sizes in layout.ATTEMPT_SIZES.items():
+        drawn = layout.layout(*two_stage.DEFAULT, sizes, attempt)
+        units = [shape for shape in drawn.shapes if shape.layer == "mimcap"]
+        assert len(units) == 5
+    widths = {}
+    for attempt in (1, 3):
+        boxes = [shape.box for shape in layout.layout(*two_stage.DEFAULT, layout.ATTEMPT_SIZES[attempt], attempt).shapes]
+        widths[attempt] = max(box[2] for box in boxes) - min(box[0] for box in boxes)
+    # attempt 1's capacitors stand beside the stack, later ones over it
+    assert widths[1] > widths[3] + 15
+
+
+def test_an_unknown_attempt_is_refused(capsys):
+    assert cli.main(["block", layout.TOP, "--attempt", "9"]) == 2
+    assert "attempt 9" in capsys.readouterr().err
 
 
 def test_command_takes_no_other_values(capsys):

@@ -24,10 +24,12 @@ def parser() -> argparse.ArgumentParser:
                             help=f"each storage capacitor, {oos_comparator.COS[0]}f to {oos_comparator.COS[1]}f "
                                  "in whole fF")
 
-    blocks.add_parser(two_stage_layout.TOP,
-                      help=f"floorplan attempt {two_stage_layout.ATTEMPT} of the two-stage comparator, at the "
-                           f"design study's chosen values ({two_stage.DEFAULT[0]:g} uA in A1, "
-                           f"{two_stage.DEFAULT[1]} fF in C1 to C4)")
+    floorplan = blocks.add_parser(two_stage_layout.TOP,
+                                  help=f"floorplan attempt {two_stage_layout.ATTEMPT} of the two-stage comparator, at "
+                                       f"the design study's chosen values ({two_stage.DEFAULT[0]:g} uA in A1, "
+                                       f"{two_stage.DEFAULT[1]} fF in C1 to C4)")
+    floorplan.add_argument("--attempt", type=int, default=two_stage_layout.ATTEMPT,
+                           help=f"an earlier floorplan attempt, 1 to {two_stage_layout.ATTEMPT}, to draw it again")
 
     judge = commands.add_parser("signoff", help="name the installed command that signs a block off")
     judge.add_argument("block", help="a block with a configuration under signoff/, such as oos_comparator")
@@ -119,7 +121,7 @@ def write_block(args) -> int:
     """The block's schematic and layout, written whole or not at all."""
     try:
         if args.block == two_stage_layout.TOP:
-            out = two_stage_layout.build()
+            out = two_stage_layout.build(attempt=args.attempt)
         else:
             out = oos_comparator.build(args.ibias, args.cos)
         folder = write_cell(out, Path(args.build or "build/blocks"))

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..blocks import two_stage, two_stage_area
+from ..blocks import two_stage, two_stage_area, two_stage_layout
 from ..cells import mirror, switch
 from . import render
 from .figures import LINE, FigureError, parse
@@ -731,13 +731,17 @@ def made_by(path: Path) -> str:
 
 
 def extracted(path: Path, workers: int, samples: int = SAMPLES) -> str:
-    """The chosen attempt's decision, supply and offset on an extracted netlist, beside the budget deck."""
-    chosen = ATTEMPTS[CHOSEN]
+    """The chosen attempt's decision, supply and offset on an extracted netlist, beside the budget deck,
+    both at the sizes that the current floorplan draws."""
+    chosen = dataclasses.replace(ATTEMPTS[CHOSEN], sizes=two_stage_layout.SIZES)
     cell = read_extracted(path)
     figures = {"extracted": bench_figures(chosen, None, samples, workers, cell),
                "budget deck": bench_figures(chosen, "A", samples, workers)}
-    lines = [f"Made by {made_by(path)}. Attempt {CHOSEN} on that netlist and on the budget deck; offsets over "
-             f"{samples} samples (seeds 1 to {samples}).", ""]
+    changed = [f"{field.name} {getattr(chosen.sizes, field.name)}" for field in dataclasses.fields(two_stage.Sizes)
+               if getattr(chosen.sizes, field.name) != getattr(ATTEMPTS[CHOSEN].sizes, field.name)]
+    sizes = f" with {', '.join(changed)} as floorplan attempt {two_stage_layout.ATTEMPT} draws it" if changed else ""
+    lines = [f"Made by {made_by(path)}. Attempt {CHOSEN}{sizes}, on that netlist and on the budget deck; offsets "
+             f"over {samples} samples (seeds 1 to {samples}).", ""]
     rows = []
     for label, found in figures.items():
         for corner in CORNERS:

@@ -15,7 +15,10 @@ from .oos_layout import (CAP_MARGIN, CAPM_TO_METAL3, RAIL, RAIL_X, TIE_GAP, Grou
                          pins_now, pins_of, placed_row, row_edges, via3)
 
 TOP = "oos_comparator_two_stage"
-ATTEMPT = 1
+ATTEMPT = 3
+# the sizes that each attempt draws: attempt 3 takes the tail units of the design study's attempt 5
+ATTEMPT_SIZES = {1: two_stage.Sizes(), 2: two_stage.Sizes(), 3: replace(two_stage.Sizes(), tail_unit=(1.0, 0.5))}
+SIZES = ATTEMPT_SIZES[ATTEMPT]
 
 # grid router on metal3 and metal4
 PITCH = 0.7
@@ -30,7 +33,13 @@ TAB = 1.0                     # width of a bottom plate's tab
 TAB_END = 1.2                 # the tab's length past capm.11
 LANDING = 0.6                 # from a switch track's last pin to its landing
 GAP = 1.0                     # between the parts, box to box
+TIGHT_GAP = 0.6
+ROUTER_MARGIN = 0.0           # the grid's reach past the parts in attempt 3
 CAP_PITCH = 1.6               # capm to capm, so that each plate keeps capm.11 from the other capm
+OVER_EDGE = 0.5               # a capacitor over a part, from the part's lower left
+VIA2_TO_CAPM = 0.1            # capm.8
+VIA2_CLEAR = 0.12             # from a riser's edge to the capm beside it, past its via2s
+LANDING_ALLOWANCE = 0.1
 VIA4 = 1.18                   # Magic's via4 area
 MET4_UNDER_VIA4 = 1.4
 
@@ -132,6 +141,8 @@ class Capacitor:
     x: float = 0.0                # capm's lower-left
     y: float = 0.0
     tab: int = 0                  # the bottom plate's tab points left (-1) or right (+1), or there is none
+    join: tuple | None = None     # a riser of the bottom plate's net that the plate reaches over to
+    joined: str = ""              # the part that holds that riser
 
     @property
     def capm(self):
@@ -154,6 +165,10 @@ class Capacitor:
             land = self.landing
             edge = x1 - CAP_MARGIN if self.tab < 0 else x2 + CAP_MARGIN
             d.rect("metal3", min(edge, land[0]), land[1], max(edge, land[2]), land[3], self.bottom)
+        if self.join:
+            riser = self.join
+            low, high = max(riser[1], y1 - CAP_MARGIN), min(riser[3], y2 + CAP_MARGIN)
+            d.rect("metal3", min(riser[0], x1 - CAP_MARGIN), low, max(riser[2], x2 + CAP_MARGIN), high, self.bottom)
         d.rect("mimcap", x1, y1, x2, y2, self.top)
         d.rect("mimcc", middle[0] - 0.5, middle[1] - 0.5, middle[0] + 0.5, middle[1] + 0.5, self.top)
         d.rect("metal4", middle[0] - 0.56, middle[1] - 0.56, middle[0] + 0.56, middle[1] + 0.56, self.top)
@@ -482,16 +497,21 @@ def rail_x(part: Part, net: str) -> float:
     raise CellError(f"{part.name} has no {net} rail")
 
 
-def floorplan(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list]:
-    """The parts stacked with their VSS rails on one line, and the capacitors in a column to their right."""
+def stacked(ibias: float, sizes: two_stage.Sizes, gap: float) -> list[Part]:
+    """The parts stacked bottom to top with their VSS rails on one line."""
     stack = parts(ibias, sizes)
     line = max(rail_x(part, "VSS") for part in stack)
     y = 0.0
     for part in stack:
         part.dx = line - rail_x(part, "VSS")
-        box = part.box()
-        part.dy = y - box[1]
-        y = part.box()[3] + GAP
+        part.dy = y - part.box()[1]
+        y = part.box()[3] + gap
+    return stack
+
+
+def beside(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list]:
+    """Attempt 1: the capacitors in a column right of the stack."""
+    stack = stacked(ibias, sizes, GAP)
     by_name = {part.name: part for part in stack}
     right = max(part.box()[2] for part in stack) + 3 * PITCH + CAPM_TO_METAL3
 
@@ -507,6 +527,95 @@ def floorplan(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list
     row2 = max(row1 + storage + CAP_PITCH + 2 * SHIELD_MARGIN, a2[3] - c3 / 2)
     caps += [Capacitor("LP", "P2", c3, right, row2, -1), Capacitor("LN", "N2", c3, right + c3 + CAP_PITCH, row2, 1)]
     return stack, caps
+
+
+def riser(part: Part, net: str) -> tuple:
+    """The tallest metal3 of a net in a part: a stage output's riser."""
+    found = [shape.box for shape in part.shapes() if shape.layer == "metal3" and shape.net == net]
+    if not found:
+        raise CellError(f"{part.name} has no metal3 riser on {net}")
+    return max(found, key=lambda box: box[3] - box[1])
+
+
+def keepout(part: Part, cap: Capacitor) -> float:
+    """How far the capacitor must move up so that every other net's metal3 and via2 in the part keeps its
+    distance; 0 where none is in the way across."""
+    x1, y1, x2, y2 = cap.capm
+    lift = 0.0
+    for shape in part.shapes():
+        if shape.net == cap.bottom or shape.layer not in ("metal3", "via2"):
+            continue
+        space = CAPM_TO_METAL3 if shape.layer == "metal3" else VIA2_TO_CAPM
+        box = shape.box
+        if box[2] + space <= x1 or x2 + space <= box[0]:
+            continue
+        if box[1] >= y2 + space or box[3] + space <= y1:
+            continue
+        lift = max(lift, box[3] + space - y1)
+    return lift
+
+
+def ceiling(part: Part, x1: float, x2: float) -> float:
+    """The highest top of a capm under a part that keeps capm.11 from the part's metal3 and from the
+    landings that the router puts on its tracks of routed nets, across x1 to x2."""
+    reach = CAPM_TO_METAL3 + draw.VIA2[0]
+    lowest = math.inf
+    for shape in part.shapes():
+        box = shape.box
+        if shape.layer == "metal3":
+            lowest = min(lowest, box[1])
+        elif (shape.layer == "metal2" and shape.net in JOINED and abs(box[3] - box[1] - draw.TRACK) < 1e-6
+              and box[0] < x2 + reach and box[2] > x1 - reach):
+            lowest = min(lowest, (box[1] + box[3]) / 2 - draw.MET3 / 2)
+    return lowest - CAPM_TO_METAL3 - LANDING_ALLOWANCE
+
+
+def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP) -> tuple[list, list]:
+    """Attempt 2: C1/C2 over A1 and C3/C4 over A2, each bottom plate reaching across to its stage's output
+    riser, and C0 in the room left of the switch row. Each capacitor stands as high as the part above
+    lets it, so that the router keeps its landings on the tracks below."""
+    stack = stacked(ibias, sizes, gap)
+    by_name = {part.name: part for part in stack}
+    storage, coupling = cap_side(c1), cap_side(two_stage.COUPLING)
+    c3 = cap_side(sizes.storage2 or c1)
+    caps = []
+    above = {"A1": by_name["switches"], "A2": by_name["latch"]}
+    for stage, side, (first, second) in (("A1", storage, (("X", "PO"), ("Y", "NO"))),
+                                         ("A2", c3, (("LP", "P2"), ("LN", "N2")))):
+        part = by_name[stage]
+        pair = []
+        for (top, bottom), toward in ((first, 1), (second, -1)):
+            join = riser(part, bottom)
+            # the capm stands clear of the riser's via2s, on the side away from the other output,
+            # with the tab on the far side, where the router may take the plate on to the other parts
+            x = join[2] + VIA2_CLEAR if toward > 0 else join[0] - VIA2_CLEAR - side
+            pair.append(Capacitor(top, bottom, side, x, 0.0, toward, join, stage))
+        # both at one height, so that the pair stays a mirror image
+        y = min(ceiling(above[stage], cap.x, cap.x + side) for cap in pair) - side
+        for cap in pair:
+            cap.y = y
+            if keepout(part, cap) > 0 or min(cap.join[3], y + side) - max(cap.join[1], y) < draw.MET3:
+                raise CellError(f"{cap.top}'s capacitor of {side:.2f} um finds no room between {stage} and "
+                                "the part above")
+        caps += pair
+    a1, switches = by_name["A1"].box(), by_name["switches"].box()
+    x = a1[0] + OVER_EDGE
+    if x + coupling + CAPM_TO_METAL3 > switches[0]:
+        raise CellError(f"C0 of {coupling:.2f} um does not fit left of the switch row")
+    y = ceiling(by_name["A2"], x, x + coupling) - coupling
+    return stack, [Capacitor("CN", "IN", coupling, x, y)] + caps
+
+
+def tight(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list]:
+    """Attempt 3: attempt 2 with the parts 0.3 um apart."""
+    return over(ibias, c1, sizes, TIGHT_GAP)
+
+
+FLOORPLANS = {1: beside, 2: over, 3: tight}
+
+
+def floorplan(ibias: float, c1: int, sizes: two_stage.Sizes, attempt: int = ATTEMPT) -> tuple[list, list]:
+    return FLOORPLANS[attempt](ibias, c1, sizes)
 
 
 def terminals(router: Router, d: Drawing, nets: dict) -> dict:
@@ -543,34 +652,46 @@ def pieces_of(part: Part, net: str) -> list:
     return [("track", max(tracks, key=lambda shape: shape.box[2] - shape.box[0]).box)]
 
 
-def layout(ibias: float, c1: int, sizes: two_stage.Sizes = two_stage.Sizes()) -> Drawing:
+def layout(ibias: float, c1: int, sizes: two_stage.Sizes = SIZES, attempt: int = ATTEMPT) -> Drawing:
     d = Drawing()
-    stack, caps = floorplan(ibias, c1, sizes)
+    stack, caps = floorplan(ibias, c1, sizes, attempt)
     for part in stack:
         d.shapes += list(part.shapes())
     for cap in caps:
         cap.draw(d)
 
-    # the VSS shield over C1 to C4, reached from metal4 through a via4 on a tab past its lower right corner
+    # the VSS shield over C1 to C4, reached from metal4 through a via4
     stored = caps[1:]
     shield = (min(c.capm[0] for c in stored) - SHIELD_MARGIN, min(c.capm[1] for c in stored) - SHIELD_MARGIN,
               max(c.capm[2] for c in stored) + SHIELD_MARGIN, max(c.capm[3] for c in stored) + SHIELD_MARGIN)
     d.rect("metal5", *shield, "VSS")
-    drop = (shield[2] - 1.6, shield[1] - 2.0, shield[2], shield[1])
-    d.rect("metal5", *drop, "VSS")
-    centre = ((drop[0] + drop[2]) / 2, drop[1] + 0.8)
+    if attempt == 1:
+        # on a tab past its lower right corner
+        drop = (shield[2] - 1.6, shield[1] - 2.0, shield[2], shield[1])
+        d.rect("metal5", *drop, "VSS")
+        centre = ((drop[0] + drop[2]) / 2, drop[1] + 0.8)
+        outer = [shield, drop]
+    else:
+        # between the two rows of capacitors, on the axis between the pairs
+        lower = max(c.capm[3] for c in stored[:2])
+        upper = min(c.capm[1] for c in stored[2:])
+        centre = ((stored[0].capm[0] + stored[1].capm[2]) / 2, (lower + upper) / 2)
+        outer = [shield]
     d.rect("via4", centre[0] - VIA4 / 2, centre[1] - VIA4 / 2, centre[0] + VIA4 / 2, centre[1] + VIA4 / 2, "VSS")
     d.rect("metal4", centre[0] - MET4_UNDER_VIA4 / 2, centre[1] - MET4_UNDER_VIA4 / 2,
            centre[0] + MET4_UNDER_VIA4 / 2, centre[1] + MET4_UNDER_VIA4 / 2, "VSS")
 
-    boxes = [part.box() for part in stack] + [shield, drop] + [cap.landing for cap in caps if cap.tab]
-    box = (min(b[0] for b in boxes) - PITCH, min(b[1] for b in boxes) - PITCH,
-           max(b[2] for b in boxes) + PITCH, max(b[3] for b in boxes) + PITCH)
+    boxes = [part.box() for part in stack] + outer + [cap.landing for cap in caps if cap.tab]
+    margin = PITCH if attempt < 3 else ROUTER_MARGIN
+    box = (min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
+           max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
     nets = {}
+    through = {(cap.joined, cap.bottom) for cap in caps if cap.join}
     for net in JOINED:
         pieces = []
         for part in stack:
-            pieces += pieces_of(part, net)
+            if (part.name, net) not in through:
+                pieces += pieces_of(part, net)
         nets[net] = pieces
     for cap in caps:
         middle = ((cap.capm[0] + cap.capm[2]) / 2, (cap.capm[1] + cap.capm[3]) / 2)
@@ -579,7 +700,7 @@ def layout(ibias: float, c1: int, sizes: two_stage.Sizes = two_stage.Sizes()) ->
             nets[cap.bottom].append(("metal3", cap.landing))
     nets["VSS"].append(("metal4", (centre[0] - 0.7, centre[1] - 0.7, centre[0] + 0.7, centre[1] + 0.7)))
     d.shapes += wiring(d, box, caps, nets)
-    close(d, ORDER)
+    close(d, ORDER, ("metal2", "metal3", "metal4"))
 
     # labels: every port once, the probed nodes and the stages' inner nets as plain labels
     ports = two_stage.PORTS.split()
@@ -607,9 +728,13 @@ def layout(ibias: float, c1: int, sizes: two_stage.Sizes = two_stage.Sizes()) ->
 
 
 def build(ibias: str | float = two_stage.DEFAULT[0], cos: str | int = two_stage.DEFAULT[1],
-          sizes: two_stage.Sizes = two_stage.Sizes()) -> CellOutput:
+          attempt: int = ATTEMPT, sizes: two_stage.Sizes | None = None) -> CellOutput:
+    """A floorplan attempt, at its own sizes unless others are given."""
+    if attempt not in FLOORPLANS:
+        raise CellError(f"floorplan attempt {attempt} is not one of 1 to {max(FLOORPLANS)}")
+    sizes = sizes or ATTEMPT_SIZES[attempt]
     ibias = two_stage.current(ibias)
     c1 = cappair.value(cos)
     check_range("storage capacitance", c1, two_stage.COS, " fF")
     top, spice = two_stage.build(ibias, c1, sizes, top=TOP)
-    return CellOutput(top, layout(ibias, c1, sizes).tcl(top), spice)
+    return CellOutput(top, layout(ibias, c1, sizes, attempt).tcl(top), spice)
