@@ -7,8 +7,9 @@ from ..cells.common import CellError, CellOutput
 from . import draw, two_stage
 from .draw import Island
 from .oos_comparator import pair
-from .oos_layout import (LEAST, RAIL, RING_GAP, RING_GAP_Y, TAP_INNER, WELL_SPACING, Group, Row, channel_pins, extent,
-                         pins_now, pins_of, placed_row, ring_contacts, ring_pins_of, row_edges, row_width)
+from .oos_layout import (CLEAR_RAIL, INPUT_GAP, LEAST, RAIL, RING_GAP, RING_GAP_Y, STRIP_END, TAP_INNER, WELL_SPACING, Group, Row,
+                         channel_pins, extent, pins_now, pins_of, placed_row, ring_contacts, ring_pins_of, row_edges,
+                         row_width)
 
 
 @dataclass(frozen=True)
@@ -155,8 +156,10 @@ def tail_islands(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> li
     return [tail, gate]
 
 
-def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> tuple[list, float, float, float]:
-    """Both rows, the axis that the pair and the loads share, and the x of the VDD and VSS rails."""
+def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST,
+              switches: tuple = ((), ())) -> tuple[list, float, float, float]:
+    """Both rows, the axis that the pair and the loads share, and the x of the VDD and VSS rails. Switches
+    given as (left, right) islands stand in the loads' row beside their ring, on tap strips that run into it."""
     ring_pad = RING_GAP + draw.TAP
     after = lambda items: [(island, GAP) for island in items]
     pair_items = after(pair_islands(stage.size(sizes, "pair"), stage))
@@ -173,21 +176,31 @@ def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> tuple
     tail = Group(tail_items, pair.x - to_pair - row_width(tail_items), ("n", "VDD"), ring=True, well=True,
                  rail=True)
     loads = Group(load_items, axis - row_width(load_items) / 2, ("p", "VSS"), ring=True, rail=True)
-    left = min(tail.x, loads.x) - ring_pad
-    right = max(loads.right(), pair.right() + WELL_MARGIN)
-    return [Row([tail, pair]), Row([loads], up=True)], axis, left + RAIL_X, right - RAIL_X
+    beside = [loads]
+    joined = INPUT_GAP + draw.TAP
+    left_items, right_items = ([(island, GAP) for island in items] for items in switches)
+    if left_items:
+        x = loads.x - ring_pad - INPUT_GAP - row_width(left_items)
+        beside.insert(0, Group(left_items, x, ("p", "VSS"), ends=(STRIP_END, joined)))
+    if right_items:
+        beside.append(Group(right_items, loads.right() + INPUT_GAP, ("p", "VSS"), rail=True,
+                            ends=(joined, STRIP_END)))
+    # switches at a row's end keep their metal1 off the rail there
+    left = min(tail.x - ring_pad, beside[0].x - (CLEAR_RAIL if left_items else ring_pad))
+    right = max(beside[-1].right() + (CLEAR_RAIL if right_items else 0), pair.right() + WELL_MARGIN)
+    return [Row([tail, pair]), Row(beside, up=True)], axis, left + RAIL_X, right - RAIL_X
 
 
 # channels
 
-def shielded(pins, ends, outputs, axis, top=None):
+def shielded(pins, ends, outputs, axis, top=None, mirror=True):
     """Tracks with the two outputs two apart and VSS between them, either way up, top first if given.
-    The VSS track reaches as far on both sides of the axis."""
+    The VSS track reaches as far on both sides of the axis, or, unmirrored, only along both outputs."""
     spans = draw.spans_of(pins, ends)
     low = max(spans[net][0] for net in outputs) - SHIELD_OVERHANG
     high = min(spans[net][1] for net in outputs) + SHIELD_OVERHANG
     half = max(axis - low, high - axis)
-    ends = dict(ends, VSS=[axis - half, axis + half])
+    ends = dict(ends, VSS=[axis - half, axis + half] if mirror else [low, high])
     orders = sorted((outputs[::-1], outputs), key=lambda order: order[1] != top)
     first_error = None
     for bottom, upper in orders:
@@ -198,9 +211,10 @@ def shielded(pins, ends, outputs, axis, top=None):
     raise first_error
 
 
-def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage = FIRST) -> draw.Drawing:
+def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage = FIRST,
+           switches: tuple = ((), ())) -> draw.Drawing:
     d = draw.Drawing()
-    rows, axis, vdd_x, vss_x = floorplan(units, sizes, stage)
+    rows, axis, vdd_x, vss_x = floorplan(units, sizes, stage, switches)
     first, second = stage.outputs
     count = len(rows)
     ghosts = [placed_row(row, None, 0.0, ghost=True) for row in rows]
@@ -219,7 +233,9 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage 
     plans = [draw.plan(pins[0])]
     above = None
     for index in (1, 2):
-        found, ends[index] = shielded(pins[index], ends[index], stage.outputs, axis, above)
+        # An equalizer beside the loads draws both outputs out to one side, and a mirrored shield would
+        # then reach as far out on the other.
+        found, ends[index] = shielded(pins[index], ends[index], stage.outputs, axis, above, mirror=not any(switches))
         above = max(stage.outputs, key=found.get)
         plans.append(found)
 
@@ -249,7 +265,10 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage 
     for row, groups, (_, _, taps) in zip(rows, placed, edges):
         for group, items, box in zip(row.groups, groups, taps):
             kind, net = group.tap
-            draw.ring(d, kind, extent(items), net, RING_GAP, RING_GAP_Y)
+            if group.ring:
+                draw.ring(d, kind, extent(items), net, RING_GAP, RING_GAP_Y)
+            else:
+                draw.strip(d, kind, box[0], box[2], box[1], net)
             to_y = box[1] + TAP_INNER if not row.up else box[3] - TAP_INNER
             for item in items:
                 island = item.island
@@ -313,8 +332,9 @@ def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage 
             d.rect("locali", min(x, edge) - 0.085, y_tap - 0.085, max(x, edge) + 0.085, y_tap + 0.085, net)
             d.rect("viali", x - 0.085, y_tap - 0.085, x + 0.085, y_tap + 0.085, net)
 
-    # ports and the tail net on their tracks
-    for net in stage.pins + (stage.tail,):
+    # ports, the tail net and the switches' nets on their tracks
+    extra = [net for items in switches for island in items for net in island.diffs + island.gates]
+    for net in dict.fromkeys(stage.pins + (stage.tail,) + tuple(extra)):
         for index, tracks in enumerate(track_y):
             if net in tracks:
                 xs = [pin.x for pin in pins[index] if pin.net == net]

@@ -15,15 +15,17 @@ from .oos_layout import (CAP_MARGIN, CAPM_TO_METAL3, RAIL, RAIL_X, TIE_GAP, Grou
                          pins_now, pins_of, placed_row, row_edges, via3)
 
 TOP = "oos_comparator_two_stage"
-ATTEMPT = 3
+ATTEMPT = 4
 # the sizes that each attempt draws: attempt 3 takes the tail units of the design study's attempt 5
-ATTEMPT_SIZES = {1: two_stage.Sizes(), 2: two_stage.Sizes(), 3: replace(two_stage.Sizes(), tail_unit=(1.0, 0.5))}
+SMALL_TAILS = replace(two_stage.Sizes(), tail_unit=(1.0, 0.5))
+ATTEMPT_SIZES = {1: two_stage.Sizes(), 2: two_stage.Sizes(), 3: SMALL_TAILS, 4: SMALL_TAILS}
 SIZES = ATTEMPT_SIZES[ATTEMPT]
 
 # grid router on metal3 and metal4
 PITCH = 0.7
 WIRE = 0.3
 SPACING = {"metal2": 0.14, "metal3": 0.3, "metal4": 0.3}
+WIDTH = {"metal2": 0.14, "metal3": 0.3, "metal4": 0.3}
 LAYERS = ("metal3", "metal4")
 WIDE_SPACING = 0.4            # met3.3d, beside metal3 over 3 um wide
 VIA_COST = 4
@@ -35,11 +37,13 @@ LANDING = 0.6                 # from a switch track's last pin to its landing
 GAP = 1.0                     # between the parts, box to box
 TIGHT_GAP = 0.6
 ROUTER_MARGIN = 0.0           # the grid's reach past the parts in attempt 3
+INSIDE_MARGIN = (0.0, 0.0, 0.0, 0.0)  # left, bottom, right and top in attempt 4
 CAP_PITCH = 1.6               # capm to capm, so that each plate keeps capm.11 from the other capm
 OVER_EDGE = 0.5               # a capacitor over a part, from the part's lower left
 VIA2_TO_CAPM = 0.1            # capm.8
 VIA2_CLEAR = 0.12             # from a riser's edge to the capm beside it, past its via2s
 LANDING_ALLOWANCE = 0.1
+RAIL_LANDING = 0.4            # from a rail's outer edge past the metal3 of a landing on it
 VIA4 = 1.18                   # Magic's via4 area
 MET4_UNDER_VIA4 = 1.4
 
@@ -453,11 +457,21 @@ def close(d: Drawing, nets, layers=("metal3", "metal4"), gap=WIDE_SPACING):
                 raise CellError(f"a fill of {net} on {layer} is no rectangle")
             d.rect(layer, box.left / unit, box.bottom / unit, box.right / unit, box.top / unit, net)
 
+        # a neck left where two shapes of the net just overlap is widened about its middle
+        least = round(WIDTH[layer] * unit)
+        closed = (region + extra).merged()
+        for pair in closed.width_check(least).each():
+            box = pair.bbox()
+            grow_x = max(0, least - box.width()) // 2 + 1 if box.width() < box.height() else 0
+            grow_y = max(0, least - box.height()) // 2 + 1 if box.height() <= box.width() else 0
+            box = box.enlarged(grow_x, grow_y)
+            d.rect(layer, box.left / unit, box.bottom / unit, box.right / unit, box.top / unit, net)
+
 
 def wiring(d: Drawing, box: tuple, caps: list, nets: dict) -> list:
     """Every net's wiring on the grid. A net that finds no way moves to the front and the wiring starts
     over, up to once for each net."""
-    order = list(ORDER)
+    order = [net for net in ORDER + INSIDE_JOINED if len(nets.get(net, ())) > 1]
     for _ in range(len(order) + 1):
         scratch = Drawing(shapes=list(d.shapes))
         router = Router(scratch, box)
@@ -482,8 +496,15 @@ def wiring(d: Drawing, box: tuple, caps: list, nets: dict) -> list:
 
 # the block
 
-def parts(ibias: float, sizes: two_stage.Sizes) -> list[Part]:
+def parts(ibias: float, sizes: two_stage.Sizes, inside: bool = False) -> list[Part]:
+    """A1, A2 and the latch, with the switches in a row of their own or, inside, in the stages' load rows:
+    S0, S1 and S2 left of A1's loads and E1 right of them, S3, S4 and E2 right of A2's."""
     first, second = two_stage.split(ibias, sizes.ratio2)
+    if inside:
+        clamp, select, e1, s3, s4, e2 = switch_islands(sizes)
+        return [Part("A1", preamp.layout(first, sizes, preamp.STAGES[1], ((clamp, select), (e1,)))),
+                Part("A2", preamp.layout(second, sizes, preamp.STAGES[2], ((), (s3, s4, e2)))),
+                Part("latch", latch.layout(sizes))]
     return [Part("A1", preamp.layout(first, sizes, preamp.STAGES[1])),
             Part("switches", switch_row(sizes)),
             Part("A2", preamp.layout(second, sizes, preamp.STAGES[2])),
@@ -497,9 +518,9 @@ def rail_x(part: Part, net: str) -> float:
     raise CellError(f"{part.name} has no {net} rail")
 
 
-def stacked(ibias: float, sizes: two_stage.Sizes, gap: float) -> list[Part]:
+def stacked(ibias: float, sizes: two_stage.Sizes, gap: float, inside: bool = False) -> list[Part]:
     """The parts stacked bottom to top with their VSS rails on one line."""
-    stack = parts(ibias, sizes)
+    stack = parts(ibias, sizes, inside)
     line = max(rail_x(part, "VSS") for part in stack)
     y = 0.0
     for part in stack:
@@ -570,16 +591,16 @@ def ceiling(part: Part, x1: float, x2: float) -> float:
     return lowest - CAPM_TO_METAL3 - LANDING_ALLOWANCE
 
 
-def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP) -> tuple[list, list]:
+def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP, inside: bool = False) -> tuple[list, list]:
     """Attempt 2: C1/C2 over A1 and C3/C4 over A2, each bottom plate reaching across to its stage's output
     riser, and C0 in the room left of the switch row. Each capacitor stands as high as the part above
     lets it, so that the router keeps its landings on the tracks below."""
-    stack = stacked(ibias, sizes, gap)
+    stack = stacked(ibias, sizes, gap, inside)
     by_name = {part.name: part for part in stack}
     storage, coupling = cap_side(c1), cap_side(two_stage.COUPLING)
     c3 = cap_side(sizes.storage2 or c1)
     caps = []
-    above = {"A1": by_name["switches"], "A2": by_name["latch"]}
+    above = {"A1": by_name["A2" if inside else "switches"], "A2": by_name["latch"]}
     for stage, side, (first, second) in (("A1", storage, (("X", "PO"), ("Y", "NO"))),
                                          ("A2", c3, (("LP", "P2"), ("LN", "N2")))):
         part = by_name[stage]
@@ -589,7 +610,7 @@ def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP) -> tup
             # the capm stands clear of the riser's via2s, on the side away from the other output,
             # with the tab on the far side, where the router may take the plate on to the other parts
             x = join[2] + VIA2_CLEAR if toward > 0 else join[0] - VIA2_CLEAR - side
-            pair.append(Capacitor(top, bottom, side, x, 0.0, toward, join, stage))
+            pair.append(Capacitor(top, bottom, side, x, 0.0, 0 if inside else toward, join, stage))
         # both at one height, so that the pair stays a mirror image
         y = min(ceiling(above[stage], cap.x, cap.x + side) for cap in pair) - side
         for cap in pair:
@@ -598,12 +619,27 @@ def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP) -> tup
                 raise CellError(f"{cap.top}'s capacitor of {side:.2f} um finds no room between {stage} and "
                                 "the part above")
         caps += pair
-    a1, switches = by_name["A1"].box(), by_name["switches"].box()
-    x = a1[0] + OVER_EDGE
-    if x + coupling + CAPM_TO_METAL3 > switches[0]:
-        raise CellError(f"C0 of {coupling:.2f} um does not fit left of the switch row")
-    y = ceiling(by_name["A2"], x, x + coupling) - coupling
-    return stack, [Capacitor("CN", "IN", coupling, x, y)] + caps
+    if inside:
+        # C0 left of the latch, over A2's top channel, which carries nothing routed there
+        # and clear of the landings on the latch's VDD rail at its left edge
+        x = by_name["latch"].box()[0] - RAIL_LANDING - CAPM_TO_METAL3 - coupling
+        cap = Capacitor("CN", "IN", coupling, x, by_name["latch"].box()[1] + OVER_EDGE)
+        if cap.capm[3] > by_name["latch"].box()[3]:
+            raise CellError(f"C0 of {coupling:.2f} um is taller than the latch beside it")
+    else:
+        a1 = by_name["A1"].box()
+        x = a1[0] + OVER_EDGE
+        switches = by_name["switches"].box()
+        if x + coupling + CAPM_TO_METAL3 > switches[0]:
+            raise CellError(f"C0 of {coupling:.2f} um does not fit left of the switch row")
+        y = ceiling(by_name["A2"], x, x + coupling) - coupling
+        cap = Capacitor("CN", "IN", coupling, x, y)
+    caps = [cap] + caps
+    for cap in caps:
+        for part in stack:
+            if keepout(part, cap) > 0:
+                raise CellError(f"the capacitor on {cap.top} comes too near the metal3 or via2 of {part.name}")
+    return stack, caps
 
 
 def tight(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list]:
@@ -611,7 +647,12 @@ def tight(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list]:
     return over(ibias, c1, sizes, TIGHT_GAP)
 
 
-FLOORPLANS = {1: beside, 2: over, 3: tight}
+def inside(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list]:
+    """Attempt 4: attempt 3 with the switches in the stages' load rows instead of a row of their own."""
+    return over(ibias, c1, sizes, TIGHT_GAP, inside=True)
+
+
+FLOORPLANS = {1: beside, 2: over, 3: tight, 4: inside}
 
 
 def floorplan(ibias: float, c1: int, sizes: two_stage.Sizes, attempt: int = ATTEMPT) -> tuple[list, list]:
@@ -636,10 +677,11 @@ def terminals(router: Router, d: Drawing, nets: dict) -> dict:
 
 JOINED = ("VDD", "VSS", "VBP", "BIAS_EN_B", "CN", "REF", "PO", "NO", "X", "Y", "P2", "N2", "LP", "LN")
 ORDER = ("PO", "NO", "X", "Y", "P2", "N2", "LP", "LN", "CN", "REF", "BIAS_EN_B", "VBP", "VDD", "VSS")
+INSIDE_JOINED = ("VREF1",)    # in both stages once the switches sit in their load rows
 
 
-def pieces_of(part: Part, net: str) -> list:
-    """Where a part offers a net: its longest metal2 track, or its metal1 rail for a supply."""
+def pieces_of(part: Part, net: str, every: bool = False) -> list:
+    """Where a part offers a net: its longest metal2 track, or every one, or its metal1 rail for a supply."""
     shapes = [shape for shape in part.shapes() if shape.net == net]
     if net in ("VDD", "VSS"):
         rails = [shape for shape in shapes if shape.layer == "metal1"
@@ -649,6 +691,8 @@ def pieces_of(part: Part, net: str) -> list:
     tracks = [shape for shape in shapes if shape.layer == "metal2" and abs(shape.box[3] - shape.box[1] - draw.TRACK) < 1e-6]
     if not tracks:
         return []
+    if every:
+        return [("track", shape.box) for shape in tracks]
     return [("track", max(tracks, key=lambda shape: shape.box[2] - shape.box[0]).box)]
 
 
@@ -682,16 +726,16 @@ def layout(ibias: float, c1: int, sizes: two_stage.Sizes = SIZES, attempt: int =
            centre[0] + MET4_UNDER_VIA4 / 2, centre[1] + MET4_UNDER_VIA4 / 2, "VSS")
 
     boxes = [part.box() for part in stack] + outer + [cap.landing for cap in caps if cap.tab]
-    margin = PITCH if attempt < 3 else ROUTER_MARGIN
-    box = (min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
-           max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
+    margin = (PITCH,) * 4 if attempt < 3 else (ROUTER_MARGIN,) * 4 if attempt == 3 else INSIDE_MARGIN
+    box = (min(b[0] for b in boxes) - margin[0], min(b[1] for b in boxes) - margin[1],
+           max(b[2] for b in boxes) + margin[2], max(b[3] for b in boxes) + margin[3])
     nets = {}
     through = {(cap.joined, cap.bottom) for cap in caps if cap.join}
-    for net in JOINED:
+    for net in JOINED + (INSIDE_JOINED if attempt >= 4 else ()):
         pieces = []
         for part in stack:
             if (part.name, net) not in through:
-                pieces += pieces_of(part, net)
+                pieces += pieces_of(part, net, every=attempt >= 4)
         nets[net] = pieces
     for cap in caps:
         middle = ((cap.capm[0] + cap.capm[2]) / 2, (cap.capm[1] + cap.capm[3]) / 2)
@@ -700,7 +744,7 @@ def layout(ibias: float, c1: int, sizes: two_stage.Sizes = SIZES, attempt: int =
             nets[cap.bottom].append(("metal3", cap.landing))
     nets["VSS"].append(("metal4", (centre[0] - 0.7, centre[1] - 0.7, centre[0] + 0.7, centre[1] + 0.7)))
     d.shapes += wiring(d, box, caps, nets)
-    close(d, ORDER, ("metal2", "metal3", "metal4"))
+    close(d, ORDER + INSIDE_JOINED, ("metal2", "metal3", "metal4"))
 
     # labels: every port once, the probed nodes and the stages' inner nets as plain labels
     ports = two_stage.PORTS.split()
