@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vitos.blocks import two_stage
+from vitos.blocks import two_stage, two_stage_layout
 from vitos.bench import study, two_stage_study
 from vitos.bench.figures import FigureError
 from vitos.bench.two_stage_study import EXTRACTED, NEVER, delay_at_ts, printed
@@ -153,7 +153,8 @@ def test_table_takes_the_strobe_to_output_at_ts(tmp_path, monkeypatch, capsys, d
     text = capsys.readouterr().out
 
     made_by = text.splitlines()[0]
-    assert made_by.startswith(f"Made by ``python3 -m vitos.bench.study --two-stage --extracted``, reading {EXTRACTED}.")
+    assert made_by.startswith(f"Made by ``python3 -m vitos.bench.study --two-stage --extracted``, reading {EXTRACTED} "
+                              f"on floorplan attempt {two_stage_layout.ATTEMPT} ")
     assert str(tmp_path) not in text
 
     header, *body = table_rows(text)
@@ -189,3 +190,16 @@ def test_table_refuses_a_delay_it_cannot_place(tmp_path, monkeypatch, capsys):
         study.main(["--two-stage", "--extracted", "--samples", "2", "--workers", "2"])
     assert stop.value.code == 2
     assert "delay_ns" in capsys.readouterr().err
+
+
+def test_an_earlier_floorplan_is_named_with_its_option(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path, GOOD, EXTRACTED)
+    monkeypatch.setattr(two_stage_study, "simulate",
+                        lambda deck, condition, seed=None: bench_output(deck, condition, [0.4, 0.9]))
+    assert study.main(["--two-stage", "--extracted", "--floorplan", "1", "--samples", "2", "--workers", "2"]) == 0
+    made_by = capsys.readouterr().out.splitlines()[0]
+    assert "--extracted --floorplan 1``" in made_by
+    assert "--attempt 1``" in made_by
+    # attempt 1 draws the design study's own sizes, so no size is named as changed
+    assert "as the floorplan draws it" not in made_by

@@ -8,7 +8,7 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..blocks import oos_comparator, two_stage
+from ..blocks import oos_comparator, two_stage, two_stage_layout
 from ..cells import cappair, mirror, switch
 from ..cells.common import CellError
 from . import cycle, render, two_stage_study
@@ -300,6 +300,10 @@ def main(argv: list[str] | None = None) -> int:
                         help="with --two-stage, the chosen attempt's decision, supply and offset on this extracted "
                              "netlist of the two-stage block, beside the budget deck (default: "
                              f"{two_stage_study.EXTRACTED}, as make two-stage-extract writes it)")
+    parser.add_argument("--floorplan", type=int, default=two_stage_layout.ATTEMPT,
+                        choices=sorted(two_stage_layout.FLOORPLANS),
+                        help="with --extracted, the floorplan attempt that drew the netlist, whose sizes the "
+                             f"benches take (default {two_stage_layout.ATTEMPT}, the current one)")
     parser.add_argument("--density", action="store_true",
                         help="with --two-stage, the drawn diffusion of each attempt's parts against the one-stage "
                              "block's box per unit of diffusion")
@@ -334,7 +338,7 @@ def main(argv: list[str] | None = None) -> int:
                 parser.error(str(error))
         elif args.extracted:
             try:
-                text = two_stage_study.extracted(args.extracted, args.workers, args.samples)
+                text = two_stage_study.extracted(args.extracted, args.workers, args.samples, args.floorplan)
             except FigureError as error:
                 parser.error(str(error))
         else:

@@ -719,29 +719,32 @@ def read_extracted(path: Path) -> tuple[str, str]:
     return header.group(1), text
 
 
-def made_by(path: Path) -> str:
+def made_by(path: Path, option: str = "") -> str:
     """The command that reads path, with no folder of this machine in it."""
     if path.resolve() == EXTRACTED.resolve():
-        return f"``{COMMAND} --extracted``, reading {EXTRACTED}"
+        return f"``{COMMAND} --extracted{option}``, reading {EXTRACTED}"
     try:
         shown = path.resolve().relative_to(Path.cwd().resolve())
     except ValueError:
-        return f"``{COMMAND} --extracted PATH``, PATH being a netlist named {path.name} outside the project"
-    return f"``{COMMAND} --extracted {shown}``"
+        return f"``{COMMAND} --extracted PATH{option}``, PATH being a netlist named {path.name} outside the project"
+    return f"``{COMMAND} --extracted {shown}{option}``"
 
 
-def extracted(path: Path, workers: int, samples: int = SAMPLES) -> str:
+def extracted(path: Path, workers: int, samples: int = SAMPLES, floorplan: int = two_stage_layout.ATTEMPT) -> str:
     """The chosen attempt's decision, supply and offset on an extracted netlist, beside the budget deck,
-    both at the sizes that the current floorplan draws."""
-    chosen = dataclasses.replace(ATTEMPTS[CHOSEN], sizes=two_stage_layout.SIZES)
+    both at the sizes that the floorplan attempt draws."""
+    chosen = dataclasses.replace(ATTEMPTS[CHOSEN], sizes=two_stage_layout.ATTEMPT_SIZES[floorplan])
     cell = read_extracted(path)
     figures = {"extracted": bench_figures(chosen, None, samples, workers, cell),
                "budget deck": bench_figures(chosen, "A", samples, workers)}
     changed = [f"{field.name} {getattr(chosen.sizes, field.name)}" for field in dataclasses.fields(two_stage.Sizes)
                if getattr(chosen.sizes, field.name) != getattr(ATTEMPTS[CHOSEN].sizes, field.name)]
-    sizes = f" with {', '.join(changed)} as floorplan attempt {two_stage_layout.ATTEMPT} draws it" if changed else ""
-    lines = [f"Made by {made_by(path)}. Attempt {CHOSEN}{sizes}, on that netlist and on the budget deck; offsets "
-             f"over {samples} samples (seeds 1 to {samples}).", ""]
+    sizes = f" with {', '.join(changed)}, as the floorplan draws it," if changed else ""
+    option = f" --floorplan {floorplan}" if floorplan != two_stage_layout.ATTEMPT else ""
+    lines = [f"Made by {made_by(path, option)} on floorplan attempt {floorplan} (``vitos block "
+             f"{two_stage_layout.TOP} --attempt {floorplan}``, then ``make two-stage-extract``). Design attempt "
+             f"{CHOSEN}{sizes} on that netlist and on the budget deck; offsets over {samples} samples (seeds 1 to "
+             f"{samples}).", ""]
     rows = []
     for label, found in figures.items():
         for corner in CORNERS:

@@ -47,6 +47,7 @@ PORTS = FIRST.ports
 GAP = 0.3                     # between islands in a row
 RAIL_X = 0.1                  # a rail's centre from the ring edge under it
 WELL_MARGIN = 0.18            # n-well past its ring
+NDIFF_TO_WELL = 0.5           # an NMOS island beside a pair's well, its tap strip 0.13 clear of the well
 SHIELD_OVERHANG = 0.4         # the VSS track past the stretch where the two outputs run side by side
 # The two outputs' drain columns face each other across the gaps between the pair's islands, so
 # their metal1 and viali stop this far in from the channel to cut the coupling between the outputs.
@@ -79,7 +80,7 @@ def netlist(ibias: float, units: int, sizes: two_stage.Sizes, stage: Stage = FIR
         lines.append(spice.rstrip())
     lines += [f".subckt {name(ibias, stage)} {stage.ports}"]
     lines += two_stage.stage(str(stage.number), stage.tail, stage.inputs, stage.outputs, units, cells,
-                             sizes.tail_unit)
+                             sizes.tail_unit, sizes.tail_dummies)
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -149,17 +150,22 @@ def load_islands(sizes: two_stage.Sizes, stage: Stage = FIRST) -> list:
 def tail_islands(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST) -> list:
     w, l = sizes.tail_unit
     drain = stage.drain
-    tail = Island(kind="p", w=w, l=l, strap="VDD", direct=True,
-                  diffs=["VDD" if index % 2 == 0 else drain for index in range(units + 1)], gates=["VBP"] * units)
+    diffs = ["VDD" if index % 2 == 0 else drain for index in range(units + 1)]
+    gates = ["VBP"] * units
+    if sizes.tail_dummies:
+        diffs, gates = ["VDD"] + diffs + ["VDD"], ["VDD"] + gates + ["VDD"]
+    tail = Island(kind="p", w=w, l=l, strap="VDD", direct=True, tied=("VDD",) if sizes.tail_dummies else (),
+                  diffs=diffs, gates=gates)
     gate = Island(kind="p", w=sizes.bias_gate, l=switch.LENGTH, diffs=[drain, stage.tail, drain],
                   gates=["BIAS_EN_B"] * 2)
     return [tail, gate]
 
 
 def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST,
-              switches: tuple = ((), ())) -> tuple[list, float, float, float]:
+              switches: tuple = ((), (), ())) -> tuple[list, float, float, float]:
     """Both rows, the axis that the pair and the loads share, and the x of the VDD and VSS rails. Switches
-    given as (left, right) islands stand in the loads' row beside their ring, on tap strips that run into it."""
+    given as islands left and right of the loads stand in their row on tap strips that run into the loads'
+    ring, and those given right of the pair stand in its row on a strip of their own."""
     ring_pad = RING_GAP + draw.TAP
     after = lambda items: [(island, GAP) for island in items]
     pair_items = after(pair_islands(stage.size(sizes, "pair"), stage))
@@ -178,7 +184,10 @@ def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST,
     loads = Group(load_items, axis - row_width(load_items) / 2, ("p", "VSS"), ring=True, rail=True)
     beside = [loads]
     joined = INPUT_GAP + draw.TAP
-    left_items, right_items = ([(island, GAP) for island in items] for items in switches)
+    left_items, right_items, pair_items = ([(island, GAP) for island in items] for items in (tuple(switches) + ((),))[:3])
+    first_row = [tail, pair]
+    if pair_items:
+        first_row.append(Group(pair_items, pair.right() + WELL_MARGIN + NDIFF_TO_WELL, ("p", "VSS"), rail=True))
     if left_items:
         x = loads.x - ring_pad - INPUT_GAP - row_width(left_items)
         beside.insert(0, Group(left_items, x, ("p", "VSS"), ends=(STRIP_END, joined)))
@@ -187,8 +196,9 @@ def floorplan(units: int, sizes: two_stage.Sizes, stage: Stage = FIRST,
                             ends=(joined, STRIP_END)))
     # switches at a row's end keep their metal1 off the rail there
     left = min(tail.x - ring_pad, beside[0].x - (CLEAR_RAIL if left_items else ring_pad))
-    right = max(beside[-1].right() + (CLEAR_RAIL if right_items else 0), pair.right() + WELL_MARGIN)
-    return [Row([tail, pair]), Row(beside, up=True)], axis, left + RAIL_X, right - RAIL_X
+    right = max(beside[-1].right() + (CLEAR_RAIL if right_items else 0), pair.right() + WELL_MARGIN,
+                first_row[-1].right() + (CLEAR_RAIL if pair_items else 0))
+    return [Row(first_row), Row(beside, up=True)], axis, left + RAIL_X, right - RAIL_X
 
 
 # channels
@@ -212,7 +222,7 @@ def shielded(pins, ends, outputs, axis, top=None, mirror=True):
 
 
 def layout(units: int, sizes: two_stage.Sizes = two_stage.Sizes(), stage: Stage = FIRST,
-           switches: tuple = ((), ())) -> draw.Drawing:
+           switches: tuple = ((), (), ())) -> draw.Drawing:
     d = draw.Drawing()
     rows, axis, vdd_x, vss_x = floorplan(units, sizes, stage, switches)
     first, second = stage.outputs

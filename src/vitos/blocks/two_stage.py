@@ -43,6 +43,8 @@ class Sizes:
     bias_gate: float = 1.0                  # PMOS between each tail and its pair
     equalizer: float | None = 0.42          # NMOS across each stage's outputs while the tails are off
     tail_unit: tuple = TAIL_UNIT            # w, l of every tail unit and of the column reference
+    coupling_width: float | None = None     # C0's capm across in um, its height then set by the value; None: square
+    tail_dummies: bool = False              # a dummy unit at each end of both tail rows
     # latch
     latch_pair: tuple = (1.0, 1.0, 8)
     latch_cross_n: tuple = (1.0, 0.5, 2)    # fingers a side
@@ -58,6 +60,15 @@ BUDGET = {"PO": 8, "NO": 8, "P2": 8, "N2": 8, "X": 4, "Y": 4, "LP": 4, "LN": 4}
 BUDGET_COUPLING = {("PO", "NO"): 0.5, ("P2", "N2"): 0.5}
 BUDGET_SKEW = 0.1
 PAIRS = (("PO", "NO"), ("X", "Y"), ("P2", "N2"), ("LP", "LN"))
+
+
+def coupling_box(sizes: Sizes) -> tuple[float, float]:
+    """C0's capm across and high in um, from the kit's area and perimeter terms."""
+    if sizes.coupling_width is None:
+        side = cap_side(COUPLING)
+        return side, side
+    grown = sizes.coupling_width + cappair.GROWTH
+    return sizes.coupling_width, round(COUPLING / cappair.AREA_CAP / grown - cappair.GROWTH, 2)
 
 
 def current(ibias: str | float) -> float:
@@ -100,11 +111,16 @@ def wiring(skew: str = "A", stages: int = 2) -> list[str]:
 
 
 def stage(prefix: str, tail: str, inputs: tuple[str, str], outputs: tuple[str, str], units: int,
-          cells: dict, unit: tuple = TAIL_UNIT) -> list[str]:
+          cells: dict, unit: tuple = TAIL_UNIT, dummies: bool = False) -> list[str]:
     """PMOS pair with its tail units from VBP and NMOS loads; the first input raises the first output."""
     plus, minus = inputs
     high, low = outputs
     lines = kit_row(f"T{prefix}_", units, f"TD{prefix} VBP VDD VDD", PFET, *unit)
+    if dummies:
+        # the right-hand dummy shares a drain with the last unit when the count is odd
+        far = f"TD{prefix}" if units % 2 else "VDD"
+        lines += [f"XT{prefix}_DL VDD VDD VDD VDD {PFET} w={unit[0]} l={unit[1]}",
+                  f"XT{prefix}_DR {far} VDD VDD VDD {PFET} w={unit[0]} l={unit[1]}"]
     lines += [f"XSB{prefix} TD{prefix} {tail} BIAS_EN_B VDD {cells['bias']}",
               f"X{prefix}pair {low} {high} {plus} {minus} {tail} {tail} {cells['pair' + prefix]}",
               f"X{prefix}diode {high} {low} {high} {low} VSS VSS {cells['diode' + prefix]}"]
@@ -169,12 +185,13 @@ def build(ibias: str | float = DEFAULT[0], cos: str | int = DEFAULT[1], sizes: S
     for part in dict.fromkeys(part.spice for part in parts.values()):
         lines.append(part.rstrip())
     lines += [f".subckt {top} {PORTS}", "", "* A1 on CN and REF, its tail gated by BIAS_EN"]
-    lines += stage("1", "TAIL1", ("CN", "REF"), ("PO", "NO"), first, cell, sizes.tail_unit)
-    side, storage, storage2 = cap_side(COUPLING), cap_side(c1), cap_side(c3)
+    lines += stage("1", "TAIL1", ("CN", "REF"), ("PO", "NO"), first, cell, sizes.tail_unit, sizes.tail_dummies)
+    storage, storage2 = cap_side(c1), cap_side(c3)
+    across, high = coupling_box(sizes)
     lines += [
         "",
         "* coupling, storage and their switches",
-        f"XC0 CN IN {cappair.MODEL} w={side:.2f} l={side:.2f}",
+        f"XC0 CN IN {cappair.MODEL} w={across:.2f} l={high:.2f}",
         f"XS0 VREF1 CN CLAMP CLAMP_B VSS {cell['clamp']}",
         f"XS1 VREF1 REF SELREF_B VSS {cell['select']}",
         f"XS2 VREF2 REF SELREF VSS {cell['select']}",
@@ -193,7 +210,7 @@ def build(ibias: str | float = DEFAULT[0], cos: str | int = DEFAULT[1], sizes: S
             f"XS4 VREF1 Y AZ1 AZ1_B VSS {cell['clamp']}",
             "",
             "* A2 on X and Y",
-            *stage("2", "TAIL2", ("X", "Y"), ("P2", "N2"), second, cell, sizes.tail_unit),
+            *stage("2", "TAIL2", ("X", "Y"), ("P2", "N2"), second, cell, sizes.tail_unit, sizes.tail_dummies),
             f"XC3 LP P2 {cappair.MODEL} w={storage2:.2f} l={storage2:.2f}",
             f"XC4 LN N2 {cappair.MODEL} w={storage2:.2f} l={storage2:.2f}",
         ]

@@ -15,10 +15,12 @@ from .oos_layout import (CAP_MARGIN, CAPM_TO_METAL3, RAIL, RAIL_X, TIE_GAP, Grou
                          pins_now, pins_of, placed_row, row_edges, via3)
 
 TOP = "oos_comparator_two_stage"
-ATTEMPT = 4
+ATTEMPT = 5
 # the sizes that each attempt draws: attempt 3 takes the tail units of the design study's attempt 5
 SMALL_TAILS = replace(two_stage.Sizes(), tail_unit=(1.0, 0.5))
-ATTEMPT_SIZES = {1: two_stage.Sizes(), 2: two_stage.Sizes(), 3: SMALL_TAILS, 4: SMALL_TAILS}
+# attempt 5 draws C0 narrow enough for the room left of the latch
+ATTEMPT_SIZES = {1: two_stage.Sizes(), 2: two_stage.Sizes(), 3: SMALL_TAILS, 4: SMALL_TAILS,
+                 5: replace(SMALL_TAILS, coupling_width=3.15, tail_dummies=True)}
 SIZES = ATTEMPT_SIZES[ATTEMPT]
 
 # grid router on metal3 and metal4
@@ -36,6 +38,7 @@ TAB_END = 1.2                 # the tab's length past capm.11
 LANDING = 0.6                 # from a switch track's last pin to its landing
 GAP = 1.0                     # between the parts, box to box
 TIGHT_GAP = 0.6
+PAIRS_GAP = 0.3
 ROUTER_MARGIN = 0.0           # the grid's reach past the parts in attempt 3
 INSIDE_MARGIN = (0.0, 0.0, 0.0, 0.0)  # left, bottom, right and top in attempt 4
 CAP_PITCH = 1.6               # capm to capm, so that each plate keeps capm.11 from the other capm
@@ -148,9 +151,11 @@ class Capacitor:
     join: tuple | None = None     # a riser of the bottom plate's net that the plate reaches over to
     joined: str = ""              # the part that holds that riser
 
+    high: float | None = None     # for a capm that is not square
+
     @property
     def capm(self):
-        return (self.x, self.y, self.x + self.side, self.y + self.side)
+        return (self.x, self.y, self.x + self.side, self.y + (self.high or self.side))
 
     @property
     def landing(self):
@@ -496,14 +501,19 @@ def wiring(d: Drawing, box: tuple, caps: list, nets: dict) -> list:
 
 # the block
 
-def parts(ibias: float, sizes: two_stage.Sizes, inside: bool = False) -> list[Part]:
-    """A1, A2 and the latch, with the switches in a row of their own or, inside, in the stages' load rows:
-    S0, S1 and S2 left of A1's loads and E1 right of them, S3, S4 and E2 right of A2's."""
+def parts(ibias: float, sizes: two_stage.Sizes, inside: int = 0) -> list[Part]:
+    """A1, A2 and the latch, with the switches in a row of their own or inside the stages. Inside (1), S0, S1
+    and S2 stand left of A1's loads and E1 right of them, and S3, S4 and E2 right of A2's loads; beside
+    the pairs (2), E1 and E2 move into the pairs' rows, where the tails leave room."""
     first, second = two_stage.split(ibias, sizes.ratio2)
     if inside:
         clamp, select, e1, s3, s4, e2 = switch_islands(sizes)
-        return [Part("A1", preamp.layout(first, sizes, preamp.STAGES[1], ((clamp, select), (e1,)))),
-                Part("A2", preamp.layout(second, sizes, preamp.STAGES[2], ((), (s3, s4, e2)))),
+        if inside == 1:
+            where = {1: ((clamp, select), (e1,), ()), 2: ((), (s3, s4, e2), ())}
+        else:
+            where = {1: ((clamp, select), (), (e1,)), 2: ((), (s3, s4), (e2,))}
+        return [Part("A1", preamp.layout(first, sizes, preamp.STAGES[1], where[1])),
+                Part("A2", preamp.layout(second, sizes, preamp.STAGES[2], where[2])),
                 Part("latch", latch.layout(sizes))]
     return [Part("A1", preamp.layout(first, sizes, preamp.STAGES[1])),
             Part("switches", switch_row(sizes)),
@@ -518,15 +528,15 @@ def rail_x(part: Part, net: str) -> float:
     raise CellError(f"{part.name} has no {net} rail")
 
 
-def stacked(ibias: float, sizes: two_stage.Sizes, gap: float, inside: bool = False) -> list[Part]:
-    """The parts stacked bottom to top with their VSS rails on one line."""
+def stacked(ibias: float, sizes: two_stage.Sizes, gap: float, inside: int = 0, wider: dict | None = None) -> list[Part]:
+    """The parts stacked bottom to top with their VSS rails on one line; wider gives more room above a part."""
     stack = parts(ibias, sizes, inside)
     line = max(rail_x(part, "VSS") for part in stack)
     y = 0.0
     for part in stack:
         part.dx = line - rail_x(part, "VSS")
         part.dy = y - part.box()[1]
-        y = part.box()[3] + gap
+        y = part.box()[3] + gap + (wider or {}).get(part.name, 0.0)
     return stack
 
 
@@ -591,11 +601,65 @@ def ceiling(part: Part, x1: float, x2: float) -> float:
     return lowest - CAPM_TO_METAL3 - LANDING_ALLOWANCE
 
 
-def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP, inside: bool = False) -> tuple[list, list]:
+def merged(spans: list) -> list:
+    out = []
+    for left, right in sorted(spans):
+        if out and left <= out[-1][1]:
+            out[-1] = (out[-1][0], max(out[-1][1], right))
+        else:
+            out.append((left, right))
+    return out
+
+
+def floor(part: Part, pair: list, below: float) -> float:
+    """The lowest bottom of a pair of capms over a part that keeps capm.11 from the landings on the part's
+    tracks of routed nets under below, for each track that has no room for a landing clear of both."""
+    reach = CAPM_TO_METAL3 + draw.VIA2[0] / 2
+    keep = [(cap.x - reach, cap.x + cap.side + reach) for cap in pair]
+    # and the part's own risers, with a landing's metal3 spacing
+    near = SPACING["metal3"] + draw.MET3 / 2
+    keep += [(shape.box[0] - near, shape.box[2] + near) for shape in part.shapes() if shape.layer == "metal3"]
+    keep = merged(keep)
+    skip = {cap.bottom for cap in pair}
+    highest = -math.inf
+    for shape in part.shapes():
+        box = shape.box
+        middle = (box[1] + box[3]) / 2
+        if not (shape.layer == "metal2" and shape.net in JOINED + INSIDE_JOINED and shape.net not in skip
+                and abs(box[3] - box[1] - draw.TRACK) < 1e-6 and middle < below):
+            continue
+        # the stretches of the track outside both keep-outs, each long enough for a via2
+        low, high = box[0] + draw.VIA2[0] / 2, box[2] - draw.VIA2[0] / 2
+        inner = [(max(left, low), min(right, high)) for left, right in keep if right > low and left < high]
+        edges = [low] + [x for span in inner for x in span] + [high]
+        free = any(right - left > 1e-6 for left, right in zip(edges[::2], edges[1::2]))
+        if not free:
+            highest = max(highest, middle + draw.MET3 / 2)
+    return highest + CAPM_TO_METAL3 + LANDING_ALLOWANCE
+
+
+def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP, inside: int = 0,
+         strict: bool = False) -> tuple[list, list]:
     """Attempt 2: C1/C2 over A1 and C3/C4 over A2, each bottom plate reaching across to its stage's output
     riser, and C0 in the room left of the switch row. Each capacitor stands as high as the part above
-    lets it, so that the router keeps its landings on the tracks below."""
-    stack = stacked(ibias, sizes, gap, inside)
+    lets it, so that the router keeps its landings on the tracks below. Strict, a pair that would come
+    down onto the landings under it widens the gap above its stage instead."""
+    wider = {}
+    for _ in range(2):
+        stack, caps, short = placed(ibias, c1, sizes, gap, inside, wider)
+        if not short or not strict:
+            break
+        for stage, deficit in short.items():
+            wider[stage] = wider.get(stage, 0.0) + deficit
+    else:
+        raise CellError(f"the storage capacitors of {c1} fF find no room over the stages")
+    return stack, caps
+
+
+def placed(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float, inside: int, wider: dict):
+    """The parts and capacitors, and how far each stage's pair comes down onto the landings under it."""
+    stack = stacked(ibias, sizes, gap, inside, wider)
+    short = {}
     by_name = {part.name: part for part in stack}
     storage, coupling = cap_side(c1), cap_side(two_stage.COUPLING)
     c3 = cap_side(sizes.storage2 or c1)
@@ -613,6 +677,12 @@ def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP, inside
             pair.append(Capacitor(top, bottom, side, x, 0.0, 0 if inside else toward, join, stage))
         # both at one height, so that the pair stays a mirror image
         y = min(ceiling(above[stage], cap.x, cap.x + side) for cap in pair) - side
+        if inside > 1:
+            # no higher than lets each plate reach its riser
+            y = min(y, min(cap.join[3] for cap in pair) - draw.MET3 - 0.01)
+        lowest = floor(part, pair, min(cap.join[1] for cap in pair))
+        if y < lowest - 1e-6:
+            short[stage] = round(lowest - y + 0.005, 2)
         for cap in pair:
             cap.y = y
             if keepout(part, cap) > 0 or min(cap.join[3], y + side) - max(cap.join[1], y) < draw.MET3:
@@ -620,12 +690,15 @@ def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP, inside
                                 "the part above")
         caps += pair
     if inside:
-        # C0 left of the latch, over A2's top channel, which carries nothing routed there
+        # C0 left of the latch, over A2's top channel, which carries nothing routed there,
         # and clear of the landings on the latch's VDD rail at its left edge
-        x = by_name["latch"].box()[0] - RAIL_LANDING - CAPM_TO_METAL3 - coupling
-        cap = Capacitor("CN", "IN", coupling, x, by_name["latch"].box()[1] + OVER_EDGE)
-        if cap.capm[3] > by_name["latch"].box()[3]:
-            raise CellError(f"C0 of {coupling:.2f} um is taller than the latch beside it")
+        latch_box = by_name["latch"].box()
+        across, high = two_stage.coupling_box(sizes)
+        x = latch_box[0] - RAIL_LANDING - CAPM_TO_METAL3 - across
+        y = latch_box[3] - CAP_MARGIN - high if sizes.coupling_width else latch_box[1] + OVER_EDGE
+        cap = Capacitor("CN", "IN", across, x, y, high=high)
+        if cap.capm[3] > latch_box[3]:
+            raise CellError(f"C0 of {across:.2f} by {high:.2f} um is taller than the latch beside it")
     else:
         a1 = by_name["A1"].box()
         x = a1[0] + OVER_EDGE
@@ -639,7 +712,7 @@ def over(ibias: float, c1: int, sizes: two_stage.Sizes, gap: float = GAP, inside
         for part in stack:
             if keepout(part, cap) > 0:
                 raise CellError(f"the capacitor on {cap.top} comes too near the metal3 or via2 of {part.name}")
-    return stack, caps
+    return stack, caps, short
 
 
 def tight(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list]:
@@ -649,13 +722,21 @@ def tight(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list]:
 
 def inside(ibias: float, c1: int, sizes: two_stage.Sizes) -> tuple[list, list]:
     """Attempt 4: attempt 3 with the switches in the stages' load rows instead of a row of their own."""
-    return over(ibias, c1, sizes, TIGHT_GAP, inside=True)
+    return over(ibias, c1, sizes, TIGHT_GAP, inside=1)
 
 
-FLOORPLANS = {1: beside, 2: over, 3: tight, 4: inside}
+def beside_pairs(ibias: float, c1: int, sizes: two_stage.Sizes, strict: bool = False) -> tuple[list, list]:
+    """Attempt 5: attempt 4 with the equalizers E1 and E2 in the pairs' rows."""
+    return over(ibias, c1, sizes, PAIRS_GAP, inside=2, strict=strict)
 
 
-def floorplan(ibias: float, c1: int, sizes: two_stage.Sizes, attempt: int = ATTEMPT) -> tuple[list, list]:
+FLOORPLANS = {1: beside, 2: over, 3: tight, 4: inside, 5: beside_pairs}
+
+
+def floorplan(ibias: float, c1: int, sizes: two_stage.Sizes, attempt: int = ATTEMPT,
+              strict: bool = False) -> tuple[list, list]:
+    if strict:
+        return FLOORPLANS[attempt](ibias, c1, sizes, strict=True)
     return FLOORPLANS[attempt](ibias, c1, sizes)
 
 
@@ -697,8 +778,19 @@ def pieces_of(part: Part, net: str, every: bool = False) -> list:
 
 
 def layout(ibias: float, c1: int, sizes: two_stage.Sizes = SIZES, attempt: int = ATTEMPT) -> Drawing:
+    """The floorplan wired. From attempt 5 on, storage capacitors that leave the grid no way round them
+    move up, with the gaps above their stages widened, and the wiring starts over."""
+    try:
+        return wired(ibias, c1, sizes, attempt, False)
+    except draw.ChannelError:
+        if attempt < 5:
+            raise
+    return wired(ibias, c1, sizes, attempt, True)
+
+
+def wired(ibias: float, c1: int, sizes: two_stage.Sizes, attempt: int, strict: bool) -> Drawing:
     d = Drawing()
-    stack, caps = floorplan(ibias, c1, sizes, attempt)
+    stack, caps = floorplan(ibias, c1, sizes, attempt, strict)
     for part in stack:
         d.shapes += list(part.shapes())
     for cap in caps:
@@ -771,14 +863,26 @@ def layout(ibias: float, c1: int, sizes: two_stage.Sizes = SIZES, attempt: int =
     return d
 
 
+def name(ibias: float, c1: int) -> str:
+    """The floorplan's cell name, with the values in it where they are not the design study's."""
+    if (ibias, c1) == tuple(two_stage.DEFAULT):
+        return TOP
+    return f"{TOP}_i{ibias:.1f}u_c{c1}f".replace(".", "p")
+
+
 def build(ibias: str | float = two_stage.DEFAULT[0], cos: str | int = two_stage.DEFAULT[1],
           attempt: int = ATTEMPT, sizes: two_stage.Sizes | None = None) -> CellOutput:
-    """A floorplan attempt, at its own sizes unless others are given."""
+    """A floorplan attempt, at its own sizes unless others are given. Earlier attempts are drawn again at the
+    design study's values only, since only the current one places its capacitors for every value."""
     if attempt not in FLOORPLANS:
         raise CellError(f"floorplan attempt {attempt} is not one of 1 to {max(FLOORPLANS)}")
     sizes = sizes or ATTEMPT_SIZES[attempt]
     ibias = two_stage.current(ibias)
     c1 = cappair.value(cos)
     check_range("storage capacitance", c1, two_stage.COS, " fF")
-    top, spice = two_stage.build(ibias, c1, sizes, top=TOP)
+    if attempt != ATTEMPT and (ibias, c1) != tuple(two_stage.DEFAULT):
+        raise CellError(f"floorplan attempt {attempt} is drawn again only at {two_stage.DEFAULT[0]:g} uA and "
+                        f"{two_stage.DEFAULT[1]} fF")
+    top = name(ibias, c1)
+    _, spice = two_stage.build(ibias, c1, sizes, top=top)
     return CellOutput(top, layout(ibias, c1, sizes, attempt).tcl(top), spice)
