@@ -203,3 +203,15 @@ def test_an_earlier_floorplan_is_named_with_its_option(tmp_path, monkeypatch, ca
     assert "--attempt 1``" in made_by
     # attempt 1 draws the design study's own sizes, so no size is named as changed
     assert "as the floorplan draws it" not in made_by
+
+
+def test_the_budget_deck_can_be_left_out(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path, GOOD, EXTRACTED)
+    monkeypatch.setattr(two_stage_study, "simulate",
+                        lambda deck, condition, seed=None: bench_output(deck, condition, [0.4, 0.9]))
+    assert study.main(["--two-stage", "--extracted", "--no-budget-deck", "--samples", "2", "--workers", "2"]) == 0
+    text = capsys.readouterr().out
+    assert "--no-budget-deck``" in text.splitlines()[0]
+    header, *body = table_rows(text)
+    assert [row[0] for row in body] == ["extracted"] * 3

@@ -304,6 +304,8 @@ def main(argv: list[str] | None = None) -> int:
                         choices=sorted(two_stage_layout.FLOORPLANS),
                         help="with --extracted, the floorplan attempt that drew the netlist, whose sizes the "
                              f"benches take (default {two_stage_layout.ATTEMPT}, the current one)")
+    parser.add_argument("--no-budget-deck", action="store_true",
+                        help="with --extracted, leave out the budget deck beside the netlist")
     parser.add_argument("--density", action="store_true",
                         help="with --two-stage, the drawn diffusion of each attempt's parts against the one-stage "
                              "block's box per unit of diffusion")
@@ -338,7 +340,8 @@ def main(argv: list[str] | None = None) -> int:
                 parser.error(str(error))
         elif args.extracted:
             try:
-                text = two_stage_study.extracted(args.extracted, args.workers, args.samples, args.floorplan)
+                text = two_stage_study.extracted(args.extracted, args.workers, args.samples, args.floorplan,
+                                                 not args.no_budget_deck)
             except FigureError as error:
                 parser.error(str(error))
         else:

@@ -730,20 +730,24 @@ def made_by(path: Path, option: str = "") -> str:
     return f"``{COMMAND} --extracted {shown}{option}``"
 
 
-def extracted(path: Path, workers: int, samples: int = SAMPLES, floorplan: int = two_stage_layout.ATTEMPT) -> str:
+def extracted(path: Path, workers: int, samples: int = SAMPLES, floorplan: int = two_stage_layout.ATTEMPT,
+              budget: bool = True) -> str:
     """The chosen attempt's decision, supply and offset on an extracted netlist, beside the budget deck,
     both at the sizes that the floorplan attempt draws."""
     chosen = dataclasses.replace(ATTEMPTS[CHOSEN], sizes=two_stage_layout.ATTEMPT_SIZES[floorplan])
     cell = read_extracted(path)
-    figures = {"extracted": bench_figures(chosen, None, samples, workers, cell),
-               "budget deck": bench_figures(chosen, "A", samples, workers)}
+    figures = {"extracted": bench_figures(chosen, None, samples, workers, cell)}
+    if budget:
+        figures["budget deck"] = bench_figures(chosen, "A", samples, workers)
     changed = [f"{field.name} {getattr(chosen.sizes, field.name)}" for field in dataclasses.fields(two_stage.Sizes)
                if getattr(chosen.sizes, field.name) != getattr(ATTEMPTS[CHOSEN].sizes, field.name)]
     sizes = f" with {', '.join(changed)}, as the floorplan draws it," if changed else ""
     option = f" --floorplan {floorplan}" if floorplan != two_stage_layout.ATTEMPT else ""
+    option += "" if budget else " --no-budget-deck"
+    beside = "on that netlist and on the budget deck" if budget else "on that netlist"
     lines = [f"Made by {made_by(path, option)} on floorplan attempt {floorplan} (``vitos block "
              f"{two_stage_layout.TOP} --attempt {floorplan}``, then ``make two-stage-extract``). Design attempt "
-             f"{CHOSEN}{sizes} on that netlist and on the budget deck; offsets over {samples} samples (seeds 1 to "
+             f"{CHOSEN}{sizes} {beside}; offsets over {samples} samples (seeds 1 to "
              f"{samples}).", ""]
     rows = []
     for label, found in figures.items():
