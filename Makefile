@@ -7,8 +7,8 @@ COMPARATOR := $(BLOCKS)/oos_comparator/oos_comparator.gds
 TWO_STAGE := oos_comparator_two_stage
 BENCH_SOURCES := $(wildcard src/vitos/bench/*.py src/vitos/bench/*.toml src/vitos/bench/templates/*.j2)
 
-.PHONY: all cells block two-stage two-stage-extract benches check-layout check-layout-block test signoff \
-	signoff-comparator clean
+.PHONY: all cells block two-stage two-stage-extract benches check-layout check-layout-block check-layout-two-stage \
+	test signoff signoff-comparator clean
 
 all: cells block
 
@@ -109,6 +109,10 @@ check-layout: cells block
 
 check-layout-block: block
 	PYTHONPATH=src $(PYTHON) -m vitos.layoutcheck $(COMPARATOR)
+
+# the two-stage floorplan on its own; check-layout leaves it out until the floorplan passes
+check-layout-two-stage: two-stage
+	PYTHONPATH=src $(PYTHON) -m vitos.layoutcheck $(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .blocks import latch, preamp, two_stage
+from .blocks import latch, preamp, two_stage, two_stage_layout
 from .cells.rules import GRID, SHIELD_MARGIN
 from .gds import CAPM, DIFF, MET5, NWELL, POLY, TAP, read, region
 
@@ -20,23 +20,56 @@ MATCHED = {("p", 2.0, 0.4): "input pair", ("n", 0.48, 1.0): "diode load",
            ("p", 1.0, 0.5): "latch PMOS pair"}
 
 
-# the same for A1, A2 and the latch of the two-stage comparator, from its default sizes
+# the same for A1, A2 and the latch of the two-stage comparator, as cells of their own at the default
+# sizes and in the floorplan at the sizes that it draws
 def device(kind, size):
     return (kind, round(size[0], 2), round(size[1], 2))
 
 
+def by_device(entries):
+    """Names by device from (device, name) pairs. Parts drawn at one size share a key, whose name
+    then lists them all, since a gate can't tell which of them it belongs to."""
+    names = {}
+    for key, name in entries:
+        names.setdefault(key, {})[name] = None
+    return {key: " or ".join(found) for key, found in names.items()}
+
+
+def stage_entries(stage, sizes):
+    """The pair, the loads and the tail of A1 or A2, as (device, name) pairs."""
+    pair = [(device("p", stage.size(sizes, "pair")), "input pair")]
+    loads = [(device("n", stage.size(sizes, "diode")), "diode load")]
+    if stage.size(sizes, "cross"):
+        loads.append((device("n", stage.size(sizes, "cross")), "cross-coupled load"))
+    return pair, loads, [(device("p", sizes.tail_unit), "tail")]
+
+
 def stage_tables(stage, sizes=two_stage.Sizes()):
     """The guarded devices and matched rows of A1 or A2."""
-    matched = {device("p", stage.size(sizes, "pair")): "input pair",
-               device("n", stage.size(sizes, "diode")): "diode load"}
-    if stage.size(sizes, "cross"):
-        matched[device("n", stage.size(sizes, "cross"))] = "cross-coupled load"
-    return {**matched, device("p", sizes.tail_unit): "tail"}, matched
+    pair, loads, tail = stage_entries(stage, sizes)
+    return by_device(pair + loads + tail), by_device(pair + loads)
+
+
+def latch_entries(sizes):
+    return [(device("n", sizes.latch_pair), "latch pair"), (device("p", sizes.latch_cross_p), "latch PMOS pair")]
+
+
+def floorplan_tables(sizes):
+    """The guarded devices and matched rows of the two-stage floorplan. The loads are guarded only:
+    their mismatch is stored with the pair's, so the floorplan may draw their rows without dummies."""
+    guarded, matched = [], []
+    for stage in preamp.STAGES.values():
+        pair, loads, tail = stage_entries(stage, sizes)
+        guarded += [(key, f"A{stage.number} {name}") for key, name in pair + loads + tail]
+        matched += [(key, f"A{stage.number} {name}") for key, name in pair + tail]
+    guarded += latch_entries(sizes)
+    matched += latch_entries(sizes)
+    return by_device(guarded), by_device(matched)
 
 
 STAGE_TABLES = {stage.name: stage_tables(stage) for stage in preamp.STAGES.values()}
-LATCH_MATCHED = {device("n", two_stage.Sizes().latch_pair): "latch pair",
-                 device("p", two_stage.Sizes().latch_cross_p): "latch PMOS pair"}
+LATCH_MATCHED = by_device(latch_entries(two_stage.Sizes()))
+FLOORPLAN_GUARDED, FLOORPLAN_MATCHED = floorplan_tables(two_stage_layout.SIZES)
 
 # licon up to metal5, each cut between the conductors either side of it
 STACK = [(66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
@@ -245,9 +278,53 @@ def shielded_pair(layout, cell):
     return findings
 
 
+def shielded_storage(layout, cell):
+    """C1 to C4 under metal5 with the full margin and equal in the pairs that stand side by side,
+    and C0 clear of metal5."""
+    capms = list(region(layout, cell, CAPM).each())
+    if not capms:
+        return ["no capm to shield" + ("" if cell.bbox().empty() else f" at {at(layout, cell.bbox().center())}")]
+
+    shield = region(layout, cell, MET5)
+    under = [capm for capm in capms if not (db.Region(capm) & shield).is_empty()]
+    clear = [capm for capm in capms if (db.Region(capm) & shield).is_empty()]
+    findings = []
+    if len(under) != 4:
+        findings.append(f"{len(under)} capacitors under metal5, where C1 to C4 are four")
+    if len(clear) != 1:
+        findings.append(f"{len(clear)} capacitors clear of metal5, where C0 alone is")
+    for capm in under:
+        findings += short_of_shield(layout, db.Region(capm), shield)
+
+    # C0 is the largest by design, so a smaller plate left bare means the shield has moved onto C0
+    largest = max((capm.area() for capm in under), default=0)
+    for capm in clear:
+        if capm.area() < largest:
+            findings.append(f"capacitor clear of metal5 smaller than one under it, where C0 is the largest, "
+                            f"at {at(layout, capm.bbox().center())}")
+
+    # The lower pair is C1 and C2, the upper C3 and C4. Which of a pair is which depends on the
+    # attempt, so we name the pair and give both places.
+    pairs = rows(db.Region(under))
+    if len(under) == 4 and [len(pair) for pair in pairs] != [2, 2]:
+        counts = ", ".join(str(len(pair)) for pair in pairs)
+        findings.append(f"shielded capacitors stand in rows of {counts}, where C1, C2 and C3, C4 are two rows of two")
+    elif len(under) == 4:
+        for names, pair in zip(("C1 and C2", "C3 and C4"), pairs):
+            boxes = [capm.bbox() for capm in pair]
+            if (boxes[0].width(), boxes[0].height()) != (boxes[1].width(), boxes[1].height()):
+                sizes = [f"{box.width() * layout.dbu:.3f} x {box.height() * layout.dbu:.3f} um "
+                         f"at {at(layout, box.center())}" for box in boxes]
+                findings.append(f"{names} differ in size: {sizes[0]} against {sizes[1]}")
+    return findings
+
+
 def selected(name):
     """The rules that a cell's name asks for, by label."""
     chosen = {}
+    if name == two_stage_layout.TOP or name.startswith(two_stage_layout.TOP + "_"):
+        return {"rings": partial(guarded, table=FLOORPLAN_GUARDED),
+                "dummies": partial(matched_dummies, table=FLOORPLAN_MATCHED), "shield": shielded_storage}
     if name == "oos_comparator" or name.startswith("oos_comparator_"):
         return {"rings": guarded, "dummies": matched_dummies, "shield": shielded_pair}
     if name.startswith(("guardring_", "mirror_")):
