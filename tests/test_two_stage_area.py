@@ -164,3 +164,17 @@ def test_tail_unit_reaches_both_stages():
     tails = [line for line in spice.splitlines() if line.startswith("XT")]
     assert len(tails) == 9 + 7
     assert all(line.endswith("w=1.0 l=0.5") for line in tails), tails
+
+
+def test_main_gives_the_density_of_a_gds(tmp_path, capsys):
+    """The hand-calculated cell above: 15 um2 of box over 2.5 um2 of diffusion."""
+    path = gds(tmp_path / "cell.gds", [(65, 20, 0, 0, 2, 1), (65, 20, 1.5, 0, 2.5, 1),
+                                       (65, 44, 3, 0, 3.5, 1), (64, 20, -1, -1, 4, 2)])
+    assert two_stage_area.main([str(path)]) == 0
+    assert capsys.readouterr().out == (f"{path}: box 15.0 um2, diffusion 2.5 um2, 6.00 um2 of box per um2 "
+                                       "of diffusion\n")
+
+
+def test_main_fails_on_a_missing_gds(tmp_path, capsys):
+    assert two_stage_area.main([str(tmp_path / "none.gds")]) == 2
+    assert "none.gds" in capsys.readouterr().err

@@ -1,6 +1,7 @@
 """Area of the two-stage comparator before layout, row by row, from the one-stage floorplan's rules."""
 
 import dataclasses
+import sys
 
 from .. import gds
 from ..cells import cappair, switch
@@ -284,5 +285,21 @@ def at_density(diffusion: float, reference: tuple[float, float]) -> float:
     return round(diffusion * box / drawn, 1)
 
 
+def main(argv: list[str]) -> int:
+    """The row estimate, or for each GDS given its box, drawn diffusion and box per unit of diffusion."""
+    if not argv:
+        print(table(estimate()))
+        return 0
+    for path in argv:
+        try:
+            box, diffusion = footprint(path)
+        except CellError as error:
+            print(f"two_stage_area: {error}", file=sys.stderr)
+            return 2
+        print(f"{path}: box {box:.1f} um2, diffusion {diffusion:.1f} um2, {box / diffusion:.2f} um2 of box "
+              "per um2 of diffusion")
+    return 0
+
+
 if __name__ == "__main__":
-    print(table(estimate()))
+    sys.exit(main(sys.argv[1:]))
