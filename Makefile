@@ -89,10 +89,31 @@ block: $(COMPARATOR) $(VARIANTS)
 $(COMPARATOR): $(GENERATORS) $(wildcard src/vitos/blocks/*.py)
 	$(VITOS) block oos_comparator
 
-# the current floorplan attempt of the two-stage comparator, and its netlist as signoff extracts it
-two-stage: $(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds
+# the current floorplan attempt of the two-stage comparator, its variants, and its netlist as signoff extracts it
+# Each block writes its A1 into build/cells too. We draw that cell first, so that the block finds it in
+# place and leaves it alone, because two variants at one tail current would otherwise write it at once.
 
-$(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds: $(GENERATORS) $(wildcard src/vitos/blocks/*.py)
+# stage IBIAS: A1 at a tail current that only the variants use
+define stage
+$(CELLS)/preamp_i$(1)p0u/preamp_i$(1)p0u.gds: $(GENERATORS) $(wildcard src/vitos/blocks/*.py)
+	$(VITOS) cell preamp --ibias $(1)u
+endef
+
+# two_stage_variant IBIAS, COS: the floorplan at the corners of its options, for the drawn checks
+define two_stage_variant
+TWO_STAGE_VARIANTS += $(BLOCKS)/$(TWO_STAGE)_i$(1)p0u_c$(2)f/$(TWO_STAGE)_i$(1)p0u_c$(2)f.gds
+$(BLOCKS)/$(TWO_STAGE)_i$(1)p0u_c$(2)f/$(TWO_STAGE)_i$(1)p0u_c$(2)f.gds: $(GENERATORS) $(wildcard src/vitos/blocks/*.py) \
+		| $(CELLS)/preamp_i$(1)p0u/preamp_i$(1)p0u.gds
+	$(VITOS) block $(TWO_STAGE) --ibias $(1)u --cos $(2)f
+endef
+
+$(foreach ibias,1 16,\
+  $(eval $(call stage,$(ibias)))\
+  $(foreach cos,20 50,$(eval $(call two_stage_variant,$(ibias),$(cos)))))
+
+two-stage: $(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds $(TWO_STAGE_VARIANTS)
+
+$(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds: $(GENERATORS) $(wildcard src/vitos/blocks/*.py) | $(CELLS)/preamp/preamp.gds
 	$(VITOS) block $(TWO_STAGE)
 
 two-stage-extract: build/extracted/$(TWO_STAGE).spice
@@ -112,7 +133,7 @@ check-layout-block: block
 
 # the two-stage floorplan on its own; check-layout leaves it out until the floorplan passes
 check-layout-two-stage: two-stage
-	PYTHONPATH=src $(PYTHON) -m vitos.layoutcheck $(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds
+	PYTHONPATH=src $(PYTHON) -m vitos.layoutcheck $(BLOCKS)/$(TWO_STAGE)/$(TWO_STAGE).gds $(TWO_STAGE_VARIANTS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -5,10 +5,10 @@ import pytest
 
 from test_layout_check import POLY, TAP, check, copy, cut, edit, points, read, within
 from vitos import cli, layoutcheck
-from vitos.blocks import preamp, two_stage
+from vitos.blocks import preamp, two_stage, two_stage_layout
 
 DIFF, NWELL = (65, 20), (64, 20)
-SIZES = two_stage.Sizes()
+SIZES = two_stage_layout.SIZES
 BAND = 0.05                   # um of poly cut away either side of the diffusion to float a gate
 
 # the matched rows of each cell and the devices that a ring must guard, as (type, (w, l, ...))

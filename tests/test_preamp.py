@@ -116,15 +116,15 @@ def test_layout_is_written_with_every_port(built):
 
 
 def test_layout_holds_every_finger_in_two_wells(built):
-    # 8 tail units, 2 bias gate fingers, 10 pair fingers and 8 load fingers
-    assert gates_and_wells(built / "preamp" / "preamp.gds", "preamp") == (28, 2)
+    # 8 tail units and their 2 dummies, 2 bias gate fingers, 10 pair fingers and 8 load fingers
+    assert gates_and_wells(built / "preamp" / "preamp.gds", "preamp") == (30, 2)
 
 
 def test_second_stage_is_written_with_every_label(second):
     assert {path.name for path in second.iterdir()} >= {"preamp2.mag", "preamp2.gds", "preamp2.spice"}
     assert labels(second / "preamp2.mag") >= set(preamp.STAGES[2].ports.split()) | {"TAIL2"}
-    # 6 tail units, 2 bias gate fingers, 6 pair fingers and 8 load fingers
-    assert gates_and_wells(second / "preamp2.gds", "preamp2") == (22, 2)
+    # 6 tail units and their 2 dummies, 2 bias gate fingers, 6 pair fingers and 8 load fingers
+    assert gates_and_wells(second / "preamp2.gds", "preamp2") == (24, 2)
 
 
 def test_second_stage_outputs_are_shielded_and_rise_as_mirror_images():

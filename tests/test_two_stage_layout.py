@@ -161,7 +161,8 @@ def test_an_unknown_attempt_is_refused(capsys):
     assert "attempt 9" in capsys.readouterr().err
 
 
-def test_command_takes_no_other_values(capsys):
+def test_command_takes_only_its_own_options(capsys):
     with pytest.raises(SystemExit) as stopped:
-        cli.main(["block", layout.TOP, "--ibias", "1u"])
+        cli.main(["block", layout.TOP, "--stage", "2"])
     assert stopped.value.code == 2
+    assert "--stage" in capsys.readouterr().err

@@ -1,6 +1,7 @@
 """Command line: vitos cell NAME ..."""
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
@@ -25,11 +26,19 @@ def parser() -> argparse.ArgumentParser:
                                  "in whole fF")
 
     floorplan = blocks.add_parser(two_stage_layout.TOP,
-                                  help=f"floorplan attempt {two_stage_layout.ATTEMPT} of the two-stage comparator, at "
-                                       f"the design study's chosen values ({two_stage.DEFAULT[0]:g} uA in A1, "
-                                       f"{two_stage.DEFAULT[1]} fF in C1 to C4)")
+                                  help=f"floorplan attempt {two_stage_layout.ATTEMPT} of the two-stage comparator, by "
+                                       f"default at the design study's chosen values ({two_stage.DEFAULT[0]:g} uA in "
+                                       f"A1, {two_stage.DEFAULT[1]} fF in C1 to C4), with A1 also written as the cell "
+                                       f"{preamp.FIRST.name} under the cells folder")
+    floorplan.add_argument("--ibias", default=f"{two_stage.DEFAULT[0]:g}u",
+                           help=f"A1's tail current while BIAS_EN is high, {two_stage.IBIAS[0]:g}u to "
+                                f"{two_stage.IBIAS[1]:g}u in steps of {two_stage.UNIT_CURRENT:g}u; A2's tail is "
+                                f"{two_stage_layout.SIZES.ratio2:g} of it in whole units, at least one")
+    floorplan.add_argument("--cos", default=f"{two_stage.DEFAULT[1]}f",
+                           help=f"each of C1 to C4, {two_stage.COS[0]}f to {two_stage.COS[1]}f in whole fF")
     floorplan.add_argument("--attempt", type=int, default=two_stage_layout.ATTEMPT,
-                           help=f"an earlier floorplan attempt, 1 to {two_stage_layout.ATTEMPT}, to draw it again")
+                           help=f"an earlier floorplan attempt, 1 to {two_stage_layout.ATTEMPT}, drawn again at "
+                                f"the default values only and without the cell {preamp.FIRST.name}")
 
     judge = commands.add_parser("signoff", help="name the installed command that signs a block off")
     judge.add_argument("block", help="a block with a configuration under signoff/, such as oos_comparator")
@@ -70,10 +79,11 @@ def parser() -> argparse.ArgumentParser:
     cp.add_argument("--centroid", action="store_true", help="columns ABBA instead of AABB")
     cp.add_argument("--shield", action="store_true", help="metal5 plane over both, port VSS")
 
-    pa = kinds.add_parser("preamp", help="a stage of the two-stage comparator: tail, bias gate, pair and loads")
+    pa = kinds.add_parser("preamp", help="a stage of the two-stage comparator at the sizes of its floorplan: "
+                                         "tail, bias gate, pair and loads")
     pa.add_argument("--ibias", default=f"{two_stage.DEFAULT[0]:g}u",
                     help=f"A1's tail current, {two_stage.IBIAS[0]:g}u to {two_stage.IBIAS[1]:g}u "
-                         f"in steps of {two_stage.UNIT_CURRENT:g}u; A2's tail is {two_stage.Sizes().ratio2:g} "
+                         f"in steps of {two_stage.UNIT_CURRENT:g}u; A2's tail is {two_stage_layout.SIZES.ratio2:g} "
                          "of it in whole units, at least one")
     pa.add_argument("--stage", default="1",
                     help=f"1 (A1, the cell {preamp.STAGES[1].name}) or 2 (A2, the cell {preamp.STAGES[2].name})")
@@ -104,7 +114,7 @@ def main(argv: list[str] | None = None) -> int:
         elif args.cell == "mirror":
             out = mirror.build(args.ratio, args.w, args.l, args.centroid, args.kind)
         elif args.cell == "preamp":
-            out = preamp.build(args.ibias, stage=args.stage)
+            out = preamp.build(args.ibias, two_stage_layout.SIZES, args.stage)
         elif args.cell == "latch":
             out = latch.build()
         else:
@@ -118,18 +128,44 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def write_block(args) -> int:
-    """The block's schematic and layout, written whole or not at all."""
+    """The block's schematic and layout, written whole or not at all. The current two-stage floorplan also
+    writes its A1 as a cell of its own, without the switches that the floorplan puts into its rows."""
+    cells = Path(args.build or "build/cells")
     try:
+        stage = None
         if args.block == two_stage_layout.TOP:
-            out = two_stage_layout.build(attempt=args.attempt)
+            out = two_stage_layout.build(args.ibias, args.cos, args.attempt)
+            if args.attempt == two_stage_layout.ATTEMPT:
+                stage = preamp.build(args.ibias, two_stage_layout.SIZES, preamp.FIRST.number)
         else:
             out = oos_comparator.build(args.ibias, args.cos)
-        folder = write_cell(out, Path(args.build or "build/blocks"))
+
+        fresh = stage is not None and not unchanged(stage, cells)
+        if fresh:
+            write_cell(stage, cells)
+        try:
+            folder = write_cell(out, Path(args.build or "build/blocks"))
+        except CellError:
+            if fresh:
+                shutil.rmtree(cells / stage.name, ignore_errors=True)
+            raise
     except CellError as error:
         print(f"vitos: {error}", file=sys.stderr)
         return 2
     print(folder)
+    if stage is not None:
+        print(cells / stage.name)
     return 0
+
+
+def unchanged(out, cells: Path) -> bool:
+    """Whether the cells folder already holds this very cell. We leave such a cell alone, because make
+    draws the stage cell first and rings it while the blocks at that current are drawn."""
+    folder = cells / out.name
+    written = [folder / f"{out.name}{suffix}" for suffix in (".tcl", ".spice", ".mag", ".gds")]
+    if not all(path.is_file() for path in written):
+        return False
+    return written[0].read_text() == out.tcl and written[1].read_text() == out.spice
 
 
 def name_signoff(block: str) -> int:

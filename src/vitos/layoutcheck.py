@@ -20,8 +20,8 @@ MATCHED = {("p", 2.0, 0.4): "input pair", ("n", 0.48, 1.0): "diode load",
            ("p", 1.0, 0.5): "latch PMOS pair"}
 
 
-# the same for A1, A2 and the latch of the two-stage comparator, as cells of their own at the default
-# sizes and in the floorplan at the sizes that it draws
+# the same for A1, A2 and the latch of the two-stage comparator, as cells of their own and in the
+# floorplan, the stages at the sizes that the floorplan draws
 def device(kind, size):
     return (kind, round(size[0], 2), round(size[1], 2))
 
@@ -67,7 +67,7 @@ def floorplan_tables(sizes):
     return by_device(guarded), by_device(matched)
 
 
-STAGE_TABLES = {stage.name: stage_tables(stage) for stage in preamp.STAGES.values()}
+STAGE_TABLES = {stage.name: stage_tables(stage, two_stage_layout.SIZES) for stage in preamp.STAGES.values()}
 LATCH_MATCHED = by_device(latch_entries(two_stage.Sizes()))
 FLOORPLAN_GUARDED, FLOORPLAN_MATCHED = floorplan_tables(two_stage_layout.SIZES)
 

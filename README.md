@@ -47,7 +47,7 @@ Each command accepts these values and refuses any other with a one-line message 
 | `--dummies` | 0 to 2 at each end |
 | `--ratio` (mirror) | reference to output units such as 1:4 or 2:3, at most 16 units in the row |
 | `--c` (cappair) | 20f to 400f on each side, in whole fF |
-| `--ibias` (preamp) | 1u to 16u in steps of 1u, A1's tail current with one tail unit (w 2.0, l 1.0 um) for each 1 uA |
+| `--ibias` (preamp) | 1u to 16u in steps of 1u, A1's tail current with one tail unit (w 1.0, l 0.5 um) for each 1 uA |
 | `--stage` (preamp) | 1 for A1 (the default) or 2 for A2 |
 | `--type` | n or p; a p cell sits in one n-well of its own, tied to B |
 | `--around` | a switch, pair, preamp or latch under the build folder, not a cell that already has a ring; a preamp or latch takes only a p ring |
@@ -56,9 +56,9 @@ A centroid mirror spreads its reference units evenly about the middle of the row
 
 A p ring around NMOS devices and an n ring around PMOS devices sit on the cell's own bulk and join port B. The other two pairings add a port, VSS for a p ring and VDD for an n ring. A cell with both device types and ports VDD and VSS, such as the preamp, takes a p ring on the substrate, which joins its VSS; an n ring around it is refused. Every pair and switch has a tap strip under its whole row, so no diffusion is farther from a tap than LU.2 allows. The kit rules that the generators draw to are named once, in `src/vitos/cells/rules.py`.
 
-The preamp is A1 of the two-stage comparator exactly as `src/vitos/blocks/two_stage.py` writes it, with ports VDD VSS VBP BIAS_EN_B CN REF PO NO, and other tail currents write a variant such as `preamp_i4p0u`. Its lower row holds the tail units and the bias gate in an n ring on VDD, and the input pair in an n ring and n-well of its own on TAIL1. The upper row holds the diode and cross-coupled loads in a p ring on VSS, mirrored about the pair's axis. PO and NO run on metal2 in the channels between and above the rows with a VSS track between them where they run side by side, and rise on metal3 from one channel to the other. The VSS track reaches equally far on both sides of the axis, and the output below in the upper channel carries the same uprights as the one above it. The pair's output drains face each other across the gaps between its islands, so their metal1 stops 0.4 um in from the channel and li carries the rest of each column. In the extracted netlist of `signoff run signoff/primitives.toml` at 8 uA, PO and NO carry 7.01 and 6.96 fF (P2 and N2 in preamp2 5.86 and 5.78 fF), within the wiring budget's 0.1 fF between A and B, while 1.65 fF between PO and NO (1.24 fF between P2 and N2) is over its 0.5 fF. At 8 uA the cell measures 31.92 by 6.95 um (221.7 um2). All 16 accepted values of `--ibias` passed signoff's drc and lvs in a one-off run outside CI, and CI checks the 8 uA cell.
+The preamp is A1 of the two-stage comparator exactly as `src/vitos/blocks/two_stage.py` writes it at the sizes that the current floorplan draws (`two_stage_layout.SIZES`), with ports VDD VSS VBP BIAS_EN_B CN REF PO NO, and other tail currents write a variant such as `preamp_i4p0u`. Its lower row holds the tail units, with a dummy unit at each end, and the bias gate in an n ring on VDD, and the input pair in an n ring and n-well of its own on TAIL1. The upper row holds the diode and cross-coupled loads in a p ring on VSS, mirrored about the pair's axis. PO and NO run on metal2 in the channels between and above the rows with a VSS track between them where they run side by side, and rise on metal3 from one channel to the other. The VSS track reaches equally far on both sides of the axis, and the output below in the upper channel carries the same uprights as the one above it. The pair's output drains face each other across the gaps between its islands, so their metal1 stops 0.4 um in from the channel and li carries the rest of each column. In the extracted netlist of `signoff run signoff/primitives.toml` at 8 uA, PO and NO carry 7.01 and 6.96 fF (P2 and N2 in preamp2 5.86 and 5.78 fF), within the wiring budget's 0.1 fF between A and B, while 1.65 fF between PO and NO (1.24 fF between P2 and N2) is over its 0.5 fF. At 8 uA the cell measures 29.50 by 6.95 um (204.9 um2). All 16 accepted values of `--ibias` passed signoff's drc and lvs in a one-off run outside CI, and CI checks the 8 uA cell.
 
-With `--stage 2` the same generator draws A2 as the cell preamp2, with ports VDD VSS VBP BIAS_EN_B X Y P2 N2 and TAIL2 in place of TAIL1. `--ibias` is still A1's tail current, and A2 takes three quarters of its units, rounded and at least one, so a block built at one value uses both cells (preamp2 at 8 uA has 6 units, `preamp2_i1p0u` has 1). Its pair is w 2.0, l 0.3 um with four fingers, ABBA with a dummy at each end. P2 and N2 keep a VSS track between them and rise as mirror images about the axis, as PO and NO do. At 8 uA preamp2 measures 27.22 by 6.95 um, and `signoff run signoff/primitives.toml --only drc,lvs` gives its area as 189.04 um2. All 16 values of `--ibias` for preamp2, and the p ring at 8 uA, passed drc and lvs in a one-off run of signoff on a scratch configuration outside CI.
+With `--stage 2` the same generator draws A2 as the cell preamp2, with ports VDD VSS VBP BIAS_EN_B X Y P2 N2 and TAIL2 in place of TAIL1. `--ibias` is still A1's tail current, and A2 takes three quarters of its units, rounded and at least one, so a block built at one value uses both cells (preamp2 at 8 uA has 6 units, `preamp2_i1p0u` has 1). Its pair is w 2.0, l 0.3 um with four fingers, ABBA with a dummy at each end. P2 and N2 keep a VSS track between them and rise as mirror images about the axis, as PO and NO do. At 8 uA preamp2 measures 25.80 by 6.95 um, and `signoff run signoff/primitives.toml --only drc,lvs` gives its area as 179.18 um2. All 16 values of `--ibias` for preamp2, and the p rings around both stages at 1 uA and 16 uA, passed drc and lvs in a one-off run of signoff on a scratch configuration outside CI.
 
 The latch cell holds the two-stage comparator's output part at its default sizes, with ports VDD VSS LP LN VCML AZ2 AZ2_B LATCH OUT OUT_B: the StrongARM latch with its pair of w 1.0, l 1.0 um and four fingers a side, the output inverters, and S5 and S6 on LP and LN. Its NMOS and PMOS rows are mirror images about the latch's tail switch, with LP and LN, A and B, P and Q, and OUT and OUT_B on mirrored tracks. It measures 23.74 by 7.55 um, 179.1 um2 in a one-off run of signoff's drc and lvs on a scratch configuration.
 
@@ -85,7 +85,13 @@ writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the
     make two-stage            # vitos block oos_comparator_two_stage
     make two-stage-extract    # signoff extract, into build/extracted/
 
-`make two-stage` writes the current floorplan attempt of the two-stage block to `build/blocks/oos_comparator_two_stage/`, drawn by `src/vitos/blocks/two_stage_layout.py` at the study's chosen values (8 uA in A1, 40 fF in C1 to C4), with the pins of `two_stage.PORTS` and CN, PO, NO, X, Y, P2, N2, LP and LN labelled in the top cell. The command takes no other values. Attempt 1 stacks the preamp, a row of S0 to S4 and the equalizers, preamp2 and the latch, puts the five capacitors in a column beside them under a VSS shield, and wires the nets between the parts on a grid of metal3 and metal4. `signoff run signoff/oos_comparator_two_stage.toml --only drc,lvs,pex` passes drc, lvs and pex on it and gives its area, 1409.3 um2, so it is not the signed-off block. `python3 -m vitos.bench.parasitics --two-stage` prints the extracted wiring of every probed node and of the latch's own nodes beside the wiring budget, and `doc/comparator_layout.rst`, section Floorplan attempts, keeps each attempt's area, wiring and benches on the extracted netlist. The layout check has no rules for it yet, so `make check-layout` leaves it out.
+`make two-stage` writes the current floorplan attempt of the two-stage block to `build/blocks/oos_comparator_two_stage/`, drawn by `src/vitos/blocks/two_stage_layout.py` at the study's chosen values (8 uA in A1, 40 fF in C1 to C4), with the pins of `two_stage.PORTS` and CN, PO, NO, X, Y, P2, N2, LP and LN labelled in the top cell. Attempt 1 stacks the preamp, a row of S0 to S4 and the equalizers, preamp2 and the latch, puts the five capacitors in a column beside them under a VSS shield, and wires the nets between the parts on a grid of metal3 and metal4. `signoff run signoff/oos_comparator_two_stage.toml --only drc,lvs,pex` passes drc, lvs and pex on it and gives its area, 1409.3 um2, so it is not the signed-off block. `python3 -m vitos.bench.parasitics --two-stage` prints the extracted wiring of every probed node and of the latch's own nodes beside the wiring budget, and `doc/comparator_layout.rst`, section Floorplan attempts, keeps each attempt's area, wiring and benches on the extracted netlist. The layout check has no rules for it yet, so `make check-layout` leaves it out.
+
+    vitos block oos_comparator_two_stage [--ibias 8u] [--cos 40f] [--attempt N]
+
+The command takes the study's ranges, `--ibias` from 1u to 16u in A1 in whole uA and `--cos` from 20f to 50f for each of C1 to C4, and other values write a variant such as `oos_comparator_two_stage_i1p0u_c50f`. A value outside them, or any but the defaults with an earlier `--attempt`, stops with a one-line message and exit status 2 and writes nothing. `make two-stage` also draws the four corners, 1 uA and 16 uA with 20 fF and 50 fF, and `signoff/oos_comparator_two_stage.toml` lists them beside the default. Its drawn checks pass on all five, at 697.5 um2 for the default and from 661.3 um2 (1 uA, 20 fF) to 868.8 um2 (16 uA, 50 fF) for the corners, 714.9 um2 at 1 uA and 50 fF. The signed-off block is still the one-stage one, so `vitos block oos_comparator --ibias 1u --cos 50f` is refused with exit status 2 until the two-stage block replaces it.
+
+The block also writes its A1 as a cell of its own, `preamp` or a variant such as `preamp_i1p0u`, under `build/cells/` (or under `--build` when one is given), so that `vitos cell guardring --around preamp --type p` can ring it. It is the cell that `vitos cell preamp` writes, at the floorplan's sizes and without the switches that the floorplan puts into A1's rows. An earlier `--attempt` writes no stage cell, since its A1 has other sizes. When the cells folder already holds the same cell, the block leaves it alone. `make` draws the stage cell first for that reason, because two blocks at one tail current would otherwise write it at the same time.
 
 | row | extracted, worst corner | limit |
 |---|---|---|
@@ -109,7 +115,7 @@ These come from `signoff run signoff/oos_comparator.toml`, which runs every benc
 | `diffpair_*_dN` with N of 1 or more, `mirror_*` | every row of gates has N dummies (one for a mirror) at each end, each with its gate and both diffusions on a net that reaches a tap |
 | `cappair_*_sh` | metal5 covers every capm grown by 1 um on each side |
 | `oos_comparator*` | every gate of the input pair, the loads and the tail inside a closed tap ring; both ends of the input pair, both loads, the latch pair and the latch's PMOS pair are dummies tied to a tap; exactly two equal capacitors under metal5, each with the 1 um margin |
-| `preamp`, `preamp2` and their `_iNpNu` variants, bare or in a `guardring_*` | every gate of the input pair, the diode load, the cross-coupled load and the tail units inside a closed tap ring; both ends of the input pair and of both loads are dummies tied to a tap, with the sizes taken from `two_stage.Sizes()` |
+| `preamp`, `preamp2` and their `_iNpNu` variants, bare or in a `guardring_*` | every gate of the input pair, the diode load, the cross-coupled load and the tail units inside a closed tap ring; both ends of the input pair and of both loads are dummies tied to a tap, with the sizes taken from `two_stage_layout.SIZES` |
 | `latch`, bare or in a `guardring_*` | both ends of the latch pair and of the latch's PMOS pair are dummies tied to a tap |
 
 It prints one line for each finding with its place in the cell's own um, and exits 1 when there is any. A missing, unreadable or garbled GDS exits 2. The fault `removed_guard_ring` in `signoff/primitives.toml` leaves the ring out of every mirror, and the one in `signoff/oos_comparator.toml` leaves the input pair's ring out of the comparator (`make check-layout-block`); this check must report both.
