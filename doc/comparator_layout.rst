@@ -246,17 +246,23 @@ Floorplan attempts
 
 The two-stage comparator replaces the block above once one of its
 floorplans fits the area row. Each attempt is drawn on main, so its figures
-can be made again from a clean clone: ``make two-stage`` writes the current
+can be made again from a clean clone. ``make two-stage`` writes the current
 attempt (``vitos block oos_comparator_two_stage``, drawn by
-``src/vitos/blocks/two_stage_layout.py``), CI runs ``signoff run
-signoff/oos_comparator_two_stage.toml --only drc,lvs,pex`` on it and prints
-its area, ``make two-stage-extract`` writes the netlist that signoff
-extracts, and the two commands named under each table read that netlist.
+``src/vitos/blocks/two_stage_layout.py``), and ``vitos block
+oos_comparator_two_stage --attempt N`` draws an earlier one again at the
+design study's values. CI runs ``signoff run
+signoff/oos_comparator_two_stage.toml --only drc,lvs,pex`` on the current
+one and prints its area. ``make two-stage-extract`` writes the netlist that
+signoff extracts from whichever attempt was drawn last, and the commands
+named under the tables below read that netlist.
 
 A first flat assembly of the drawn stages and latch, at 1003.9 um2, was
 measured before these targets existed. Its code never reached main, so it
 has no row here, and doc/comparator_study.rst keeps its figures as a
 one-off.
+
+Every attempt passes signoff's drc, lvs and pex. The areas are those that
+signoff prints for the cell drawn at the commit named.
 
 .. list-table::
    :header-rows: 1
@@ -280,19 +286,162 @@ one-off.
        The height, 27.9 um, is the four parts with 1 um between them.
        Every group keeps the ring that its cell draws, and the capacitors
        sit beside the devices, not over them.
+   * - 2
+     - 71f2581
+     - Attempt 1 with C1 and C2 over A1 and C3 and C4 over A2. Each bottom
+       plate reaches across to its stage's output riser, clear of the
+       riser's via2s (capm.8), so the stage output needs no wire of its own
+       to its plate. Each pair stands as high as the landings on the part
+       above allow, and C0 sits in the room left of the switch row.
+     - 917.7
+     - The width, 32.2 um, is A1's tail and pair row: eight tail units of
+       2.0/1.0 um with the bias gate in a VDD ring (12.2 um), the two wells
+       1.27 um apart, and the pair in its own ring. The height, 28.6 um, is
+       the four parts (6.95, 3.11, 6.95 and 7.51 um) with 1 um between
+       them and 1 um of wiring under A1.
+   * - 3
+     - 71f2581
+     - Attempt 2 with the tail units of design attempt 5 (1.0/0.5 um), the
+       parts 0.6 um apart and the grid held inside their outline
+     - 750.1
+     - The width, 28.2 um, is still A1's tail and pair row, with the tail
+       group down to 8.2 um. The height, 26.7 um, is the same four parts
+       with 0.6 um between them.
+   * - 4
+     - 33d81b7
+     - The switch row is gone. S0, S1 and S2 stand left of A1's loads and
+       E1 right of them, S3, S4 and E2 right of A2's loads, each group on a
+       tap strip that runs into the loads' ring. C0 moves left of the
+       latch.
+     - 701.3
+     - The height falls to 23.0 um, three parts and two gaps. The width
+       grows to 30.6 um, because the loads row of each stage is 20.4 um
+       in its ring, centred on its pair, and now carries the switches
+       beside it: A2's row with S3, S4 and E2 reaches 30.3 um.
+   * - 5
+     - 9f8cc83
+     - E1 and E2 move into the pairs' rows, where the tails leave room, S3
+       and S4 stay right of A2's loads, and the parts stand 0.3 um apart.
+       C0 is a capm 3.15 um wide and 7.43 um high in the room left of the
+       latch. Each tail row gains a dummy unit at both ends, which the
+       plan asks for and attempts 1 to 4 lack.
+     - 697.5
+     - The width, 30.4 um, is A2's loads row: the tail dummies move A2's
+       pair, and with it the loads' axis, 1.5 um to the right, and S3 and
+       S4 follow the loads. The height, 22.9 um, is A1 (7.24 um), A2 (7.23
+       um) and the latch (7.51 um). Without the dummies this floorplan
+       measured 661.3 um2 on the way to this commit, and that figure
+       belongs to no commit.
 
-The extracted wiring of each probed node beside its budget comes from
-``python3 -m vitos.bench.parasitics --two-stage``. The latch's own nodes
-have no budget yet. For attempt 1:
+Four attempts after the first halved the area, and the fifth is still 2.3
+times the area row. The parts set the box, not the gaps between them.
+A1's rows are 29.4 um long and A2's 30.4 um, and each holds two rings and
+an n-well per row, with 1.27 um between the tail's well and the pair's
+(nwell.2a). The three parts together are 22.0 um high, so even with no
+space between them a box of their width is 669 um2. ``python3 -m
+vitos.blocks.two_stage_area`` on the written GDS gives attempt 5 94.3 um2 of
+diffusion, switches included, at 7.40 um2 of box for each um2 of it, where
+the one-stage block holds 49.9 um2 at 5.95. To fit 300 um2 the same
+diffusion would have to sit at 3.18 um2 of box per um2, almost twice as
+densely as in the one-stage block. At these sizes the area row is out of
+reach, and we record it as unmet with these five attempts, as the plan
+allows, so that the next review decides which block is signed off.
+
+The latch is the one part that still misses the plan's rules: it stands
+between tap strips, not inside a closed ring, so the layout check fails on
+it (``make check-layout-two-stage``), and ``check-layout`` leaves the
+floorplan out. A ring around each of its rows needs the ring's gap and tap
+on every side, which widens the latch into the room where C0 now stands.
+
+Wiring
+------
+
+The extracted wiring of each node beside its budget comes from
+``python3 -m vitos.bench.parasitics --two-stage`` on each attempt's
+extraction. For the current attempt:
 
 .. include:: comparator_two_stage_wiring.rst
 
+The same command on attempts 1 to 4, each drawn with ``--attempt N`` and
+extracted with ``make two-stage-extract`` at the commit of the last
+attempt, gave these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - PO, NO (fF)
+     - P2, N2 (fF)
+     - X, Y (fF)
+     - LP, LN (fF)
+     - PO to NO, P2 to N2 (fF)
+     - A, B (fF)
+   * - 1
+     - 14.56, 15.81
+     - 12.69, 14.67
+     - 6.26, 7.89
+     - 7.74, 8.91
+     - 3.01, 2.36
+     - 10.20, 10.37
+   * - 2
+     - 13.42, 14.30
+     - 11.20, 15.58
+     - 5.98, 7.78
+     - 7.32, 6.58
+     - 2.86, 2.32
+     - 10.11, 10.27
+   * - 3
+     - 13.57, 14.47
+     - 11.49, 17.85
+     - 5.76, 7.38
+     - 7.86, 7.96
+     - 2.86, 2.73
+     - 10.40, 10.55
+   * - 4
+     - 13.58, 13.22
+     - 13.32, 13.03
+     - 10.04, 9.01
+     - 8.44, 7.37
+     - 2.78, 2.39
+     - 10.31, 10.37
+   * - 5
+     - 12.74, 12.08
+     - 11.22, 11.16
+     - 10.26, 8.13
+     - 7.96, 8.39
+     - 3.06, 2.45
+     - 10.55, 10.53
+   * - budget
+     - 8 each
+     - 8 each
+     - 4 each
+     - 4 each
+     - 0.5 each
+     - not set yet
+
+Putting the plates on the risers took only about 1 fF off PO and NO. Most
+of each stage output's wiring lies inside the stage itself: 5 to 7 fF of
+it is to VSS, mostly the shield track that runs beside the output in both
+of the stage's channels, and 2.4 to 3.1 fF is between the two outputs,
+where the pair's drains and the cross-coupled loads face each other. The
+stage outputs first fell when the equalizers moved next to the outputs in
+attempts 4 and 5, since their wires to the switch row went. X and Y rose
+there, because S3 and S4 now sit at the far end of A2's loads row and the
+top plates of C1 and C2 are wired to them and to A2's inputs. No attempt
+comes within the budget, and the stage cells' channels, not the assembly,
+set the outputs' load.
+
+Benches on the extracted netlists
+---------------------------------
+
 The benches on each attempt's extracted netlist come from ``python3 -m
-vitos.bench.study --two-stage --extracted``, with the study's chosen sizes
-(attempt 2 of the design study), beside the budget deck. The full table,
-with t8 and the gain at ts, is in doc/comparator_study.rst. A decision time
-of 1000 ns means that the latch input never reached 8 mV in the measured
-cycle.
+vitos.bench.study --two-stage --extracted`` with the chosen design attempt's
+values at the sizes that the floorplan draws (``--floorplan N`` for an
+earlier one, ``--no-budget-deck`` to leave out the budget deck beside it).
+The full table of the current attempt, with t8, the gain at ts and the
+budget deck, is in doc/comparator_study.rst. A decision time of 1000 ns
+means that the latch input never reached 8 mV in the measured cycle.
+Offsets are over seeds 1 to 40.
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +474,90 @@ cycle.
      - 0.77
      - 3.79
      - 3.99
+   * - 2
+     - tt
+     - 10.37
+     - 1.48
+     - 0.93
+     - 3.24
+     - 3.82
+   * - 2
+     - ss_1v62_85C
+     - 1000
+     - 2.31
+     - 1.26
+     - 4.57
+     - 3.68
+   * - 2
+     - ff_1v98_m40C
+     - 8.05
+     - 1.05
+     - 0.76
+     - 2.62
+     - 3.98
+   * - 3
+     - tt
+     - 1000
+     - 1.49
+     - 0.72
+     - 4.02
+     - 3.58
+   * - 3
+     - ss_1v62_85C
+     - 1000
+     - 2.34
+     - 0.98
+     - 4.88
+     - 3.45
+   * - 3
+     - ff_1v98_m40C
+     - 9.30
+     - 1.06
+     - 0.64
+     - 3.01
+     - 3.69
+   * - 4
+     - tt
+     - 1000
+     - 1.48
+     - 1.13
+     - 4.49
+     - 3.54
+   * - 4
+     - ss_1v62_85C
+     - 1000
+     - 2.32
+     - 1.49
+     - 4.80
+     - 3.42
+   * - 4
+     - ff_1v98_m40C
+     - 9.36
+     - 1.06
+     - 0.90
+     - 3.63
+     - 3.65
+   * - 5
+     - tt
+     - 1000
+     - 1.50
+     - 1.21
+     - 2.38
+     - 3.52
+   * - 5
+     - ss_1v62_85C
+     - 1000
+     - 2.35
+     - 1.63
+     - 3.16
+     - 3.41
+   * - 5
+     - ff_1v98_m40C
+     - 9.26
+     - 1.07
+     - 0.91
+     - 2.46
+     - 3.62
    * - limit
      -
      - 10
@@ -333,9 +566,32 @@ cycle.
      - 6
      - 4
 
-Attempt 1 records what the drawn cells give when they are only put side by
-side. It is almost five times the area row, every stage output carries 13
-to 16 fF against its 8 fF budget, and the two sides of each pair differ by
-1.2 to 2.0 fF, which moves the mean offset to about -2 mV. The next attempt
-must be one floorplan of its own with shared wells and rings, the loads
-without dummies and the capacitors over the devices.
+No attempt meets decision time. The stage outputs stay 3 to 10 fF over
+their budget in every attempt, so the gain at ts falls from 6.9 on the
+budget deck to 4.1 at ss on attempt 5, and the latch input never reaches
+8 mV at tt or ss. Attempts 3 to 5 are slower than attempt 2 at tt as well,
+and draw about 0.3 uA less at every corner, because they take design
+attempt 5's tail units of 1.0/0.5 um at the chosen 8 uA. On the budget deck
+at attempt 5's sizes (these tail units, their dummies and the narrow C0) the
+decision takes 9.60 ns at ss against 8.81 ns at the chosen sizes, and the
+supply current is 3.38 uA at ff against 3.70 uA, so the short units carry
+less current than the column reference sets. Design attempt 5 paired
+them with 9 and 7 uA, and a next attempt would take that one more unit in
+each stage, which the supply current now has room for.
+
+The offset stays within its rows on every attempt, but its sigma doubles
+from the budget deck (0.56 to 0.69 mV on attempt 5's sizes) to 0.91 to
+1.63 mV, over the 0.87 mV of fixed-pattern noise that the total-noise goal
+leaves. That follows the gain at ts, which divides the latch's offset. The
+mean offset is -1.2 to -2.8 mV in attempts 1 to 3, where N2 carries 2 to
+6 fF more wiring than P2, about +2 mV in attempt 4 and 0.0 to 0.2 mV in
+attempt 5, where P2 and N2 agree within 0.06 fF.
+
+The supply current on the extracted netlist rises by about 0.28 uA over
+the budget deck at ff (3.98 against 3.70 uA on attempt 2). The budget deck
+adds no wiring to the latch, and on attempt 2 the extraction puts 10.1 fF
+on A, 3.0 fF on P and on Q and 1.1 fF on OUT. A decision swings one of A
+and B, both of P and Q and one output through the supply once in each
+200 ns cycle, which at 1.98 V takes 17.2 fF x 1.98 V x 5 MHz = 0.17 uA. The
+latch's wiring therefore accounts for about 60 % of the rise, and the rest
+is not traced.

@@ -293,15 +293,18 @@ dummy at each end take 20.4 um, and S0, S1, S2 and E1 sit beside them.
 A1 has also been drawn on its own, as the preamp cell (``vitos cell
 preamp``), which passes DRC and LVS in the primitives' sign-off (``signoff
 run signoff/primitives.toml``). That run gives the drawn cells' areas here.
-It measures 31.92 by 6.95 um, 221.7 um2, which is three quarters of the
-limit for one stage. Its height lies within 1 % of the estimate's four A1
-rows, which ``tests/test_two_stage_area.py`` checks. A2 is drawn in the
-same floorplan as the preamp2 cell
-(``vitos cell preamp --stage 2``), which passes the same checks at 27.22 by
-6.95 um, 189.04 um2, and the latch with S5 and S6 as the latch cell
-(``vitos cell latch``) at 23.74 by 7.55 um, 179.1 um2. The three drawn
-parts come to 589.9 um2 before the switches S0 to S4, the equalizers and
-the channels between them.
+At the chosen sizes it measured 31.92 by 6.95 um, 221.7 um2, which is
+three quarters of the limit for one stage. Its height lies within 1 % of
+the estimate's four A1 rows, which ``tests/test_two_stage_area.py`` checks.
+A2 is drawn in the same floorplan as the preamp2 cell (``vitos cell preamp
+--stage 2``), which passed the same checks at 27.22 by 6.95 um, 189.04 um2,
+and the latch with S5 and S6 as the latch cell (``vitos cell latch``) at
+23.74 by 7.55 um, 179.1 um2. The three drawn parts came to 589.9 um2 before
+the switches S0 to S4, the equalizers and the channels between them. Both
+stage cells now follow the sizes that the two-stage floorplan draws, with
+tail units of 1.0/0.5 um and a dummy at each end of the tail row, and the
+primitives' sign-off gives them 204.88 um2 (29.50 by 6.95 um) and
+179.18 um2.
 
 The least area of this row style follows from the latch rows. Both are drawn
 in mirror image about the latch's tail switch, so neither can be split
@@ -408,75 +411,46 @@ anything else. The stage cells' own output wiring must shrink first, since
 A1 alone is at the budget, and the switches and capacitors must be placed
 inside the parts' rows rather than in rows of their own.
 
-Floorplan attempt 1
--------------------
+Floorplan attempts
+------------------
 
-The first recorded attempt is floorplan attempt 1, which ``make
-two-stage`` writes with ``vitos block oos_comparator_two_stage``. It keeps
-the drawn cells as they are, at the chosen attempt's sizes. A1 (the preamp cell), a row of the NMOS
-switches S0 to S4 with the equalizers E1 and E2, A2 (preamp2) and the latch
-are stacked with their VSS rails on one line. The five MIM capacitors stand
-in a column to their right, C0 at the bottom, then C1 and C2 side by side,
-then C3 and C4 side by side, with a VSS metal5 shield over C1 to C4. The
-nets between the parts are wired on a grid of metal3 and metal4 at 0.7 um
-pitch. CI runs ``signoff run signoff/oos_comparator_two_stage.toml --only
-drc,lvs,pex`` on it, and it passes drc, lvs (114 devices, 20 ports) and pex
-at 1409.3 um2.
+The first recorded attempt is floorplan attempt 1 (commit 780829e), which
+``vitos block oos_comparator_two_stage --attempt 1`` draws again. It keeps
+the drawn cells as they are, at the chosen attempt's sizes. A1 (the preamp
+cell), a row of the NMOS switches S0 to S4 with the equalizers E1 and E2, A2
+(preamp2) and the latch are stacked with their VSS rails on one line. The
+five MIM capacitors stand in a column to their right, C0 at the bottom, then
+C1 and C2 side by side, then C3 and C4 side by side, with a VSS metal5
+shield over C1 to C4. The nets between the parts are wired on a grid of
+metal3 and metal4 at 0.7 um pitch. It passes signoff's drc, lvs (114
+devices, 20 ports) and pex at 1409.3 um2. Its extracted wiring, from
+``python3 -m vitos.bench.parasitics --two-stage``, put 12.7 to 15.8 fF on
+each stage output against 8 fF, and the two sides of each pair differed by
+1.2 to 2.0 fF against 0.1 fF. On that netlist the cascade never reached
+8 mV at ss within the measured cycle, the gain at ts fell from 7.7 to 4.4,
+the latch's strobe-to-output delay at ts grew from 1.54 to 2.31 ns at ss,
+and the mean offset moved to about -2 mV at every corner.
 
-``make two-stage-extract`` writes its netlist as signoff extracts it, and
-``python3 -m vitos.bench.parasitics --two-stage`` gives its wiring:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - Wiring (fF)
-     - Budget (fF)
-   * - PO, NO
-     - 14.56, 15.81
-     - 8 each
-   * - P2, N2
-     - 12.69, 14.67
-     - 8 each
-   * - X, Y
-     - 6.26, 7.89
-     - 4 each
-   * - LP, LN
-     - 7.74, 8.91
-     - 4 each
-   * - PO to NO
-     - 3.01
-     - 0.5
-   * - P2 to N2
-     - 2.36
-     - 0.5
-   * - A, B
-     - 10.20, 10.37
-     - not set yet
-
-Every stage output, storage top plate and coupling is over its budget, and
-the two sides of each pair differ by 1.2 to 2.0 fF against 0.1 fF. The
-capacitors sit beside the parts rather than over them, and the cells keep a
-ring for each group, so attempt 1 is neither the dense floorplan above nor
-within the wiring budget. The chosen attempt's decision, supply and offset
-benches on its extracted netlist, beside the budget deck, are in the next
+Attempts 2 to 5 put C1 to C4 over the stages, removed the switch row into
+the stages' rows, took design attempt 5's tail units and added a dummy at
+each end of both tail rows, and they brought the area down to 697.5 um2.
+doc/comparator_layout.rst, section "Floorplan attempts", gives each
+attempt's area, what sets its box, its wiring and its benches. The next
 table, from ``python3 -m vitos.bench.study --two-stage --extracted`` after
-``make two-stage-extract``:
+``make two-stage-extract``, is the current one, attempt 5, on its extracted
+netlist and on the budget deck at the same sizes:
 
 .. include:: comparator_two_stage_extracted.rst
 
-On attempt 1 the cascade never reaches 8 mV at ss within the measured
-cycle, which the decision bench marks with its value of 1000 ns, and the
-gain at ts falls from 7.7 to 4.4. At tt the decision takes 11.6 ns. The
-latch's strobe-to-output delay at ts grows from 1.54 to 2.31 ns at ss, over
-the 1.8 ns that its wiring budget is to hold. The sigma stays within 2 mV
-(1.26 mV at worst, at ss), but the mean moves to about -2 mV at every corner
-and the worst sample reaches 4.8 mV, which is what the 1.2 to 2.0 fF between
-the two sides of each pair gives. The supply current is 3.99 uA at ff,
-0.29 uA over the budget deck, much as the first flat assembly's rise.
-
-The attempts table, with each attempt's area, extracted wiring and bench
-figures, is in doc/comparator_layout.rst, section "Floorplan attempts".
+On attempt 5 the cascade again never reaches 8 mV at tt or ss, with a gain
+at ts of 5.1 and 4.1, and the decision at ff takes 9.26 ns. The stage
+outputs carry 11.2 to 12.7 fF, and most of that lies inside the stage cells'
+own channels. The strobe-to-output delay at ss is 2.35 ns. The offset
+sigma, 0.91 to 1.63 mV, is within its row but over what the total-noise
+goal leaves, and the mean offset is within 0.2 mV of zero. The budget deck at
+these sizes already decides later than at the chosen sizes (9.60 against
+8.81 ns at ss) and draws 0.3 uA less, because the short tail units carry
+less current at 8 uA.
 
 Operating points, gain and switches
 ===================================

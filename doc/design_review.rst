@@ -43,6 +43,10 @@ on the signed-off two-stage block, the entry says that the run belongs to its
 layout and sign-off, and where part of a fix is not built yet, the entry says
 so and leaves it to the layout work of the two-stage block.
 
+R38 to R41 come from floorplan attempts 2 to 5 of the two-stage block
+(doc/comparator_layout.rst, section "Floorplan attempts"), from their
+extraction, the benches on their extracted netlists and the layout check.
+
 Findings
 ========
 
@@ -584,10 +588,11 @@ Findings
        their mismatch is stored with the pair's and at 1.33 and 2.67 um of
        length the poly end effects are negligible. Every floorplan attempt
        is recorded together with its size changes, and area can stand as an
-       unmet row only after three recorded attempts. Attempt 1 stacks the
-       drawn cells, which keep a ring for each group, so the dense floorplan
-       with one ring for each stage is not built yet and belongs to the
-       layout work of the two-stage block.
+       unmet row only after three recorded attempts. Attempts 1 to 5 keep
+       the stage cells' rows, with a ring around each group of a row, and
+       the loads as the cells draw them, with their dummies. One ring for
+       each stage is not built, and the area row stands unmet for the
+       two-stage block after five attempts (R39).
      - ``make two-stage`` and ``signoff run
        signoff/oos_comparator_two_stage.toml --only drc,lvs,pex`` in CI,
        which prints each attempt's area (area_um2), with the attempts table
@@ -602,12 +607,13 @@ Findings
      - serious
      - Wells on different nets keep the 1.27 um, and a pair's well is placed
        beside NMOS rows, with a p tap shared by both in the gap, rather than
-       beside a VDD well. Attempt 1 keeps the drawn cells' own wells, so the
-       shared wells and taps are not built yet and belong to the layout work
-       of the two-stage block.
+       beside a VDD well. Attempts 1 to 5 keep the stage cells' wells, each
+       pair's well beside its tail's, so the shared wells and taps are not
+       built. In attempts 4 and 5 the NMOS switches beside the pairs' wells
+       keep 0.5 um from them.
      - drc on each attempt, in ``signoff run
        signoff/oos_comparator_two_stage.toml --only drc,lvs,pex`` on the
-       output of ``make two-stage``, which attempt 1 passes.
+       output of ``make two-stage``, which attempts 1 to 5 pass.
    * - R35
      - The capacitors' footprint was left out of the area. The kit's
        generator draws metal3 about 1.9 um wider and 0.4 um taller than the
@@ -621,9 +627,10 @@ Findings
        output's 8 fF budget, 2 fF is set aside for its plate, and no plate
        lies over A, B, P or Q of the latch. Attempt 1 puts the capacitors in
        a column beside the parts, clear of the latch, with its stage outputs
-       at 12.7 to 15.8 fF. Plates over the devices within that share of the
-       budget are not built yet and belong to the layout work of the
-       two-stage block.
+       at 12.7 to 15.8 fF. Attempts 2 to 5 put C1 to C4 over the stages,
+       each bottom plate joined to its stage's output riser, and keep C0
+       and every plate off the latch. Their stage outputs carry 11.2 to
+       17.9 fF, still over the budget (R38).
      - ``python3 -m vitos.bench.parasitics --two-stage`` on each attempt's
        extraction from ``make two-stage-extract``, which prints every probed
        node's wiring beside its budget.
@@ -640,7 +647,9 @@ Findings
        1.8 ns after extraction, and decision time is held to be as tight as
        area. The budget's numbers are not set yet, and setting them belongs
        to the layout work of the two-stage block. Until then the latch's
-       nodes are printed without a budget.
+       nodes are printed without a budget. On floorplan attempts 1 to 5, A
+       and B carry 10.1 to 10.6 fF, and the strobe-to-output delay at ts is
+       2.31 to 2.35 ns at ss.
      - ``python3 -m vitos.bench.parasitics --two-stage``, which prints the
        wiring of A, B, P, Q, OUT and OUT_B, and ``python3 -m
        vitos.bench.study --two-stage --extracted`` after ``make
@@ -662,10 +671,71 @@ Findings
        offset at ff on the extracted netlist, where 0.87 mV of FPN is the
        most that leaves room for 0.5 mV of temporal noise under the total
        of 1.0 mV. The supply rise is traced before the unit counts are
-       fixed. Attempt 1 keeps the chosen attempt's sizes as drawn, tail
-       units included, so attempt 5's tail units and the trace of the
-       0.28 uA rise are not built yet and belong to the layout work of the
-       two-stage block.
+       fixed. Floorplan attempts 3 to 5 take design attempt 5's tail units
+       at the chosen 8 uA, which draws about 0.3 uA less and decides later
+       (R40). About 0.17 uA of the 0.28 uA rise is the charge of the latch's
+       extracted wiring on A, P, Q and OUT in each cycle, from a hand count
+       in doc/comparator_layout.rst, and the rest is not traced. The latch
+       pair is not yet set from the extracted offset at ff.
      - ``python3 -m vitos.bench.study --two-stage --extracted`` after ``make
        two-stage-extract``, which runs the chosen attempt's offset and
        supply benches on each attempt's extraction at the three corners.
+   * - R38
+     - Putting C1 to C4 over the stages, with each bottom plate joined to
+       its stage's output riser, takes only about 1 fF off PO and NO. Most
+       of each stage output's wiring lies inside the stage cell: 5 to 7 fF
+       to VSS, mostly the shield track beside the output in both of the
+       stage's channels, and 2.4 to 3.1 fF between the two outputs. After
+       five attempts the stage outputs carry 11.2 to 12.7 fF against 8 fF,
+       the gain at ts at ss is 4.1, and the latch input never reaches 8 mV
+       at tt or ss.
+     - serious
+     - None in these attempts. The stage cells' channels, where the outputs
+       run the full width of the loads with a VSS track beside them, set
+       the outputs' load, and redrawing them is the next step of the
+       layout. decision_time stays unmet on the two-stage block.
+     - ``python3 -m vitos.bench.parasitics --two-stage`` and ``python3 -m
+       vitos.bench.study --two-stage --extracted`` on each attempt's
+       extraction, with the tables in doc/comparator_layout.rst.
+   * - R39
+     - The area row is out of reach at the chosen sizes. The best of five
+       floorplan attempts, attempt 5, takes 697.5 um2. Its three parts are
+       22.0 um high and 30.4 um wide when stacked with no space between
+       them (669 um2), and it holds 94.3 um2 of diffusion at 7.40 um2 of box
+       for each um2, where 300 um2 would need 3.18, almost twice the
+       one-stage block's density.
+     - serious
+     - The area row stands unmet for the two-stage block with its five
+       attempts, as the plan allows after three, and the one-stage block
+       stays the signed-off one until the next review decides from these
+       numbers.
+     - ``signoff run signoff/oos_comparator_two_stage.toml --only
+       drc,lvs,pex`` in CI, which prints the area, and ``python3 -m
+       vitos.blocks.two_stage_area`` on the written GDS for its diffusion.
+   * - R40
+     - Design attempt 5's tail units of 1.0/0.5 um at the chosen 8 uA carry
+       less current than the column reference sets. On the budget deck at
+       floorplan attempt 5's sizes the supply current falls from 3.70 to
+       3.38 uA at ff, and the decision at ss takes 9.60 against 8.81 ns.
+       Design attempt 5 paired these units with 9 and 7 uA.
+     - serious
+     - None yet. The next floorplan attempt takes one more unit in each
+       stage, as design attempt 5 did, which the supply current now has
+       room for.
+     - ``python3 -m vitos.bench.study --two-stage --extracted``, which
+       runs the budget deck at the floorplan's own sizes beside the
+       extracted netlist.
+   * - R41
+     - The floorplan's latch stands between tap strips, with no closed ring
+       around its pair or its PMOS pair, which the plan asks for. At odd
+       tail counts (an odd ``--ibias``) the right-hand tail dummy sits
+       between the last tail drain and VDD, and at ``--cos 50f`` the narrow
+       C0 is smaller than the storage plates, so the layout check's rule
+       that the unshielded plate is the largest fails.
+     - minor
+     - None yet. A ring around each latch row widens the latch into the
+       room where C0 stands. ``make check-layout`` leaves the floorplan
+       out, and ``make check-layout-two-stage`` runs it.
+     - ``tests/test_layout_check_two_stage.py`` and
+       ``tests/test_two_stage_command.py``, where each of the three stands
+       as a listed miss.

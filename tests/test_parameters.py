@@ -180,6 +180,7 @@ def test_drawing_choices_keep_the_rules():
 
 @pytest.mark.parametrize("block, says", [
     ("oos_comparator", "signoff run signoff/oos_comparator.toml"),
+    ("oos_comparator_two_stage", "signoff run signoff/oos_comparator_two_stage.toml --only drc,lvs,pex"),
     ("nokit", "no sign-off configuration signoff/nokit.toml"),
 ])
 def test_signoff_names_the_installed_command_and_exits_2(monkeypatch, capsys, block, says):

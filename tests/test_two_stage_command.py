@@ -57,7 +57,7 @@ def test_sixteen_microamps_and_twenty_femtofarads_are_drawn(tmp_path, magic):
 @pytest.mark.parametrize("options, says", [
     (["--ibias", "0u"], "outside 1 to 16 uA"),
     (["--ibias", "17u"], "outside 1 to 16 uA"),
-    (["--cos", "19f"], "outside 20"),
+    (["--cos", "19f"], "outside 20 to 50 fF"),
     (["--cos", "51f"], "outside 20 to 50 fF"),
 ])
 def test_value_just_past_a_range_exits_2_and_writes_nothing(tmp_path, capsys, options, says):

@@ -175,8 +175,10 @@ def name_signoff(block: str) -> int:
         print(f"vitos: no sign-off configuration {config} in this folder", file=sys.stderr)
         return 2
     target = " (or make signoff-comparator)" if block == oos_comparator.NAME else ""
+    # the floorplan's configuration holds the drawn checks only
+    only = " --only drc,lvs,pex" if block == two_stage_layout.TOP else ""
     print(f"vitos: sign-off is the installed signoff command, which vitos does not wrap; "
-          f"run `signoff run {config}`{target} from the project's root", file=sys.stderr)
+          f"run `signoff run {config}{only}`{target} from the project's root", file=sys.stderr)
     return 2
 
 

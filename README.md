@@ -85,7 +85,7 @@ writes the two-stage schematic with `src/vitos/blocks/two_stage.py`, renders the
     make two-stage            # vitos block oos_comparator_two_stage
     make two-stage-extract    # signoff extract, into build/extracted/
 
-`make two-stage` writes the current floorplan attempt of the two-stage block to `build/blocks/oos_comparator_two_stage/`, drawn by `src/vitos/blocks/two_stage_layout.py` at the study's chosen values (8 uA in A1, 40 fF in C1 to C4), with the pins of `two_stage.PORTS` and CN, PO, NO, X, Y, P2, N2, LP and LN labelled in the top cell. Attempt 1 stacks the preamp, a row of S0 to S4 and the equalizers, preamp2 and the latch, puts the five capacitors in a column beside them under a VSS shield, and wires the nets between the parts on a grid of metal3 and metal4. `signoff run signoff/oos_comparator_two_stage.toml --only drc,lvs,pex` passes drc, lvs and pex on it and gives its area, 1409.3 um2, so it is not the signed-off block. `python3 -m vitos.bench.parasitics --two-stage` prints the extracted wiring of every probed node and of the latch's own nodes beside the wiring budget, and `doc/comparator_layout.rst`, section Floorplan attempts, keeps each attempt's area, wiring and benches on the extracted netlist. The layout check has no rules for it yet, so `make check-layout` leaves it out.
+`make two-stage` writes the current floorplan attempt of the two-stage block to `build/blocks/oos_comparator_two_stage/`, drawn by `src/vitos/blocks/two_stage_layout.py` at the study's chosen values (8 uA in A1, 40 fF in C1 to C4), with the pins of `two_stage.PORTS` and CN, PO, NO, X, Y, P2, N2, LP and LN labelled in the top cell. It is attempt 5 of five: A1, A2 and the latch stacked 0.3 um apart, the switches in the stages' rows, C1 to C4 over the stages with each bottom plate joined to its stage's output riser, C0 left of the latch, and the nets between the parts on a grid of metal3 and metal4. `--attempt N` draws an earlier one again. `signoff run signoff/oos_comparator_two_stage.toml --only drc,lvs,pex` passes drc, lvs and pex on it and gives its area, 697.5 um2, so it is not the signed-off block, and at the chosen sizes the area row is out of reach. `python3 -m vitos.bench.parasitics --two-stage` prints the extracted wiring of every probed node and of the latch's own nodes beside the wiring budget, `python3 -m vitos.bench.study --two-stage --extracted [--floorplan N]` runs the benches on the extracted netlist, and `doc/comparator_layout.rst`, section Floorplan attempts, keeps each attempt's area, what sets its box, its wiring and its benches. The layout check fails on the floorplan, whose latch has no closed ring, so `make check-layout` leaves it out and `make check-layout-two-stage` runs it.
 
     vitos block oos_comparator_two_stage [--ibias 8u] [--cos 40f] [--attempt N]
 
@@ -114,7 +114,8 @@ These come from `signoff run signoff/oos_comparator.toml`, which runs every benc
 | `guardring_*`, `mirror_*` | one closed tap ring with every gate of the cell inside it |
 | `diffpair_*_dN` with N of 1 or more, `mirror_*` | every row of gates has N dummies (one for a mirror) at each end, each with its gate and both diffusions on a net that reaches a tap |
 | `cappair_*_sh` | metal5 covers every capm grown by 1 um on each side |
-| `oos_comparator*` | every gate of the input pair, the loads and the tail inside a closed tap ring; both ends of the input pair, both loads, the latch pair and the latch's PMOS pair are dummies tied to a tap; exactly two equal capacitors under metal5, each with the 1 um margin |
+| `oos_comparator_two_stage` and its `_iNpNu_cNf` variants | every gate of both stages' input pairs, loads and tail units and of the latch pair and the latch's PMOS pair inside a closed tap ring; both ends of both input pairs, both tail rows, the latch pair and the latch's PMOS pair are dummies tied to a tap; C1 to C4 under metal5 with the 1 um margin, equal in their pairs, and C0, the largest, clear of it, with the sizes taken from `two_stage_layout.SIZES` |
+| other `oos_comparator*` | every gate of the input pair, the loads and the tail inside a closed tap ring; both ends of the input pair, both loads, the latch pair and the latch's PMOS pair are dummies tied to a tap; exactly two equal capacitors under metal5, each with the 1 um margin |
 | `preamp`, `preamp2` and their `_iNpNu` variants, bare or in a `guardring_*` | every gate of the input pair, the diode load, the cross-coupled load and the tail units inside a closed tap ring; both ends of the input pair and of both loads are dummies tied to a tap, with the sizes taken from `two_stage_layout.SIZES` |
 | `latch`, bare or in a `guardring_*` | both ends of the latch pair and of the latch's PMOS pair are dummies tied to a tap |
 
