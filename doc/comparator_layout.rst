@@ -362,9 +362,11 @@ extraction. For the current attempt:
 
 .. include:: comparator_two_stage_wiring.rst
 
-The same command on attempts 1 to 4, each drawn with ``--attempt N`` and
-extracted with ``make two-stage-extract`` at the commit of the last
-attempt, gave these:
+The same command gave these for every attempt, each extracted with ``make
+two-stage-extract``: attempt 1 at its own commit, attempt 2 at 71f2581, and
+attempts 3 to 5 drawn with ``--attempt N`` at 9f8cc83, where attempts 3 and
+4 draw the same cells as at their own commits. The benches below ran on the
+same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -424,9 +426,9 @@ of each stage output's wiring lies inside the stage itself: 5 to 7 fF of
 it is to VSS, mostly the shield track that runs beside the output in both
 of the stage's channels, and 2.4 to 3.1 fF is between the two outputs,
 where the pair's drains and the cross-coupled loads face each other. The
-stage outputs first fell when the equalizers moved next to the outputs in
-attempts 4 and 5, since their wires to the switch row went. X and Y rose
-there, because S3 and S4 now sit at the far end of A2's loads row and the
+stage outputs came down to 11.2 to 12.7 fF only in attempt 5, where the
+equalizers sit in the pairs' rows and no output runs to a switch row. X and
+Y rose in attempts 4 and 5, because S3 and S4 now sit at the far end of A2's loads row and the
 top plates of C1 and C2 are wired to them and to A2's inputs. No attempt
 comes within the budget, and the stage cells' channels, not the assembly,
 set the outputs' load.
