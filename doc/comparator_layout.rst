@@ -329,9 +329,7 @@ signoff prints for the cell drawn at the commit named.
      - The width, 30.4 um, is A2's loads row: the tail dummies move A2's
        pair, and with it the loads' axis, 1.5 um to the right, and S3 and
        S4 follow the loads. The height, 22.9 um, is A1 (7.24 um), A2 (7.23
-       um) and the latch (7.51 um). Without the dummies this floorplan
-       measured 661.3 um2 on the way to this commit, and that figure
-       belongs to no commit.
+       um) and the latch (7.51 um).
 
 Four attempts after the first halved the area, and the fifth is still 2.3
 times the area row. The parts set the box, not the gaps between them.
