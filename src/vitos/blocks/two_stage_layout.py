@@ -878,14 +878,7 @@ def build(ibias: str | float = two_stage.DEFAULT[0], cos: str | int = two_stage.
         raise CellError(f"floorplan attempt {attempt} is not one of 1 to {max(FLOORPLANS)}")
     sizes = sizes or ATTEMPT_SIZES[attempt]
     ibias = two_stage.current(ibias)
-    # the storage's own range first, since the capacitor's is wider and would name that one
-    try:
-        number = float(str(cos).strip().rstrip("fF"))
-    except ValueError:
-        number = None
-    if number is not None and not two_stage.COS[0] <= number <= two_stage.COS[1]:
-        raise CellError(f"storage capacitance {number:g} fF is outside {two_stage.COS[0]} to {two_stage.COS[1]} fF")
-    c1 = cappair.value(cos)
+    c1 = cappair.value(cos, two_stage.COS, "storage capacitance")
     if attempt != ATTEMPT and (ibias, c1) != tuple(two_stage.DEFAULT):
         raise CellError(f"floorplan attempt {attempt} is drawn again only at {two_stage.DEFAULT[0]:g} uA and "
                         f"{two_stage.DEFAULT[1]} fF")

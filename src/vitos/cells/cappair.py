@@ -54,8 +54,8 @@ getcell {unit} child 0 0 parent {x:.3f}um {y:.3f}um
 FLIP = "sideways\n"
 
 
-def value(c_ff: float | str) -> int:
-    """The capacitance of one side in whole fF, from a number or text such as 50f or 50."""
+def value(c_ff: float | str, limits: tuple = VALUE, what: str = "capacitance") -> int:
+    """The capacitance of one side in whole fF, from a number or text such as 50f or 50, within limits."""
     if isinstance(c_ff, str):
         match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+))\s*[fF]?\s*", c_ff)
         if not match:
@@ -63,7 +63,7 @@ def value(c_ff: float | str) -> int:
         c_ff = float(match.group(1))
     if not float(c_ff).is_integer():
         raise CellError(f"capacitance {c_ff:g} fF is not a whole number of fF")
-    check_range("capacitance", c_ff, VALUE, " fF")
+    check_range(what, c_ff, limits, " fF")
     return int(c_ff)
 
 
