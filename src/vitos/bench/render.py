@@ -82,7 +82,8 @@ BLOCKS = {
 }
 
 
-def comparator(name: str, cell: str = BLOCK, block: str = "one_stage", **changes) -> dict:
+def comparator(name: str, cell: str = BLOCK, block: str = "one_stage", kinds: list[str] | None = None,
+               **changes) -> dict:
     """The context of one comparator bench: levels, timing, and the PWL points of every source."""
     kind = BLOCKS[block]
     table = cycle.table(kind["table"])
@@ -90,8 +91,8 @@ def comparator(name: str, cell: str = BLOCK, block: str = "one_stage", **changes
         # an entry set to None drops it, such as an initial condition on a node the block lacks
         table[section] = {key: value for key, value in (table[section] | values).items() if value is not None}
     timing, search = table["cycle"], table["search"]
-    bench = COMPARATOR[name]
-    kinds = bench["cycles"]
+    bench = COMPARATOR.get(name, {"cycles": ["row", "row"]})
+    kinds = kinds or bench["cycles"]
     starts = cycle.starts(kinds, timing)
     rows = [start for start, kind in zip(starts, kinds) if kind == "row"]
     measured = rows[1]
