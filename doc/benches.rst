@@ -266,6 +266,20 @@ in ``tests/test_comparator_benches.py`` on the schematic, the study that
 chose the sizes is doc/comparator_study.rst, and the figures after extraction
 are in doc/comparator_layout.rst.
 
+Noise benches
+=============
+
+``noise``, ``scurve`` and ``scurve_static`` are commands in
+``signoff/oos_comparator.toml`` (``python3 -m vitos.bench.noise BENCH``). They
+render ``noise_op``, ``noise``, ``scurve`` and ``scurve_pilot`` from the same
+templates into signoff's run folder, with the ``[noise]`` section of
+``comparator.toml``, because ``.noise`` needs a copy of the extracted netlist
+with CN, X and Y held. With a ``noise`` entry in its context,
+``_comparator.sp.j2`` puts the two ``trrandom`` sources in series with the
+references, and without one it writes the references as before, so the
+committed decks are unchanged. doc/noise.rst describes the method and gives
+the figures.
+
 Two-stage decks
 ===============
 

@@ -18,9 +18,10 @@ readers. R16 and R17 were found later, in a second reading of the plan and
 the specification, with nothing simulated. R18 and R19 came out of the design
 study on the schematic (doc/comparator_study.rst), and R20 from the
 layout (doc/comparator_layout.rst). The one-stage comparator has a
-schematic, a layout and five benches that run on its extracted netlist. The
-tests and runs that need an S-curve or the DC offset bench do not exist yet,
-and each such entry names the part of the project that will bring it.
+schematic, a layout and eight benches that run on its extracted netlist,
+three of them for noise. The tests and runs that need the DC offset bench do
+not exist yet, and each such entry names the part of the project that will
+bring it.
 
 R21 records why the one-stage comparator was given up after its sign-off.
 The design that replaced it puts two stages of low gain ahead of the latch,
@@ -46,6 +47,8 @@ so and leaves it to the layout work of the two-stage block.
 R38 to R41 come from floorplan attempts 2 to 5 of the two-stage block
 (doc/comparator_layout.rst, section "Floorplan attempts"), from their
 extraction, the benches on their extracted netlists and the layout check.
+R42 and R43 come from the noise benches on the one-stage block
+(doc/noise.rst).
 
 Findings
 ========
@@ -143,10 +146,11 @@ Findings
        are held at their transient values through noiseless resistors. It
        integrates over a stated band and fails when those nodes differ from
        the transient by more than 1 mV.
-     - The noise bench's own check, printed at each corner, and its
-       comparison with ``scurve_static``. This comes with the comparator
-       schematic and benches (issue: comparator schematic, timing and design
-       study).
+     - The noise bench's own check, printed as ``node_error_mv`` at each
+       corner in ``signoff run signoff/oos_comparator.toml`` (0.16 to
+       0.27 mV), and ``noise_methods_ratio`` against ``scurve_static``
+       (doc/noise.rst). ``tests/test_noise_bench.py`` covers the held
+       netlist and the device totals that must add up.
    * - R6
      - A ``trnoise`` source does not repeat between signoff runs, so the
        binding noise row and both noise goals would move from one run to the
@@ -158,10 +162,11 @@ Findings
        in the long run), and the fit prints its standard error. The method
        tolerances are 0.75 to 1.33, which still catch an error of a factor
        of 2.
-     - ``scurve_static`` at tt, run five times each at 200, 400 and 800
-       cycles, and a check that one seed used twice gives the same figure.
-       These come with the comparator schematic and benches (issue:
-       comparator schematic, timing and design study).
+     - ``python3 -m vitos.bench.noise_study`` runs ``scurve_static`` at tt
+       with seeds 1 to 5 at 208, 400 and 800 cycles (208 is the smallest
+       whole number of 16-level sweeps above 200) and seed 1 at 400 cycles
+       twice; doc/noise.rst, section Repeatability, holds the spread. The
+       fit's own tests are in ``tests/test_scurve.py``.
    * - R7
      - As first written, ``offset_dc`` disagreed with bisection on a correct
        design by a ratio near 1.28 even before the latch's dynamic part. It
@@ -739,3 +744,30 @@ Findings
      - ``tests/test_layout_check_two_stage.py`` and
        ``tests/test_two_stage_command.py``, where each of the three stands
        as a listed miss.
+   * - R42
+     - With CLAMP and AZ held low, as the static S-curve holds them, CN
+       leaks by about 3 uV a cycle at tt, and the stage's DC gain carries
+       that to X - Y about five times as strongly as the gain at the strobe
+       carries a threshold. Over 400 cycles the trip point drifts by 6 to
+       14 mV, which a sweep of +/- 2.5 predicted widths (about +/- 2.4 mV
+       at tt) about a fixed trip point cannot hold.
+     - minor
+     - A pilot of 48 noise-free cycles measures the drift over its last 32,
+       the thresholds follow it, and the fit carries a linear drift term for
+       the rest (``fit_with_drift``). Holding CLAMP in its clocked pattern instead
+       would let the white source, sampled raw when CLAMP opens, stand
+       unstored at the input.
+     - ``scurve_static`` prints ``followed_drift_mv`` and
+       ``residual_drift_mv`` at each corner; ``tests/test_scurve.py`` checks
+       the drift fit on synthetic drifting curves.
+   * - R43
+     - The one-stage block's temporal noise is 1.08 mV at ss_1v62_85C
+       against the 1.0 mV row, because the gain from REF to X - Y reaches only
+       2.8 at the strobe, so 3.4 mV of output noise counts in full. The loads
+       give about three quarters of the output noise power.
+     - serious
+     - None for the one-stage block, which already misses decision time
+       and offset for the same low gain at the strobe. The two-stage block
+       aims at 0.5 mV with a gain at the strobe of 12 or more.
+     - ``temporal_noise`` in ``signoff/pending`` with its figure, from
+       ``signoff run signoff/oos_comparator.toml``.

@@ -173,3 +173,22 @@ def test_study_seed_replaces_the_one_seed_line():
     assert noise_study.seeded("* tt\n.option seed=1 \n.temp 27\n", 4) == "* tt\n.option seed=4\n.temp 27\n"
     with pytest.raises(noise.NoiseError, match="0 times"):
         noise_study.seeded("* tt\n.temp 27\n", 4)
+
+
+def test_held_nodes_just_inside_and_just_past_the_limit():
+    assert noise.held_error([0.2, 0.99], 1.0) == 0.99
+    assert noise.held_error([0.99, 0.2], 1.0) == 0.99
+    with pytest.raises(noise.NoiseError, match="1.010 mV from its transient value"):
+        noise.held_error([0.2, 1.01], 1.0)
+    with pytest.raises(noise.NoiseError, match="1.010 mV"):
+        noise.held_error([1.01, 0.2], 1.0)
+    with pytest.raises(noise.NoiseError, match="no held node"):
+        noise.held_error([], 1.0)
+
+
+def test_device_groups_just_inside_and_just_past_one_percent(tmp_path):
+    roles = noise.roles(EXTRACTED, "oos_comparator")
+    path = totals(tmp_path / "one.txt", ["onoise_total.m.xdut.x18.msky130_fd_pr__nfet_01v8 = 1.0e-03"])
+    assert noise.contributions(path, roles, 1.009)["loads"] == pytest.approx(1.0)
+    with pytest.raises(noise.NoiseError, match="add up to"):
+        noise.contributions(path, roles, 1.011)

@@ -164,6 +164,16 @@ def phase_levels(table: dict, phase: str) -> dict[str, str]:
     return levels
 
 
+def held_error(errors: list[float], limit: float) -> float:
+    """The largest distance in mV of a held node from its transient value, refused past the limit."""
+    if not errors:
+        raise NoiseError("no held node was compared with its transient value")
+    largest = max(errors)
+    if largest > limit:
+        raise NoiseError(f"a held node sits {largest:.3f} mV from its transient value (at most {limit} mV)")
+    return largest
+
+
 def latch_noise(table: dict, temp: float) -> float:
     """Latch noise at its input (V): pair current noise integrated on P and Q, and their reset kT/C."""
     noise = table["noise"]
@@ -228,10 +238,7 @@ def size(run: Run) -> Sizing:
         if phase == "compare":
             shares = contributions(folder / "contributions.txt", roles(netlist, base["cell"]), figures["output_mv"])
 
-    node_error = max(errors)
-    if node_error > noise["node_check_mv"]:
-        raise NoiseError(f"a held node sits {node_error:.3f} mV from its transient value "
-                         f"(at most {noise['node_check_mv']} mV)")
+    node_error = held_error(errors, noise["node_check_mv"])
     compare = results["compare"]
     storage_mv = results["storage"]["output_mv"]
     latch_mv = latch_noise(table, run.temp) * 1000
@@ -247,13 +254,14 @@ def pilot(run: Run, sizing: Sizing, noise: dict, changes: dict) -> float:
 
     With S0 held off, CN leaks, and the stage's DC gain carries it to X - Y far more than the gain
     at the strobe carries the threshold, so the static sweep follows this drift to stay on its curve.
+    The first cycles after storage drift faster while the stage settles, and the slope leaves them out.
     """
-    count = noise["pilot_cycles"]
-    kinds = ["row"] * (count + 2)
+    count, settle = noise["pilot_cycles"], noise["pilot_settle"]
+    kinds = ["row"] * (settle + count + 2)
     base = context(run, "scurve_static", kinds=kinds, **changes)
     timing = cycle.table()["cycle"]
     starts = cycle.starts(kinds, timing)
-    reads = [start + timing["compare"] + timing["strobe_delay"] for start in starts[2:-1]]
+    reads = [start + timing["compare"] + timing["strobe_delay"] for start in starts[settle + 2:-1]]
     deck = render.environment().get_template("scurve_pilot.sp.j2").render(
         base | {"reads": reads, "stop": starts[-1], "max_step": noise["pilot_step"]})
     found = simulate(deck, run.folder / "pilot", [f"difference_{index}" for index in range(count)])

@@ -72,7 +72,9 @@ Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is wr
 
 writes `build/blocks/oos_comparator/` with the schematic (`oos_comparator.spice`, the primitives' subcircuits and the comparator's own) and the layout (`.tcl`, `.mag` and `.gds`), with pins VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH OUT OUT_B. `--ibias` is the tail current, 1u to 4u in steps of 0.5u, one tail unit for each 0.5 uA that the column feeds into its own reference unit. `--cos` is each storage capacitor, 20f to 30f in whole fF. The defaults, 3.0 uA and 25 fF, are the values the design study chose. Other values write a variant such as `oos_comparator_i1p0u_c25f`. A refused value stops with a one-line message and exit status 2 and writes nothing. `make block` builds the signed-off block and the four variants at 1 uA and 4 uA with 20 fF and 30 fF, which the sign-off checks for DRC, LVS and extraction. `doc/comparator_layout.rst` describes the floorplan and its parasitics; `python3 -m vitos.bench.parasitics` prints the wiring on X, Y, CN, PO and NO from the last sign-off's extracted netlist.
 
-The benches (offset, supply, decision, function, recovery) are rendered into `benches/` by `make benches` from `src/vitos/bench/templates` and the cycle table `src/vitos/bench/comparator.toml`. `doc/benches.rst` describes them. `python3 -m vitos.bench.study` prints the one-stage study's tables of operating points, gain and switches at the corners and crossings; `--tradeoff`, `--step-check` and `--local-gain` print its other tables in `doc/`.
+The benches (offset, supply, decision, function, recovery) are rendered into `benches/` by `make benches` from `src/vitos/bench/templates` and the cycle table `src/vitos/bench/comparator.toml`. `doc/benches.rst` describes them.
+
+The three noise benches are signoff commands, `python3 -m vitos.bench.noise noise`, `scurve` and `scurve_static`, which render their decks from the same templates into signoff's run folder at run time. `noise` runs `.noise` on a copy of the extracted netlist with CN, X and Y held at their transient values and prints the integrated input noise. The two S-curve benches size seeded `trrandom` sources from it, run 400 clocked cycles and fit the decisions with the maximum-likelihood erf of `src/vitos/bench/scurve.py`, which `python3 -m vitos.bench.scurve decisions.txt` also runs on its own. `doc/noise.rst` is the noise report. `python3 -m vitos.bench.noise_study` repeats the static S-curve at tt over five seeds and three cycle counts, and `--node-noise` compares X - Y at the strobe with `.noise`; both read the run files that the last sign-off left in `build/signoff/oos_comparator/`. `python3 -m vitos.bench.study` prints the one-stage study's tables of operating points, gain and switches at the corners and crossings; `--tradeoff`, `--step-check` and `--local-gain` print its other tables in `doc/`.
 
 ## Two-stage study
 
@@ -99,11 +101,12 @@ The block also writes its A1 as a cell of its own, `preamp` or a variant such as
 | offset_every_sample | 9.41 mV (ff_1v98_m40C) | 6 mV, missed |
 | supply_current | 3.60 uA (ff_1v98_m40C) | 4 uA |
 | decision_time | 31.3 ns (ss_1v62_85C) | 10 ns, missed |
+| temporal_noise | 1.08 mV (ss_1v62_85C, 400 cycles) | 1 mV, missed |
 | function | 0 errors | 0 |
 | recovery | 0.047 mV (ff_1v98_m40C) | 0.5 mV |
 | area | 297.2 um2 | 300 um2 |
 
-These come from `signoff run signoff/oos_comparator.toml`, which runs every bench on the extracted netlist. The temporal noise row has no bench yet. Every open item is in `signoff/pending`.
+These come from `signoff run signoff/oos_comparator.toml`, which runs every bench on the extracted netlist. The static S-curve and `.noise` agree within the goal (0.957, worst corners of each), and the stretch rows print 0.73 to 1.14 mV and 0.79 to 1.20 mV. Every open item is in `signoff/pending`.
 
 ## Layout check
 
