@@ -117,7 +117,7 @@ The bench prints both (``followed_drift_mv``, ``residual_drift_mv``).
 Results
 =======
 
-From ``signoff run signoff/oos_comparator.toml`` (@RUN@), 400 cycles per
+From ``signoff run signoff/oos_comparator.toml`` in the clean-clone ``.ci/run`` at 21afc4f, 400 cycles per
 S-curve.
 
 .. include:: noise_results.rst
@@ -177,7 +177,7 @@ correlated 13 ns later, at the strobe.
 Repeatability
 =============
 
-``python3 -m vitos.bench.noise_study`` runs ``scurve_static`` at tt with seeds
+``python3 -m vitos.bench.noise_study``, run on the code of 21afc4f, runs ``scurve_static`` at tt with seeds
 1 to 5 at 208, 400 and 800 cycles, on the header and extracted netlist that
 the sign-off run left, and runs seed 1 at 400 cycles twice. 208 is the
 smallest whole number of 16-level sweeps above 200.

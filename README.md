@@ -126,21 +126,21 @@ It prints one line for each finding with its place in the cell's own um, and exi
 
 ## CI
 
-`.ci/run` installs the Python packages into a virtual environment, builds the cells, the comparator's schematic and layout and the two-stage floorplan with its four corner variants, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml`, the drawn checks of `signoff/oos_comparator_two_stage.toml` and `signoff run` on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at f6d01f0, with `shared/` beside it, an empty HOME, `env -i` with PATH, PDK_ROOT and PDK only, and two cores (`taskset -c 2,3` on an 8-core machine at 2.0 GHz, while the other cores were idle):
+`.ci/run` installs the Python packages into a virtual environment, builds the cells, the comparator's schematic and layout and the two-stage floorplan with its four corner variants, runs the layout check and the tests, runs `signoff run` on `signoff/primitives.toml`, the drawn checks of `signoff/oos_comparator_two_stage.toml` and `signoff run` on `signoff/oos_comparator.toml`, and prints `signoff/pending` with its list of parts not built yet. Measured with `.ci/run` on a clean clone at 21afc4f, with `shared/` beside it, an empty HOME, `env -i` with PATH, PDK_ROOT and PDK only, and two cores (`taskset -c 2,3` on an 8-core machine at 2.0 GHz, while the other cores were idle):
 
 | step | time |
 |---|---|
-| install | 18 s |
-| build (56 cells, the comparator, four variants, the two-stage floorplan and its four variants) | 41 s |
+| install | 26 s |
+| build (56 cells, the comparator, four variants, the two-stage floorplan and its four variants) | 34 s |
 | layout check | 1 s |
-| tests (606 passed, 11 listed misses) | 13 min 52 s |
-| primitives sign-off with its three faults | 2 min 35 s |
-| two-stage floorplan: drc, lvs and pex on five cells | 10 s |
-| comparator sign-off: drawn checks | under 15 s |
-| comparator sign-off: spec on the extracted netlist | 24 min 22 s |
-| comparator sign-off: its four faults | 46 min 13 s |
-| all | 88 min 13 s |
+| tests (673 passed, 11 listed misses) | 13 min 50 s |
+| primitives sign-off with its three faults | 2 min 41 s |
+| two-stage floorplan: drc, lvs and pex on five cells | 14 s |
+| comparator sign-off: drawn checks | about 20 s |
+| comparator sign-off: spec on the extracted netlist, with the three noise benches | 33 min 15 s |
+| comparator sign-off: its four faults | 40 min 56 s |
+| all | 91 min 59 s |
 
-That is over the 60 minutes that CI is meant to take on two cores, on this host. The one-stage spec and its faults, which this landing did not touch, take 70 min 35 s of it. The spec alone took 24 min 22 s here, 25 min 48 s in the run at 8d72ebb and 16 min 46 s in the run at 464cb9c (55 min 24 s in all then), so most of the excess is this host's speed, not the added steps. Signoff runs each fault's samples one at a time, so the opened-storage fault's 120 offset samples are the longest step, and they are the first to shorten.
+That is over the 60 minutes that CI is meant to take on two cores, on this host. The run at f6d01f0 took 88 min 13 s here, and CI passed that landing's successor in 3049 s, so this host runs about 1.7 times slower than CI, and the same ratio puts this landing near 53 minutes there. The noise benches add about 9 minutes to the spec here: each S-curve of 400 cycles takes about 3 minutes at each corner, and `.noise` about 10 s. Signoff runs each fault's samples one at a time, so the opened-storage fault's 120 offset samples are the longest step. If CI passes 60 minutes, the S-curve cycle count and then the bisection steps are the first to trim; at 8 steps the bisection resolves 0.16 mV, so a trip point 0.1 mV inside the window edge would be reported as the edge, which `test_bisection_finds_a_trip_point_inside_the_window[19.9]` checks.
 
 The two-stage tests (`tests/test_two_stage.py`) take about 4.5 minutes of the test step, most of it the offset bench and the latch alone on 12 seeds.
