@@ -11,14 +11,18 @@ from pathlib import Path
 
 from . import cycle, render, scurve
 from .figures import FigureError, parse
+from .runner import SPICEINIT
 
 COMMAND = "python3 -m vitos.bench.noise"
 BOLTZMANN = 1.380649e-23
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 # nodes that float in each phase of the one-stage block, and the phase's time within a row cycle (ns)
 FLOATING = {"compare": ("cn", "x", "y"), "storage": ("cn",)}
 PHASES = {"compare": "strobe", "storage": "az_low"}
+
+# CLAMP and AZ stay low after the first cycle's storage
+STATIC_CLOCKS = {"clocks": {"clamp": {"first": 1, "row": [["clamp_low", 0]]},
+                            "az": {"first": 1, "row": [["az_low", 0]]}}}
 
 
 class NoiseError(RuntimeError):
@@ -76,11 +80,16 @@ def simulate(deck: str, folder: Path, names: list[str]) -> dict[str, float]:
         raise NoiseError(f"{folder}: {error}") from None
 
 
-def hold_netlist(text: str, cell: str, values: dict[str, float], resistance: float) -> str:
-    """The netlist with each node of values tied to its value through a noiseless resistor."""
+def subcircuit(text: str, cell: str) -> re.Match:
     body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
     if not body:
         raise NoiseError(f"no subcircuit {cell} in the netlist")
+    return body
+
+
+def hold_netlist(text: str, cell: str, values: dict[str, float], resistance: float) -> str:
+    """The netlist with each node of values tied to its value through a noiseless resistor."""
+    body = subcircuit(text, cell)
     nets = {token.lower() for line in body.group(0).splitlines()[1:] for token in line.split()[1:]}
     lines = []
     for node, value in values.items():
@@ -95,11 +104,8 @@ def hold_netlist(text: str, cell: str, values: dict[str, float], resistance: flo
 def roles(text: str, cell: str) -> dict[str, str]:
     """Each transistor of the cell as pair, loads or other (switches, tail and bias), by what its gate and
     channel reach."""
-    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b", text, re.S | re.M | re.I)
-    if not body:
-        raise NoiseError(f"no subcircuit {cell} in the netlist")
     out = {}
-    for line in body.group(0).splitlines()[1:]:
+    for line in subcircuit(text, cell).group(0).splitlines()[1:]:
         fields = line.lower().split()
         if len(fields) < 6 or not fields[0].startswith("x") or "fet" not in fields[5]:
             continue
@@ -218,7 +224,7 @@ def size(run: Run) -> Sizing:
     netlist = run.netlist.read_text()
     step = seconds(noise["step"])
     results, errors = {}, []
-    for phase, output in (("compare", ("x", "y")), ("storage", ("x", "y"))):
+    for phase in ("compare", "storage"):
         if phase == "compare":
             values = {node: (found[f"{node}_high"] + found[f"{node}_low"]) / 2 for node in compare_nodes}
         else:
@@ -229,7 +235,7 @@ def size(run: Run) -> Sizing:
         held.write_text(hold_netlist(netlist, base["cell"], values, noise["hold"]))
         deck = render.environment().get_template("noise.sp.j2").render(
             base | {"netlist": held, "phase": phase, "held": list(values), "hold_values": values,
-                    "phase_levels": phase_levels(table, phase), "output": output, "band": noise["band"],
+                    "phase_levels": phase_levels(table, phase), "output": base["latch_inputs"], "band": noise["band"],
                     "points": noise["points"], "noise_step": noise["step"], "noise_step_s": f"{step:g}"})
         figures = simulate(deck, folder, [f"op_{node}" for node in values] + ["output_mv", "e_eq", "peak_gain"])
         for node, value in values.items():
@@ -249,6 +255,23 @@ def size(run: Run) -> Sizing:
                   shares=shares)
 
 
+def strobe_differences(run: Run, bench: str, changes: dict, settle: int, count: int, max_step: str,
+                       folder: Path, white_sigma: float | None = None) -> list[float]:
+    """X - Y in mV at the strobe of count cycles after settle, with LATCH held low, and with the white
+    source on when white_sigma is given."""
+    kinds = ["row"] * (settle + count + 2)
+    base = context(run, bench, kinds=kinds, **changes)
+    table = cycle.table()
+    timing = table["cycle"]
+    starts = cycle.starts(kinds, timing)
+    reads = [start + timing["compare"] + timing["strobe_delay"] for start in starts[settle + 2:-1]]
+    extra = {} if white_sigma is None else {"noise": table["noise"], "white_sigma": f"{white_sigma:.6e}"}
+    deck = render.environment().get_template("scurve_pilot.sp.j2").render(
+        base | {"reads": reads, "stop": starts[-1], "max_step": max_step} | extra)
+    found = simulate(deck, folder, [f"difference_{index}" for index in range(count)])
+    return [found[f"difference_{index}"] * 1000 for index in range(count)]
+
+
 def pilot(run: Run, sizing: Sizing, noise: dict, changes: dict) -> float:
     """Trip-point drift in mV per cycle with storage held off, from X - Y at each strobe without noise.
 
@@ -256,16 +279,9 @@ def pilot(run: Run, sizing: Sizing, noise: dict, changes: dict) -> float:
     at the strobe carries the threshold, so the static sweep follows this drift to stay on its curve.
     The first cycles after storage drift faster while the stage settles, and the slope leaves them out.
     """
-    count, settle = noise["pilot_cycles"], noise["pilot_settle"]
-    kinds = ["row"] * (settle + count + 2)
-    base = context(run, "scurve_static", kinds=kinds, **changes)
-    timing = cycle.table()["cycle"]
-    starts = cycle.starts(kinds, timing)
-    reads = [start + timing["compare"] + timing["strobe_delay"] for start in starts[settle + 2:-1]]
-    deck = render.environment().get_template("scurve_pilot.sp.j2").render(
-        base | {"reads": reads, "stop": starts[-1], "max_step": noise["pilot_step"]})
-    found = simulate(deck, run.folder / "pilot", [f"difference_{index}" for index in range(count)])
-    values = [found[f"difference_{index}"] * 1000 for index in range(count)]
+    count = noise["pilot_cycles"]
+    values = strobe_differences(run, "scurve_static", changes, noise["pilot_settle"], count, noise["pilot_step"],
+                                run.folder / "pilot")
     mean_index = (count - 1) / 2
     slope = sum((index - mean_index) * (value - sum(values) / count) for index, value in enumerate(values))
     slope /= sum((index - mean_index) ** 2 for index in range(count))
@@ -283,26 +299,24 @@ def sweep(run: Run, sizing: Sizing, static: bool, cycles: int) -> tuple[scurve.F
     if static:
         # storage held off after the first cycle, and nothing held per cycle: the preamplifier alone
         predicted = sizing.integrated_mv
-        changes = {"clocks": {"clamp": {"first": 1, "row": [["clamp_low", 0]]},
-                              "az": {"first": 1, "row": [["az_low", 0]]}}}
+        changes = STATIC_CLOCKS
         cycle_sigma = 0.0
     else:
         predicted = math.hypot(math.sqrt(2) * sizing.integrated_mv, sizing.cycle_sigma * 1000)
         changes = {}
         cycle_sigma = sizing.cycle_sigma
-    spread_mv = predicted
     drift = pilot(run, sizing, noise, changes) if static else 0.0
     kinds = ["row"] * (cycles + 2)
     base = context(run, "scurve_static" if static else "scurve", kinds=kinds, **changes)
     timing = table["cycle"]
     starts = cycle.starts(kinds, timing)
     thresholds = ["{vref1 + thr + prior}", "{vref1 + thr}"]
-    thresholds += ["{vref1 + thr + %.6g}" % ((spread_mv * offsets[level] + drift * (index + 1)) / 1000)
+    thresholds += ["{vref1 + thr + %.6g}" % ((predicted * offsets[level] + drift * (index + 1)) / 1000)
                    for index, level in enumerate(order)]
     base["vref2"] = cycle.per_cycle("{vref1}", thresholds, kinds, timing, str(timing["threshold_move"]))
     reads = []
     for index, level in enumerate(order):
-        shift = spread_mv * offsets[level]
+        shift = predicted * offsets[level]
         reads.append((starts[index + 2] + timing["compare"] + timing["strobe_delay"] + render.READ,
                       f"{'-' if shift < 0 else '+'} {abs(shift):.6g}"))
     deck = render.environment().get_template("scurve.sp.j2").render(
@@ -342,15 +356,11 @@ def main(argv: list[str] | None = None) -> int:
     except (NoiseError, scurve.ScurveError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
-    print(f"tn_mv = {result.width_mv:.4f}")
-    print(f"centre_mv = {result.centre_mv:.4f}")
-    print(f"tn_se_mv = {result.width_se_mv:.4f}")
-    print(f"centre_se_mv = {result.centre_se_mv:.4f}")
-    print(f"predicted_mv = {predicted:.4f}")
+    lines = scurve.report(result)
+    lines.insert(-1, f"predicted_mv = {predicted:.4f}")
     if args.bench == "scurve_static":
-        print(f"followed_drift_mv = {drift:.4f}")
-        print(f"residual_drift_mv = {result.drift_mv:.4f}")
-    print(f"cycles = {result.cycles}")
+        lines[-1:-1] = [f"followed_drift_mv = {drift:.4f}", f"residual_drift_mv = {result.drift_mv:.4f}"]
+    print(*lines, sep="\n")
     return 0
 
 

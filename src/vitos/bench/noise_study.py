@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cycle, noise, render, scurve
+from . import cycle, noise, scurve
 from .runner import table_rst
 
 COMMAND = "python3 -m vitos.bench.noise_study"
@@ -44,20 +44,9 @@ def node_noise(source: Path, folder: Path, static: bool, count: int = 96) -> tup
     against the .noise figure that sized the source."""
     run = noise.Run(source / "header.spice", source / "cells.spice", folder, 27.0)
     sizing = noise.size(run)
-    table = cycle.table()
-    changes = {"clocks": {"clamp": {"first": 1, "row": [["clamp_low", 0]]},
-                          "az": {"first": 1, "row": [["az_low", 0]]}}} if static else {}
-    kinds = ["row"] * (count + 2)
-    base = noise.context(run, "scurve_static" if static else "scurve", kinds=kinds, **changes)
-    timing = table["cycle"]
-    starts = cycle.starts(kinds, timing)
-    reads = [start + timing["compare"] + timing["strobe_delay"] for start in starts[2:-1]]
-    deck = render.environment().get_template("scurve_pilot.sp.j2").render(
-        base | {"reads": reads, "stop": starts[-1], "max_step": table["noise"]["step"], "noise": table["noise"]})
-    deck = deck.replace("alterparam latch_on = 0\n", "alterparam latch_on = 0\n"
-                        f"alterparam white_sigma = {sizing.white_sigma:.6e}\nalterparam noise_on = 1\n")
-    found = noise.simulate(deck, folder / "node_noise", [f"difference_{index}" for index in range(count)])
-    values = np.array([found[f"difference_{index}"] for index in range(count)]) * 1000
+    values = np.array(noise.strobe_differences(
+        run, "scurve_static" if static else "scurve", noise.STATIC_CLOCKS if static else {}, 0, count,
+        cycle.table()["noise"]["step"], folder / "node_noise", sizing.white_sigma))
     index = np.arange(count)
     residual = values - np.polyval(np.polyfit(index, values, 1), index)
     return float(residual.std(ddof=2)), sizing.output_mv

@@ -100,7 +100,6 @@ def _checked(thresholds_mv, ones, falling: bool) -> tuple[np.ndarray, np.ndarray
     if cycles < MIN_CYCLES:
         raise ScurveError(f"{cycles} cycles, fewer than the {MIN_CYCLES} a fit needs")
     low, high = thresholds.min(), thresholds.max()
-    span = high - low
 
     # transition and sense
     count = int(decisions.sum())
@@ -311,6 +310,13 @@ def read_decisions(path) -> tuple[np.ndarray, np.ndarray]:
     return np.array(thresholds), np.array(decisions)
 
 
+def report(result: "Fit | DriftFit") -> list[str]:
+    """The fit as the figure lines a bench prints, cycles last."""
+    return [f"tn_mv = {result.width_mv:.4f}", f"centre_mv = {result.centre_mv:.4f}",
+            f"tn_se_mv = {result.width_se_mv:.4f}", f"centre_se_mv = {result.centre_se_mv:.4f}",
+            f"cycles = {result.cycles}"]
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description="temporal noise and trip point from the "
                                      "decisions an S-curve deck wrote")
@@ -323,11 +329,7 @@ def main(argv: list[str] | None = None) -> int:
     except ScurveError as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 1
-    print(f"tn_mv = {result.width_mv:.4f}")
-    print(f"centre_mv = {result.centre_mv:.4f}")
-    print(f"tn_se_mv = {result.width_se_mv:.4f}")
-    print(f"centre_se_mv = {result.centre_se_mv:.4f}")
-    print(f"cycles = {result.cycles}")
+    print(*report(result), sep="\n")
     return 0
 
 

@@ -9,6 +9,10 @@
 .control
 alterparam latch_on = 0
 alterparam {{ prior.name }} = {{ prior.zero }}
+{% if white_sigma is defined %}
+alterparam white_sigma = {{ white_sigma }}
+alterparam noise_on = 1
+{% endif %}
 reset
 tran {{ step }} {{ stop }}n 0 {{ max_step }}
 {% set a, b = latch_inputs %}
