@@ -771,3 +771,10 @@ Findings
        aims at 0.5 mV with a gain at the strobe of 12 or more.
      - ``temporal_noise`` in ``signoff/pending`` with its figure, from
        ``signoff run signoff/oos_comparator.toml``.
+   * - R44
+     - The documents did not say which change of IN the block compares,
+       when OUT and OUT_B may be read, or that the kickback stretch row
+       already fails.
+     - minor
+     - The README and signoff/pending say so.
+     - None, documents only.

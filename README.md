@@ -70,7 +70,13 @@ Output goes to `build/cells/NAME/` (.tcl, .mag, .gds, .spice), and nothing is wr
 
     vitos block oos_comparator [--ibias 3u] [--cos 25f]
 
-writes `build/blocks/oos_comparator/` with the schematic (`oos_comparator.spice`, the primitives' subcircuits and the comparator's own) and the layout (`.tcl`, `.mag` and `.gds`), with pins VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH OUT OUT_B. `--ibias` is the tail current, 1u to 4u in steps of 0.5u, one tail unit for each 0.5 uA that the column feeds into its own reference unit. `--cos` is each storage capacitor, 20f to 30f in whole fF. The defaults, 3.0 uA and 25 fF, are the values the design study chose. Other values write a variant such as `oos_comparator_i1p0u_c25f`. A refused value stops with a one-line message and exit status 2 and writes nothing. `make block` builds the signed-off block and the four variants at 1 uA and 4 uA with 20 fF and 30 fF, which the sign-off checks for DRC, LVS and extraction. `doc/comparator_layout.rst` describes the floorplan and its parasitics; `python3 -m vitos.bench.parasitics` prints the wiring on X, Y, CN, PO and NO from the last sign-off's extracted netlist.
+writes `build/blocks/oos_comparator/` with the schematic (`oos_comparator.spice`, the primitives' subcircuits and the comparator's own) and the layout (`.tcl`, `.mag` and `.gds`), with pins VDD VSS IN VREF1 VREF2 VCML VBP CLAMP CLAMP_B AZ AZ_B SELREF SELREF_B LATCH OUT OUT_B.
+
+In each row cycle the block compares the change of IN after AZ falls with VREF2 - VREF1. A change of IN while CLAMP or AZ is high is cleared by S0 or stored with the offset, so the pixel's signal must reach IN after AZ falls, and every figure here assumes that it arrives at the comparison edge (155 ns into the row cycle).
+
+OUT and OUT_B are read as levels once the latch has resolved, from the strobe-to-output delay after LATCH rises until LATCH falls at the pixel's next row cycle. Near the trip point both can rise above VDD/2 before the latch resolves, so neither may clock a register.
+
+`--ibias` is the tail current, 1u to 4u in steps of 0.5u, one tail unit for each 0.5 uA that the column feeds into its own reference unit. `--cos` is each storage capacitor, 20f to 30f in whole fF. The defaults, 3.0 uA and 25 fF, are the values the design study chose. Other values write a variant such as `oos_comparator_i1p0u_c25f`. A refused value stops with a one-line message and exit status 2 and writes nothing. `make block` builds the signed-off block and the four variants at 1 uA and 4 uA with 20 fF and 30 fF, which the sign-off checks for DRC, LVS and extraction. `doc/comparator_layout.rst` describes the floorplan and its parasitics; `python3 -m vitos.bench.parasitics` prints the wiring on X, Y, CN, PO and NO from the last sign-off's extracted netlist.
 
 The benches (offset, supply, decision, function, recovery) are rendered into `benches/` by `make benches` from `src/vitos/bench/templates` and the cycle table `src/vitos/bench/comparator.toml`. `doc/benches.rst` describes them.
 
@@ -106,7 +112,7 @@ The block also writes its A1 as a cell of its own, `preamp` or a variant such as
 | recovery | 0.047 mV (ff_1v98_m40C) | 0.5 mV |
 | area | 297.2 um2 | 300 um2 |
 
-These come from `signoff run signoff/oos_comparator.toml`, which runs every bench on the extracted netlist. The static S-curve and `.noise` agree within the goal (0.957, worst corners of each), and the stretch rows print 0.73 to 1.14 mV and 0.79 to 1.20 mV. Every open item is in `signoff/pending`.
+These come from `signoff run signoff/oos_comparator.toml`, which runs every bench on the extracted netlist. The static S-curve and `.noise` agree within the goal (0.957, worst corners of each), and the stretch rows static_noise and integrated_noise print 0.73 to 1.14 mV and 0.79 to 1.20 mV. The one-stage block fails the kickback stretch row, since the strobe kicks CN by far more than 0.5 mV (design review R21). No kickback bench is built yet. Every open item is in `signoff/pending`.
 
 ## Layout check
 
